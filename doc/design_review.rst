@@ -1,0 +1,87 @@
+Design review
+=============
+
+The plan of npath4 was reviewed before any design work. The table holds each
+finding with the case that shows it, how it bears on the specification, what
+we did about it, and the test or run that covers it. Where that part is not
+built yet, the part that will carry the check is named instead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Plain AND-gate phases cross at mid-rail, so two adjacent switches
+       conduct together on every edge. sky130A ff_cold with 60 ps edges and
+       ideal banks gave 3.01 dB of loss.
+     - breaks the loss row
+     - Dead time at the switch gates, made in the LO generator and used as an
+       input of the model.
+     - Not built yet. The LO generator and its ff_cold response run will
+       carry it, with a model test that sweeps the gap. The core's gates are
+       ports for now.
+   * - 2
+     - Capacitance on rf dominates the loss budget: 2.04 dB at 50 fF and
+       2.94 dB at 200 fF in the ideal model.
+     - costs margin, can break the loss row
+     - Short rf wiring in the core layout (the four switches sit side by
+       side beside their bank buses). The tool will set switch width from
+       the ff_cold loss with the planned rf capacitance.
+     - The core's extracted wiring figure from the pex check. The
+       predicted_loss row and the sizing search are not built yet.
+   * - 3
+     - An open bank improves the loss (peak gain -1.75 to -1.38 dB with
+       ideal switches), so it cannot fail the loss row.
+     - the fault is never caught
+     - Three fault entries: open_bank_lvs, open_bank_loss (a listed miss)
+       and open_bank_prediction.
+     - open_bank_lvs is in the sky130A configuration and caught by lvs. The
+       other two wait for the response bench and the prediction, and stand
+       in the pending list.
+   * - 4
+     - CI does not fit in 60 minutes on 2 cores once rebuilds and extraction
+       are counted.
+     - breaks the flow
+     - Faults patch one generated step, the rival cell is not signed off,
+       extraction is capacitance only, and every figure is measured.
+     - The CI time report under runs/, measured on a clean clone.
+   * - 5
+     - The two rejection tones (360 and 440 MHz) are each other's images, and
+       the +40 MHz side is about 2 dB worse.
+     - misreports a row or doubles the bench cost
+     - Both tones in one run, both sides printed, the smaller taken.
+     - Not built yet. The response bench's tests will carry it, with a
+       mismatched path in tests/cases and one separate-run check.
+   * - 6
+     - A one-pole fit reads the skewed response 0.37 dB low in loss and 9 %
+       off in bandwidth.
+     - costs margin on loss and prediction
+     - Fit the model's shape, or a cubic in 1/|H|².
+     - Not built yet. The response bench's fit tests against the
+       time-stepping model will carry it.
+   * - 7
+     - A response with no peak (or_phases, about 30 dB down) must still print
+       a loss, or the fault counts as not caught.
+     - breaks the flow
+     - The bench prints the loss from the nearest tones and nan for bandwidth
+       and peak.
+     - Not built yet. A flat-response test of the bench and the or_phases
+       fault will carry it.
+   * - 8
+     - rejection_mc is out of reach for the same reason as rejection.
+     - breaks the release
+     - Both rejection rows stay pending with their best figures until three
+       recorded attempts back out_of_reach on both.
+     - The pending list holds both rows. The attempt records are not made
+       yet.
+   * - 9
+     - All-MIM banks of 8 pF per path do not fit on ihp-sg13g2: 38,200 µm²
+       of banks leave 1,800 µm² for the rest.
+     - breaks the area row
+     - ihp-sg13g2 banks near 6.4 pF per path.
+     - Not built yet. The ihp-sg13g2 configuration's area row will carry it.

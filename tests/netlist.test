@@ -1,0 +1,37 @@
+# Netlist of npath4
+
+set committed [file join $root cells sky130 npath4.spice]
+set fresh [file join [scratch] npath4.spice]
+rhisp netlist sky130 --out $fresh
+
+case netlist.committed_is_current {expr {[slurp $committed] eq [slurp $fresh]}} 1
+case netlist.first_line {string match "* npath4 on sky130A: written by rhisp netlist*" [lindex [split [slurp $fresh] \n] 0]} 1
+
+case netlist.no_m_on_own_subcircuits {
+    set found 0
+    foreach line [split [slurp $fresh] \n] {
+        if {[regexp -nocase {^x\S*\s.*\mnpath4_\w+} $line] && [regexp -nocase {\mm\s*=} $line]} {
+            set found 1
+        }
+    }
+    set found
+} 0
+
+case netlist.instances {
+    set text [slurp $fresh]
+    list [regexp -all -line {^Xswitch\d+ bank\d lo\d rf vss npath4_switch$} $text] \
+        [regexp -all -line {^Xbank\d_\d+ bank\d vss npath4_unit$} $text] \
+        [regexp -all -line {^Xdummy\d+ vss vss npath4_unit$} $text] \
+        [regexp -all -line {^XM\d+ bank gate rf body sky130_fd_pr__nfet_01v8 } $text]
+} {4 40 32 6}
+
+case netlist.ports {regexp -line {^\.subckt npath4 rf lo0 lo1 lo2 lo3 vss$} [slurp $fresh]} 1
+
+# the bank nets each hold exactly units_per_path units
+case netlist.bank_sizes {
+    set counts [dict create]
+    foreach {- bank} [regexp -all -inline -line {^Xbank\d_\d+ (bank\d) vss} [slurp $fresh]] {
+        dict incr counts $bank
+    }
+    lsort -unique [dict values $counts]
+} 10

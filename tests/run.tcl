@@ -1,0 +1,97 @@
+# Test runner: every tests/*.test file, one summary line at the end
+#
+# A case named in tests/misses is a known miss: it is still run and printed,
+# but does not fail the run.
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+lappend auto_path [file join $root rhisp]
+package require rhisp
+
+set passed 0
+set failed [list]
+set missed [list]
+set misses [dict create]
+if {[file exists [file join $here misses]]} {
+    set channel [open [file join $here misses]]
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^\s*([^#\s]\S*)\s+(.*\S)} $line -> name reason]} {
+            dict set misses $name $reason
+        }
+    }
+    close $channel
+}
+
+# case NAME SCRIPT EXPECTED: passes when SCRIPT returns EXPECTED
+proc case {name script expected} {
+    global passed failed missed misses
+    if {[catch {uplevel 1 $script} result options]} {
+        set result "error: $result"
+    }
+    if {$result eq $expected} {
+        if {[dict exists $misses $name]} {
+            puts "PASS  $name (listed as a miss: take it off tests/misses)"
+            lappend failed $name
+        } else {
+            incr passed
+        }
+        return
+    }
+    if {[dict exists $misses $name]} {
+        puts "MISS  $name: [dict get $misses $name]"
+        lappend missed $name
+        return
+    }
+    puts "FAIL  $name\n      expected: $expected\n      got:      $result"
+    lappend failed $name
+}
+
+# run the tool, returning its exit code and the lines of its error output
+proc rhisp {args} {
+    global root
+    set status 0
+    if {[catch {exec tclsh [file join $root bin rhisp] {*}$args 2>@1} output options]} {
+        set status [lindex [dict get $options -errorcode] end]
+        if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+            set status crash
+        }
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    return [list $status [llength [split [string trim $output] \n]] $output]
+}
+
+proc scratch {} {
+    set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] rhisp-test-[pid]]
+    file mkdir $folder
+    return $folder
+}
+
+proc slurp {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc spit {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+foreach file [lsort [glob -directory $here *.test]] {
+    source $file
+}
+file delete -force [scratch]
+
+foreach name [dict keys $misses] {
+    if {$name ni $missed && $name ni $failed} {
+        puts "NOTE  $name is listed in tests/misses but no case has that name"
+        lappend failed $name
+    }
+}
+if {[llength $missed]} {
+    puts "[llength $missed] listed misses: [join $missed {, }]"
+}
+puts "$passed passed, [llength $failed] failed"
+exit [expr {[llength $failed] > 0}]

@@ -1,0 +1,72 @@
+# bin/rhisp: command line, kit names and sizing files
+
+set sizing_text [slurp [file join $root views sky130 npath4.sizing.tcl]]
+
+# sizing file with one setting replaced, or dropped when VALUE is empty
+proc sizing_with {key value} {
+    global sizing_text
+    set lines [list]
+    foreach line [split $sizing_text \n] {
+        if {[regexp "^set\\s+$key\\s" $line]} {
+            if {$value eq ""} continue
+            set line "set $key $value"
+        }
+        lappend lines $line
+    }
+    set path [file join [scratch] sizing_$key.tcl]
+    spit $path [join $lines \n]
+    return $path
+}
+
+# exit code and line count of a failing run, and whether the line names WORD
+proc refused {word args} {
+    lassign [rhisp {*}$args] status lines output
+    return [list $status $lines [string match *$word* $output]]
+}
+
+case tool.help {lindex [rhisp --help] 0} 0
+case tool.nokit {refused nokit netlist nokit} {2 1 1}
+case tool.nokit_layout {refused nokit layout nokit} {2 1 1}
+case tool.no_command {refused frobnicate frobnicate sky130} {2 1 1}
+case tool.no_kit_given {refused kit netlist} {2 1 1}
+case tool.missing_sizing {refused no_such netlist sky130 --sizing [file join [scratch] no_such.tcl] --out -} {1 1 1}
+case tool.option_without_value {refused --out netlist sky130 --out} {2 1 1}
+
+set out [file join [scratch] out.spice]
+foreach {name key value word} {
+    garbled_number  finger_w       5..0        finger_w
+    odd_units       units_per_path 11          even
+    fractional      fingers        2.5         fingers
+    not_a_number    unit_w         twenty      unit_w
+    nan             unit_l         nan         unit_l
+    bad_name        switch_device  {"a b"}     switch_device
+    unbalanced      unit_w         \{20        {cannot be read}
+    missing_setting rf_dc          {}          rf_dc
+    other_kit       kit            nokit       nokit
+} {
+    case tool.$name {refused $word netlist sky130 --sizing [sizing_with $key $value] --out $out} {1 1 1}
+}
+case tool.nothing_written {file exists $out} 0
+
+set extra [file join [scratch] sizing_extra.tcl]
+spit $extra "$sizing_text\nset finger_wdith 4\n"
+case tool.unknown_setting {refused finger_wdith netlist sky130 --sizing $extra --out -} {1 1 1}
+
+# a setting just past each bound of the reader fails, and the bound itself passes
+foreach {key kind low high} $::rhisp::sizing::fields {
+    if {$low eq ""} continue
+    set step [expr {$kind eq "real" ? 0.001 : $kind eq "even" ? 2 : 1}]
+    set below [expr {$low - $step}]
+    set above [expr {$high + $step}]
+    if {$kind eq "real"} {
+        set below [format %.6g $below]
+        set above [format %.6g $above]
+    }
+    case sizing.$key.below {refused lies netlist sky130 --sizing [sizing_with $key $below] --out -} {1 1 1}
+    case sizing.$key.above {refused lies netlist sky130 --sizing [sizing_with $key $above] --out -} {1 1 1}
+    if {$key ne "paths"} {
+        case sizing.$key.at_low {
+            lindex [rhisp netlist sky130 --sizing [sizing_with $key $low] --out -] 0
+        } 0
+    }
+}

@@ -1,0 +1,32 @@
+# Rhisp
+
+Rhisp sizes, draws and signs off shunt N-path band-pass filters on the open PDKs. The tool (`bin/rhisp`, Tcl) reads a sizing file and writes the filter's SPICE netlist and a Magic Tcl layout script. Magic turns the script into GDS, and the project's sign-off command judges the result against the locked specification.
+
+The first block is `npath4`, a 4-path filter that shunts a 500 Ω node at f_LO = 400 MHz. Today it is the filter core on sky130A: four NMOS switches and four interleaved MIM banks, with the switch gates as ports. The design is explained in doc/design.md.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | the main job on sky130A (the default kit): builds the netlist and layout from source and runs `signoff run signoff/npath4_sky130.toml` |
+| `make check` | what CI runs: the tests, then every build and a whole `signoff run` on every configuration |
+
+`make views` rewrites the committed netlist and layout script from the sizing file, and `bin/rhisp --help` lists the tool's commands.
+
+## Sign-off
+
+The project needs the `signoff` command on the machine, besides Magic, Netgen, KLayout, ngspice, Tcl with tcllib, and the kits under `$PDK_ROOT`. `signoff run` ends with one verdict line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. That list also holds every row, cell and fault of the specification that is not built yet, so it is empty only when the block is finished.
+
+The specification is `signoff/npath4_sky130.limits.toml` (and `signoff/npath4_sg13g2.limits.toml` for the later port), an exact copy of the locked limits. It is never edited here.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| bin/, rhisp/ | the tool and its Tcl package |
+| views/KIT/ | sizing files |
+| cells/KIT/, layout/KIT/ | the netlist and the Magic script, written by the tool and committed |
+| signoff/ | configurations, locked limits and the pending list |
+| tests/ | the tool's tests (`tclsh tests/run.tcl`), cases, fixtures and fault patches |
+| doc/ | the design and the project's review table |
+| runs/ | short reports of measured runs |
