@@ -39,9 +39,7 @@ test:
 	tclsh tests/run.tcl
 
 check: test
-	set -e; for kit in $(KITS); do $(MAKE) --no-print-directory signoff-$$kit; done
-	@echo "signoff/pending:"
-	@cat signoff/pending
+	status=0; for kit in $(KITS); do $(MAKE) --no-print-directory signoff-$$kit || status=1; done; exit $$status
 
 clean:
 	rm -rf build

@@ -85,3 +85,50 @@ built yet, the part that will carry the check is named instead.
      - breaks the area row
      - ihp-sg13g2 banks near 6.4 pF per path.
      - Not built yet. The ihp-sg13g2 configuration's area row will carry it.
+
+Second review
+-------------
+
+A second reading of the plan, with no simulation, raised two more cases. Both
+held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 10
+     - The response bench's fit was to use the model's shape with free gain
+       and centre only. Its width would then be the model's, so a bank 17 %
+       smaller than modelled would still read about the predicted bandwidth,
+       and both bandwidth rows would pass where they should fail.
+     - misreports the bandwidth and predicted_bandwidth rows
+     - The fit's width is free (or the cubic in 1/|H|² alone is used). The
+       rule stands in the design document under the parts to come.
+     - Not built yet. The response bench's fit test, on a time-stepping
+       circuit with banks 20 % off the model, will carry it. Listed in the
+       pending list.
+   * - 11
+     - Dead time taken from the previous switch gate through a sensing
+       inverter, the AND gate and the whole driver cannot be near 40 ps. The
+       transistor-level run in runs/interlock gave 214 ps at tt, 308 ps at
+       ss_hot and 152 ps at ff_cold, with all four switches off together
+       for 34 %, 49 % and 24 % of the period.
+     - lowers rejection, unseen by any row while the rejection rows are open
+     - The gap comes from a delay difference in each phase's own path,
+       sized at ff_cold. A skewed AND inverter sized for 41 ps at tt gave
+       87 ps at ss_hot and 6 ps at ff_cold in the same run, so the spread
+       over corners is the design problem that remains.
+     - Not built yet. The LO generator's gap run at the three corners will
+       carry it, before its layout. Listed in the pending list.
+
+The same run read the switch threshold at the operating point, with rf at
+0.3 V, as 1.06 V at tt, 1.01 V at ss_hot and 1.09 V at ff_cold, above mid-rail
+at every corner. The plan gives ff_cold as the hard corner for phase overlap
+because mid-rail lies far above the threshold there. At this DC level that
+reason does not hold as stated, and the response bench at ff_cold with the
+real generator will show how much overlap remains.

@@ -79,6 +79,24 @@ proc spit {path text} {
     close $channel
 }
 
+set sizing_text [slurp [file join $root views sky130 npath4.sizing.tcl]]
+
+# sizing file with one setting replaced, or dropped when VALUE is empty
+proc sizing_with {key value} {
+    global sizing_text
+    set lines [list]
+    foreach line [split $sizing_text \n] {
+        if {[regexp "^set\\s+$key\\s" $line]} {
+            if {$value eq ""} continue
+            set line "set $key $value"
+        }
+        lappend lines $line
+    }
+    set path [file join [scratch] sizing_$key.tcl]
+    spit $path [join $lines \n]
+    return $path
+}
+
 foreach file [lsort [glob -directory $here *.test]] {
     source $file
 }

@@ -1,23 +1,5 @@
 # bin/rhisp: command line, kit names and sizing files
 
-set sizing_text [slurp [file join $root views sky130 npath4.sizing.tcl]]
-
-# sizing file with one setting replaced, or dropped when VALUE is empty
-proc sizing_with {key value} {
-    global sizing_text
-    set lines [list]
-    foreach line [split $sizing_text \n] {
-        if {[regexp "^set\\s+$key\\s" $line]} {
-            if {$value eq ""} continue
-            set line "set $key $value"
-        }
-        lappend lines $line
-    }
-    set path [file join [scratch] sizing_$key.tcl]
-    spit $path [join $lines \n]
-    return $path
-}
-
 # exit code and line count of a failing run, and whether the line names WORD
 proc refused {word args} {
     lassign [rhisp {*}$args] status lines output

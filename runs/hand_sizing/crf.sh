@@ -1,0 +1,30 @@
+#!/usr/bin/env bash
+# Capacitance at rf with every switch off, from the netlist that signoff extracted
+set -euo pipefail
+cd "$(dirname "$0")/../.."
+netlist=build/signoff/npath4_sky130/netlists/npath4.spice
+[ -s "$netlist" ] || { echo "no extracted netlist: run signoff run signoff/npath4_sky130.toml first" >&2; exit 1; }
+work=build/hand_sizing
+mkdir -p "$work"
+
+echo "# written by runs/hand_sizing/crf.sh: rf capacitance in fF at 400 MHz, rf at 0.3 V, lo0 to lo3 at 0 V"
+for corner in tt:27 ss:125 ff:-40; do
+    process=${corner%%:*}
+    temp=${corner#*:}
+    cat >"$work/crf_$process.sp" <<DECK
+* npath4 rf capacitance at $process
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice $process
+.temp $temp
+.include $netlist
+xdut rf 0 0 0 0 0 npath4
+vrf rf 0 dc 0.3 ac 1
+.control
+set num_threads=1
+ac lin 1 400e6 400e6
+let crf = -imag(i(vrf)) / (2 * pi * 400e6) * 1e15
+echo "crf_ff = \$&crf"
+.endc
+.end
+DECK
+    ngspice -b "$work/crf_$process.sp" 2>&1 | tee "$work/crf_$process.log" | awk -v c="$process" '/^crf_ff/ {printf "%-4s %6.1f\n", c, $3}'
+done

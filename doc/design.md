@@ -60,3 +60,35 @@ From the relations above, with R_s = 500 Ω and ideal phases.
 | ff_cold | 15.9 | 7.16 | 21.5 | 1.76 | 11.7 |
 
 The bandwidth lies inside the 14 to 28 MHz window at every corner. The loss leaves more than 1.2 dB for the rf node capacitance and the phase edges, which the transient will show. The rejection bound is 10·log10(1 + (2Δf/BW)²) at Δf = 40 MHz, so the 20 dB rejection rows are out of reach at any bank size that keeps the bandwidth above 14 MHz.
+
+## Layout
+
+The layout is a Magic script that `rhisp layout` writes from the sizing file. Magic draws it in batch into build/sky130/npath4.gds.
+
+The 40 units of the four banks sit in four rows of ten, inside a ring of 32 dummy units, on a 20.9 µm pitch. The first row counts the paths 0 1 2 3 0 1 …, the second starts at path 2, and the last two rows are the first two turned end for end. Every path is then point-symmetric about the array's centre, so all four banks share one centroid, and every row holds units of every path. This needs an even number of units per path, which the tool enforces. The table shows the pattern, with D for a dummy.
+
+    D D D D D D D D D D D D
+    D 0 1 2 3 0 1 2 3 0 1 D
+    D 2 3 0 1 2 3 0 1 2 3 D
+    D 3 2 1 0 3 2 1 0 3 2 D
+    D 1 0 3 2 1 0 3 2 1 0 D
+    D D D D D D D D D D D D
+
+One met3 plate under the whole array is the bottom plate of every unit and is vss. Each active row carries four met4 straps across it, one a path, and each unit's top plate is contacted only under its own path's strap. At the left end every strap goes up to a met5 stub, crosses the dummy ring and drops onto its path's vertical met4 collector bar. The dummies' top plates are joined by one met4 ring that is tied down to the plate, so they are shorted capacitors that LVS drops.
+
+The four switches sit side by side under their collector bars, inside a p+ guard ring that is tied to the bottom plate. Each drain is stacked straight up to its bar. The sources of all four switches are joined by one met2 line of about 16.5 µm, which is the rf port, so rf carries little wiring. The gates leave on met2 at the bottom edge as lo0 to lo3.
+
+| figure | value | from |
+|---|---|---|
+| bounding box | 270.3 µm × 126.5 µm = 34,196 µm² | `signoff run signoff/npath4_sky130.toml`, area row |
+| wiring capacitance of the block | 1,646 fF | the same run, pex check |
+| wiring capacitance at rf | 30.7 fF, of which 26 fF couples to the banks | the same run's extracted netlist |
+| rf capacitance, every switch off | 106 fF (tt), 114 fF (ss, 125 °C), 99 fF (ff, -40 °C) | runs/hand_sizing/crf.sh on that netlist |
+
+So the rf node carries about 100 fF, mostly the switches' own junctions. By the plan's figure of about 0.6 dB for each 100 fF, the loss at ff_cold should come to about 2.4 dB before the phase edges are counted, inside the 3 dB row but with less margin than the ideal figure suggests. The banks also see about 350 fF each of wiring to vss, about 4 % of the bank, which lowers the bandwidth slightly.
+
+## Parts to come
+
+The LO generator will make the dead time between adjacent phases from a delay difference in each phase's own path (turn-on slower than turn-off), sized at ff_cold, where overlap costs loss. It will not take it from feedback through the neighbour's driver. runs/interlock shows why: the interlock with the previous switch gate gave gaps of 152 ps at ff_cold to 308 ps at ss_hot, so that all four switches were off together for a quarter to a half of the period. The gap must be simulated at all three corners before the generator is laid out.
+
+The response bench will measure the bandwidth with a fit whose width is free, such as the cubic in 1/|H|², and not with the model's shape held at the model's width. Its test uses a time-stepping circuit whose banks differ by 20 % from the model's, and the reported bandwidth must follow the circuit.
