@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of npath4 was reviewed before any design work. The table holds each
+The plan of npath4 went through a design review before any design work. The table holds each
 finding with the case that shows it, how it bears on the specification, what
 we did about it, and the test or run that covers it. Where that part is not
 built yet, the part that will carry the check is named instead.

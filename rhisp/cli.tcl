@@ -59,6 +59,10 @@ proc ::rhisp::cli::run {root arguments} {
     if {[dict get $sizing kit] ne $pdk} {
         error "$sizing_path: sized for [dict get $sizing kit], not $pdk" {} {RHISP INPUT}
     }
+    set switch [::rhisp::kits::get $kit switch]
+    if {[dict get $sizing switch_device] ne $switch} {
+        error "$sizing_path: switch_device [dict get $sizing switch_device] is not drawn yet (only $switch)" {} {RHISP INPUT}
+    }
     set source [relative $root $sizing_path]
     set text [::rhisp::${command}::emit $kit $sizing $source]
 

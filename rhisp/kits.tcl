@@ -5,6 +5,7 @@ namespace eval ::rhisp::kits {
         sky130 {
             pdk        sky130A
             views      sky130
+            switch     nfet_01v8
             nfet       sky130_fd_pr__nfet_01v8
             mim        sky130_fd_pr__cap_mim_m3_1
             magicrc    libs.tech/magic/sky130A.magicrc

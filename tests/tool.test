@@ -25,6 +25,7 @@ foreach {name key value word} {
     unbalanced      unit_w         \{20        {cannot be read}
     missing_setting rf_dc          {}          rf_dc
     other_kit       kit            nokit       nokit
+    other_switch    switch_device  pfet_01v8   pfet_01v8
 } {
     case tool.$name {refused $word netlist sky130 --sizing [sizing_with $key $value] --out $out} {1 1 1}
 }

@@ -1,10 +1,11 @@
 #!/usr/bin/env bash
-# Capacitance at rf with every switch off, from the netlist that signoff extracted
+# Capacitance at rf with every switch off, from the netlist that signoff extracted (or the one given)
 set -euo pipefail
+[ $# -gt 0 ] && netlist=$(realpath -m "$1")
 cd "$(dirname "$0")/../.."
-netlist=build/signoff/npath4_sky130/netlists/npath4.spice
-[ -s "$netlist" ] || { echo "no extracted netlist: run signoff run signoff/npath4_sky130.toml first" >&2; exit 1; }
-work=build/hand_sizing
+netlist=${netlist:-$PWD/build/signoff/npath4_sky130/netlists/npath4.spice}
+work=${CRF_WORK:-build/hand_sizing}
+[ -s "$netlist" ] || { echo "crf.sh: no netlist $netlist (run signoff run signoff/npath4_sky130.toml first)" >&2; exit 1; }
 mkdir -p "$work"
 
 echo "# written by runs/hand_sizing/crf.sh: rf capacitance in fF at 400 MHz, rf at 0.3 V, lo0 to lo3 at 0 V"
@@ -26,5 +27,11 @@ echo "crf_ff = \$&crf"
 .endc
 .end
 DECK
-    ngspice -b "$work/crf_$process.sp" 2>&1 | tee "$work/crf_$process.log" | awk -v c="$process" '/^crf_ff/ {printf "%-4s %6.1f\n", c, $3}'
+    ngspice -b "$work/crf_$process.sp" >"$work/crf_$process.log" 2>&1 || true
+    value=$(awk '/^crf_ff = / {print $3}' "$work/crf_$process.log")
+    if ! [[ $value =~ ^[0-9.eE+-]+$ ]] || grep -qiE '^error|fatal' "$work/crf_$process.log"; then
+        echo "crf.sh: no capacitance from $work/crf_$process.log" >&2
+        exit 1
+    fi
+    printf '%-4s %6.1f\n' "$process" "$value"
 done

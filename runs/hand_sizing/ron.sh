@@ -2,7 +2,7 @@
 # On-resistance of the npath4 switch (6 x 5 um nfet_01v8) against rf's DC level, at the three corners
 set -euo pipefail
 cd "$(dirname "$0")/../.."
-work=build/hand_sizing
+work=${RON_WORK:-build/hand_sizing}
 mkdir -p "$work"
 
 echo "# written by runs/hand_sizing/ron.sh: R_on in ohm of 6 x 5 um nfet_01v8, L = 0.15 um, gate at the corner's supply"

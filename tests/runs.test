@@ -1,0 +1,65 @@
+# Hand-sizing runs: the rf capacitance and on-resistance scripts
+
+proc script {name args} {
+    global root
+    set status 0
+    if {[catch {exec bash [file join $root runs hand_sizing $name] {*}$args 2>@1} output options]} {
+        set status 1
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    return [list $status $output]
+}
+
+# figure of one corner from the script's table
+proc figure {output corner {column 1}} {
+    foreach line [split $output \n] {
+        if {[lindex $line 0] eq $corner} {
+            return [lindex $line $column]
+        }
+    }
+    return missing
+}
+
+set env(CRF_WORK) [file join [scratch] crf]
+set env(RON_WORK) [file join [scratch] ron]
+
+# a plain 100 fF load must read as 100 fF at every corner
+lassign [script crf.sh [file join $root tests cases crf_known.spice]] status output
+case runs.crf.known_status {set status} 0
+foreach corner {tt ss ff} {
+    case runs.crf.known_$corner {expr {abs([figure $output $corner] - 100.0) < 0.5}} 1
+}
+case runs.crf.missing {lindex [script crf.sh [file join [scratch] no_such.spice]] 0} 1
+case runs.crf.garbled {lindex [script crf.sh [file join $root tests cases crf_garbled.spice]] 0} 1
+
+# on-resistance from the DC slope against the small-signal impedance of an AC run
+lassign [script ron.sh] status output
+case runs.ron.status {set status} 0
+case runs.ron.against_ac {
+    set deck [file join [scratch] ron_ac.sp]
+    spit $deck "* npath4 switch impedance from an AC run
+.lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 27
+vgate gate 0 1.8
+vrf rf 0 dc 0.3 ac 1
+vbank bank 0 0.3
+xswitch bank gate rf 0 sky130_fd_pr__nfet_01v8 L=0.15 W=30 nf=6
+.control
+set num_threads=1
+ac lin 1 1e3 1e3
+let zsw = real(1 / (-i(vrf)))
+echo \"zsw = \$&zsw\"
+.endc
+.end
+"
+    regexp -line {^zsw = (\S+)} [exec ngspice -b $deck 2>@1] -> ac
+    set dc [figure [join [lrange [split $output \n] 1 end] \n] 0.3]
+    expr {abs($dc - $ac) / $ac < 0.02}
+} 1
+case runs.ron.no_kit {
+    set saved $env(PDK_ROOT)
+    set env(PDK_ROOT) [file join [scratch] nokit]
+    set result [lindex [script ron.sh] 0]
+    set env(PDK_ROOT) $saved
+    set result
+} 1
