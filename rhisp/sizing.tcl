@@ -1,8 +1,7 @@
 # Sizing file reader
 #
-# A sizing file is a list of Tcl 'set' commands.  It is evaluated in a safe
-# interpreter, so it can hold comments and arithmetic but cannot reach the
-# file system.
+# A sizing file is a list of Tcl 'set NAME VALUE' commands.  It is read as
+# data and never evaluated, so it can hold comments but no substitutions.
 
 namespace eval ::rhisp::sizing {
     # key  kind  low  high
@@ -29,31 +28,47 @@ proc ::rhisp::sizing::read {path} {
     if {![file isfile $path]} {
         fail $path "no such sizing file"
     }
-    set interp [interp create -safe]
-    try {
-        $interp eval [::read [set channel [open $path]]][close $channel]
-    } on error message {
-        interp delete $interp
-        fail $path "cannot be read: $message"
-    }
+    set channel [open $path]
+    set text [::read $channel]
+    close $channel
 
-    set sizing [dict create]
+    set names [list]
     foreach {key kind low high} $fields {
-        if {![$interp eval [list info exists $key]]} {
-            interp delete $interp
+        lappend names $key
+    }
+    set sizing [dict create]
+    set command ""
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        append command $line \n
+        if {![info complete $command]} {
+            continue
+        }
+        set words [string trim $command]
+        set command ""
+        if {$words eq "" || [string index $words 0] eq "#"} {
+            continue
+        }
+        if {[regexp {[][$\\;]} $words] || ![string is list $words] || [llength $words] != 3 || [lindex $words 0] ne "set"} {
+            fail $path "line $number is not 'set NAME VALUE'"
+        }
+        lassign $words - key value
+        if {$key ni $names} {
+            fail $path "unknown setting '$key'"
+        }
+        if {[dict exists $sizing $key]} {
+            fail $path "'$key' is set twice"
+        }
+        dict set sizing $key $value
+    }
+    if {$command ne ""} {
+        fail $path "cannot be read: the last command is not closed"
+    }
+    foreach key $names {
+        if {![dict exists $sizing $key]} {
             fail $path "'$key' is not set"
         }
-        dict set sizing $key [$interp eval [list set $key]]
-    }
-    set extra [list]
-    foreach name [$interp eval {info vars}] {
-        if {![dict exists $fields $name] && $name ni {tcl_version tcl_patchLevel tcl_platform tcl_interactive env auto_path errorInfo errorCode}} {
-            lappend extra $name
-        }
-    }
-    interp delete $interp
-    if {[llength $extra]} {
-        fail $path "unknown setting '[lindex [lsort $extra] 0]'"
     }
 
     foreach {key kind low high} $fields {

@@ -33,6 +33,16 @@ case tool.nothing_written {file exists $out} 0
 
 set extra [file join [scratch] sizing_extra.tcl]
 spit $extra "$sizing_text\nset finger_wdith 4\n"
+foreach {name line word} {
+    command    {while 1 {}}            {is not}
+    substitute {set fingers [expr 6]}  {is not}
+    twice      {set fingers 6}         twice
+} {
+    set path [file join [scratch] sizing_$name.tcl]
+    spit $path "$sizing_text\n$line\n"
+    case tool.sizing_$name {refused $word netlist sky130 --sizing $path --out -} {1 1 1}
+}
+
 case tool.unknown_setting {refused finger_wdith netlist sky130 --sizing $extra --out -} {1 1 1}
 
 # a setting just past each bound of the reader fails, and the bound itself passes
