@@ -4,14 +4,14 @@ We timed `bash .ci/run` on clean clones of main, with an empty HOME and CI=true,
 
 | run | cores | wall time |
 |---|---|---|
-| whole `.ci/run` | 8 | 29.3 s |
-| whole `.ci/run` | 2 | 30.6 s |
+| whole `.ci/run` | 8 | 26.8 s |
+| whole `.ci/run` | 2 | 27.3 s |
 
 The parts, timed one by one in the clone on 8 cores:
 
 | step | wall time |
 |---|---|
-| tests (`tclsh tests/run.tcl`, 84 cases, of which the ngspice runs of the hand-sizing scripts take most) | 22.7 s |
+| tests (`tclsh tests/run.tcl`, 87 cases, of which the ngspice runs of the hand-sizing scripts take most) | 20.1 s |
 | Magic layout run | 0.3 s |
 | `signoff run signoff/npath4_sky130.toml` | 6.7 s |
 | of which drc (KLayout deck and Magic's rules) | 5 s |
