@@ -47,16 +47,23 @@ proc case {name script expected} {
 }
 
 # run the tool, returning its exit code and the lines of its error output
-proc rhisp {args} {
-    global root
+# run a command, returning its exit code (or crash) and its output
+proc run {args} {
     set status 0
-    if {[catch {exec tclsh [file join $root bin rhisp] {*}$args 2>@1} output options]} {
+    if {[catch {exec {*}$args 2>@1} output options]} {
         set status [lindex [dict get $options -errorcode] end]
         if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
             set status crash
         }
         regsub {\n?child process exited abnormally$} $output {} output
     }
+    return [list $status $output]
+}
+
+# run the tool, returning its exit code, the count of its output lines and the output
+proc rhisp {args} {
+    global root
+    lassign [run tclsh [file join $root bin rhisp] {*}$args] status output
     return [list $status [llength [split [string trim $output] \n]] $output]
 }
 

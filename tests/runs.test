@@ -2,12 +2,7 @@
 
 proc script {name args} {
     global root
-    set status 0
-    if {[catch {exec bash [file join $root runs hand_sizing $name] {*}$args 2>@1} output options]} {
-        set status 1
-        regsub {\n?child process exited abnormally$} $output {} output
-    }
-    return [list $status $output]
+    return [run bash [file join $root runs hand_sizing $name] {*}$args]
 }
 
 # figure of one corner from the script's table
@@ -53,7 +48,7 @@ echo \"zsw = \$&zsw\"
 .end
 "
     regexp -line {^zsw = (\S+)} [exec ngspice -b $deck 2>@1] -> ac
-    set dc [figure [join [lrange [split $output \n] 1 end] \n] 0.3]
+    set dc [figure $output 0.3]
     expr {abs($dc - $ac) / $ac < 0.02}
 } 1
 case runs.ron.no_kit {
