@@ -5,23 +5,28 @@ KITS    := sky130
 RHISP   := bin/rhisp
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all views gen gds test check signoff-% clean
+.PHONY: all views gen gds test check signoff-% response-% clean
 
-all: signoff-$(KIT)
+all: signoff-$(KIT) response-$(KIT)
 
-# rewrite the committed netlist and layout script from the sizing file
+# rewrite the committed netlist, layout script and bench from the sizing file
 views:
 	$(RHISP) netlist $(KIT)
 	$(RHISP) layout $(KIT)
+	$(RHISP) bench $(KIT)
 
 # fresh copies for the sign-off's comparison with the committed ones
-gen: build/$(KIT)/gen/npath4.spice build/$(KIT)/gen/npath4.tcl
+GEN = build/$(KIT)/gen/npath4.spice build/$(KIT)/gen/npath4.tcl build/$(KIT)/gen/response.sp
+gen: $(GEN)
 
 build/%/gen/npath4.spice: views/%/npath4.sizing.tcl rhisp/*.tcl
 	$(RHISP) netlist $* --out $@
 
 build/%/gen/npath4.tcl: views/%/npath4.sizing.tcl rhisp/*.tcl
 	$(RHISP) layout $* --out $@
+
+build/%/gen/response.sp: views/%/npath4.sizing.tcl rhisp/*.tcl
+	$(RHISP) bench $* --out $@
 
 # the layout, from the committed script; a fault's patch to the script rebuilds only this
 gds: build/$(KIT)/npath4.gds
@@ -32,8 +37,15 @@ build/sky130/npath4.gds: layout/sky130/npath4.tcl
 		|| { tail -n 20 build/sky130/magic.log; exit 1; }
 	test -s $@
 
-signoff-%: build/%/npath4.gds build/%/gen/npath4.spice build/%/gen/npath4.tcl
+signoff-%: build/%/npath4.gds build/%/gen/npath4.spice build/%/gen/npath4.tcl build/%/gen/response.sp
 	signoff run signoff/npath4_$*.toml
+
+# the response bench at the typical corner, with all that it prints; rows
+# that are still open make sim exit 1, so only a run with no figures fails
+response-%: build/%/npath4.gds
+	signoff sim signoff/npath4_$*.toml response --corner tt --samples 0 >build/$*/response_tt.log 2>&1; \
+		cat build/$*/response_tt.log
+	grep -q '^response tt: .*loss_db=' build/$*/response_tt.log
 
 test:
 	tclsh tests/run.tcl

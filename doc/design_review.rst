@@ -40,9 +40,11 @@ built yet, the part that will carry the check is named instead.
      - the fault is never caught
      - Three fault entries: open_bank_lvs, open_bank_loss (a listed miss)
        and open_bank_prediction.
-     - open_bank_lvs is in the sky130A configuration and caught by lvs. The
-       other two wait for the response bench and the prediction, and stand
-       in the pending list.
+     - open_bank_lvs and open_bank_loss are in the sky130A configuration.
+       lvs catches the first. The second is a listed miss in the pending
+       list, as expected: the sign-off run measured the loss falling from
+       1.947 to 1.542 dB at tt with bank 0 open. open_bank_prediction waits
+       for the prediction and stands in the pending list.
    * - 4
      - CI does not fit in 60 minutes on 2 cores once rebuilds and extraction
        are counted.
@@ -55,23 +57,30 @@ built yet, the part that will carry the check is named instead.
        the +40 MHz side is about 2 dB worse.
      - misreports a row or doubles the bench cost
      - Both tones in one run, both sides printed, the smaller taken.
-     - Not built yet. The response bench's tests will carry it, with a
-       mismatched path in tests/cases and one separate-run check.
+     - The response bench reads both tones in one run. Its tests run a
+       circuit with bank 0 5 % short (tests/cases) with the tones together
+       and apart, and the sides moved 0.023 and 0.030 dB. At the sign-off's
+       mismatch sample with the least rejection they moved 0.015 and
+       0.006 dB (runs/response/truth.txt).
    * - 6
      - A one-pole fit reads the skewed response 0.37 dB low in loss and 9 %
        off in bandwidth.
      - costs margin on loss and prediction
-     - Fit the model's shape, or a cubic in 1/|H|².
-     - Not built yet. The response bench's fit tests against the
-       time-stepping model will carry it.
+     - Fit a one-pole band-pass over a floor with every parameter free (see
+       case 12 for why not the cubic).
+     - The fit's tests on exact one-pole responses and on ideal-switch
+       runs against the hand relations, and the comparison with a dense
+       tone comb in runs/response/truth.txt. The time-stepping model comes
+       with the prediction.
    * - 7
      - A response with no peak (or_phases, about 30 dB down) must still print
        a loss, or the fault counts as not caught.
      - breaks the flow
      - The bench prints the loss from the nearest tones and nan for bandwidth
        and peak.
-     - Not built yet. A flat-response test of the bench and the or_phases
-       fault will carry it.
+     - Tests of a flat and a falling tone table, and an ideal-switch run
+       with 75 % phases, which reads 31.8 dB of loss with nan for bandwidth
+       and peak. The or_phases fault is not built yet.
    * - 8
      - rejection_mc is out of reach for the same reason as rejection.
      - breaks the release
@@ -109,9 +118,9 @@ held.
      - misreports the bandwidth and predicted_bandwidth rows
      - The fit's width is free (or the cubic in 1/|H|² alone is used). The
        rule stands in the design document under the parts to come.
-     - Not built yet. The response bench's fit test, on a time-stepping
-       circuit with banks 20 % off the model, will carry it. Listed in the
-       pending list.
+     - The fit's width is free. Its tests read a one-pole response 25 %
+       wider as 25 % wider, and an ideal-switch circuit with banks 20 %
+       smaller (6.4 pF) 1.250 times wider than with 8 pF.
    * - 11
      - Dead time taken from the previous switch gate through a sensing
        inverter, the AND gate and the whole driver cannot be near 40 ps. The
@@ -132,3 +141,29 @@ at every corner. The plan gives ff_cold as the hard corner for phase overlap
 because mid-rail lies far above the threshold there. At this DC level that
 reason does not hold as stated, and the response bench at ff_cold with the
 real generator will show how much overlap remains.
+
+Found while building the response bench
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 12
+     - The cubic in 1/|H|² that the plan allows over the bench's eight inner
+       tones (±32 MHz) read the extracted core at ss_hot as 2.31 dB and
+       17.4 MHz, where a dense 2 MHz comb gives 1.91 dB and 15.5 MHz. Away
+       from the peak 1/|H|² flattens toward the floor that the switch
+       resistance sets, and a cubic cannot bend that way.
+     - misreports the loss and bandwidth rows
+     - The fit is a ratio of quadratics in 1/|H|², the magnitude of a
+       one-pole band-pass over a floor with every parameter free. It
+       agrees with the dense comb within 0.001 dB and 0.1 % at the three
+       corners.
+     - runs/response/truth.txt, which prints the bench's fit, the cubic and
+       the dense comb at each corner.

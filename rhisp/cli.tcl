@@ -6,10 +6,14 @@ namespace eval ::rhisp::cli {
 commands:
   netlist KIT   write the SPICE netlist of npath4 (default cells/KIT/npath4.spice)
   layout KIT    write the Magic Tcl layout script of npath4 (default layout/KIT/npath4.tcl)
+  bench KIT     write the response bench of npath4 (default benches/KIT/response.sp)
+  measure KIT   print the response figures from the bench's tone table
+                (default $SIGNOFF_DIR/response.dat)
 
 options:
   --sizing FILE  sizing file (default views/KIT/npath4.sizing.tcl)
   --out FILE     where to write, or - for standard output
+  --data FILE    tone table to measure
   --help         this text
 
 kits: }
@@ -32,17 +36,23 @@ proc ::rhisp::cli::main {root arguments} {
 
 proc ::rhisp::cli::run {root arguments} {
     set arguments [lassign $arguments command kit]
-    if {$command ni {netlist layout}} {
+    if {$command ni {netlist layout bench measure}} {
         error "unknown command '$command' (try rhisp --help)" {} {RHISP USAGE}
     }
     if {$kit eq ""} {
         error "$command needs a kit (try rhisp --help)" {} {RHISP USAGE}
     }
     set views [::rhisp::kits::get $kit views]
-    set options [dict create \
-        --sizing [file join $root views $views npath4.sizing.tcl] \
-        --out [file join $root [expr {$command eq "netlist" ? "cells" : "layout"}] $views \
-            [expr {$command eq "netlist" ? "npath4.spice" : "npath4.tcl"}]]]
+    if {$command eq "measure"} {
+        set options [dict create --data [expr {[info exists ::env(SIGNOFF_DIR)] ?
+            [file join $::env(SIGNOFF_DIR) response.dat] : ""}]]
+    } else {
+        set folder [dict get {netlist cells layout layout bench benches} $command]
+        set name [dict get {netlist npath4.spice layout npath4.tcl bench response.sp} $command]
+        set options [dict create \
+            --sizing [file join $root views $views npath4.sizing.tcl] \
+            --out [file join $root $folder $views $name]]
+    }
     if {[llength $arguments] % 2} {
         error "option '[lindex $arguments end]' needs a value" {} {RHISP USAGE}
     }
@@ -51,6 +61,15 @@ proc ::rhisp::cli::run {root arguments} {
             error "unknown option '$name'" {} {RHISP USAGE}
         }
         dict set options $name $value
+    }
+
+    if {$command eq "measure"} {
+        set data [dict get $options --data]
+        if {$data eq ""} {
+            error "measure needs --data or SIGNOFF_DIR" {} {RHISP USAGE}
+        }
+        puts -nonewline [::rhisp::response::report [::rhisp::response::figures [::rhisp::response::read $data]]]
+        return
     }
 
     set sizing_path [dict get $options --sizing]

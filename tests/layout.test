@@ -23,7 +23,7 @@ case layout.units {regexp -all -line {^rect mimcap } [slurp $fresh]} 72
 
 # the open-bank fault patch still applies to the committed script
 case layout.fault_patch_applies {
-    lindex [run patch -p1 --dry-run -d $root -i [file join $root tests faults open_bank_lvs.patch]] 0
+    lindex [run patch -p1 --dry-run -d $root -i [file join $root tests faults open_bank.patch]] 0
 } 0
 
 case layout.short_unit {

@@ -46,7 +46,6 @@ proc case {name script expected} {
     lappend failed $name
 }
 
-# run the tool, returning its exit code and the lines of its error output
 # run a command, returning its exit code (or crash) and its output
 proc run {args} {
     set status 0

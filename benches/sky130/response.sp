@@ -1,0 +1,70 @@
+* npath4 response on sky130A: written by rhisp bench from views/sky130/npath4.sizing.tcl, do not edit
+.param f_lo=400meg edge=50p gap=40p rf_dc=0.3 amplitude=5m
+.param paths=4 period={1/f_lo} low={(paths - 1)*period/paths + gap - edge}
+
+xdut rf lo0 lo1 lo2 lo3 0 npath4
+
+* phases, all high at t = 0 so that the banks start at rf's DC level
+vlo0 lo0 0 pulse({vdd} 0 {1*period/paths - gap/2 - edge/2} {edge} {edge} {low} {period})
+vlo1 lo1 0 pulse({vdd} 0 {2*period/paths - gap/2 - edge/2} {edge} {edge} {low} {period})
+vlo2 lo2 0 pulse({vdd} 0 {3*period/paths - gap/2 - edge/2} {edge} {edge} {low} {period})
+vlo3 lo3 0 pulse({vdd} 0 {4*period/paths - gap/2 - edge/2} {edge} {edge} {low} {period})
+
+* 500 ohm source at rf's DC level, with 10 tones
+vtone0 src tone0 dc {rf_dc} sin(0 {amplitude} 360meg)
+vtone1 tone0 tone1 sin(0 {amplitude} 368meg)
+vtone2 tone1 tone2 sin(0 {amplitude} 376meg)
+vtone3 tone2 tone3 sin(0 {amplitude} 384meg)
+vtone4 tone3 tone4 sin(0 {amplitude} 392meg)
+vtone5 tone4 tone5 sin(0 {amplitude} 404meg)
+vtone6 tone5 tone6 sin(0 {amplitude} 412meg)
+vtone7 tone6 tone7 sin(0 {amplitude} 420meg)
+vtone8 tone7 tone8 sin(0 {amplitude} 428meg)
+vtone9 tone8 0 sin(0 {amplitude} 440meg)
+rsource src rf 500
+
+.control
+set num_threads=1
+tran 5p 400n 150n
+echo "window 1.5e-07 4e-07 5e-12" > response.dat
+
+* gap from each falling phase to the nearest rising edge of the next, at half the supply
+let half = vecmax(v(lo0))/2
+meas tran fall0 when v(lo0)=$&half fall=1 td=360.312n
+let from1 = fall0 - 1.25n
+meas tran rise1 when v(lo1)=$&half rise=1 td=$&from1
+let gap1 = rise1 - fall0
+meas tran fall1 when v(lo1)=$&half fall=1 td=360.937n
+let from2 = fall1 - 1.25n
+meas tran rise2 when v(lo2)=$&half rise=1 td=$&from2
+let gap2 = rise2 - fall1
+meas tran fall2 when v(lo2)=$&half fall=1 td=361.562n
+let from3 = fall2 - 1.25n
+meas tran rise3 when v(lo3)=$&half rise=1 td=$&from3
+let gap3 = rise3 - fall2
+meas tran fall3 when v(lo3)=$&half fall=1 td=362.187n
+let from0 = fall3 - 1.25n
+meas tran rise0 when v(lo0)=$&half rise=1 td=$&from0
+let gap0 = rise0 - fall3
+echo "gap 0 $&gap0" >> response.dat
+echo "gap 1 $&gap1" >> response.dat
+echo "gap 2 $&gap2" >> response.dat
+echo "gap 3 $&gap3" >> response.dat
+
+* coherent DFT of rf and of the open-circuit source, one point dropped to close the window
+linearize v(rf) v(src)
+let points = length(time)
+let last = points - 2
+let t = time[0,last]
+let node = v(rf)[0,last]
+let open = v(src)[0,last]
+echo "points $&points" >> response.dat
+foreach frequency 360e6 368e6 376e6 384e6 392e6 404e6 412e6 420e6 428e6 440e6
+  let wave_cos = cos(2*pi*$frequency*t)
+  let wave_sin = sin(2*pi*$frequency*t)
+  let node_amplitude = 2*sqrt(mean(node*wave_cos)^2 + mean(node*wave_sin)^2)
+  let open_amplitude = 2*sqrt(mean(open*wave_cos)^2 + mean(open*wave_sin)^2)
+  echo "tone $frequency $&node_amplitude $&open_amplitude" >> response.dat
+end
+.endc
+.end

@@ -1,0 +1,144 @@
+# Response bench of npath4: a 500 ohm source with small tones, bench-driven phases
+
+namespace eval ::rhisp::bench {
+    # Times in seconds, frequencies in hertz
+    variable settings {
+        f_lo       400e6
+        source     500
+        amplitude  5e-3
+        edge       50e-12
+        gap        40e-12
+        settle     150e-9
+        window     250e-9
+        step       5e-12
+        rejection  40e6
+    }
+
+    # Tone offsets from f_LO in MHz, on the 4 MHz grid of the window.  A tone
+    # at f_LO + d leaves a mismatch image at f_LO - d, so no offset has its
+    # negative in the set, except the two rejection tones, which share a run.
+    variable offsets {-40 -32 -24 -16 -8 4 12 20 28 40}
+}
+
+# A value with its SPICE suffix, such as 150n or 400meg
+proc ::rhisp::bench::spice {value} {
+    foreach {scale suffix} {1e9 g 1e6 meg 1e3 k 1.0 "" 1e-3 m 1e-6 u 1e-9 n 1e-12 p 1e-15 f} {
+        if {abs($value) >= $scale * 0.999999} {
+            return [format %.6g%s [expr {$value / $scale}] $suffix]
+        }
+    }
+    return [format %.6g $value]
+}
+
+proc ::rhisp::bench::setting {name} {
+    variable settings
+    return [dict get $settings $name]
+}
+
+# Tone frequencies in Hz, lowest first
+proc ::rhisp::bench::tones {{offsets ""}} {
+    if {$offsets eq ""} {
+        set offsets $::rhisp::bench::offsets
+    }
+    set f_lo [setting f_lo]
+    set tones [list]
+    foreach offset [lsort -real $offsets] {
+        lappend tones [format %.6g [expr {$f_lo + $offset * 1e6}]]
+    }
+    return $tones
+}
+
+# Start of the whole LO period at the beginning of the run's last tenth, where
+# the four gaps are measured
+proc ::rhisp::bench::gap_period {} {
+    set period [expr {1.0 / [setting f_lo]}]
+    set stop [expr {[setting settle] + [setting window]}]
+    return [expr {floor(0.9 * $stop / $period) * $period}]
+}
+
+proc ::rhisp::bench::emit {kit sizing source {offsets ""}} {
+    set facts [::rhisp::kits::get $kit]
+    set paths [dict get $sizing paths]
+    set f_lo [setting f_lo]
+    set period [expr {1.0 / $f_lo}]
+    set settle [setting settle]
+    set stop [expr {$settle + [setting window]}]
+    set step [setting step]
+    set tones [tones $offsets]
+    set lo [list]
+    for {set path 0} {$path < $paths} {incr path} {
+        lappend lo lo$path
+    }
+
+    # The window must hold whole periods of f_LO and of every tone
+    foreach frequency [list $f_lo {*}$tones] {
+        set cycles [expr {$frequency * [setting window]}]
+        if {abs($cycles - round($cycles)) > 1e-6} {
+            error "$frequency Hz does not lie on the window's grid" {} {RHISP INPUT}
+        }
+    }
+
+    set out [list]
+    lappend out "* npath4 response on [dict get $facts pdk]: written by rhisp bench from $source, do not edit"
+    lappend out [format ".param f_lo=%s edge=%s gap=%s rf_dc=%s amplitude=%s" [spice $f_lo] \
+        [spice [setting edge]] [spice [setting gap]] [dict get $sizing rf_dc] [spice [setting amplitude]]]
+    lappend out ".param paths=$paths period={1/f_lo} low={(paths - 1)*period/paths + gap - edge}"
+    lappend out ""
+    lappend out "xdut rf [join $lo] 0 npath4"
+    lappend out ""
+    lappend out "* phases, all high at t = 0 so that the banks start at rf's DC level"
+    for {set path 0} {$path < $paths} {incr path} {
+        lappend out [format "vlo%d lo%d 0 pulse({vdd} 0 {%d*period/paths - gap/2 - edge/2} {edge} {edge} {low} {period})" \
+            $path $path [expr {$path + 1}]]
+    }
+    lappend out ""
+    lappend out "* [setting source] ohm source at rf's DC level, with [llength $tones] tones"
+    set node src
+    foreach frequency $tones index [::rhisp::layout::range [llength $tones]] {
+        set next [expr {$index == [llength $tones] - 1 ? "0" : "tone$index"}]
+        set dc [expr {$index == 0 ? " dc {rf_dc}" : ""}]
+        lappend out "vtone$index $node $next$dc sin(0 {amplitude} [spice $frequency])"
+        set node $next
+    }
+    lappend out "rsource src rf [setting source]"
+    lappend out ""
+    lappend out ".control"
+    lappend out "set num_threads=1"
+    lappend out "tran [spice $step] [spice $stop] [spice $settle]"
+    lappend out "echo \"window [format %g $settle] [format %g $stop] [format %g $step]\" > response.dat"
+    lappend out ""
+    lappend out "* gap from each falling phase to the nearest rising edge of the next, at half the supply"
+    lappend out "let half = vecmax(v(lo0))/2"
+    set start [gap_period]
+    for {set path 1} {$path <= $paths} {incr path} {
+        set previous [expr {$path - 1}]
+        set next [expr {$path % $paths}]
+        set from [spice [expr {$start + ($path - 0.5) * $period / $paths}]]
+        lappend out "meas tran fall$previous when v(lo$previous)=\$&half fall=1 td=$from"
+        lappend out "let from$next = fall$previous - [spice [expr {$period / 2}]]"
+        lappend out "meas tran rise$next when v(lo$next)=\$&half rise=1 td=\$&from$next"
+        lappend out "let gap$next = rise$next - fall$previous"
+    }
+    foreach path [::rhisp::layout::range $paths] {
+        lappend out "echo \"gap $path \$&gap$path\" >> response.dat"
+    }
+    lappend out ""
+    lappend out "* coherent DFT of rf and of the open-circuit source, one point dropped to close the window"
+    lappend out "linearize v(rf) v(src)"
+    lappend out "let points = length(time)"
+    lappend out "let last = points - 2"
+    lappend out "let t = time\[0,last\]"
+    lappend out "let node = v(rf)\[0,last\]"
+    lappend out "let open = v(src)\[0,last\]"
+    lappend out "echo \"points \$&points\" >> response.dat"
+    lappend out "foreach frequency [lmap frequency $tones {format %ge6 [expr {$frequency / 1e6}]}]"
+    lappend out "  let wave_cos = cos(2*pi*\$frequency*t)"
+    lappend out "  let wave_sin = sin(2*pi*\$frequency*t)"
+    lappend out "  let node_amplitude = 2*sqrt(mean(node*wave_cos)^2 + mean(node*wave_sin)^2)"
+    lappend out "  let open_amplitude = 2*sqrt(mean(open*wave_cos)^2 + mean(open*wave_sin)^2)"
+    lappend out "  echo \"tone \$frequency \$&node_amplitude \$&open_amplitude\" >> response.dat"
+    lappend out "end"
+    lappend out ".endc"
+    lappend out ".end"
+    return [join $out \n]\n
+}

@@ -1,0 +1,373 @@
+# Figures of the response bench, from the tone table that its deck writes
+#
+# The table gives each tone's amplitude at rf and at the open-circuit source.
+# Loss, bandwidth and peak come from a least-squares fit over the tones inside
+# the rejection offset, whose width is free, so it follows the circuit, and
+# which can lean with the skewed response.  The two rejection tones are read
+# as they stand.
+
+namespace eval ::rhisp::response {
+    # Source amplitude read back from the DFT, relative to the bench's
+    variable coherence 0.01
+}
+
+proc ::rhisp::response::fail {path message} {
+    error "$path: $message" {} {RHISP INPUT}
+}
+
+proc ::rhisp::response::number {path number text} {
+    if {![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $text]} {
+        fail $path "line $number: '$text' is not a number"
+    }
+    return [expr {double($text)}]
+}
+
+# Tone table -> dict with gaps (seconds, by path) and gains (offset in MHz and
+# gain in dB, lowest offset first).  Every expected tone must be there once.
+proc ::rhisp::response::read {path {offsets ""}} {
+    variable coherence
+    if {![file isfile $path]} {
+        fail $path "no tone table (the deck did not finish)"
+    }
+    set channel [open $path]
+    set text [::read $channel]
+    close $channel
+
+    set f_lo [::rhisp::bench::setting f_lo]
+    set expected [::rhisp::bench::tones $offsets]
+    set window ""
+    set points ""
+    set gaps [dict create]
+    set amplitudes [dict create]
+    set number 0
+    foreach line [split [string trimright $text \n] \n] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [lindex $words 0]/[llength $words] {
+            window/4 {
+                if {$window ne ""} {fail $path "line $number: a second window"}
+                foreach word [lrange $words 1 end] {
+                    lappend window [number $path $number $word]
+                }
+            }
+            points/2 {
+                if {$points ne ""} {fail $path "line $number: a second point count"}
+                set points [number $path $number [lindex $words 1]]
+            }
+            gap/3 {
+                set index [lindex $words 1]
+                if {![string is digit -strict $index] || [dict exists $gaps $index]} {
+                    fail $path "line $number: gap '$index' is not a new path number"
+                }
+                dict set gaps $index [number $path $number [lindex $words 2]]
+            }
+            tone/4 {
+                lassign [lrange $words 1 end] frequency node open
+                set frequency [format %.6g [number $path $number $frequency]]
+                if {$frequency ni $expected || [dict exists $amplitudes $frequency]} {
+                    fail $path "line $number: tone $frequency Hz is not expected here"
+                }
+                dict set amplitudes $frequency [list [number $path $number $node] [number $path $number $open]]
+            }
+            default {
+                fail $path "line $number is not understood: '$line'"
+            }
+        }
+    }
+
+    # The window must be the bench's and whole
+    set bench [list [::rhisp::bench::setting settle] \
+        [expr {[::rhisp::bench::setting settle] + [::rhisp::bench::setting window]}] \
+        [::rhisp::bench::setting step]]
+    if {$window eq ""} {
+        fail $path "no window line"
+    }
+    foreach value $window want $bench {
+        if {abs($value - $want) > 1e-6 * $want} {
+            fail $path "window [join $window] is not the bench's [join $bench]"
+        }
+    }
+    set want [expr {round(([lindex $bench 1] - [lindex $bench 0]) / [lindex $bench 2]) + 1}]
+    if {$points eq "" || $points != $want} {
+        fail $path "the window holds [expr {$points eq "" ? "no" : int($points)}] points, not $want: the run was cut short"
+    }
+    foreach index [::rhisp::layout::range 4] {
+        if {![dict exists $gaps $index]} {
+            fail $path "no gap for path $index"
+        }
+    }
+    if {[dict size $gaps] != 4} {
+        fail $path "gaps for [dict size $gaps] paths, not 4"
+    }
+
+    set gains [list]
+    set amplitude [::rhisp::bench::setting amplitude]
+    foreach frequency $expected {
+        if {![dict exists $amplitudes $frequency]} {
+            fail $path "tone $frequency Hz is missing"
+        }
+        lassign [dict get $amplitudes $frequency] node open
+        if {abs($open / $amplitude - 1.0) > $coherence} {
+            fail $path "the source reads $open V at $frequency Hz, not $amplitude V: the window is not coherent"
+        }
+        if {$node <= 0.0} {
+            fail $path "tone $frequency Hz has no amplitude at rf"
+        }
+        lappend gains [expr {round(($frequency - $f_lo) / 1e4) / 100.0}] [expr {20.0 * log10($node / $open)}]
+    }
+    return [dict create gaps [lmap index [lsort -integer [dict keys $gaps]] {dict get $gaps $index}] gains $gains]
+}
+
+# Least squares for 1/|H|^2 = (p0 + p1 x + p2 x^2) / (1 + q1 x + q2 x^2),
+# with x the offset in units of 10 MHz.  This is the magnitude of a one-pole
+# band-pass over a floor, with centre, width, gain, floor and lean all free.
+# Multiplied out it is linear in the five coefficients, and each residual is
+# taken relative to its point.  Returns p0 p1 p2 q1 q2, or "" when the tones
+# cannot decide them (a flat response).
+proc ::rhisp::response::fit {gains} {
+    set size 5
+    set matrix [lrepeat $size [lrepeat $size 0.0]]
+    set vector [lrepeat $size 0.0]
+    foreach {offset gain} $gains {
+        set x [expr {$offset / 10.0}]
+        set value [expr {pow(10.0, -$gain / 10.0)}]
+        set weight [expr {1.0 / ($value * $value)}]
+        set terms [list 1.0 $x [expr {$x * $x}] [expr {-$x * $value}] [expr {-$x * $x * $value}]]
+        foreach row [::rhisp::layout::range $size] {
+            set term [lindex $terms $row]
+            lset vector $row [expr {[lindex $vector $row] + $weight * $term * $value}]
+            foreach column [::rhisp::layout::range $size] {
+                lset matrix $row $column [expr {[lindex $matrix $row $column] + $weight * $term * [lindex $terms $column]}]
+            }
+        }
+    }
+    return [solve $matrix $vector]
+}
+
+# Gaussian elimination with partial pivoting; "" for a singular system
+proc ::rhisp::response::solve {matrix vector} {
+    set size [llength $vector]
+    set largest 0.0
+    foreach row $matrix {
+        foreach value $row {
+            set largest [expr {max($largest, abs($value))}]
+        }
+    }
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row $column} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {abs([lindex $matrix $pivot $column]) <= 1e-12 * $largest} {
+            return ""
+        }
+        if {$pivot != $column} {
+            set swap [lindex $matrix $pivot]
+            lset matrix $pivot [lindex $matrix $column]
+            lset matrix $column $swap
+            set swap [lindex $vector $pivot]
+            lset vector $pivot [lindex $vector $column]
+            lset vector $column $swap
+        }
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
+            for {set k $column} {$k < $size} {incr k} {
+                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $column $k]}]
+            }
+            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $column]}]
+        }
+    }
+    set result [lrepeat $size 0.0]
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $vector $row]
+        for {set k [expr {$row + 1}]} {$k < $size} {incr k} {
+            set sum [expr {$sum - [lindex $matrix $row $k] * [lindex $result $k]}]
+        }
+        lset result $row [expr {$sum / [lindex $matrix $row $row]}]
+    }
+    return $result
+}
+
+# 1/|H|^2 of the fit at x, or "" where its denominator is not positive
+proc ::rhisp::response::shape {coefficients x} {
+    lassign $coefficients p0 p1 p2 q1 q2
+    set denominator [expr {1.0 + $x * ($q1 + $x * $q2)}]
+    if {$denominator <= 0.0} {
+        return ""
+    }
+    return [expr {($p0 + $x * ($p1 + $x * $p2)) / $denominator}]
+}
+
+# Samples of the fit across low..high, or "" if it has a pole or goes
+# negative there
+proc ::rhisp::response::samples {coefficients low high count} {
+    set values [list]
+    for {set step 0} {$step <= $count} {incr step} {
+        set value [shape $coefficients [expr {$low + ($high - $low) * $step / double($count)}]]
+        if {$value eq "" || $value <= 0.0} {
+            return ""
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+# Where the fit has its lowest 1/|H|^2 inside low..high, or "" if it has none
+# there.  A lowest point at an end of the span is no peak.
+proc ::rhisp::response::minimum {coefficients low high} {
+    set count 4000
+    set values [samples $coefficients $low $high $count]
+    if {$values eq ""} {
+        return ""
+    }
+    set best 0
+    foreach value $values index [::rhisp::layout::range [llength $values]] {
+        if {$value < [lindex $values $best]} {
+            set best $index
+        }
+    }
+    if {$best == 0 || $best == $count} {
+        return ""
+    }
+
+    # Golden-section search between the neighbouring samples
+    set step [expr {($high - $low) / double($count)}]
+    set a [expr {$low + ($best - 1) * $step}]
+    set b [expr {$low + ($best + 1) * $step}]
+    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    for {set i 0} {$i < 60} {incr i} {
+        set c [expr {$b - $ratio * ($b - $a)}]
+        set d [expr {$a + $ratio * ($b - $a)}]
+        if {[shape $coefficients $c] < [shape $coefficients $d]} {
+            set b $d
+        } else {
+            set a $c
+        }
+    }
+    return [expr {($a + $b) / 2.0}]
+}
+
+# Where the fit first climbs to target going from start towards stop, or ""
+# if it does not get there.  A fine scan finds the first crossing and
+# bisection places it.
+proc ::rhisp::response::crossing {coefficients start stop target} {
+    set steps 2000
+    set previous $start
+    for {set step 1} {$step <= $steps} {incr step} {
+        set x [expr {$start + ($stop - $start) * $step / double($steps)}]
+        if {[shape $coefficients $x] >= $target} {
+            set low $previous
+            set high $x
+            for {set i 0} {$i < 60} {incr i} {
+                set middle [expr {($low + $high) / 2.0}]
+                if {[shape $coefficients $middle] >= $target} {
+                    set high $middle
+                } else {
+                    set low $middle
+                }
+            }
+            return [expr {($low + $high) / 2.0}]
+        }
+        set previous $x
+    }
+    return ""
+}
+
+# Gain in dB at offset zero from the nearest tone on each side, straight
+# line between them
+proc ::rhisp::response::nearest {gains} {
+    set below ""
+    set above ""
+    foreach {offset gain} $gains {
+        if {$offset < 0} {
+            set below [list $offset $gain]
+        } elseif {$above eq ""} {
+            set above [list $offset $gain]
+        }
+    }
+    if {$below eq "" || $above eq ""} {
+        error "no tone on one side of f_LO" {} {RHISP INPUT}
+    }
+    lassign $below x0 g0
+    lassign $above x1 g1
+    return [expr {$g0 + ($g1 - $g0) * (0.0 - $x0) / ($x1 - $x0)}]
+}
+
+# dict of figures, with nan where the response has no peak
+proc ::rhisp::response::figures {data} {
+    set rejection [expr {[::rhisp::bench::setting rejection] / 1e6}]
+    set f_lo [::rhisp::bench::setting f_lo]
+    set band [list]
+    set sides [dict create]
+    foreach {offset gain} [dict get $data gains] {
+        if {abs($offset) < $rejection - 1e-9} {
+            lappend band $offset $gain
+        } elseif {abs(abs($offset) - $rejection) < 1e-9} {
+            dict set sides [expr {$offset > 0 ? "plus" : "minus"}] $gain
+        }
+    }
+
+    # A peak is a lowest point of the fit with both -3 dB edges inside the
+    # span of the tones; without one the loss comes from the nearest tones.
+    set bandwidth nan
+    set peak nan
+    set residual nan
+    set at_lo [nearest $band]
+    set coefficients [fit $band]
+    set low [expr {[lindex $band 0] / 10.0}]
+    set high [expr {[lindex $band end-1] / 10.0}]
+    set centre ""
+    if {$coefficients ne ""} {
+        set centre [minimum $coefficients $low $high]
+    }
+    if {$centre ne ""} {
+        set target [expr {[shape $coefficients $centre] * pow(10.0, 0.3)}]
+        set lower [crossing $coefficients $centre $low $target]
+        set upper [crossing $coefficients $centre $high $target]
+        if {$lower ne "" && $upper ne ""} {
+            set bandwidth [expr {10.0 * ($upper - $lower)}]
+            set peak [expr {100.0 * $centre * 10e6 / $f_lo}]
+            set at_lo [expr {-10.0 * log10([shape $coefficients 0.0])}]
+            set residual 0.0
+            foreach {offset gain} $band {
+                set error [expr {abs(-10.0 * log10([shape $coefficients [expr {$offset / 10.0}]]) - $gain)}]
+                set residual [expr {max($residual, $error)}]
+            }
+        }
+    }
+    # A side is missing only where the caller asked for a tone set without it
+    foreach side {plus minus} {
+        set $side nan
+        if {[dict exists $sides $side]} {
+            set $side [expr {$at_lo - [dict get $sides $side]}]
+        }
+    }
+    set smaller nan
+    if {$plus ne "nan" && $minus ne "nan"} {
+        set smaller [expr {min($plus, $minus)}]
+    }
+    return [dict create \
+        loss_db [expr {-$at_lo}] \
+        bw_mhz $bandwidth \
+        peak_offset_pct $peak \
+        rejection_db $smaller \
+        rejection_p40_db $plus \
+        rejection_m40_db $minus \
+        fit_residual_db $residual \
+        gap_ps [expr {1e12 * [tcl::mathfunc::min {*}[dict get $data gaps]]}]]
+}
+
+# Lines "name = number" for signoff
+proc ::rhisp::response::report {figures} {
+    set lines [list]
+    dict for {name value} $figures {
+        if {$value eq "nan"} {
+            lappend lines "$name = nan"
+        } else {
+            lappend lines [format "%s = %.4f" $name $value]
+        }
+    }
+    return [join $lines \n]\n
+}

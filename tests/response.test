@@ -1,0 +1,254 @@
+# Response bench: the emitted deck, the tone-table reader, the fit and the ideal-switch cases
+
+set offsets $::rhisp::bench::offsets
+set amplitude [::rhisp::bench::setting amplitude]
+
+# One-pole band-pass over a floor, H = floor + top / (1 + j (x - centre) / half),
+# offsets in MHz: its gain in dB, its loss at f_LO, -3 dB width and peak offset
+proc pole_gain {floor top centre half offset} {
+    set u [expr {($offset - $centre) / double($half)}]
+    set power [expr {(pow($floor + $top, 2) + pow($floor * $u, 2)) / (1.0 + $u * $u)}]
+    return [expr {10.0 * log10($power)}]
+}
+
+proc pole_width {floor top half} {
+    set k [expr {pow(10.0, 0.3)}]
+    set peak [expr {pow($floor + $top, 2)}]
+    return [expr {2.0 * $half * sqrt($peak * ($k - 1.0) / ($peak - $k * $floor * $floor))}]
+}
+
+# A tone table as the deck writes it, with gains from script (offset in MHz
+# in the variable offset); changes is a dict of line kinds to replace
+proc tone_table {name script {changes {}}} {
+    global offsets amplitude
+    set lines [list "window 1.5e-07 4e-07 5e-12"]
+    set gaps [expr {[dict exists $changes gaps] ? [dict get $changes gaps] : {4E-11 4E-11 4E-11 4E-11}}]
+    foreach gap $gaps index {0 1 2 3} {
+        lappend lines "gap $index $gap"
+    }
+    lappend lines "points [expr {[dict exists $changes points] ? [dict get $changes points] : 50001}]"
+    set open [expr {[dict exists $changes open] ? [dict get $changes open] : $amplitude}]
+    foreach offset $offsets {
+        set gain [apply [list offset $script] $offset]
+        lappend lines [format "tone %de6 %.9g %.9g" [expr {400 + $offset}] \
+            [expr {$amplitude * pow(10.0, $gain / 20.0)}] $open]
+    }
+    set path [file join [scratch] $name.dat]
+    spit $path [join $lines \n]\n
+    return $path
+}
+
+proc measured {path {offsets ""}} {
+    ::rhisp::response::figures [::rhisp::response::read $path $offsets]
+}
+
+proc near {value want tolerance} {
+    expr {abs($value - $want) <= $tolerance}
+}
+
+# the fit reads a one-pole band-pass over a floor exactly
+set pole {pole_gain 0.08 0.72 1.6 9.0 $offset}
+set figures [measured [tone_table pole $pole]]
+case response.fit.loss {near [dict get $figures loss_db] [expr {-[pole_gain 0.08 0.72 1.6 9.0 0]}] 0.001} 1
+case response.fit.width {near [dict get $figures bw_mhz] [pole_width 0.08 0.72 9.0] 0.01} 1
+case response.fit.peak {near [dict get $figures peak_offset_pct] 0.4 0.001} 1
+case response.fit.peak_below {
+    near [dict get [measured [tone_table pole_below {pole_gain 0.08 0.72 -1.6 9.0 $offset}]] peak_offset_pct] -0.4 0.001
+} 1
+
+# its width is free: banks 20 % smaller read 25 % wider
+case response.fit.free_width {
+    set wide [dict get [measured [tone_table pole_wide {pole_gain 0.08 0.72 1.6 11.25 $offset}]] bw_mhz]
+    near [expr {$wide / [dict get $figures bw_mhz]}] 1.25 0.001
+} 1
+
+# rejection is the smaller side, in both orders
+foreach {name plus minus worse} {plus_worse -14.0 -16.0 p40 minus_worse -16.0 -14.0 m40} {
+    set path [tone_table $name "expr {\$offset == 40 ? $plus : \$offset == -40 ? $minus : \[$pole\]}"]
+    case response.rejection.$name {
+        set figures [measured $path]
+        list [expr {[dict get $figures rejection_db] == [dict get $figures rejection_$worse\_db]}] \
+            [near [dict get $figures rejection_p40_db] [expr {-[dict get $figures loss_db] - $plus}] 1e-6]
+    } {1 1}
+}
+
+# the gap is the least of the four, wherever it stands
+foreach {name gaps least} {
+    first  {3.5E-11 4E-11 5E-11 4.5E-11} 35
+    last   {5E-11 4.5E-11 4E-11 3.5E-11} 35
+    middle {4E-11 -1E-11 5E-11 4.5E-11} -10
+} {
+    case response.gap.$name {near [dict get [measured [tone_table gap_$name $pole [list gaps $gaps]]] gap_ps] $least 1e-6} 1
+}
+
+# a flat response has no peak, and the loss comes from the nearest tones
+case response.flat {
+    set figures [measured [tone_table flat {expr {-30.0}}]]
+    list [dict get $figures bw_mhz] [dict get $figures peak_offset_pct] [near [dict get $figures loss_db] 30.0 1e-6]
+} {nan nan 1}
+case response.falling {
+    set figures [measured [tone_table falling {expr {-20.0 - 0.1 * $offset}}]]
+    list [dict get $figures bw_mhz] [dict get $figures peak_offset_pct]
+} {nan nan}
+
+# an edge just inside the tones' span is read, and just past it is not
+set span [tcl::mathfunc::max {*}[lmap offset $offsets {expr {abs($offset) < 40 ? $offset : -99}}]]
+foreach {name reach expected} {inside -0.1 1 outside 0.1 0} {
+    case response.edge_$name {
+        set half [expr {2.0 * ($span - 14.0 + $reach) / [pole_width 0.08 0.72 1.0]}]
+        set width [dict get [measured [tone_table edge_$name "pole_gain 0.08 0.72 14.0 $half \$offset"]] bw_mhz]
+        expr {$width ne "nan"}
+    } $expected
+}
+
+# the source read back must be the bench's within 1 %
+foreach {name scale expected} {coherent 1.0099 ok incoherent 1.0101 fails} {
+    case response.source_$name {
+        set path [tone_table source_$name $pole [list open [expr {$amplitude * $scale}]]]
+        expr {[catch {measured $path}] ? "fails" : "ok"}
+    } $expected
+}
+
+# missing and garbled tables fail
+proc refused_table {path {offsets ""}} {
+    if {[catch {measured $path $offsets} message]} {
+        return [string match "$path: *" $message]
+    }
+    return "read"
+}
+set good [slurp [tone_table good $pole]]
+foreach {name text} [list \
+    truncated      [join [lrange [split [string trimright $good \n] \n] 0 end-1] \n] \
+    short_window   [string map {"points 50001" "points 50000"} $good] \
+    no_points      [regsub {points [^\n]*\n} $good ""] \
+    garbled        [regsub -line {^(tone 404e6) \S+} $good {\1 1.2.3}] \
+    unknown_line   "$good\nfrequency 400e6\n" \
+    repeated_tone  "$good[lindex [split $good \n] end-1]\n" \
+    stray_tone     [string map {"tone 404e6" "tone 401e6"} $good] \
+    empty_gap      [regsub -line {^gap 2 .*$} $good {gap 2 }] \
+    no_gap         [regsub {gap 3 [^\n]*\n} $good ""] \
+    other_window   [string map {"window 1.5e-07" "window 1e-07"} $good] \
+    two_windows    "window 1.5e-07 4e-07 5e-12\n$good" \
+    silent_node    [regsub -line {^(tone 412e6) \S+} $good {\1 0}] \
+] {
+    set path [file join [scratch] table_$name.dat]
+    spit $path $text
+    case response.refused.$name {refused_table $path} 1
+}
+case response.refused.missing {refused_table [file join [scratch] no_such.dat]} 1
+
+# the command line
+set table [tone_table command $pole]
+case response.command.lines {lrange [rhisp measure sky130 --data $table] 0 1} {0 8}
+case response.command.nokit {lindex [rhisp measure nokit --data $table] 0} 2
+case response.command.missing {lrange [rhisp measure sky130 --data [file join [scratch] no_such.dat]] 0 1} {1 1}
+case response.command.signoff_dir {
+    set saved [array get env SIGNOFF_DIR]
+    file copy -force $table [file join [scratch] response.dat]
+    set env(SIGNOFF_DIR) [scratch]
+    set result [lrange [rhisp measure sky130] 0 1]
+    unset env(SIGNOFF_DIR)
+    array set env $saved
+    set result
+} {0 8}
+case response.command.no_data {
+    set saved [array get env SIGNOFF_DIR]
+    unset -nocomplain env(SIGNOFF_DIR)
+    set result [lindex [rhisp measure sky130] 0]
+    array set env $saved
+    set result
+} 2
+
+# the emitted bench
+set committed [file join $root benches sky130 response.sp]
+set fresh [file join [scratch] response.sp]
+rhisp bench sky130 --out $fresh
+case bench.committed_is_current {expr {[slurp $committed] eq [slurp $fresh]}} 1
+case bench.first_line {string match "* npath4 response on sky130A: written by rhisp bench*" [lindex [split [slurp $fresh] \n] 0]} 1
+case bench.nokit {lindex [rhisp bench nokit --out -] 0} 2
+case bench.one_thread {regexp -line {^set num_threads=1$} [slurp $fresh]} 1
+
+# no tone has its mismatch image in the set, but for the rejection pair
+case bench.images {
+    set clashes [list]
+    foreach offset $offsets {
+        if {-$offset in $offsets && abs($offset) != 40} {
+            lappend clashes $offset
+        }
+    }
+    set clashes
+} {}
+case bench.off_grid {
+    set sizing [::rhisp::sizing::read [file join $root views sky130 npath4.sizing.tcl]]
+    catch {::rhisp::bench::emit sky130 $sizing test {-40 -8 5 40}} message
+    string match "*does not lie on the window's grid" $message
+} 1
+
+# the ideal-switch cases against the hand relations, from one run of the study script
+set env(RESPONSE_WORK) [file join [scratch] response]
+lassign [run tclsh [file join $root runs response ideal.tcl]] status output
+case response.ideal.status {set status} 0
+set rows [dict create]
+foreach line [split $output \n] {
+    if {[llength $line] == 10 && [lindex $line 0] ne "case" && [string index $line 0] ne "#"} {
+        dict set rows [lindex $line 0] [dict create {*}[concat {*}[lmap key \
+            {loss hand_loss bw hand_bw peak rejection plus minus gap} value [lrange $line 1 end] {list $key $value}]]]
+    }
+}
+proc row {name key} {
+    global rows
+    if {![dict exists $rows $name $key]} {
+        return missing
+    }
+    return [dict get $rows $name $key]
+}
+
+# Loss within 0.05 dB and width within 2 % of the hand relations.  That is
+# a seventh of the 0.34 dB that the dead time alone moves the loss and under
+# half the 5 % that a 5 % bank error moves the width, and the runs land a
+# tenth of the way inside it.
+case response.ideal.quarter_loss {near [row quarter loss] [row quarter hand_loss] 0.05} 1
+case response.ideal.quarter_width {near [expr {[row quarter bw] / [row quarter hand_bw]}] 1.0 0.02} 1
+case response.ideal.dead_time_loss {near [row dead_time loss] [row dead_time hand_loss] 0.05} 1
+case response.ideal.small_banks_width {near [expr {[row small_banks bw] / [row small_banks hand_bw]}] 1.0 0.02} 1
+case response.ideal.free_width {near [expr {[row small_banks bw] / [row quarter bw]}] 1.25 0.02} 1
+case response.ideal.gap {near [row quarter gap] 40.0 1.0} 1
+
+# The two sides straddle the one-pole figure 10 log10(1 + (80/BW)^2) at the
+# measured width.  Their mean sits 0.25 dB above it, where a reading off by a
+# factor of 2 would be 6 dB away.
+case response.ideal.rejection_hand {
+    set mean [expr {([row quarter plus] + [row quarter minus]) / 2.0}]
+    near $mean [expr {10.0 * log10(1.0 + pow(80.0 / [row quarter bw], 2))}] 0.5
+} 1
+
+# ideal switches lean up, so +40 MHz is worse; 2 pF on the node pulls the
+# peak down and -40 MHz becomes worse
+case response.ideal.plus_worse {
+    list [expr {[row quarter plus] < [row quarter minus]}] [expr {[row quarter rejection] == [row quarter plus]}]
+} {1 1}
+case response.ideal.minus_worse {
+    list [expr {[row node_2pf minus] < [row node_2pf plus]}] [expr {[row node_2pf rejection] == [row node_2pf minus]}]
+} {1 1}
+
+# 75 % phases, as OR gates would make them, leave no peak and the run stands
+case response.ideal.overlap {
+    list [row overlap_75 bw] [row overlap_75 peak] [expr {[row overlap_75 loss] > 25}] [expr {[row overlap_75 gap] < 0}]
+} {nan nan 1 1}
+
+# with one bank 5 % short, the rejection tones read alike together and apart
+case response.ideal.separate_plus {near [row mismatch plus] [row mismatch_plus plus] 0.1} 1
+case response.ideal.separate_minus {near [row mismatch minus] [row mismatch_minus minus] 0.1} 1
+
+# a run cut short or a vector missing leaves a table that fails
+source [file join $root runs response ideal.tcl]
+set work [file join [scratch] response]
+set parameters "switch_threshold=0.18 bank_c=8p node_c=0"
+case response.deck.cut_short {
+    catch {::ideal::run $work cut_short npath4_ideal.spice $parameters "" {"tran 5p 400n 150n" "tran 5p 390n 150n"}} message
+    string match "*not 50001: the run was cut short" $message
+} 1
+case response.deck.missing_vector {
+    catch {::ideal::run $work missing_vector npath4_ideal.spice $parameters "" {"linearize v(rf) v(src)" "linearize v(rf_gone) v(src)"}} message
+    string match "*response.dat: *" $message
+} 1

@@ -2,7 +2,7 @@
 
 npath4 is a 4-path filter that shunts a 500 Ω node. Four NMOS switches connect the node `rf` to four capacitor banks, one at a time, each for a quarter of the LO period. Seen from the node, the banks hold the window averages of the signal at f_LO, so the node keeps the in-band signal and the banks short everything else. The result is a band-pass response centred on f_LO = 400 MHz whose width is set by the source resistance and the bank capacitance, not by any inductor.
 
-This document covers the core: switches and banks. The 25% phase generator comes later, so the four switch gates are ports for now.
+This document covers the core (switches and banks) and the response bench that measures it. The 25% phase generator comes later, so the four switch gates are ports for now and the bench drives them.
 
 | port | direction | function |
 |---|---|---|
@@ -85,10 +85,60 @@ The four switches sit side by side under their collector bars, inside a p+ guard
 | wiring capacitance at rf | 30.7 fF, of which 26 fF couples to the banks | the same run's extracted netlist |
 | rf capacitance, every switch off | 106 fF (tt), 114 fF (ss, 125 °C), 99 fF (ff, -40 °C) | runs/hand_sizing/crf.sh on that netlist |
 
-So the rf node carries about 100 fF, mostly the switches' own junctions. By the plan's figure of about 0.6 dB for each 100 fF, the loss at ff_cold should come to about 2.4 dB before the phase edges are counted, inside the 3 dB row but with less margin than the ideal figure suggests. The banks also see about 350 fF each of wiring to vss, about 4 % of the bank, which lowers the bandwidth slightly.
+So the rf node carries about 100 fF, mostly the switches' own junctions. By the plan's figure of about 0.6 dB for each 100 fF, the loss at ff_cold would come to about 2.4 dB with exact 25 % phases. The response bench measures 1.98 dB there, because its phases leave a gap between switches (see below). The banks also see about 350 fF each of wiring to vss, about 4 % of the bank, which lowers the bandwidth slightly.
+
+## Response bench
+
+Every row of the specification except area is read from one bench, `benches/sky130/response.sp`, which `rhisp bench` writes from the sizing file. It drives rf from a 500 Ω source at rf's DC level and drives the four switch gates from pulse sources, in place of the LO generator that comes later. signoff runs it on the extracted core at the three corners and over the 30 mismatch samples.
+
+| element | setting |
+|---|---|
+| source | 500 Ω to rf, 0.3 V DC plus ten tones of 5 mV each |
+| tones | f_LO − 40, −32, −24, −16, −8, +4, +12, +20, +28 and +40 MHz |
+| phases | 0 V to the corner's supply, 400 MHz, 50 ps edges, 40 ps from each falling phase to the next rising one at half the supply |
+| transient | 400 ns in 5 ps steps; the first 150 ns settle, the last 250 ns are measured |
+
+The 250 ns window holds 100 LO periods and puts every tone on its 4 MHz grid, so a DFT at each tone frequency reads it without leakage. The control script takes the DFT of rf and of the open-circuit source at every tone, drops the window's last sample so that it closes on whole periods, and writes a tone table into its run folder. The bench's post script, `rhisp measure`, reads that table and prints the figures. It refuses a table whose window, point count, tones or gaps are not the bench's, or whose source does not read back within 1 % of 5 mV, so a run that was cut short or lost a vector fails instead of printing a figure.
+
+When the paths differ, a tone at f_LO + d leaves an image at f_LO − d. No offset in the set therefore has its negative in the set, except the two rejection tones, which share one run as the plan asks. All four phases start high, so the DC operating point charges every bank to rf's level, and 150 ns is about 7 time constants of the banks at ss_hot. The bench's 40 ps gap at mid-rail becomes about 49 ps at the switch threshold of 1.06 V, because the falling gate crosses the threshold earlier and the rising one later.
+
+| figure | read as |
+|---|---|
+| loss_db | −20·log10\|H\| at f_LO from the fit, with H the rf tone over the open-circuit source tone |
+| bw_mhz | distance between the fit's −3 dB points |
+| peak_offset_pct | the fit's highest point minus f_LO, in % of f_LO |
+| rejection_p40_db, rejection_m40_db | the fit's gain at f_LO minus the gain of the tone at f_LO + 40 MHz, or − 40 MHz |
+| rejection_db | the smaller of the two |
+| gap_ps | the least of the four gaps between adjacent phases at half the supply, in one LO period near the end of the run |
+| fit_residual_db | the largest miss of the fit at a tone |
+
+The fit runs over the eight tones inside ±40 MHz and has the form
+
+    1/|H|² = (p0 + p1·x + p2·x²) / (1 + q1·x + q2·x²)
+
+with x the offset from f_LO. This is the magnitude of a one-pole band-pass over a floor, with its centre, width, gain, floor and lean all free. Multiplied out, it is linear in the five coefficients, and we solve it by least squares with each residual taken relative to its point. Because the width is free, a change in the banks shows in the bandwidth (design review case 10).
+
+We first planned a cubic in 1/|H|². On the extracted core it read the loss at ss_hot 0.40 dB high and the width 12 % wide, because 1/|H|² flattens away from the peak toward the floor that the switch resistance sets, and a cubic cannot follow that over ±32 MHz. The fitted form agrees with a dense 2 MHz comb within 0.001 dB of loss and 0.1 % of width at all three corners (runs/response/truth.txt).
+
+A response with no peak, such as the flat one that OR-gate phases give, must not void the run. Where the fit has no lowest point with both −3 dB points inside the span of the tones, `bw_mhz` and `peak_offset_pct` print nan and the loss is read on a straight line in dB between the nearest tone on each side of f_LO. signoff counts a nan as no value, so those rows fail and the others are still judged.
+
+### Measured response
+
+From `signoff run signoff/npath4_sky130.toml` on the extracted core with bench phases:
+
+| corner | loss (dB) | bandwidth (MHz) | peak (%) | rejection at +40 / −40 MHz (dB) |
+|---|---|---|---|---|
+| tt | 1.947 | 17.69 | −0.040 | 12.14 / 13.46 |
+| ss_hot | 1.910 | 15.53 | −0.056 | 12.69 / 13.47 |
+| ff_cold | 1.978 | 20.21 | −0.020 | 11.26 / 12.97 |
+| 30 samples at tt | 1.946 to 1.949 | 17.69 to 17.70 | −0.040 | 12.14 to 12.15 / 13.46 to 13.47 |
+
+The loss, bandwidth and peak rows hold at every corner and sample, and both rejection rows stay out of reach, with the +40 MHz side the smaller everywhere. The bandwidth lies 0.2 to 1.3 MHz below the hand figures of the table above, because the gap between phases and the banks' wiring capacitance both narrow it.
+
+The loss is lower than the 2.4 dB estimate because the bench's gap leaves the node to the source for about 8 % of each period. With ideal switches, the same gap lowers the loss from 1.82 to 1.48 dB (runs/response/ideal.txt). Part of today's margin therefore belongs to the bench phases, and the LO generator's own gap will decide how much of it stays. Over the 30 samples the loss moves by 0.003 dB and the rejection by 0.01 dB.
 
 ## Parts to come
 
 The LO generator will make the dead time between adjacent phases from a delay difference in each phase's own path (turn-on slower than turn-off), sized at ff_cold, where overlap costs loss. It will not take it from feedback through the neighbour's driver. runs/interlock shows why: the interlock with the previous switch gate gave gaps of 152 ps at ff_cold to 308 ps at ss_hot, so that all four switches were off together for a quarter to a half of the period. The gap must be simulated at all three corners before the generator is laid out.
 
-The response bench will measure the bandwidth with a fit whose width is free, such as the cubic in 1/|H|², and not with the model's shape held at the model's width. Its test uses a time-stepping circuit whose banks differ by 20 % from the model's, and the reported bandwidth must follow the circuit.
+The model's prediction, when it comes, must not replace the bench's fit with the model's shape held at the model's width. The fit keeps its free width, and its tests keep a circuit whose banks are 20 % smaller than the others'.

@@ -1,0 +1,58 @@
+# Response bench: accuracy and run time
+
+These runs check the response bench of npath4 (doc/design.md, "Response bench") against hand relations, against a dense tone comb and against its own settings. Two scripts make them.
+
+| script | writes | needs |
+|---|---|---|
+| `tclsh runs/response/ideal.tcl > runs/response/ideal.txt` | the bench on npath4 with ideal switches (tests/cases), about 4 s | nothing else |
+| `tclsh runs/response/truth.tcl > runs/response/truth.txt` | the bench, a dense comb and changed settings on the extracted core, about 3 minutes | a finished `signoff run signoff/npath4_sky130.toml` |
+
+Each ngspice run has its own folder under build/response/, one thread, and the compatibility modes (hs and a) in which signoff runs ngspice. The tests run ideal.tcl and hold its figures to the limits given below.
+
+## Ideal switches against the hand relations
+
+The case `tests/cases/npath4_ideal.spice` has 1 Ω switches and ideal 8 pF banks. With the switch threshold at a tenth of the supply, the bench's 40 ps gap at mid-rail closes at the switches, so each bank sees an exact quarter of the period. The hand relations for that case are the 1.82 dB harmonic loss, corrected for 1 Ω of switch, and the bandwidth 1/(π·4·(R_s + R_sw)·C). With the threshold at mid-rail the switches see the whole gap. Each window is then 585 ps, a duty d = 0.234, and the node follows the source between windows, so the gain is 4d·sinc²(πd) + 1 − 4d, or 1.48 dB of loss.
+
+| case | loss (dB) | hand (dB) | bandwidth (MHz) | hand (MHz) | rejection +40 / −40 (dB) |
+|---|---|---|---|---|---|
+| exact quarters, 8 pF | 1.8195 | 1.8201 | 19.801 | 19.855 | 11.41 / 13.86 |
+| 40 ps gap at the switches | 1.4787 | 1.4794 | 18.642 | | 11.70 / 13.58 |
+| exact quarters, 6.4 pF | 1.8189 | 1.8201 | 24.746 | 24.818 | 9.61 / 12.06 |
+| exact quarters, 2 pF on rf | 11.333 | | 45.39 | | 5.94 / 4.28 |
+| 75 % phases | 31.80 | | nan | | 0.70 / −0.82 |
+
+The tests allow 0.05 dB on the loss and 2 % on the width. The dead time alone moves the loss by 0.34 dB and a 5 % bank error moves the width by 5 %, so both are caught, and the runs land within 0.002 dB and 0.3 %. Banks 20 % smaller read 1.250 times wider, so the fit's width follows the circuit. Ideal switches lean the response up, so the +40 MHz side is the worse. 2 pF on rf pulls the peak 2.6 % down, and the −40 MHz side becomes the worse. The mean of the two sides at 8 pF, 12.63 dB, lies 0.25 dB above the one-pole figure 10·log10(1 + (80/BW)²) at the measured width. The 75 % phases that OR gates would make leave a flat response 31.8 dB down, read with no peak, and the run stands.
+
+With bank 0 5 % short (`tests/cases/npath4_mismatch.spice`), the +40 MHz side reads 11.326 dB with both rejection tones in the run and 11.303 dB with the −40 MHz tone left out. The −40 MHz side reads 13.718 and 13.748 dB. The tests allow 0.1 dB between the two.
+
+## Extracted core: the fit against a dense comb
+
+truth.tcl runs the bench as signed off, then two combs of 20 tones on a 2 MHz grid over a 1 µs window, 2 mV each. The combs are image-free like the bench's tones, and together they cover every even offset from −40 to +40 MHz. The dense curve is a cubic interpolation through the four nearest comb tones, which depends on no global form. The table also gives the cubic in 1/|H|² that the plan allowed, fitted to the same eight tones as the bench.
+
+| corner | bench fit (dB, MHz, %) | dense comb | cubic |
+|---|---|---|---|
+| tt | 1.9473, 17.693, −0.040 | 1.9475, 17.696, −0.040 | 2.0661, 18.322, −0.019 |
+| ss_hot | 1.9101, 15.530, −0.056 | 1.9110, 15.532, −0.057 | 2.3145, 17.390, +0.003 |
+| ff_cold | 1.9780, 20.214, −0.020 | 1.9778, 20.215, −0.021 | 1.9771, 20.206, −0.019 |
+
+The bench's fit lies within 0.001 dB, 0.02 % of width and 0.001 % of peak of the comb. The cubic misses by up to 0.40 dB and 12 % at ss_hot, where the switch resistance is highest and the floor it sets bends 1/|H|² the most (design review case 12).
+
+## The bench's own settings
+
+At tt, one setting changed at a time, against the bench as it stands:
+
+| change | largest change of a tone's gain (dB) | run time (s) |
+|---|---|---|
+| step 2.5 ps | 0.0010 | 17.2 |
+| step 10 ps | 0.025 | 5.2 |
+| step 20 ps | 0.035 | 3.4 |
+| settle 300 ns | 0.0008 | 11.9 |
+| amplitude 2.5 mV | 0.0009 | 8.7 |
+
+Of the steps tried, 5 ps is the coarsest that keeps every tone within 0.001 dB of a run at half the step. Coarser steps save time but cost 0.025 dB or more. Settling for 150 ns is enough, and 5 mV tones are small enough that halving them changes nothing that matters.
+
+At the mismatch sample with the least rejection (sample 24 at tt), the +40 MHz side reads 12.139 dB with both rejection tones in the run and 12.154 dB apart, and the −40 MHz side 13.468 and 13.474 dB.
+
+## Run time
+
+One response run on the extracted core takes 8.9 s at tt, 8.9 s at ss_hot and 9.3 s at ff_cold on one thread (truth.tcl, run alone), against the plan's target of 25 s. Extraction with `parasitics = "c"` and the 5 ps step set it. The CI time of the whole job is in runs/ci_budget.md.
