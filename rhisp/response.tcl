@@ -313,7 +313,6 @@ proc ::rhisp::response::figures {data} {
     # span of the tones; without one the loss comes from the nearest tones.
     set bandwidth nan
     set peak nan
-    set residual nan
     set at_lo [nearest $band]
     set coefficients [fit $band]
     set low [expr {[lindex $band 0] / 10.0}]
@@ -330,13 +329,9 @@ proc ::rhisp::response::figures {data} {
             set bandwidth [expr {10.0 * ($upper - $lower)}]
             set peak [expr {100.0 * $centre * 10e6 / $f_lo}]
             set at_lo [expr {-10.0 * log10([shape $coefficients 0.0])}]
-            set residual 0.0
-            foreach {offset gain} $band {
-                set error [expr {abs(-10.0 * log10([shape $coefficients [expr {$offset / 10.0}]]) - $gain)}]
-                set residual [expr {max($residual, $error)}]
-            }
         }
     }
+
     # A side is missing only where the caller asked for a tone set without it
     foreach side {plus minus} {
         set $side nan
@@ -355,7 +350,6 @@ proc ::rhisp::response::figures {data} {
         rejection_db $smaller \
         rejection_p40_db $plus \
         rejection_m40_db $minus \
-        fit_residual_db $residual \
         gap_ps [expr {1e12 * [tcl::mathfunc::min {*}[dict get $data gaps]]}]]
 }
 

@@ -109,6 +109,15 @@ foreach {name scale expected} {coherent 1.0099 ok incoherent 1.0101 fails} {
     } $expected
 }
 
+# the window must be the bench's to a part in a million
+foreach {name start expected} {window_inside 1.5000001e-07 ok window_outside 1.500002e-07 fails} {
+    case response.$name {
+        set path [file join [scratch] $name.dat]
+        spit $path [string map [list "window 1.5e-07" "window $start"] [slurp [tone_table $name $pole]]]
+        expr {[catch {measured $path}] ? "fails" : "ok"}
+    } $expected
+}
+
 # missing and garbled tables fail
 proc refused_table {path {offsets ""}} {
     if {[catch {measured $path $offsets} message]} {
@@ -139,7 +148,7 @@ case response.refused.missing {refused_table [file join [scratch] no_such.dat]} 
 
 # the command line
 set table [tone_table command $pole]
-case response.command.lines {lrange [rhisp measure sky130 --data $table] 0 1} {0 8}
+case response.command.lines {lrange [rhisp measure sky130 --data $table] 0 1} {0 7}
 case response.command.nokit {lindex [rhisp measure nokit --data $table] 0} 2
 case response.command.missing {lrange [rhisp measure sky130 --data [file join [scratch] no_such.dat]] 0 1} {1 1}
 case response.command.signoff_dir {
@@ -150,7 +159,7 @@ case response.command.signoff_dir {
     unset env(SIGNOFF_DIR)
     array set env $saved
     set result
-} {0 8}
+} {0 7}
 case response.command.no_data {
     set saved [array get env SIGNOFF_DIR]
     unset -nocomplain env(SIGNOFF_DIR)

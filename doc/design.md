@@ -110,7 +110,6 @@ When the paths differ, a tone at f_LO + d leaves an image at f_LO − d. No offs
 | rejection_p40_db, rejection_m40_db | the fit's gain at f_LO minus the gain of the tone at f_LO + 40 MHz, or − 40 MHz |
 | rejection_db | the smaller of the two |
 | gap_ps | the least of the four gaps between adjacent phases at half the supply, in one LO period near the end of the run |
-| fit_residual_db | the largest miss of the fit at a tone |
 
 The fit runs over the eight tones inside ±40 MHz and has the form
 

@@ -1,20 +1,19 @@
-# CI time of the npath4 core on sky130A
+# CI time of npath4 on sky130A
 
-We timed `bash .ci/run` on clean clones of main, with an empty HOME and CI=true, on a machine with 8 cores, once with all cores and once held to two cores with `taskset -c 0,1`. Nothing had to be installed, because the machine already carried every tool.
+We timed `bash .ci/run` on a clean clone of main beside shared/, with an empty HOME and CI=true, held to two cores with `taskset -c 0,1`. Nothing had to be installed, because the machine already carried every tool. The job now holds the core and its response bench.
 
 | run | cores | wall time |
 |---|---|---|
-| whole `.ci/run` | 8 | 26.8 s |
-| whole `.ci/run` | 2 | 27.3 s |
+| whole `.ci/run` | 2 | 215 s |
 
-The parts, timed one by one in the clone on 8 cores:
+The parts, from the same run, with the tests timed once more on their own:
 
 | step | wall time |
 |---|---|
-| tests (`tclsh tests/run.tcl`, 87 cases, of which the ngspice runs of the hand-sizing scripts take most) | 20.1 s |
-| Magic layout run | 0.3 s |
-| `signoff run signoff/npath4_sky130.toml` | 6.7 s |
-| of which drc (KLayout deck and Magic's rules) | 5 s |
-| of which lvs, pex and the open_bank_lvs fault | 4 s |
+| tests (`tclsh tests/run.tcl`, 142 cases), of which ngspice runs of the hand-sizing scripts and the ideal-switch response cases take most | 36 s |
+| Magic layout run and the tool's fresh views | under 1 s |
+| `signoff run`: drc, lvs, pex and rebuilt | 9 s |
+| `signoff run`: spec, 33 response runs (three corners and 30 samples) | 152 s |
+| `signoff run`: faults, open_bank_lvs and open_bank_loss (3 response runs) with their rebuilds and extraction | 29 s |
 
-The plan budgets 4 core-minutes for characterisation, sizing and layout and 5 for DRC, LVS and extraction on each kit, so the core uses a small part of both. The time will come from the response bench, which is not built yet: 33 runs at the 25 s target would add about 14 core-minutes on each kit.
+One response run on the extracted core takes about 9 s on one thread (runs/response/README.md), against the 25 s that the plan set as a target, so the 33 runs cost about 5 core-minutes against the plan's 14. The plan's budget of about 101 core-minutes for two kits had 51 minutes of wall time on two cores. With today's figures the sky130A part takes under 4 minutes, and the items still to come (LO generator, prediction, blocker bench, the ihp-sg13g2 port and three more faults) have the rest.
