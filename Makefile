@@ -16,8 +16,7 @@ views:
 	$(RHISP) bench $(KIT)
 
 # fresh copies for the sign-off's comparison with the committed ones
-GEN = build/$(KIT)/gen/npath4.spice build/$(KIT)/gen/npath4.tcl build/$(KIT)/gen/response.sp
-gen: $(GEN)
+gen: build/$(KIT)/gen/npath4.spice build/$(KIT)/gen/npath4.tcl build/$(KIT)/gen/response.sp
 
 build/%/gen/npath4.spice: views/%/npath4.sizing.tcl rhisp/*.tcl
 	$(RHISP) netlist $* --out $@
