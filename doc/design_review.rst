@@ -167,3 +167,76 @@ Found while building the response bench
        corners.
      - runs/response/truth.txt, which prints the bench's fit, the cubic and
        the dense comb at each corner.
+
+Review of the response bench's fit
+----------------------------------
+
+The fit of case 12 replaced the one that the plan names, so it went to a
+review of its own, given only the specification, the plan and the
+measurement as described. The review ran after the bench was built. It
+computed exact responses of ideal-switch filters and ran the bench on them
+in ngspice, then held each printed figure against a dense reference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 13
+     - With 20 Ω switches, 3 pF banks and 0.3 pF on rf, the upper −3 dB
+       point lies at +28.4 MHz, just past the tones. The bench then
+       dropped the fit and read the loss on the straight line between the
+       nearest tones, 3.126 dB against a true 2.962 dB, and printed no peak
+       although the fit had it at −0.30 %.
+     - fails the loss and peak rows where they hold
+     - A fit with a peak gives the loss and the peak even where an edge
+       lies past the tones. Only the bandwidth prints nan.
+     - The ideal-switch case wide_band (2.961 dB, −0.30 %, bandwidth nan)
+       and the test of an edge just past the span.
+   * - 14
+     - Nothing held the fit to its tones. With 250 Ω switches, 18 pF
+       banks and 1 pF on rf the response is no longer one resonance, and
+       the bench read 17.8 MHz against a true 13.1 MHz, missing a tone by
+       0.10 dB. Two humps or a flat top were misread by several dB the same
+       way.
+     - misreads the bandwidth and loss rows
+     - The fit is refused where it misses a tone by more than 0.02 dB, and
+       the loss, bandwidth, peak and rejection then print nan. The
+       extracted core misses by 0.003 dB at most. The bench prints the miss
+       as fit_error_db.
+     - Tests just inside and just past 0.02 dB, and the ideal-switch case
+       high_switch_r.
+   * - 15
+     - With one bank nearly open, the two rejection tones that share a run
+       leak into each other's image bins, and rejection_db read 2.75 dB
+       below the true figure (4.80 against 7.55 dB on the worse side).
+     - misreports rejection under gross path mismatch
+     - None. The shared run is the plan's choice, and on the core the sides
+       move by 0.03 dB or less when the tones are run apart. The open-bank
+       faults aimed at rejection are caught either way.
+     - The separate-run checks with a bank 5 % short and at the worst
+       mismatch sample (runs/response/README.md).
+   * - 16
+     - On a flat response 30 dB down with 0.01 dB of scatter on the tones,
+       1 run in 20,000 read a peak 1.7 MHz wide between two tones and 4 dB
+       above every one of them.
+     - none on today's rows, which fail anyway
+     - A fitted peak may stand at most 3 dB above the highest tone.
+     - Tests of a peak 2.9 and 3.1 dB above its neighbouring tones.
+   * - 17
+     - A notch 2 MHz wide at f_LO falls in the 12 MHz gap between the −8
+       and +4 MHz tones, and no fit over these tones sees it.
+     - none for the core, which has no such notch
+     - None. A tone at f_LO would share its bin with the clock
+       feedthrough, so the gap stays.
+     - Not covered.
+
+The review also found that the guard against a singular fit fires only on a
+table that is flat to about 10⁻⁶ dB, and that the weights make the residuals
+relative only where the fit's denominator stays near one, as it does on the
+core. Neither changes a figure, and the fit's weighting is described as it
+is.

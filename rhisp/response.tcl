@@ -9,6 +9,13 @@
 namespace eval ::rhisp::response {
     # Source amplitude read back from the DFT, relative to the bench's
     variable coherence 0.01
+
+    # Largest miss of the fit at a tone, in dB, for the fit to stand.  The
+    # extracted core stays under 0.003 dB at every corner and sample.
+    variable fit_limit 0.02
+
+    # Largest rise of the fitted peak over the highest tone, in dB
+    variable peak_limit 3.0
 }
 
 proc ::rhisp::response::fail {path message} {
@@ -121,8 +128,9 @@ proc ::rhisp::response::read {path {offsets ""}} {
 # Least squares for 1/|H|^2 = (p0 + p1 x + p2 x^2) / (1 + q1 x + q2 x^2),
 # with x the offset in units of 10 MHz.  This is the magnitude of a one-pole
 # band-pass over a floor, with centre, width, gain, floor and lean all free.
-# Multiplied out it is linear in the five coefficients, and each residual is
-# taken relative to its point.  Returns p0 p1 p2 q1 q2, or "" when the tones
+# Multiplied out it is linear in the five coefficients.  Each equation is
+# weighted by 1/|H|^2 at its tone, so the residuals are relative to their
+# points where the denominator stays near one, as it does on the core.  Returns p0 p1 p2 q1 q2, or "" when the tones
 # cannot decide them (a flat response).
 proc ::rhisp::response::fit {gains} {
     set size 5
@@ -309,33 +317,69 @@ proc ::rhisp::response::figures {data} {
         }
     }
 
-    # A peak is a lowest point of the fit with both -3 dB edges inside the
-    # span of the tones; without one the loss comes from the nearest tones.
-    set bandwidth nan
-    set peak nan
-    set at_lo [nearest $band]
-    set coefficients [fit $band]
+    # The fit stands where it is positive across the span of the tones and
+    # misses none of them by more than fit_limit.  Its lowest point inside the
+    # span is the peak, unless it rises more than peak_limit over the highest
+    # tone, which no tone would then support.  The bandwidth also needs both
+    # -3 dB points inside the span.
+    variable fit_limit
+    variable peak_limit
     set low [expr {[lindex $band 0] / 10.0}]
     set high [expr {[lindex $band end-1] / 10.0}]
-    set centre ""
+    set error nan
+    set state flat
+    set coefficients [fit $band]
     if {$coefficients ne ""} {
-        set centre [minimum $coefficients $low $high]
+        set state refused
+        if {[samples $coefficients $low $high 4000] ne ""} {
+            set error 0.0
+            foreach {offset gain} $band {
+                set miss [expr {abs(-10.0 * log10([shape $coefficients [expr {$offset / 10.0}]]) - $gain)}]
+                set error [expr {max($error, $miss)}]
+            }
+            if {$error <= $fit_limit} {
+                set state flat
+                set centre [minimum $coefficients $low $high]
+                if {$centre ne ""} {
+                    set state peak
+                    set top [expr {-10.0 * log10([shape $coefficients $centre])}]
+                    set highest [tcl::mathfunc::max {*}[lmap {offset gain} $band {set gain}]]
+                    if {$top - $highest > $peak_limit} {
+                        set state refused
+                    }
+                }
+            }
+        }
     }
-    if {$centre ne ""} {
-        set target [expr {[shape $coefficients $centre] * pow(10.0, 0.3)}]
-        set lower [crossing $coefficients $centre $low $target]
-        set upper [crossing $coefficients $centre $high $target]
-        if {$lower ne "" && $upper ne ""} {
-            set bandwidth [expr {10.0 * ($upper - $lower)}]
+
+    # A response with no peak, or one the fit cannot decide, takes its loss
+    # from a straight line between the nearest tones.  A refused fit leaves
+    # the loss unknown.
+    set bandwidth nan
+    set peak nan
+    switch -- $state {
+        flat {
+            set at_lo [nearest $band]
+        }
+        refused {
+            set at_lo nan
+        }
+        peak {
             set peak [expr {100.0 * $centre * 10e6 / $f_lo}]
             set at_lo [expr {-10.0 * log10([shape $coefficients 0.0])}]
+            set target [expr {[shape $coefficients $centre] * pow(10.0, 0.3)}]
+            set lower [crossing $coefficients $centre $low $target]
+            set upper [crossing $coefficients $centre $high $target]
+            if {$lower ne "" && $upper ne ""} {
+                set bandwidth [expr {10.0 * ($upper - $lower)}]
+            }
         }
     }
 
     # A side is missing only where the caller asked for a tone set without it
     foreach side {plus minus} {
         set $side nan
-        if {[dict exists $sides $side]} {
+        if {[dict exists $sides $side] && $at_lo ne "nan"} {
             set $side [expr {$at_lo - [dict get $sides $side]}]
         }
     }
@@ -344,12 +388,13 @@ proc ::rhisp::response::figures {data} {
         set smaller [expr {min($plus, $minus)}]
     }
     return [dict create \
-        loss_db [expr {-$at_lo}] \
+        loss_db [expr {$at_lo eq "nan" ? "nan" : -$at_lo}] \
         bw_mhz $bandwidth \
         peak_offset_pct $peak \
         rejection_db $smaller \
         rejection_p40_db $plus \
         rejection_m40_db $minus \
+        fit_error_db $error \
         gap_ps [expr {1e12 * [tcl::mathfunc::min {*}[dict get $data gaps]]}]]
 }
 

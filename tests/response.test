@@ -91,14 +91,41 @@ case response.falling {
     list [dict get $figures bw_mhz] [dict get $figures peak_offset_pct]
 } {nan nan}
 
-# an edge just inside the tones' span is read, and just past it is not
+# an edge just inside the tones' span is read, and just past it is not,
+# while the peak and the loss still come from the fit
 set span [tcl::mathfunc::max {*}[lmap offset $offsets {expr {abs($offset) < 40 ? $offset : -99}}]]
 foreach {name reach expected} {inside -0.1 1 outside 0.1 0} {
+    set half [expr {2.0 * ($span - 14.0 + $reach) / [pole_width 0.08 0.72 1.0]}]
+    set figures [measured [tone_table edge_$name "pole_gain 0.08 0.72 14.0 $half \$offset"]]
     case response.edge_$name {
-        set half [expr {2.0 * ($span - 14.0 + $reach) / [pole_width 0.08 0.72 1.0]}]
-        set width [dict get [measured [tone_table edge_$name "pole_gain 0.08 0.72 14.0 $half \$offset"]] bw_mhz]
-        expr {$width ne "nan"}
-    } $expected
+        list [expr {[dict get $figures bw_mhz] ne "nan"}] \
+            [near [dict get $figures peak_offset_pct] 3.5 0.001] \
+            [near [dict get $figures loss_db] [expr {-[pole_gain 0.08 0.72 14.0 $half 0]}] 0.001]
+    } [list $expected 1 1]
+}
+
+# the fit stands while it misses no tone by more than 0.02 dB; one tone is
+# moved until the fit's largest miss lies just inside and just past that
+set moved {expr {[pole_gain 0.08 0.72 1.6 9.0 $offset] + ($offset == 12 ? $shift : 0.0)}}
+set trial [dict get [measured [tone_table fit_trial [string map {$shift 0.05} $moved]]] fit_error_db]
+case response.fit.exact_error {expr {[dict get [measured [tone_table pole_error $pole]] fit_error_db] < 1e-4}} 1
+foreach {name error expected} {fit_inside 0.0199 1 fit_outside 0.0201 0} {
+    case response.$name {
+        set shift [expr {0.05 * $error / $trial}]
+        set figures [measured [tone_table $name [string map [list \$shift $shift] $moved]]]
+        list [near [dict get $figures fit_error_db] $error 0.0002] [expr {[dict get $figures bw_mhz] ne "nan"}] \
+            [expr {[dict get $figures loss_db] ne "nan"}]
+    } [list 1 $expected $expected]
+}
+
+# a fitted peak may stand at most 3 dB above the highest tone: a narrow
+# one-pole between the -8 and +4 MHz tones, 2.9 and 3.1 dB above both
+foreach {name rise expected} {peak_supported 2.9 1 peak_unsupported 3.1 0} {
+    case response.$name {
+        set half [expr {6.0 / sqrt(pow(10.0, $rise / 10.0) - 1.0)}]
+        set figures [measured [tone_table $name "pole_gain 0.0 0.8 -2.0 $half \$offset"]]
+        list [expr {[dict get $figures peak_offset_pct] ne "nan"}] [expr {[dict get $figures loss_db] ne "nan"}]
+    } [list $expected $expected]
 }
 
 # the source read back must be the bench's within 1 %
@@ -148,7 +175,7 @@ case response.refused.missing {refused_table [file join [scratch] no_such.dat]} 
 
 # the command line
 set table [tone_table command $pole]
-case response.command.lines {lrange [rhisp measure sky130 --data $table] 0 1} {0 7}
+case response.command.lines {lrange [rhisp measure sky130 --data $table] 0 1} {0 8}
 case response.command.nokit {lindex [rhisp measure nokit --data $table] 0} 2
 case response.command.missing {lrange [rhisp measure sky130 --data [file join [scratch] no_such.dat]] 0 1} {1 1}
 case response.command.signoff_dir {
@@ -159,7 +186,7 @@ case response.command.signoff_dir {
     unset env(SIGNOFF_DIR)
     array set env $saved
     set result
-} {0 7}
+} {0 8}
 case response.command.no_data {
     set saved [array get env SIGNOFF_DIR]
     unset -nocomplain env(SIGNOFF_DIR)
@@ -244,6 +271,14 @@ case response.ideal.minus_worse {
 case response.ideal.overlap {
     list [row overlap_75 bw] [row overlap_75 peak] [expr {[row overlap_75 loss] > 25}] [expr {[row overlap_75 gap] < 0}]
 } {nan nan 1 1}
+
+# 3 pF banks put the upper edge past the tones, so only the bandwidth is
+# lost; 250 ohm switches with 1 pF on the node bend the response away from
+# one resonance, and the refused fit leaves the loss unknown
+case response.ideal.wide_band {
+    list [row wide_band bw] [expr {[row wide_band peak] ne "nan"}] [expr {[row wide_band loss] ne "nan"}]
+} {nan 1 1}
+case response.ideal.high_switch_r {list [row high_switch_r bw] [row high_switch_r loss]} {nan nan}
 
 # with one bank 5 % short, the rejection tones read alike together and apart
 case response.ideal.separate_plus {near [row mismatch plus] [row mismatch_plus plus] 0.1} 1

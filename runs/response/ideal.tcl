@@ -26,7 +26,7 @@ proc ::ideal::run {work name case parameters {offsets ""} {edits {}}} {
     close $channel
     set channel [open [file join $folder run.sp] w]
     puts $channel "* npath4 response, ideal case $name"
-    puts $channel ".param vdd=$vdd $parameters"
+    puts $channel ".param vdd=$vdd switch_r=1 $parameters"
     puts $channel ".include [file normalize [file join $root tests cases $case]]"
     puts -nonewline $channel $body
     close $channel
@@ -34,7 +34,7 @@ proc ::ideal::run {work name case parameters {offsets ""} {edits {}}} {
     return [::rhisp::response::figures [::rhisp::response::read [file join $folder response.dat] $offsets]]
 }
 
-# Hand relations with R_s = 500 ohm and the switch resistance: the loss of
+# Hand relations with R_s = 500 ohm and the 1 ohm switch: the loss of
 # windows of duty d that leave the node to the source in between, and the
 # bandwidth 1/(pi N R C)
 proc ::ideal::hand_loss {duty} {
@@ -76,7 +76,9 @@ proc ::ideal::cases {} {
         overlap_75    npath4_ideal.spice    "switch_threshold=[expr {$vdd / 2}] bank_c=8p node_c=0" "" $overlap - - \
         mismatch      npath4_mismatch.spice "switch_threshold=$closed bank_c=8p node_c=0" "" {} - - \
         mismatch_plus npath4_mismatch.spice "switch_threshold=$closed bank_c=8p node_c=0" $no_minus {} - - \
-        mismatch_minus npath4_mismatch.spice "switch_threshold=$closed bank_c=8p node_c=0" $no_plus {} - -]
+        mismatch_minus npath4_mismatch.spice "switch_threshold=$closed bank_c=8p node_c=0" $no_plus {} - - \
+        wide_band     npath4_ideal.spice    "switch_threshold=[expr {$vdd / 2}] switch_r=20 bank_c=3p node_c=0.3p" "" {} - - \
+        high_switch_r npath4_ideal.spice    "switch_threshold=[expr {$vdd / 2}] switch_r=250 bank_c=18p node_c=1p" "" {} - -]
 }
 
 proc ::ideal::value {value format} {
@@ -88,7 +90,7 @@ proc ::ideal::value {value format} {
 
 # The table, one line a case
 proc ::ideal::table {work} {
-    set lines [list "# written by runs/response/ideal.tcl: the response bench on ideal switches (1 ohm) against the hand relations"]
+    set lines [list "# written by runs/response/ideal.tcl: the response bench on ideal switches against the hand relations"]
     lappend lines [format "%-15s %8s %8s %8s %8s %8s %8s %8s %8s %8s" case loss_db hand_db bw_mhz hand_mhz \
         peak_pct rej_db rej_p40 rej_m40 gap_ps]
     foreach {name case parameters offsets edits hand_loss hand_bandwidth} [cases] {

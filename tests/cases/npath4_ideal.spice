@@ -1,5 +1,5 @@
 * npath4 with ideal switches and banks, for the response bench's own tests
-* The deck that includes it sets switch_threshold (V), bank_c and node_c (F).
+* The deck that includes it sets switch_threshold (V), switch_r (ohm), bank_c and node_c (F).
 .subckt npath4 rf lo0 lo1 lo2 lo3 vss
 s0 rf bank0 lo0 vss ideal_switch
 s1 rf bank1 lo1 vss ideal_switch
@@ -12,4 +12,4 @@ c3 bank3 vss {bank_c}
 cnode rf vss {node_c}
 .ends npath4
 
-.model ideal_switch sw vt={switch_threshold} vh=0 ron=1 roff=1e12
+.model ideal_switch sw vt={switch_threshold} vh=0 ron={switch_r} roff=1e12

@@ -11,7 +11,7 @@ Each ngspice run has its own folder under build/response/, one thread, and the c
 
 ## Ideal switches against the hand relations
 
-The case `tests/cases/npath4_ideal.spice` has 1 Ω switches and ideal 8 pF banks. With the switch threshold at a tenth of the supply, the bench's 40 ps gap at mid-rail closes at the switches, so each bank sees an exact quarter of the period. The hand relations for that case are the 1.82 dB harmonic loss, corrected for 1 Ω of switch, and the bandwidth 1/(π·4·(R_s + R_sw)·C). With the threshold at mid-rail the switches see the whole gap. Each window is then 585 ps, a duty d = 0.234, and the node follows the source between windows, so the gain is 4d·sinc²(πd) + 1 − 4d, or 1.48 dB of loss.
+The case `tests/cases/npath4_ideal.spice` has ideal switches and banks, 1 Ω and 8 pF unless the table says otherwise. With the switch threshold at a tenth of the supply, the bench's 40 ps gap at mid-rail closes at the switches, so each bank sees an exact quarter of the period. The hand relations for that case are the 1.82 dB harmonic loss, corrected for 1 Ω of switch, and the bandwidth 1/(π·4·(R_s + R_sw)·C). With the threshold at mid-rail the switches see the whole gap. Each window is then 585 ps, a duty d = 0.234, and the node follows the source between windows, so the gain is 4d·sinc²(πd) + 1 − 4d, or 1.48 dB of loss.
 
 | case | loss (dB) | hand (dB) | bandwidth (MHz) | hand (MHz) | rejection +40 / −40 (dB) |
 |---|---|---|---|---|---|
@@ -20,8 +20,10 @@ The case `tests/cases/npath4_ideal.spice` has 1 Ω switches and ideal 8 pF banks
 | exact quarters, 6.4 pF | 1.8189 | 1.8201 | 24.746 | 24.818 | 9.61 / 12.06 |
 | exact quarters, 2 pF on rf | 11.333 | | 45.39 | | 5.94 / 4.28 |
 | 75 % phases | 31.80 | | nan | | 0.70 / −0.82 |
+| 40 ps gap, 20 Ω switches, 3 pF, 0.3 pF on rf | 2.9614 | | nan | | 4.52 / 5.43 |
+| 40 ps gap, 250 Ω switches, 18 pF, 1 pF on rf | nan | | nan | | nan / nan |
 
-The tests allow 0.05 dB on the loss and 2 % on the width. The dead time alone moves the loss by 0.34 dB and a 5 % bank error moves the width by 5 %, so both are caught, and the runs land within 0.002 dB and 0.3 %. Banks 20 % smaller read 1.250 times wider, so the fit's width follows the circuit. Ideal switches lean the response up, so the +40 MHz side is the worse. 2 pF on rf pulls the peak 2.6 % down, and the −40 MHz side becomes the worse. The mean of the two sides at 8 pF, 12.63 dB, lies 0.25 dB above the one-pole figure 10·log10(1 + (80/BW)²) at the measured width. The 75 % phases that OR gates would make leave a flat response 31.8 dB down, read with no peak, and the run stands.
+The tests allow 0.05 dB on the loss and 2 % on the width. The dead time alone moves the loss by 0.34 dB and a 5 % bank error moves the width by 5 %, so both are caught, and the runs land within 0.002 dB and 0.3 %. Banks 20 % smaller read 1.250 times wider, so the fit's width follows the circuit. Ideal switches lean the response up, so the +40 MHz side is the worse. 2 pF on rf pulls the peak 2.6 % down, and the −40 MHz side becomes the worse. The mean of the two sides at 8 pF, 12.63 dB, lies 0.25 dB above the one-pole figure 10·log10(1 + (80/BW)²) at the measured width. The 75 % phases that OR gates would make leave a flat response 31.8 dB down, read with no peak, and the run stands. The last two cases come from the review of the fit (design review cases 13 and 14). With 3 pF banks the upper −3 dB point lies past the tones, so the bandwidth prints nan while the loss and the peak (−0.30 %) still come from the fit. 250 Ω switches with 1 pF on rf bend the response away from one resonance, the fit misses a tone by more than 0.02 dB, and every figure that depends on it prints nan.
 
 With bank 0 5 % short (`tests/cases/npath4_mismatch.spice`), the +40 MHz side reads 11.326 dB with both rejection tones in the run and 11.303 dB with the −40 MHz tone left out. The −40 MHz side reads 13.718 and 13.748 dB. The tests allow 0.1 dB between the two.
 
