@@ -201,12 +201,13 @@ in ngspice, then held each printed figure against a dense reference.
      - Nothing held the fit to its tones. With 250 Ω switches, 18 pF
        banks and 1 pF on rf the response is no longer one resonance, and
        the bench read 17.8 MHz against a true 13.1 MHz, missing a tone by
-       0.10 dB. Two humps or a flat top were misread by several dB the same
-       way.
+       0.10 dB. Two humps or a flat top were misread by up to 2.9 dB the
+       same way.
      - misreads the bandwidth and loss rows
      - The fit is refused where it misses a tone by more than 0.02 dB, and
-       the loss, bandwidth, peak and rejection then print nan. The
-       extracted core misses by 0.003 dB at most. The bench prints the miss
+       the loss, bandwidth, peak and rejection then print nan. In the
+       sign-off run the extracted core misses by 0.003 dB at most, the
+       open-bank fault included. The bench prints the miss
        as fit_error_db.
      - Tests just inside and just past 0.02 dB, and the ideal-switch case
        high_switch_r.

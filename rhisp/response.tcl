@@ -11,7 +11,7 @@ namespace eval ::rhisp::response {
     variable coherence 0.01
 
     # Largest miss of the fit at a tone, in dB, for the fit to stand.  The
-    # extracted core stays under 0.003 dB at every corner and sample.
+    # extracted core stays under 0.003 dB, the open-bank fault included.
     variable fit_limit 0.02
 
     # Largest rise of the fitted peak over the highest tone, in dB

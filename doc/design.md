@@ -120,7 +120,7 @@ with x the offset from f_LO. This is the magnitude of a one-pole band-pass over 
 
 We first planned a cubic in 1/|H|². On the extracted core it read the loss at ss_hot 0.40 dB high and the width 12 % wide, because 1/|H|² flattens away from the peak toward the floor that the switch resistance sets, and a cubic cannot follow that over ±32 MHz. The fitted form agrees with a dense 2 MHz comb within 0.001 dB of loss and 0.1 % of width at all three corners (runs/response/truth.txt).
 
-The fit stands only where it misses none of its tones by more than 0.02 dB. On the extracted core it misses by 0.003 dB at most, at every corner and sample and under the open-bank fault. A response that is not one resonance, such as two humps or a flat top, misses by a tenth of a dB or more and is refused rather than misread. The peak is the fit's lowest 1/|H|² inside the span of the tones, and it must stand no more than 3 dB above the highest tone, because a narrower peak would fall between tones that cannot place it. The bandwidth also needs both −3 dB points inside the span.
+The fit stands only where it misses none of its tones by more than 0.02 dB. In `signoff run` the extracted core misses by 0.001 dB at most at every corner and sample, and by 0.003 dB under the open-bank fault. In the review of the fit (design review cases 13 to 17), responses that were not one resonance, such as two humps, a flat top, or 250 Ω switches against 1 pF on rf, missed by 0.05 to 2.3 dB, so they are now refused rather than misread. The peak is the fit's lowest 1/|H|² inside the span of the tones, and it must stand no more than 3 dB above the highest tone, because a narrower peak would fall between tones that cannot place it. The bandwidth also needs both −3 dB points inside the span.
 
 A response with no peak, such as the flat one that OR-gate phases give, must not void the run. Where the fit stands but has no lowest point inside the span, `bw_mhz` and `peak_offset_pct` print nan and the loss is read on a straight line in dB between the nearest tone on each side of f_LO. That line would cut across a peak and read the loss high, so it serves only for a response without one. Where the fit has a peak but an edge lies past the span, the loss and the peak still come from the fit and only the bandwidth prints nan. Where the fit is refused, the loss, the bandwidth, the peak and both rejection figures print nan, since the tones cannot tell the loss at f_LO. signoff counts a nan as no value, so those rows fail and the others are still judged.
 
