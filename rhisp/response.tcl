@@ -352,9 +352,9 @@ proc ::rhisp::response::figures {data} {
         }
     }
 
-    # A response with no peak, or one the fit cannot decide, takes its loss
-    # from a straight line between the nearest tones.  A refused fit leaves
-    # the loss unknown.
+    # A response with no peak, or one so flat that the fit is singular,
+    # takes its loss from a straight line between the nearest tones.  A
+    # refused fit leaves the loss unknown.
     set bandwidth nan
     set peak nan
     switch -- $state {
