@@ -222,14 +222,11 @@ proc ::rhisp::response::samples {coefficients low high count} {
     return $values
 }
 
-# Where the fit has its lowest 1/|H|^2 inside low..high, or "" if it has none
-# there.  A lowest point at an end of the span is no peak.
-proc ::rhisp::response::minimum {coefficients low high} {
-    set count 4000
-    set values [samples $coefficients $low $high $count]
-    if {$values eq ""} {
-        return ""
-    }
+# Where the fit has its lowest 1/|H|^2 inside low..high, from its samples
+# there, or "" if it has none.  A lowest point at an end of the span is no
+# peak.
+proc ::rhisp::response::minimum {coefficients low high values} {
+    set count [expr {[llength $values] - 1}]
     set best 0
     foreach value $values index [::rhisp::layout::range [llength $values]] {
         if {$value < [lindex $values $best]} {
@@ -331,7 +328,8 @@ proc ::rhisp::response::figures {data} {
     set coefficients [fit $band]
     if {$coefficients ne ""} {
         set state refused
-        if {[samples $coefficients $low $high 4000] ne ""} {
+        set values [samples $coefficients $low $high 4000]
+        if {$values ne ""} {
             set error 0.0
             foreach {offset gain} $band {
                 set miss [expr {abs(-10.0 * log10([shape $coefficients [expr {$offset / 10.0}]]) - $gain)}]
@@ -339,7 +337,7 @@ proc ::rhisp::response::figures {data} {
             }
             if {$error <= $fit_limit} {
                 set state flat
-                set centre [minimum $coefficients $low $high]
+                set centre [minimum $coefficients $low $high $values]
                 if {$centre ne ""} {
                     set state peak
                     set top [expr {-10.0 * log10([shape $coefficients $centre])}]
