@@ -9,14 +9,23 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 all: signoff-$(KIT) response-$(KIT)
 
-# rewrite the committed netlist, layout script and bench from the sizing file
+# rewrite the committed views: device figures, prediction, netlist, layout script and bench
 views:
+	$(RHISP) characterise $(KIT)
+	$(RHISP) predict $(KIT)
 	$(RHISP) netlist $(KIT)
 	$(RHISP) layout $(KIT)
 	$(RHISP) bench $(KIT)
 
 # fresh copies for the sign-off's comparison with the committed ones
-gen: build/$(KIT)/gen/npath4.spice build/$(KIT)/gen/npath4.tcl build/$(KIT)/gen/response.sp
+GEN = devices.tcl npath4.prediction.tcl npath4.spice npath4.tcl response.sp
+gen: $(addprefix build/$(KIT)/gen/,$(GEN))
+
+build/%/gen/devices.tcl: views/%/npath4.sizing.tcl signoff/npath4_%.limits.toml rhisp/*.tcl
+	$(RHISP) characterise $* --out $@
+
+build/%/gen/npath4.prediction.tcl: views/%/devices.tcl views/%/npath4.sizing.tcl rhisp/*.tcl
+	$(RHISP) predict $* --out $@
 
 build/%/gen/npath4.spice: views/%/npath4.sizing.tcl rhisp/*.tcl
 	$(RHISP) netlist $* --out $@
@@ -36,7 +45,7 @@ build/sky130/npath4.gds: layout/sky130/npath4.tcl
 		|| { tail -n 20 build/sky130/magic.log; exit 1; }
 	test -s $@
 
-signoff-%: build/%/npath4.gds build/%/gen/npath4.spice build/%/gen/npath4.tcl build/%/gen/response.sp
+signoff-%: build/%/npath4.gds $(addprefix build/%/gen/,$(GEN))
 	signoff run signoff/npath4_$*.toml
 
 # the response bench at the typical corner, with all that it prints; rows

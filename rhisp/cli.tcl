@@ -8,12 +8,25 @@ commands:
   layout KIT    write the Magic Tcl layout script of npath4 (default layout/KIT/npath4.tcl)
   bench KIT     write the response bench of npath4 (default benches/KIT/response.sp)
   measure KIT   print the response figures from the bench's tone table
-                (default $SIGNOFF_DIR/response.dat)
+                (default $SIGNOFF_DIR/response.dat), and their differences
+                from the prediction for the corner (default $SIGNOFF_CORNER)
+  characterise KIT
+                write the device figures of the kit's corners with ngspice
+                (default views/KIT/devices.tcl)
+  predict KIT   write the model's figures for the response bench at every
+                corner (default views/KIT/npath4.prediction.tcl) and print
+                them beside the passive-mixer relations
 
 options:
   --sizing FILE  sizing file (default views/KIT/npath4.sizing.tcl)
   --out FILE     where to write, or - for standard output
   --data FILE    tone table to measure
+  --limits FILE  corners to characterise (default signoff/npath4_KIT.limits.toml)
+  --jobs N       ngspice runs at once (default 4)
+  --devices FILE device figures to predict from (default views/KIT/devices.tcl)
+  --prediction FILE
+                 prediction to measure against (default views/KIT/npath4.prediction.tcl)
+  --corner NAME  corner of the prediction; none prints no differences
   --help         this text
 
 kits: }
@@ -36,7 +49,7 @@ proc ::rhisp::cli::main {root arguments} {
 
 proc ::rhisp::cli::run {root arguments} {
     set arguments [lassign $arguments command kit]
-    if {$command ni {netlist layout bench measure}} {
+    if {$command ni {netlist layout bench measure characterise predict}} {
         error "unknown command '$command' (try rhisp --help)" {} {RHISP USAGE}
     }
     if {$kit eq ""} {
@@ -44,8 +57,21 @@ proc ::rhisp::cli::run {root arguments} {
     }
     set views [::rhisp::kits::get $kit views]
     if {$command eq "measure"} {
-        set options [dict create --data [expr {[info exists ::env(SIGNOFF_DIR)] ?
-            [file join $::env(SIGNOFF_DIR) response.dat] : ""}]]
+        set options [dict create \
+            --data [expr {[info exists ::env(SIGNOFF_DIR)] ? [file join $::env(SIGNOFF_DIR) response.dat] : ""}] \
+            --prediction [file join $root views $views npath4.prediction.tcl] \
+            --corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : ""}]]
+    } elseif {$command eq "predict"} {
+        set options [dict create \
+            --sizing [file join $root views $views npath4.sizing.tcl] \
+            --devices [file join $root views $views devices.tcl] \
+            --out [file join $root views $views npath4.prediction.tcl]]
+    } elseif {$command eq "characterise"} {
+        set options [dict create \
+            --sizing [file join $root views $views npath4.sizing.tcl] \
+            --limits [file join $root signoff npath4_$kit.limits.toml] \
+            --out [file join $root views $views devices.tcl] \
+            --jobs 4]
     } else {
         set folder [dict get {netlist cells layout layout bench benches} $command]
         set name [dict get {netlist npath4.spice layout npath4.tcl bench response.sp} $command]
@@ -68,7 +94,17 @@ proc ::rhisp::cli::run {root arguments} {
         if {$data eq ""} {
             error "measure needs --data or SIGNOFF_DIR" {} {RHISP USAGE}
         }
-        puts -nonewline [::rhisp::response::report [::rhisp::response::figures [::rhisp::response::read $data]]]
+        set figures [::rhisp::response::figures [::rhisp::response::read $data]]
+        set corner [dict get $options --corner]
+        if {$corner ne ""} {
+            set path [dict get $options --prediction]
+            set prediction [::rhisp::prediction::read $path]
+            if {![dict exists $prediction $corner]} {
+                error "$path: no prediction for corner '$corner'" {} {RHISP INPUT}
+            }
+            set figures [dict merge $figures [::rhisp::prediction::errors $figures [dict get $prediction $corner]]]
+        }
+        puts -nonewline [::rhisp::response::report $figures]
         return
     }
 
@@ -83,7 +119,25 @@ proc ::rhisp::cli::run {root arguments} {
         error "$sizing_path: switch_device [dict get $sizing switch_device] is not drawn yet (only $switch)" {} {RHISP INPUT}
     }
     set source [relative $root $sizing_path]
-    set text [::rhisp::${command}::emit $kit $sizing $source]
+    if {$command eq "characterise"} {
+        set jobs [dict get $options --jobs]
+        if {![string is entier -strict $jobs] || $jobs < 1 || $jobs > 64} {
+            error "--jobs must be a whole number from 1 to 64, not '$jobs'" {} {RHISP USAGE}
+        }
+        set limits [dict get $options --limits]
+        set text [::rhisp::characterise::emit $kit $sizing $source $limits [relative $root $limits] \
+            $jobs [file join $root build characterise]]
+    } elseif {$command eq "predict"} {
+        set devices_path [dict get $options --devices]
+        set devices [::rhisp::devices::read $devices_path]
+        set results [::rhisp::prediction::run $sizing $devices]
+        set text [::rhisp::prediction::emit $kit $results [list $source [relative $root $devices_path]]]
+        if {[dict get $options --out] ne "-"} {
+            puts -nonewline [::rhisp::prediction::table $results]
+        }
+    } else {
+        set text [::rhisp::${command}::emit $kit $sizing $source]
+    }
 
     set out [dict get $options --out]
     if {$out eq "-"} {

@@ -42,10 +42,6 @@ proc measured {path {offsets ""}} {
     ::rhisp::response::figures [::rhisp::response::read $path $offsets]
 }
 
-proc near {value want tolerance} {
-    expr {abs($value - $want) <= $tolerance}
-}
-
 # the fit reads a one-pole band-pass over a floor exactly
 set pole {pole_gain 0.08 0.72 1.6 9.0 $offset}
 set figures [measured [tone_table pole $pole]]

@@ -66,6 +66,10 @@ proc rhisp {args} {
     return [list $status [llength [split [string trim $output] \n]] $output]
 }
 
+proc near {value want tolerance} {
+    expr {abs($value - $want) <= $tolerance}
+}
+
 proc scratch {} {
     set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] rhisp-test-[pid]]
     file mkdir $folder

@@ -1,0 +1,215 @@
+# Prediction of the response bench's figures at every corner
+
+namespace eval ::rhisp::prediction {
+    # Wiring capacitance that the model adds to the devices, from the
+    # extraction of the present layout (doc/design.md, Layout).  The rf node
+    # carries 31 fF, most of it coupling to the banks; each bank carries about
+    # 350 fF to vss and 110 fF to the other banks, rf and its gate, all taken
+    # here as if to ground.
+    variable wiring {
+        rf    31e-15
+        bank  460e-15
+    }
+
+    variable figures {loss_db bw_mhz peak_offset_pct rejection_db rejection_p40_db rejection_m40_db}
+}
+
+proc ::rhisp::prediction::fail {path message} {
+    error "$path: $message" {} {RHISP INPUT}
+}
+
+# The model's circuit at one corner of the devices file
+proc ::rhisp::prediction::circuit {sizing devices} {
+    variable wiring
+    set device [dict get $devices [dict get $sizing switch_device]]
+    set width [expr {[dict get $sizing fingers] * [dict get $sizing finger_w]}]
+    set conductance [list]
+    foreach {voltage value} [dict get $device conductance_w] {
+        lappend conductance $voltage [expr {$value * $width}]
+    }
+    set capacitance [list]
+    foreach {voltage value} [dict get $device capacitance_w] {
+        lappend capacitance $voltage [expr {$value * $width}]
+    }
+
+    set mim [dict get $devices mim_m3_1]
+    set unit_w [dict get $sizing unit_w]
+    set unit_l [dict get $sizing unit_l]
+    set unit [expr {[dict get $mim c_area] * $unit_w * $unit_l
+        + [dict get $mim c_perimeter] * 2.0 * ($unit_w + $unit_l) + [dict get $mim c_fixed]}]
+    set paths [dict get $sizing paths]
+    set bank [expr {[dict get $sizing units_per_path] * $unit + [dict get $wiring bank]}]
+
+    return [dict create \
+        paths $paths \
+        source [::rhisp::bench::setting source] \
+        f_lo [::rhisp::bench::setting f_lo] \
+        vdd [dict get $devices vdd] \
+        edge [::rhisp::bench::setting edge] \
+        gap [::rhisp::bench::setting gap] \
+        conductance $conductance \
+        capacitance $capacitance \
+        banks [lrepeat $paths $bank] \
+        node_c [dict get $wiring rf]]
+}
+
+# Figures of every corner, with the model's gain at each bench tone and the
+# relations beside them
+proc ::rhisp::prediction::run {sizing devices} {
+    set results [dict create]
+    set rejection [::rhisp::bench::setting rejection]
+    set f_lo [::rhisp::bench::setting f_lo]
+    foreach corner [dict keys $devices] {
+        set circuit [circuit $sizing [dict get $devices $corner]]
+        set model [::rhisp::model::prepare $circuit]
+        set figures [::rhisp::model::figures $model $rejection]
+        set gains [list]
+        foreach offset [lsort -real $::rhisp::bench::offsets] {
+            lappend gains $offset [::rhisp::model::gain $model [expr {$f_lo + $offset * 1e6}]]
+        }
+        set r_sw [expr {1.0 / [::rhisp::model::conductance [dict get $circuit conductance] [dict get $circuit vdd]]}]
+        set relations [::rhisp::model::relations $r_sw "" [lindex [dict get $circuit banks] 0] \
+            [dict get $circuit source] $f_lo $rejection]
+        dict set results $corner [dict create figures $figures gains $gains \
+            relations [dict merge $relations [dict create r_sw_ohm $r_sw]] circuit $circuit]
+    }
+    return $results
+}
+
+proc ::rhisp::prediction::number {value {format %.4f}} {
+    if {$value eq "nan" || $value eq "inf"} {
+        return $value
+    }
+    set text [format $format $value]
+    # no negative zero in a committed file
+    if {[regexp {^-0\.0*$} $text]} {
+        set text [string range $text 1 end]
+    }
+    return $text
+}
+
+proc ::rhisp::prediction::emit {kit results sources} {
+    variable figures
+    set out [list]
+    lappend out "# npath4 prediction on [::rhisp::kits::get $kit pdk]: written by rhisp predict from [join $sources { and }], do not edit"
+    lappend out "# the model's figures for the response bench at each corner, and its gain in dB at each tone (offset in MHz)"
+    dict for {corner result} $results {
+        lappend out "set $corner \{"
+        foreach name $figures {
+            lappend out [format "    %-17s %s" $name [number [dict get $result figures $name]]]
+        }
+        set gains [list]
+        foreach {offset gain} [dict get $result gains] {
+            lappend gains $offset [number $gain]
+        }
+        lappend out "    gains             \{$gains\}"
+        lappend out "\}"
+    }
+    return [join $out \n]\n
+}
+
+# Prediction file -> dict corner -> figures (gains as a dict of offsets)
+proc ::rhisp::prediction::read {path} {
+    variable figures
+    if {![file isfile $path]} {
+        fail $path "no such prediction file"
+    }
+    set channel [open $path]
+    set text [::read $channel]
+    close $channel
+
+    set results [dict create]
+    set command ""
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        append command $line \n
+        if {![info complete $command]} {
+            continue
+        }
+        set words [string trim $command]
+        set command ""
+        if {$words eq "" || [string index $words 0] eq "#"} {
+            continue
+        }
+        if {[regexp {[][$\\;]} $words] || ![string is list $words] || [llength $words] != 3 || [lindex $words 0] ne "set"} {
+            fail $path "the command ending on line $number is not 'set CORNER {FIGURES}'"
+        }
+        lassign $words - corner body
+        if {[dict exists $results $corner]} {
+            fail $path "corner $corner is given twice"
+        }
+        if {![string is list $body] || [llength $body] % 2} {
+            fail $path "corner $corner: the figures are not name and value pairs"
+        }
+        set entry [dict create]
+        foreach {name value} $body {
+            if {$name ni [list {*}$figures gains] || [dict exists $entry $name]} {
+                fail $path "corner $corner: unknown or repeated figure '$name'"
+            }
+            set values [list $value]
+            if {$name eq "gains"} {
+                set values $value
+            }
+            foreach item $values {
+                if {$item ne "nan" && ![string is double -strict $item]} {
+                    fail $path "corner $corner: $name holds '$item', not a number"
+                }
+            }
+            dict set entry $name $value
+        }
+        foreach name [list {*}$figures gains] {
+            if {![dict exists $entry $name]} {
+                fail $path "corner $corner: no $name"
+            }
+        }
+        dict set results $corner $entry
+    }
+    if {$command ne ""} {
+        fail $path "cannot be read: the last command is not closed"
+    }
+    if {[dict size $results] == 0} {
+        fail $path "holds no corner"
+    }
+    return $results
+}
+
+# Differences between the measured figures and the prediction for a corner,
+# nan where either side has none
+proc ::rhisp::prediction::errors {measured predicted} {
+    set errors [dict create]
+    foreach {name figure} {rejection_error_db rejection_db loss_error_db loss_db bw_error_pct bw_mhz} {
+        set a [dict get $measured $figure]
+        set b [dict get $predicted $figure]
+        if {$a eq "nan" || $b eq "nan"} {
+            dict set errors $name nan
+        } elseif {$name ne "bw_error_pct"} {
+            dict set errors $name [expr {abs($b - $a)}]
+        } elseif {$a > 0} {
+            dict set errors $name [expr {100.0 * abs($b - $a) / $a}]
+        } else {
+            dict set errors $name nan
+        }
+    }
+    return $errors
+}
+
+# The model beside the relations, a table for the terminal
+proc ::rhisp::prediction::table {results} {
+    set lines [list]
+    lappend lines [format "%-8s %-10s %9s %9s %9s %9s %9s" corner from R_sw(ohm) loss(dB) BW(MHz) rej+40 rej-40]
+    dict for {corner result} $results {
+        set figures [dict get $result figures]
+        set relations [dict get $result relations]
+        set r_sw [format %.1f [dict get $relations r_sw_ohm]]
+        lappend lines [format "%-8s %-10s %9s %9s %9s %9s %9s" $corner model $r_sw \
+            [number [dict get $figures loss_db] %.2f] [number [dict get $figures bw_mhz] %.2f] \
+            [number [dict get $figures rejection_p40_db] %.2f] [number [dict get $figures rejection_m40_db] %.2f]]
+        lappend lines [format "%-8s %-10s %9s %9s %9s %9s %9s" "" relations $r_sw \
+            [number [dict get $relations loss_db] %.2f] [number [dict get $relations bw_mhz] %.2f] \
+            [number [dict get $relations rejection_db] %.2f] [number [dict get $relations rejection_db] %.2f]]
+    }
+    lappend lines "relations: (4-1) to (4-3) with no baseband resistor, so Z(f_LO) and the blocker attenuation are unbounded;"
+    lappend lines "the node's gain is Z / (R_s + Z) with Z = R_sw + (2/pi^2) / (j 2 pi df C) at each offset df"
+    return [join $lines \n]\n
+}

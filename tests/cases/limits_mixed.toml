@@ -1,0 +1,25 @@
+# corners among other tables, comments after values and a quoted number
+kind = "analog"
+kit = "sky130"
+
+[[spec]]
+name = "loss"
+max = 3
+process = "not a corner key here"
+
+[[corner]]
+name = "tt"      # typical
+process = "tt"
+vdd = "1.8"
+temp = 27
+
+[bench]
+temp = "hot"
+
+[[corner]]
+name = "ss_hot"
+process = "ss"
+vdd = 1.62
+temp = 125
+res = "high"
+cap = "high"

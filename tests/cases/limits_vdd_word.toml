@@ -1,0 +1,5 @@
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = "high"
+temp = 27
