@@ -93,11 +93,14 @@ proc ::rhisp::bench::emit {kit sizing source {offsets ""}} {
     }
     lappend out ""
     lappend out "* [setting source] ohm source at rf's DC level, with [llength $tones] tones"
+    lappend out "* The first tone carries the DC level as the sine's offset too, because a"
+    lappend out "* source's dc value sets only the operating point, not the transient."
     set node src
     foreach frequency $tones index [::rhisp::layout::range [llength $tones]] {
         set next [expr {$index == [llength $tones] - 1 ? "0" : "tone$index"}]
+        set level [expr {$index == 0 ? "{rf_dc}" : "0"}]
         set dc [expr {$index == 0 ? " dc {rf_dc}" : ""}]
-        lappend out "vtone$index $node $next$dc sin(0 {amplitude} [spice $frequency])"
+        lappend out "vtone$index $node $next$dc sin($level {amplitude} [spice $frequency])"
         set node $next
     }
     lappend out "rsource src rf [setting source]"
@@ -131,6 +134,9 @@ proc ::rhisp::bench::emit {kit sizing source {offsets ""}} {
     lappend out "let node = v(rf)\[0,last\]"
     lappend out "let open = v(src)\[0,last\]"
     lappend out "echo \"points \$&points\" >> response.dat"
+    lappend out "let node_level = mean(node)"
+    lappend out "let open_level = mean(open)"
+    lappend out "echo \"level [dict get $sizing rf_dc] \$&node_level \$&open_level\" >> response.dat"
     lappend out "foreach frequency [lmap frequency $tones {format %ge6 [expr {$frequency / 1e6}]}]"
     lappend out "  let wave_cos = cos(2*pi*\$frequency*t)"
     lappend out "  let wave_sin = sin(2*pi*\$frequency*t)"

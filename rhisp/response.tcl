@@ -10,6 +10,10 @@ namespace eval ::rhisp::response {
     # Source amplitude read back from the DFT, relative to the bench's
     variable coherence 0.01
 
+    # Largest departure of rf's mean and of the source's mean from the DC
+    # level that the bench sets, in volts
+    variable level_limit 0.005
+
     # Largest miss of the fit at a tone, in dB, for the fit to stand.  The
     # extracted core stays under 0.003 dB, the open-bank fault included.
     variable fit_limit 0.02
@@ -33,6 +37,7 @@ proc ::rhisp::response::number {path number text} {
 # gain in dB, lowest offset first).  Every expected tone must be there once.
 proc ::rhisp::response::read {path {offsets ""}} {
     variable coherence
+    variable level_limit
     if {![file isfile $path]} {
         fail $path "no tone table (the deck did not finish)"
     }
@@ -44,6 +49,7 @@ proc ::rhisp::response::read {path {offsets ""}} {
     set expected [::rhisp::bench::tones $offsets]
     set window ""
     set points ""
+    set level ""
     set gaps [dict create]
     set amplitudes [dict create]
     set number 0
@@ -60,6 +66,12 @@ proc ::rhisp::response::read {path {offsets ""}} {
             points/2 {
                 if {$points ne ""} {fail $path "line $number: a second point count"}
                 set points [number $path $number [lindex $words 1]]
+            }
+            level/4 {
+                if {$level ne ""} {fail $path "line $number: a second level"}
+                foreach word [lrange $words 1 end] {
+                    lappend level [number $path $number $word]
+                }
             }
             gap/3 {
                 set index [lindex $words 1]
@@ -97,6 +109,15 @@ proc ::rhisp::response::read {path {offsets ""}} {
     set want [expr {round(([lindex $bench 1] - [lindex $bench 0]) / [lindex $bench 2]) + 1}]
     if {$points eq "" || $points != $want} {
         fail $path "the window holds [expr {$points eq "" ? "no" : int($points)}] points, not $want: the run was cut short"
+    }
+    if {$level eq ""} {
+        fail $path "no level line"
+    }
+    lassign $level want node open
+    foreach {name value} [list "the source" $open rf $node] {
+        if {abs($value - $want) > $level_limit} {
+            fail $path "$name sits at [format %.4f $value] V over the window, not at the bench's [format %.4f $want] V"
+        }
     }
     foreach index [::rhisp::layout::range 4] {
         if {![dict exists $gaps $index]} {

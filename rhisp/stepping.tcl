@@ -453,6 +453,8 @@ proc ::rhisp::stepping::table {parameters tones path} {
         lappend lines [format "gap %d %.10g" $path_index $gap]
     }
     lappend lines "points [expr {$steps_window + 1}]"
+    # the model is linear about a DC level of zero, held by the source
+    lappend lines "level 0 0 0"
     foreach entry $result driven_here $driven {
         if {$driven_here} {
             lassign $entry frequency node open

@@ -27,6 +27,7 @@ proc tone_table {name script {changes {}}} {
         lappend lines "gap $index $gap"
     }
     lappend lines "points [expr {[dict exists $changes points] ? [dict get $changes points] : 50001}]"
+    lappend lines "level [expr {[dict exists $changes level] ? [dict get $changes level] : {0.3 0.3002 0.3}}]"
     set open [expr {[dict exists $changes open] ? [dict get $changes open] : $amplitude}]
     foreach offset $offsets {
         set gain [apply [list offset $script] $offset]
@@ -141,6 +142,20 @@ foreach {name start expected} {window_inside 1.5000001e-07 ok window_outside 1.5
     } $expected
 }
 
+# rf and the source must sit at the bench's DC level within 5 mV
+foreach {name level expected} {
+    level_inside        {0.3 0.3049 0.3}   ok
+    level_rf_past       {0.3 0.3051 0.3}   fails
+    level_rf_below      {0.3 0.2949 0.3}   fails
+    level_source_past   {0.3 0.3 0.2949}   fails
+    level_source_zero   {0.3 0.0 0.0}      fails
+} {
+    case response.$name {
+        set path [tone_table $name $pole [list level $level]]
+        expr {[catch {measured $path}] ? "fails" : "ok"}
+    } $expected
+}
+
 # missing and garbled tables fail
 proc refused_table {path {offsets ""}} {
     if {[catch {measured $path $offsets} message]} {
@@ -162,6 +177,10 @@ foreach {name text} [list \
     other_window   [string map {"window 1.5e-07" "window 1e-07"} $good] \
     two_windows    "window 1.5e-07 4e-07 5e-12\n$good" \
     silent_node    [regsub -line {^(tone 412e6) \S+} $good {\1 0}] \
+    no_level       [regsub {level [^\n]*\n} $good ""] \
+    short_level    [regsub -line {^level .*$} $good {level 0.3 0.3}] \
+    garbled_level  [regsub -line {^level .*$} $good {level 0.3 0.3O 0.3}] \
+    two_levels     "level 0.3 0.3 0.3\n$good" \
 ] {
     set path [file join [scratch] table_$name.dat]
     spit $path $text

@@ -11,7 +11,9 @@ vlo2 lo2 0 pulse({vdd} 0 {3*period/paths - gap/2 - edge/2} {edge} {edge} {low} {
 vlo3 lo3 0 pulse({vdd} 0 {4*period/paths - gap/2 - edge/2} {edge} {edge} {low} {period})
 
 * 500 ohm source at rf's DC level, with 10 tones
-vtone0 src tone0 dc {rf_dc} sin(0 {amplitude} 360meg)
+* The first tone carries the DC level as the sine's offset too, because a
+* source's dc value sets only the operating point, not the transient.
+vtone0 src tone0 dc {rf_dc} sin({rf_dc} {amplitude} 360meg)
 vtone1 tone0 tone1 sin(0 {amplitude} 368meg)
 vtone2 tone1 tone2 sin(0 {amplitude} 376meg)
 vtone3 tone2 tone3 sin(0 {amplitude} 384meg)
@@ -59,6 +61,9 @@ let t = time[0,last]
 let node = v(rf)[0,last]
 let open = v(src)[0,last]
 echo "points $&points" >> response.dat
+let node_level = mean(node)
+let open_level = mean(open)
+echo "level 0.3 $&node_level $&open_level" >> response.dat
 foreach frequency 360e6 368e6 376e6 384e6 392e6 404e6 412e6 420e6 428e6 440e6
   let wave_cos = cos(2*pi*$frequency*t)
   let wave_sin = sin(2*pi*$frequency*t)

@@ -4,9 +4,11 @@ set -euo pipefail
 [ $# -gt 0 ] && netlist=$(realpath -m "$1")
 cd "$(dirname "$0")/../.."
 netlist=${netlist:-$PWD/build/signoff/npath4_sky130/netlists/npath4.spice}
-work=${CRF_WORK:-build/hand_sizing}
+work=$(realpath -m "${CRF_WORK:-build/hand_sizing}")
 [ -s "$netlist" ] || { echo "crf.sh: no netlist $netlist (run signoff run signoff/npath4_sky130.toml first)" >&2; exit 1; }
 mkdir -p "$work"
+# ngspice in the sign-off's compatibility mode, run inside the work folder
+echo "set ngbehavior=hsa" >"$work/.spiceinit"
 
 echo "# written by runs/hand_sizing/crf.sh: rf capacitance in fF at 400 MHz, rf at 0.3 V, lo0 to lo3 at 0 V"
 for corner in tt:27 ss:125 ff:-40; do
@@ -27,7 +29,7 @@ echo "crf_ff = \$&crf"
 .endc
 .end
 DECK
-    ngspice -b "$work/crf_$process.sp" >"$work/crf_$process.log" 2>&1 || true
+    (cd "$work" && ngspice -b "crf_$process.sp" >"crf_$process.log" 2>&1) || true
     value=$(awk '/^crf_ff = / {print $3}' "$work/crf_$process.log")
     if ! [[ $value =~ ^[0-9.eE+-]+$ ]] || grep -qiE '^error|fatal' "$work/crf_$process.log"; then
         echo "crf.sh: no capacitance from $work/crf_$process.log" >&2

@@ -2,8 +2,10 @@
 # On-resistance of the npath4 switch (6 x 5 um nfet_01v8) against rf's DC level, at the three corners
 set -euo pipefail
 cd "$(dirname "$0")/../.."
-work=${RON_WORK:-build/hand_sizing}
+work=$(realpath -m "${RON_WORK:-build/hand_sizing}")
 mkdir -p "$work"
+# ngspice in the sign-off's compatibility mode, run inside the work folder
+echo "set ngbehavior=hsa" >"$work/.spiceinit"
 
 echo "# written by runs/hand_sizing/ron.sh: R_on in ohm of 6 x 5 um nfet_01v8, L = 0.15 um, gate at the corner's supply"
 printf '%-6s' "dc_v"
@@ -28,7 +30,7 @@ wrdata $work/ron_$process.txt ron
 .endc
 .end
 DECK
-    ngspice -b "$work/ron_$process.sp" >"$work/ron_$process.log" 2>&1
+    (cd "$work" && ngspice -b "ron_$process.sp" >"ron_$process.log" 2>&1)
 done
 paste "$work/ron_tt.txt" "$work/ron_ss.txt" "$work/ron_ff.txt" \
     | awk '{printf "%-6.1f%10.1f%10.1f%10.1f\n", $1, $2, $4, $6}'
