@@ -22,9 +22,13 @@ built yet, the part that will carry the check is named instead.
      - breaks the loss row
      - Dead time at the switch gates, made in the LO generator and used as an
        input of the model.
-     - Not built yet. The LO generator and its ff_cold response run will
-       carry it, with a model test that sweeps the gap. The core's gates are
-       ports for now.
+     - The model's tests sweep the gap from 60 ps of overlap to 40 ps of
+       dead time and hold the loss to fall at every step
+       (tests/model.test). At ff_cold with the characterised switch,
+       runs/prediction/trends.txt gives 3.03 dB with 20 ps of overlap,
+       2.08 dB with the phases crossing at mid-rail and 1.63 dB with 40 ps
+       of dead time. The LO generator and its ff_cold response run are not
+       built yet, and the core's gates are still ports.
    * - 2
      - Capacitance on rf dominates the loss budget: 2.04 dB at 50 fF and
        2.94 dB at 200 fF in the ideal model.
@@ -32,19 +36,24 @@ built yet, the part that will carry the check is named instead.
      - Short rf wiring in the core layout (the four switches sit side by
        side beside their bank buses). The tool will set switch width from
        the ff_cold loss with the planned rf capacitance.
-     - The core's extracted wiring figure from the pex check. The
-       predicted_loss row and the sizing search are not built yet.
+     - The predicted_loss row at every corner, which holds the model to
+       the extracted core within 0.06 dB. The model's tests hold the loss
+       to rise with capacitance on rf at 0.4 to 0.8 dB per 100 fF, and
+       runs/prediction/trends.txt gives 0.26 to 0.29 dB per 50 fF at
+       ff_cold. The model takes its wiring from the extraction for now
+       (case 20), and the sizing search is not built yet.
    * - 3
      - An open bank improves the loss (peak gain -1.75 to -1.38 dB with
        ideal switches), so it cannot fail the loss row.
      - the fault is never caught
      - Three fault entries: open_bank_lvs, open_bank_loss (a listed miss)
        and open_bank_prediction.
-     - open_bank_lvs and open_bank_loss are in the sky130A configuration.
-       lvs catches the first. The second is a listed miss in the pending
-       list, as expected: the sign-off run measured the loss falling from
-       1.947 to 1.542 dB at tt with bank 0 open. open_bank_prediction waits
-       for the prediction and stands in the pending list.
+     - All three are in the sky130A configuration. lvs catches
+       open_bank_lvs. open_bank_loss is a listed miss in the pending list,
+       as expected: the sign-off run measured the loss falling from 1.694
+       to 1.324 dB at tt with bank 0 open. open_bank_prediction is caught:
+       the rejection falls to 6.0 to 6.1 dB while the prediction stays,
+       so the difference is 5.3 to 6.0 dB against the 1.5 dB limit.
    * - 4
      - CI does not fit in 60 minutes on 2 cores once rebuilds and extraction
        are counted.
@@ -68,10 +77,11 @@ built yet, the part that will carry the check is named instead.
      - costs margin on loss and prediction
      - Fit a one-pole band-pass over a floor with every parameter free (see
        case 12 for why not the cubic).
-     - The fit's tests on exact one-pole responses and on ideal-switch
-       runs against the hand relations, and the comparison with a dense
-       tone comb in runs/response/truth.txt. The time-stepping model comes
-       with the prediction.
+     - The fit's tests on exact one-pole responses, on ideal-switch runs
+       against the hand relations and on the time-stepping model
+       (tests/stepping.test: loss within 0.02 dB and width within 1 % of
+       the hand relations), and the comparison with a dense tone comb in
+       runs/response/truth.txt.
    * - 7
      - A response with no peak (or_phases, about 30 dB down) must still print
        a loss, or the fault counts as not caught.
@@ -140,7 +150,11 @@ The same run read the switch threshold at the operating point, with rf at
 at every corner. The plan gives ff_cold as the hard corner for phase overlap
 because mid-rail lies far above the threshold there. At this DC level that
 reason does not hold as stated, and the response bench at ff_cold with the
-real generator will show how much overlap remains.
+real generator will show how much overlap remains. The characterisation
+agrees: the switch reaches 1 % of its on conductance at 1.00 V at tt,
+0.95 V at ss_hot and 1.05 V at ff_cold. Note that the response bench of the
+time held rf at 0 V, not 0.3 V (case 18), where the threshold lies below
+mid-rail.
 
 Found while building the response bench
 ---------------------------------------
@@ -156,14 +170,14 @@ Found while building the response bench
      - Covered by
    * - 12
      - The cubic in 1/|H|² that the plan allows over the bench's eight inner
-       tones (±32 MHz) read the extracted core at ss_hot as 2.31 dB and
-       17.4 MHz, where a dense 2 MHz comb gives 1.91 dB and 15.5 MHz. Away
+       tones (±32 MHz) reads the extracted core at ss_hot as 2.47 dB and
+       18.9 MHz, where a dense 2 MHz comb gives 1.61 dB and 14.8 MHz. Away
        from the peak 1/|H|² flattens toward the floor that the switch
        resistance sets, and a cubic cannot bend that way.
      - misreports the loss and bandwidth rows
      - The fit is a ratio of quadratics in 1/|H|², the magnitude of a
        one-pole band-pass over a floor with every parameter free. It
-       agrees with the dense comb within 0.001 dB and 0.1 % at the three
+       agrees with the dense comb within 0.004 dB and 0.1 % at the three
        corners.
      - runs/response/truth.txt, which prints the bench's fit, the cubic and
        the dense comb at each corner.
@@ -241,3 +255,56 @@ table that is flat to about 10⁻⁶ dB, and that the weights make the residuals
 relative only where the fit's denominator stays near one, as it does on the
 core. Neither changes a figure, and the fit's weighting is described as it
 is.
+
+Found while building the model
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 18
+     - The response bench set rf's 0.3 V only as the dc value of its first
+       source, whose sine had a zero offset. In ngspice the dc value sets
+       the operating point alone, so rf settled to 0 V before the window
+       and every figure was measured with the switches' sources at 0 V.
+       The model, at 0.3 V, read the extracted core 0.17 to 0.27 dB low
+       in loss and up to 0.68 dB off in rejection, and a behavioural run
+       showed that the calculation itself was exact. At 0.3 V the tt loss
+       is 1.694 dB, not 1.947 dB, and the ss_hot bandwidth 14.75 MHz, not
+       15.53 MHz.
+     - misreports every row of the response bench
+     - The first source carries rf's level as the sine's offset too. The
+       deck writes the mean of rf and of the source over the window, and
+       the measurement refuses a table where either is more than 5 mV off
+       the level the bench sets. Every measured figure in the documents
+       was taken again.
+     - Tests of levels just inside and just past 5 mV on either side, of a
+       source at 0 V, and of a missing, short, garbled or repeated level
+       line. Every sign-off run checks the level (0.30002 V at tt).
+   * - 19
+     - The hand-sizing scripts ran ngspice outside the compatibility mode
+       of the sign-off, so runs/hand_sizing/ron.txt gave 15.9 Ω at ff_cold
+       where the sign-off's ngspice gives 19.4 Ω.
+     - misstates the hand sizing's ff_cold figures
+     - The scripts write a .spiceinit with the sign-off's mode into their
+       work folder and run ngspice there. The hand-sizing tables were
+       taken again.
+     - The characterisation, whose R_on·W gives 32.1, 54.7 and 19.3 Ω for
+       30 µm against 32.1, 54.5 and 19.4 Ω in ron.txt.
+   * - 20
+     - The model takes the wiring capacitance at rf (31 fF) and at each
+       bank (460 fF) from the extraction of the present layout. The plan
+       asks for the layout plan's own estimate, which a sizing search
+       needs before a layout is drawn.
+     - the prediction cannot stand for a layout not yet drawn
+     - None yet. The estimate comes with the sizing search.
+     - Listed in the pending list as project:wiring_estimate. Against the
+       schematic, which has none of that wiring and smaller source and
+       drain areas, the prediction reads 0.28 dB more loss
+       (runs/prediction/compare.txt).

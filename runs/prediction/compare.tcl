@@ -29,13 +29,20 @@ proc simulate {args} {
     return $results
 }
 
+proc cell {value format} {
+    if {$value eq "nan"} {
+        return nan
+    }
+    return [format $format $value]
+}
+
 set prediction [::rhisp::prediction::read views/sky130/npath4.prediction.tcl]
 set schematic [simulate --schematic]
 set extracted [simulate]
 
 puts "# written by runs/prediction/compare.tcl: the tool's prediction against the response bench"
 puts ""
-puts "| corner | figure | predicted | schematic | extracted | error, schematic | error, extracted |"
+puts "| corner | figure | predicted | schematic | extracted | difference, schematic | difference, extracted |"
 puts "|---|---|---|---|---|---|---|"
 set rows {
     loss_db           {loss (dB)}            %.3f
@@ -53,14 +60,12 @@ foreach corner {tt ss_hot ff_cold} {
     foreach {name label format} $rows {
         set cells [list $corner $label]
         foreach source [list $predicted [dict get $schematic $corner] [dict get $extracted $corner]] {
-            set value [dict get $source $name]
-            lappend cells [expr {$value eq "nan" ? "nan" : [format $format $value]}]
+            lappend cells [cell [dict get $source $name] $format]
         }
         if {[dict exists $errors $name]} {
             set key [dict get $errors $name]
             foreach source [list $error_schematic $error_extracted] {
-                set value [dict get $source $key]
-                lappend cells [expr {$value eq "nan" ? "nan" : [format %.2f $value]}]
+                lappend cells [cell [dict get $source $key] [expr {$key eq "bw_error_pct" ? "%.2f %%" : "%.2f dB"}]]
             }
         } else {
             lappend cells "" ""

@@ -1,6 +1,6 @@
 # Rhisp
 
-Rhisp sizes, draws and signs off shunt N-path band-pass filters on the open PDKs. The tool (`bin/rhisp`, Tcl) reads a sizing file and writes the filter's SPICE netlist and a Magic Tcl layout script. Magic turns the script into GDS, and the project's sign-off command judges the result against the locked specification.
+Rhisp sizes, draws and signs off shunt N-path band-pass filters on the open PDKs. The tool (`bin/rhisp`, Tcl) characterises the kit's devices with ngspice, predicts the filter's response from them, and writes the filter's SPICE netlist, its response bench and a Magic Tcl layout script from a sizing file. Magic turns the script into GDS, and the project's sign-off command judges the result against the locked specification.
 
 The first block is `npath4`, a 4-path filter that shunts a 500 Ω node at f_LO = 400 MHz. Today it is the filter core on sky130A: four NMOS switches and four interleaved MIM banks, with the switch gates as ports, measured by a multi-tone response bench that drives the gates with its own phases. The design is explained in doc/design.md.
 
@@ -8,10 +8,10 @@ The first block is `npath4`, a 4-path filter that shunts a 500 Ω node at f_LO =
 
 | command | what it does |
 |---|---|
-| `make` | the main job on sky130A (the default kit): builds the netlist, layout and bench from source, runs `signoff run signoff/npath4_sky130.toml`, then runs the response bench at tt and prints its figures |
+| `make` | the main job on sky130A (the default kit): characterises the devices, predicts the response and builds the netlist, layout and bench from source, runs `signoff run signoff/npath4_sky130.toml`, then runs the response bench at tt and prints its figures |
 | `make check` | what CI runs: the tests, then every build and a whole `signoff run` on every configuration |
 
-`make views` rewrites the committed netlist, layout script and bench from the sizing file, and `bin/rhisp --help` lists the tool's commands.
+`make views` rewrites the committed device figures, prediction, netlist, layout script and bench, and `bin/rhisp --help` lists the tool's commands.
 
 ## Sign-off
 
@@ -24,7 +24,7 @@ The specification is `signoff/npath4_sky130.limits.toml` (and `signoff/npath4_sg
 | folder | holds |
 |---|---|
 | bin/, rhisp/ | the tool and its Tcl package |
-| views/KIT/ | sizing files |
+| views/KIT/ | sizing files, the characterised device figures and the prediction |
 | cells/KIT/, layout/KIT/, benches/KIT/ | the netlist, the Magic script and the response bench, written by the tool and committed |
 | signoff/ | configurations, locked limits and the pending list |
 | tests/ | the tool's tests (`tclsh tests/run.tcl`), cases, fixtures and fault patches |

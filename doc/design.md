@@ -10,7 +10,7 @@ This document covers the core (switches and banks) and the response bench that m
 | lo0 to lo3 | input | switch gates, four non-overlapping 25% phases at 400 MHz, 0 V to vdd |
 | vss | supply | ground, bottom plate of every bank and the switches' body |
 
-Every number below is provisional. It comes from a hand calculation, and the sizing search will replace it once the characterisation and the model exist.
+The sizing below was done by hand. The tool now characterises the kit's devices and predicts the bench's figures from them (see Characterisation and Model and prediction), but it does not search for a sizing yet, so the hand sizing stands until the sizing search replaces it.
 
 ## How the core works
 
@@ -30,20 +30,20 @@ with N = 4 and C the capacitance of one bank. Far out of band the node sees R_sw
 
 ### rf DC level and switch type
 
-We use NMOS switches (nfet_01v8) rather than transmission gates. A transmission gate would add the PMOS junction to the rf node and need four more complementary phases, and with rf near ground the PMOS adds little conductance. The lower the DC level of rf, the more gate overdrive the NMOS has. The table gives the on-resistance of the chosen switch (6 fingers of 5 µm, L = 0.15 µm, gate at the corner's supply) against rf's DC level, from runs/hand_sizing/ron.sh.
+We use NMOS switches (nfet_01v8) rather than transmission gates. A transmission gate would add the PMOS junction to the rf node and need four more complementary phases, and with rf near ground the PMOS adds little conductance. The lower the DC level of rf, the more gate overdrive the NMOS has. The table gives the on-resistance of the chosen switch (6 fingers of 5 µm, L = 0.15 µm, gate at the corner's supply) against rf's DC level, from runs/hand_sizing/ron.sh in the sign-off's ngspice compatibility mode.
 
 | rf DC level (V) | tt (Ω) | ss_hot (Ω) | ff_cold (Ω) |
 |---|---|---|---|
-| 0.0 | 25.4 | 39.1 | 13.8 |
-| 0.3 | 31.7 | 54.8 | 15.9 |
-| 0.5 | 41.3 | 82.7 | 18.9 |
-| 0.7 | 68.1 | 204.2 | 25.1 |
+| 0.0 | 25.3 | 38.6 | 16.0 |
+| 0.3 | 32.1 | 54.5 | 19.4 |
+| 0.5 | 42.3 | 83.6 | 23.7 |
+| 0.7 | 70.8 | 231.4 | 32.6 |
 
 We set rf at 0.3 V. At that level R_sw stays near a tenth of R_s even at ss_hot, and the node can swing 0.3 V below its level before a switch junction starts to forward-bias. Above 0.5 V the ss_hot resistance rises steeply. The small tones of the response bench stay far inside that room. The stretch row desense is another matter: a 0 dBm blocker at f_LO + 40 MHz (2 V peak open-circuit) still leaves about 0.4 V peak at the node, so the junctions conduct on its negative peaks and R_sw doubles on its positive ones at ss_hot. We expect this DC level to limit desense, and the blocker bench will show by how much.
 
 ### Switch width
 
-30 µm gives R_sw·W of 950 Ω·µm at tt, so R_sw = 32 Ω (6 % of R_s). A wider switch buys little, because the loss does not depend on R_sw to first order and the out-of-band floor is already far below the first-order limit near f_LO. It adds junction capacitance to rf, where each 100 fF costs about 0.6 dB of loss, and gate capacitance that the LO drivers must swing. 30 µm is also the width at which the plan's review measured the loss and the LO power.
+30 µm gives R_sw·W of 962 Ω·µm at tt, so R_sw = 32 Ω (6 % of R_s). A wider switch buys little, because the loss does not depend on R_sw to first order and the out-of-band floor is already far below the first-order limit near f_LO. It adds junction capacitance to rf, where each 100 fF costs about 0.6 dB of loss, and gate capacitance that the LO drivers must swing. 30 µm is also the width at which the plan's review measured the loss and the LO power.
 
 ### Unit capacitor and banks
 
@@ -55,9 +55,9 @@ From the relations above, with R_s = 500 Ω and ideal phases.
 
 | corner | R_sw (Ω) | C per path (pF) | BW (MHz) | loss (dB) | rejection bound at ±40 MHz (dB) |
 |---|---|---|---|---|---|
-| tt | 31.7 | 8.12 | 18.4 | 1.70 | 13.0 |
-| ss_hot | 54.8 | 9.14 | 15.7 | 1.63 | 14.3 |
-| ff_cold | 15.9 | 7.16 | 21.5 | 1.76 | 11.7 |
+| tt | 32.1 | 8.12 | 18.4 | 1.70 | 13.0 |
+| ss_hot | 54.5 | 9.14 | 15.7 | 1.63 | 14.3 |
+| ff_cold | 19.4 | 7.16 | 21.4 | 1.75 | 11.7 |
 
 The bandwidth lies inside the 14 to 28 MHz window at every corner. The loss leaves more than 1.2 dB for the rf node capacitance and the phase edges, which the transient will show. The rejection bound is 10·log10(1 + (2Δf/BW)²) at Δf = 40 MHz, so the 20 dB rejection rows are out of reach at any bank size that keeps the bandwidth above 14 MHz.
 
@@ -85,7 +85,7 @@ The four switches sit side by side under their collector bars, inside a p+ guard
 | wiring capacitance at rf | 30.7 fF, of which 26 fF couples to the banks | the same run's extracted netlist |
 | rf capacitance, every switch off | 106 fF (tt), 114 fF (ss, 125 °C), 99 fF (ff, -40 °C) | runs/hand_sizing/crf.sh on that netlist |
 
-So the rf node carries about 100 fF, mostly the switches' own junctions. By the plan's figure of about 0.6 dB for each 100 fF, the loss at ff_cold would come to about 2.4 dB with exact 25 % phases. The response bench measures 1.98 dB there, because its phases leave a gap between switches (see below). The banks also see about 350 fF each of wiring to vss, about 4 % of the bank, which lowers the bandwidth slightly.
+So the rf node carries about 100 fF, mostly the switches' own junctions. By the plan's figure of about 0.6 dB for each 100 fF, the loss at ff_cold would come to about 2.4 dB with exact 25 % phases. The response bench measures 1.75 dB there, because its phases leave a gap between switches (see below). The banks also see about 350 fF each of wiring to vss, about 4 % of the bank, which lowers the bandwidth slightly.
 
 ## Response bench
 
@@ -98,7 +98,9 @@ Every row of the specification except area is read from one bench, `benches/sky1
 | phases | 0 V to the corner's supply, 400 MHz, 50 ps edges, 40 ps from each falling phase to the next rising one at half the supply |
 | transient | 400 ns in 5 ps steps; the first 150 ns settle, the last 250 ns are measured |
 
-The 250 ns window holds 100 LO periods and puts every tone on its 4 MHz grid, so a DFT at each tone frequency reads it without leakage. The control script takes the DFT of rf and of the open-circuit source at every tone, drops the window's last sample so that it closes on whole periods, and writes a tone table into its run folder. The bench's post script, `rhisp measure`, reads that table and prints the figures. It refuses a table whose window, point count, tones or gaps are not the bench's, or whose source does not read back within 1 % of 5 mV, so a run that was cut short or lost a vector fails instead of printing a figure.
+The 250 ns window holds 100 LO periods and puts every tone on its 4 MHz grid, so a DFT at each tone frequency reads it without leakage. The control script takes the DFT of rf and of the open-circuit source at every tone, drops the window's last sample so that it closes on whole periods, and writes a tone table into its run folder. The bench's post script, `rhisp measure`, reads that table and prints the figures. It refuses a table whose window, point count, tones or gaps are not the bench's, whose source does not read back within 1 % of 5 mV, or whose rf and source do not sit within 5 mV of rf's DC level on average over the window. A run that was cut short, lost a vector or lost its bias therefore fails instead of printing a figure.
+
+The first tone's source carries rf's DC level both as its dc value and as the sine's offset. In ngspice the dc value sets only the operating point, so with a zero offset the node starts at 0.3 V and then settles to 0 V, which is what the bench did until the model exposed it (design review case 18).
 
 When the paths differ, a tone at f_LO + d leaves an image at f_LO − d. No offset in the set therefore has its negative in the set, except the two rejection tones, which share one run as the plan asks. All four phases start high, so the DC operating point charges every bank to rf's level, and 150 ns is about 7 time constants of the banks at ss_hot. The bench's 40 ps gap at mid-rail becomes about 49 ps at the switch threshold of 1.06 V, because the falling gate crosses the threshold earlier and the rising one later.
 
@@ -118,9 +120,9 @@ The fit runs over the eight tones inside ±40 MHz and has the form
 
 with x the offset from f_LO. This is the magnitude of a one-pole band-pass over a floor, with its centre, width, gain, floor and lean all free. Multiplied out, it is linear in the five coefficients, and we solve it by least squares with each equation weighted by 1/|H|² at its tone. Because the width is free, a change in the banks shows in the bandwidth (design review case 10).
 
-We first planned a cubic in 1/|H|². On the extracted core it read the loss at ss_hot 0.40 dB high and the width 12 % wide, because 1/|H|² flattens away from the peak toward the floor that the switch resistance sets, and a cubic cannot follow that over ±32 MHz. The fitted form agrees with a dense 2 MHz comb within 0.001 dB of loss and 0.1 % of width at all three corners (runs/response/truth.txt).
+We first planned a cubic in 1/|H|². On the extracted core it reads the loss at ss_hot 0.86 dB high and the width 28 % wide, because 1/|H|² flattens away from the peak toward the floor that the switch resistance sets, and a cubic cannot follow that over ±32 MHz. The fitted form agrees with a dense 2 MHz comb within 0.004 dB of loss and 0.1 % of width at all three corners (runs/response/truth.txt).
 
-The fit stands only where it misses none of its tones by more than 0.02 dB. In `signoff run` the extracted core misses by 0.001 dB at most at every corner and sample, and by 0.003 dB under the open-bank fault. In the review of the fit (design review cases 13 to 17), responses that were not one resonance, such as two humps, a flat top, or 250 Ω switches against 1 pF on rf, missed by 0.05 to 2.3 dB, so they are now refused rather than misread. The peak is the fit's lowest 1/|H|² inside the span of the tones, and it must stand no more than 3 dB above the highest tone, because a narrower peak would fall between tones that cannot place it. The bandwidth also needs both −3 dB points inside the span.
+The fit stands only where it misses none of its tones by more than 0.02 dB. In `signoff run` the extracted core misses by 0.001 dB at most at every corner and sample, and by 0.007 dB under the open-bank fault. In the review of the fit (design review cases 13 to 17), responses that were not one resonance, such as two humps, a flat top, or 250 Ω switches against 1 pF on rf, missed by 0.05 to 2.3 dB, so they are now refused rather than misread. The peak is the fit's lowest 1/|H|² inside the span of the tones, and it must stand no more than 3 dB above the highest tone, because a narrower peak would fall between tones that cannot place it. The bandwidth also needs both −3 dB points inside the span.
 
 A response with no peak, such as the flat one that OR-gate phases give, must not void the run. Where the fit stands but has no lowest point inside the span, `bw_mhz` and `peak_offset_pct` print nan and the loss is read on a straight line in dB between the nearest tone on each side of f_LO. That line would cut across a peak and read the loss high, so it serves only for a response without one. Where the fit has a peak but an edge lies past the span, the loss and the peak still come from the fit and only the bandwidth prints nan. Where the fit is refused, the loss, the bandwidth, the peak and both rejection figures print nan, since the tones cannot tell the loss at f_LO. signoff counts a nan as no value, so those rows fail and the others are still judged.
 
@@ -130,17 +132,59 @@ From `signoff run signoff/npath4_sky130.toml` on the extracted core with bench p
 
 | corner | loss (dB) | bandwidth (MHz) | peak (%) | rejection at +40 / −40 MHz (dB) |
 |---|---|---|---|---|
-| tt | 1.947 | 17.69 | −0.040 | 12.14 / 13.46 |
-| ss_hot | 1.910 | 15.53 | −0.056 | 12.69 / 13.47 |
-| ff_cold | 1.978 | 20.21 | −0.020 | 11.26 / 12.97 |
-| 30 samples at tt | 1.946 to 1.949 | 17.69 to 17.70 | −0.040 | 12.14 to 12.15 / 13.46 to 13.47 |
+| tt | 1.694 | 17.00 | −0.017 | 12.06 / 12.96 |
+| ss_hot | 1.608 | 14.75 | −0.035 | 12.06 / 12.33 |
+| ff_cold | 1.754 | 19.54 | +0.002 | 11.37 / 12.79 |
+| 30 samples at tt | 1.692 to 1.695 | 16.99 to 17.00 | −0.018 to −0.017 | 12.05 to 12.06 / 12.95 to 12.97 |
 
-The loss, bandwidth and peak rows hold at every corner and sample, and both rejection rows stay out of reach, with the +40 MHz side the smaller everywhere. The bandwidth lies 0.2 to 1.3 MHz below the hand figures of the table above, because the gap between phases and the banks' wiring capacitance both narrow it.
+The loss, bandwidth and peak rows hold at every corner and sample, and both rejection rows stay out of reach, with the +40 MHz side the smaller everywhere. The bandwidth lies 1.0 to 1.9 MHz below the hand figures of the table above, because the gap between phases and the banks' wiring capacitance both narrow it. At ss_hot that leaves 0.75 MHz above the 14 MHz limit, the thinnest margin of the block.
 
 The loss is lower than the 2.4 dB estimate because the bench's gap leaves the node to the source for about 8 % of each period. With ideal switches, the same gap lowers the loss from 1.82 to 1.48 dB (runs/response/ideal.txt). Part of today's margin therefore belongs to the bench phases, and the LO generator's own gap will decide how much of it stays. Over the 30 samples the loss moves by 0.003 dB and the rejection by 0.01 dB.
+
+## Characterisation
+
+`rhisp characterise sky130` runs the kit's devices in ngspice at the three corners of the specification and writes `views/sky130/devices.tcl`. Every deck carries the model header that the sign-off writes for its corner and runs in its own folder under build/characterise, on one thread, four at a time. The switch is characterised as one 5 µm finger with the source and drain areas of the layout, at rf's DC level of 0.3 V, and every figure is kept per µm of width.
+
+| figure | how | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| R_on·W (Ω·µm) | channel conductance with the gate at the corner's supply | 962 | 1642 | 580 |
+| R_on of the 30 µm switch (Ω) | | 32.1 | 54.7 | 19.3 |
+| conductance against gate voltage | 1 mV across the channel, gate from 0 V to the supply in 50 mV steps | table | table | table |
+| C at source and drain tied (fF/µm), off / on | AC at 400 MHz, every gate voltage | 1.26 / 2.44 | 1.39 / 2.55 | 1.14 / 2.31 |
+| C_junction (fF/µm) | AC at the source of an off finger, overlap included | 0.63 | 0.69 | 0.57 |
+| C_gate (fF/µm) | gate charge from 0 V to the supply, over the supply | 1.14 | 1.09 | 1.19 |
+| FO4 inverter delay / 20–80 % edge (ps) | 1 µm NMOS, 2 µm PMOS, driving four copies | 69.8 / 68.0 | 98.2 / 94.3 | 53.1 / 55.0 |
+| inverter energy (fJ per cycle and µm of NMOS) | supply charge over one cycle, load included | 57.9 | 47.4 | 70.2 |
+| MIM unit, 20 µm × 20 µm (fF) | area, perimeter and fixed terms solved from three sizes, checked at a fourth | 812 | 914 | 716 |
+
+The PMOS figures are in the file too. With its source at 0.3 V the PMOS barely conducts at any gate voltage, which is why the core uses NMOS switches. Four off switches put 4 × 30 µm × 0.63 fF/µm = 76 fF on rf at tt, and the extracted 106 fF (Layout) leaves 31 fF for the wiring.
+
+The gate voltage at which the switch reaches 1 % of its on conductance is 1.00 V at tt, 0.95 V at ss_hot and 1.05 V at ff_cold. It lies above mid-rail at every corner, so phases that cross at half the supply do not yet overlap at the switches. The inverter figures are for the LO generator, which is not built yet.
+
+## Model and prediction
+
+`rhisp predict sky130` reads the devices file and the sizing file and writes `views/sky130/npath4.prediction.tcl`, the figures that the response bench should read at each corner. The response bench's post script compares its own figures with that file for the corner it runs at and prints the differences, which the three predicted rows hold to 1.5 dB, 1.5 dB and 15 %.
+
+The model is the circuit of the core taken as linear and periodically time-varying. Over one LO period every switch has a conductance and a capacitance that follow its gate voltage, read from the characterised tables, and the period is cut into segments at every edge, with each 50 ps edge cut into 12 pieces. Within a segment the circuit is linear with constant elements, so a tone at f gives a state X(t)·e^(j2πft) whose periodic part maps exactly from the start of the segment to its end through the matrix exponential. Requiring X to repeat after one period gives the steady state, and the mean of rf's X over the period is the node's response at f. Charges are the states, so charge is kept where a switch's channel appears or vanishes. Half of each switch's capacitance sits on rf and half on its bank. The model adds wiring capacitance of 31 fF at rf and 460 fF at each bank, taken from the extraction of the present layout (see Parts to come). It then reads its own response the way the bench does: the gain at f_LO, the peak within ±20 MHz, the −3 dB points about the peak and the two sides at ±40 MHz.
+
+A second calculation checks the model. `rhisp/stepping.tcl` integrates the same circuit with ideal switches in time, with every tone at once, and takes the bench's DFT of the result. The two agree within 0.005 dB at every bench tone for exact quarters, for a 40 ps gap, for overlapping phases, with capacitance on rf and with one bank 5 % short (tests/model.test). With ideal switches the model gives 1.819 dB against the hand 1.820 dB (the 1.82 dB harmonic loss with 1 Ω switches), and a bandwidth 0.27 % below 1/(π·4·(R_s + R_sw)·C). The response bench in ngspice on a behavioural core, whose switches follow the characterised conductance table at tt, reads the same loss, bandwidth and rejection as the model within 0.001 dB, 0.02 % and 0.002 dB (runs/prediction/behavioural.txt).
+
+| corner | predicted loss (dB) | bandwidth (MHz) | rejection +40 / −40 (dB) | loss difference (dB) | bandwidth difference (%) | rejection difference (dB) |
+|---|---|---|---|---|---|---|
+| tt | 1.741 | 17.28 | 11.98 / 12.77 | 0.05 | 1.7 | 0.07 |
+| ss_hot | 1.642 | 14.97 | 12.01 / 12.19 | 0.03 | 1.4 | 0.05 |
+| ff_cold | 1.811 | 19.88 | 11.29 / 12.59 | 0.06 | 1.7 | 0.08 |
+
+The differences are against the extracted core in `signoff run signoff/npath4_sky130.toml`, so all three predicted rows hold with wide margin. Against the schematic, which lacks the wiring and the source and drain areas, the loss differs by 0.28 dB at every corner (runs/prediction/compare.txt). The model reads the −40 MHz side 0.14 to 0.20 dB low.
+
+`rhisp predict` also prints the passive-mixer relations (4-1) to (4-3) of "Advances in Integrated Circuit Design and Implementation for New Generation of Wireless Transceivers", section IV.2, beside the model. The core has no baseband resistor, so Z(f_LO) and the blocker attenuation of (4-3) are unbounded. With the bank's impedance for Z_IN(Δω) in (4-2) and the 500 Ω source in front, the relations give no loss, the same rejection on both sides (14.7 dB at tt) and 14.2 MHz of bandwidth at tt. The model gives 1.74 dB, 12.0 and 12.8 dB, and 17.3 MHz, because the relations leave out the harmonic loss and the source's share of the width and assume a current drive.
+
+The model also shows the trends of design review findings 1 and 2 (runs/prediction/trends.txt). At ff_cold with 60 ps edges and ideal 8 pF banks, the loss is 2.08 dB with the phases crossing at mid-rail, 3.03 dB with 20 ps of overlap and 6.20 dB with 40 ps, and it falls to 1.63 dB with a 40 ps gap. Every 50 fF added on rf costs 0.26 to 0.29 dB there.
 
 ## Parts to come
 
 The LO generator will make the dead time between adjacent phases from a delay difference in each phase's own path (turn-on slower than turn-off), sized at ff_cold, where overlap costs loss. It will not take it from feedback through the neighbour's driver. runs/interlock shows why: the interlock with the previous switch gate gave gaps of 152 ps at ff_cold to 308 ps at ss_hot, so that all four switches were off together for a quarter to a half of the period. The gap must be simulated at all three corners before the generator is laid out.
 
-The model's prediction, when it comes, must not replace the bench's fit with the model's shape held at the model's width. The fit keeps its free width, and its tests keep a circuit whose banks are 20 % smaller than the others'.
+The bench's fit keeps its own free width rather than the model's shape held at the model's width, so a bank error shows in the bandwidth rows. Its tests keep a circuit whose banks are 20 % smaller than the others', and it is tested on the time-stepping model (tests/stepping.test).
+
+The model takes its wiring capacitance from the extraction of the present layout. The plan asks for the layout plan's own estimate, so that the sizing search can predict a layout before it is drawn. That estimate comes with the sizing search and stands in the pending list until then.

@@ -7,7 +7,7 @@ These runs check the response bench of npath4 (doc/design.md, "Response bench") 
 | `tclsh runs/response/ideal.tcl > runs/response/ideal.txt` | the bench on npath4 with ideal switches (tests/cases), about 4 s | nothing else |
 | `tclsh runs/response/truth.tcl > runs/response/truth.txt` | the bench, a dense comb and changed settings on the extracted core, about 3 minutes | a finished `signoff run signoff/npath4_sky130.toml` |
 
-Each ngspice run has its own folder under build/response/, one thread, and the compatibility modes (hs and a) in which signoff runs ngspice. The tests run ideal.tcl and hold its figures to the limits given below.
+Each ngspice run has its own folder under build/response/, one thread, and the compatibility modes (hs and a) in which signoff runs ngspice. The tests run ideal.tcl and hold its figures to the limits given below. The tables come from runs made after the bench's source was mended to hold rf at 0.3 V through the transient (design review case 18). Before that, rf sat at 0 V, which left the ideal cases within 0.001 dB but moved every figure of the extracted core.
 
 ## Ideal switches against the hand relations
 
@@ -18,7 +18,7 @@ The case `tests/cases/npath4_ideal.spice` has ideal switches and banks, 1 Ω and
 | exact quarters, 8 pF | 1.8195 | 1.8201 | 19.801 | 19.855 | 11.41 / 13.86 |
 | 40 ps gap at the switches | 1.4787 | 1.4794 | 18.642 | | 11.70 / 13.58 |
 | exact quarters, 6.4 pF | 1.8189 | 1.8201 | 24.746 | 24.818 | 9.61 / 12.06 |
-| exact quarters, 2 pF on rf | 11.333 | | 45.39 | | 5.94 / 4.28 |
+| exact quarters, 2 pF on rf | 11.334 | | 45.39 | | 5.94 / 4.28 |
 | 75 % phases | 31.80 | | nan | | 0.70 / −0.82 |
 | 40 ps gap, 20 Ω switches, 3 pF, 0.3 pF on rf | 2.9614 | | nan | | 4.52 / 5.43 |
 | 40 ps gap, 250 Ω switches, 18 pF, 1 pF on rf | nan | | nan | | nan / nan |
@@ -33,11 +33,11 @@ truth.tcl runs the bench as signed off, then two combs of 20 tones on a 2 MHz gr
 
 | corner | bench fit (dB, MHz, %) | dense comb | cubic |
 |---|---|---|---|
-| tt | 1.9473, 17.693, −0.040 | 1.9475, 17.696, −0.040 | 2.0661, 18.322, −0.019 |
-| ss_hot | 1.9101, 15.530, −0.056 | 1.9110, 15.532, −0.057 | 2.3145, 17.390, +0.003 |
-| ff_cold | 1.9780, 20.214, −0.020 | 1.9778, 20.215, −0.021 | 1.9771, 20.206, −0.019 |
+| tt | 1.6937, 16.995, −0.017 | 1.6947, 17.002, −0.018 | 2.0098, 18.648, +0.037 |
+| ss_hot | 1.6079, 14.753, −0.035 | 1.6116, 14.764, −0.036 | 2.4718, 18.921, +0.099 |
+| ff_cold | 1.7540, 19.537, +0.002 | 1.7541, 19.540, +0.001 | 1.8383, 20.055, +0.020 |
 
-The bench's fit lies within 0.001 dB, 0.02 % of width and 0.001 % of peak of the comb. The cubic misses by up to 0.40 dB and 12 % at ss_hot, where the switch resistance is highest and the floor it sets bends 1/|H|² the most (design review case 12).
+The bench's fit lies within 0.004 dB, 0.08 % of width and 0.001 % of peak of the comb. The cubic misses by up to 0.86 dB and 28 % at ss_hot, where the switch resistance is highest and the floor it sets bends 1/|H|² the most (design review case 12).
 
 ## The bench's own settings
 
@@ -45,16 +45,16 @@ At tt, one setting changed at a time, against the bench as it stands:
 
 | change | largest change of a tone's gain (dB) | run time (s) |
 |---|---|---|
-| step 2.5 ps | 0.0010 | 17.2 |
-| step 10 ps | 0.025 | 5.2 |
-| step 20 ps | 0.035 | 3.4 |
-| settle 300 ns | 0.0008 | 11.9 |
-| amplitude 2.5 mV | 0.0009 | 8.7 |
+| step 2.5 ps | 0.0043 | 18.6 |
+| step 10 ps | 0.014 | 5.8 |
+| step 20 ps | 0.024 | 3.9 |
+| settle 300 ns | 0.0005 | 13.6 |
+| amplitude 2.5 mV | 0.0026 | 9.3 |
 
-Of the steps tried, 5 ps is the coarsest that keeps every tone within 0.001 dB of a run at half the step. Coarser steps save time but cost 0.025 dB or more. Settling for 150 ns is enough, and 5 mV tones are small enough that halving them changes nothing that matters.
+Of the steps tried, 5 ps is the coarsest that keeps every tone within 0.005 dB of a run at half the step. Coarser steps save time but cost 0.014 dB or more. Settling for 150 ns is enough, and 5 mV tones are small enough that halving them changes nothing that matters.
 
-At the mismatch sample with the least rejection (sample 24 at tt), the +40 MHz side reads 12.139 dB with both rejection tones in the run and 12.154 dB apart, and the −40 MHz side 13.468 and 13.474 dB.
+At the mismatch sample with the least rejection (sample 24 at tt), the +40 MHz side reads 12.049 dB with both rejection tones in the run and 12.065 dB apart, and the −40 MHz side 12.967 and 12.968 dB.
 
 ## Run time
 
-One response run on the extracted core takes 8.9 s at tt, 8.9 s at ss_hot and 9.3 s at ff_cold on one thread (truth.tcl, run alone), against the plan's target of 25 s. Extraction with `parasitics = "c"` and the 5 ps step set it. The CI time of the whole job is in runs/ci_budget.md.
+One response run on the extracted core takes 9.2 s at tt, 10.6 s at ss_hot and 10.5 s at ff_cold on one thread (truth.tcl, with other runs sharing the machine), against the plan's target of 25 s. Extraction with `parasitics = "c"` and the 5 ps step set it. The CI time of the whole job is in runs/ci_budget.md.
