@@ -737,40 +737,7 @@ proc ::rhisp::devices::finger {path where text vdd kind} {
 
 proc ::rhisp::devices::read {path} {
     variable layout
-    if {![file isfile $path]} {
-        fail $path "no such devices file"
-    }
-    set channel [open $path]
-    set text [::read $channel]
-    close $channel
-
-    # set commands
-    set settings [dict create]
-    set command ""
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        append command $line \n
-        if {![info complete $command]} {
-            continue
-        }
-        set words [string trim $command]
-        set command ""
-        if {$words eq "" || [string index $words 0] eq "#"} {
-            continue
-        }
-        if {[regexp {[][$\\;]} $words] || ![string is list $words] || [llength $words] != 3 || [lindex $words 0] ne "set"} {
-            fail $path "the command ending at line $number is not 'set NAME VALUE'"
-        }
-        lassign $words - key value
-        if {[dict exists $settings $key]} {
-            fail $path "'$key' is set twice"
-        }
-        dict set settings $key $value
-    }
-    if {$command ne ""} {
-        fail $path "cannot be read: the last command is not closed"
-    }
+    set settings [::rhisp::sizing::commands $path devices]
     foreach key {kit rf_dc corners} {
         if {![dict exists $settings $key]} {
             fail $path "'$key' is not set"

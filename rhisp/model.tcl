@@ -490,51 +490,11 @@ proc ::rhisp::model::complex_solve {system real imaginary} {
         lassign $entry r i
         lappend rows [concat $i $r]
     }
-    set solution [real_solve $rows [concat $real $imaginary]]
+    set solution [::rhisp::response::solve $rows [concat $real $imaginary]]
+    if {$solution eq ""} {
+        fail "the model's periodic state is singular"
+    }
     return [list [lrange $solution 0 $size-1] [lrange $solution $size end]]
-}
-
-proc ::rhisp::model::real_solve {rows values} {
-    set size [llength $values]
-    for {set pivot 0} {$pivot < $size} {incr pivot} {
-        set best $pivot
-        for {set row $pivot} {$row < $size} {incr row} {
-            if {abs([lindex $rows $row $pivot]) > abs([lindex $rows $best $pivot])} {
-                set best $row
-            }
-        }
-        if {[lindex $rows $best $pivot] == 0.0} {
-            fail "the model's periodic state is singular"
-        }
-        if {$best != $pivot} {
-            set swap [lindex $rows $pivot]
-            lset rows $pivot [lindex $rows $best]
-            lset rows $best $swap
-            set swap [lindex $values $pivot]
-            lset values $pivot [lindex $values $best]
-            lset values $best $swap
-        }
-        set head [lindex $rows $pivot $pivot]
-        for {set row [expr {$pivot + 1}]} {$row < $size} {incr row} {
-            set factor [expr {[lindex $rows $row $pivot] / $head}]
-            if {$factor == 0.0} {
-                continue
-            }
-            for {set column $pivot} {$column < $size} {incr column} {
-                lset rows $row $column [expr {[lindex $rows $row $column] - $factor * [lindex $rows $pivot $column]}]
-            }
-            lset values $row [expr {[lindex $values $row] - $factor * [lindex $values $pivot]}]
-        }
-    }
-    set solution [lrepeat $size 0.0]
-    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
-        set sum [lindex $values $row]
-        for {set column [expr {$row + 1}]} {$column < $size} {incr column} {
-            set sum [expr {$sum - [lindex $rows $row $column] * [lindex $solution $column]}]
-        }
-        lset solution $row [expr {$sum / [lindex $rows $row $row]}]
-    }
-    return $solution
 }
 
 # Gain in dB at frequency f

@@ -111,34 +111,8 @@ proc ::rhisp::prediction::emit {kit results sources} {
 # Prediction file -> dict corner -> figures (gains as a dict of offsets)
 proc ::rhisp::prediction::read {path} {
     variable figures
-    if {![file isfile $path]} {
-        fail $path "no such prediction file"
-    }
-    set channel [open $path]
-    set text [::read $channel]
-    close $channel
-
     set results [dict create]
-    set command ""
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        append command $line \n
-        if {![info complete $command]} {
-            continue
-        }
-        set words [string trim $command]
-        set command ""
-        if {$words eq "" || [string index $words 0] eq "#"} {
-            continue
-        }
-        if {[regexp {[][$\\;]} $words] || ![string is list $words] || [llength $words] != 3 || [lindex $words 0] ne "set"} {
-            fail $path "the command ending on line $number is not 'set CORNER {FIGURES}'"
-        }
-        lassign $words - corner body
-        if {[dict exists $results $corner]} {
-            fail $path "corner $corner is given twice"
-        }
+    foreach {corner body} [::rhisp::sizing::commands $path prediction] {
         if {![string is list $body] || [llength $body] % 2} {
             fail $path "corner $corner: the figures are not name and value pairs"
         }
@@ -149,6 +123,9 @@ proc ::rhisp::prediction::read {path} {
             }
             set values [list $value]
             if {$name eq "gains"} {
+                if {![string is list $value] || [llength $value] % 2} {
+                    fail $path "corner $corner: the gains are not offset and gain pairs"
+                }
                 set values $value
             }
             foreach item $values {
@@ -164,9 +141,6 @@ proc ::rhisp::prediction::read {path} {
             }
         }
         dict set results $corner $entry
-    }
-    if {$command ne ""} {
-        fail $path "cannot be read: the last command is not closed"
     }
     if {[dict size $results] == 0} {
         fail $path "holds no corner"

@@ -23,20 +23,17 @@ proc ::rhisp::sizing::fail {path message} {
     error "$path: $message" {} {RHISP INPUT}
 }
 
-proc ::rhisp::sizing::read {path} {
-    variable fields
+# The 'set NAME VALUE' commands of a data file, as name and value pairs in
+# file order.  Comments may stand between the commands and inside values.
+proc ::rhisp::sizing::commands {path what} {
     if {![file isfile $path]} {
-        fail $path "no such sizing file"
+        fail $path "no such $what file"
     }
     set channel [open $path]
     set text [::read $channel]
     close $channel
 
-    set names [list]
-    foreach {key kind low high} $fields {
-        lappend names $key
-    }
-    set sizing [dict create]
+    set pairs [list]
     set command ""
     set number 0
     foreach line [split $text \n] {
@@ -54,16 +51,28 @@ proc ::rhisp::sizing::read {path} {
             fail $path "line $number is not 'set NAME VALUE'"
         }
         lassign $words - key value
-        if {$key ni $names} {
-            fail $path "unknown setting '$key'"
-        }
-        if {[dict exists $sizing $key]} {
+        if {[dict exists $pairs $key]} {
             fail $path "'$key' is set twice"
         }
-        dict set sizing $key $value
+        lappend pairs $key $value
     }
     if {$command ne ""} {
         fail $path "cannot be read: the last command is not closed"
+    }
+    return $pairs
+}
+
+proc ::rhisp::sizing::read {path} {
+    variable fields
+    set names [list]
+    foreach {key kind low high} $fields {
+        lappend names $key
+    }
+    set sizing [commands $path sizing]
+    dict for {key value} $sizing {
+        if {$key ni $names} {
+            fail $path "unknown setting '$key'"
+        }
     }
     foreach key $names {
         if {![dict exists $sizing $key]} {

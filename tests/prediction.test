@@ -36,6 +36,7 @@ foreach {name map word} {
     corner_twice    {"set ss_hot" "set tt"}                   twice
     substitution    {"2.0000" "[exec true]"}                  {not 'set}
     gain_garbled    {"-16 -9" "-16 -9dB"}                     -9dB
+    gain_unpaired   {"-16 -9 " "-16 "}                         pairs
     odd_pairs       {"0.0000\n" "\n"}                        pairs
 } {
     case prediction.refused_$name {refused_prediction $map $word} {1 INPUT 1}
