@@ -22,7 +22,6 @@ puts "| rf capacitance (fF) | from | loss (dB) | bandwidth (MHz) | rejection +40
 puts "|---|---|---|---|---|"
 foreach node_c {50e-15 100e-15} {
     set folder [file join $work [expr {round($node_c * 1e15)}]]
-    file mkdir $folder
     set pairs [join [lmap {voltage value} [dict get $circuit conductance] {format %s,%.6g $voltage $value}] ,]
     set lines [list "* npath4 with behavioural switches, $node_c F on rf" ".param vdd=[dict get $circuit vdd]"]
     lappend lines ".subckt npath4 rf lo0 lo1 lo2 lo3 vss"
@@ -32,12 +31,7 @@ foreach node_c {50e-15 100e-15} {
     }
     lappend lines "cnode rf vss $node_c" ".ends npath4"
     lappend lines {*}[lrange $bench 1 end]
-    set channel [open [file join $folder run.sp] w]
-    puts $channel [join $lines \n]
-    close $channel
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set ngbehavior=hsa"
-    close $channel
+    ::rhisp::characterise::prepare $folder [join $lines \n]\n
     exec sh -c {cd "$1" && ngspice -b run.sp > run.log 2>&1} sh $folder
     set simulated [::rhisp::response::figures [::rhisp::response::read [file join $folder response.dat]]]
 
