@@ -1,14 +1,15 @@
 # N-path model: the node's response from a periodic steady state
 #
 # The paths are linear between clock instants, so over one LO period the
-# circuit is a chain of linear segments with constant switch conductances.
-# For a tone at f the state is X(t) e^(j 2 pi f t) with X periodic, and each
-# segment maps X exactly through exp((A - j w) h).  The node's component at f
-# is the mean of its X over the period.  Edges are cut into short segments
-# with the conductance of the gate voltage at their middle.
+# circuit is a chain of linear segments with constant switch conductances and
+# capacitances.  For a tone at f the state is X(t) e^(j 2 pi f t) with X
+# periodic, and each segment maps X exactly through exp((A - j w) h).  The
+# node's component at f is the mean of its X over the period.  Edges are cut
+# into short segments, each with the switch at the gate voltage of its middle.
 
 namespace eval ::rhisp::model {
-    # sub-segments of each clock edge, and the search tolerances in hertz
+    # pieces of each clock edge; spans searched for the peak and for the
+    # -3 dB points, and the search's tolerance, in hertz
     variable settings {
         edge_steps  12
         peak_span   20e6
@@ -21,9 +22,9 @@ proc ::rhisp::model::fail {message} {
     error $message {} {RHISP INPUT}
 }
 
-# Conductance of one switch at gate voltage, by straight lines between the
-# characterised points
-proc ::rhisp::model::conductance {table voltage} {
+# A characterised table at a gate voltage, by straight lines between its
+# points
+proc ::rhisp::model::interpolate {table voltage} {
     set last_voltage ""
     foreach {point value} $table {
         if {$voltage <= $point} {
@@ -108,8 +109,8 @@ proc ::rhisp::model::segments {circuit} {
             set switches [list]
             for {set path 0} {$path < $paths} {incr path} {
                 set voltage [gate $circuit $path $time]
-                lappend values [conductance $conductance $voltage]
-                lappend switches [expr {$capacitance eq "" ? 0.0 : [conductance $capacitance $voltage]}]
+                lappend values [interpolate $conductance $voltage]
+                lappend switches [expr {$capacitance eq "" ? 0.0 : [interpolate $capacitance $voltage]}]
             }
             lappend segments [list $piece $values $switches]
         }

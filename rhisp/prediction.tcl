@@ -67,7 +67,7 @@ proc ::rhisp::prediction::run {sizing devices} {
         foreach offset [lsort -real $::rhisp::bench::offsets] {
             lappend gains $offset [::rhisp::model::gain $model [expr {$f_lo + $offset * 1e6}]]
         }
-        set r_sw [expr {1.0 / [::rhisp::model::conductance [dict get $circuit conductance] [dict get $circuit vdd]]}]
+        set r_sw [expr {1.0 / [::rhisp::model::interpolate [dict get $circuit conductance] [dict get $circuit vdd]]}]
         set relations [::rhisp::model::relations $r_sw "" [lindex [dict get $circuit banks] 0] \
             [dict get $circuit source] $f_lo $rejection]
         dict set results $corner [dict create figures $figures gains $gains \
