@@ -19,17 +19,11 @@ proc ::ideal::run {work name case parameters {offsets ""} {edits {}}} {
     set bench [::rhisp::bench::emit sky130 $sizing ideal.tcl $offsets]
     set body [join [lrange [split [string map $edits $bench] \n] 1 end] \n]
     set folder [file join $work $name]
-    file delete -force $folder
-    file mkdir $folder
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set ngbehavior=hsa"
-    close $channel
-    set channel [open [file join $folder run.sp] w]
-    puts $channel "* npath4 response, ideal case $name"
-    puts $channel ".param vdd=$vdd switch_r=1 $parameters"
-    puts $channel ".include [file normalize [file join $root tests cases $case]]"
-    puts -nonewline $channel $body
-    close $channel
+    ::rhisp::characterise::prepare $folder [join [list \
+        "* npath4 response, ideal case $name" \
+        ".param vdd=$vdd switch_r=1 $parameters" \
+        ".include [file normalize [file join $root tests cases $case]]" \
+        $body] \n]
     catch {exec sh -c "cd '$folder' && ngspice -b run.sp >run.log 2>&1"}
     return [::rhisp::response::figures [::rhisp::response::read [file join $folder response.dat] $offsets]]
 }
