@@ -5,20 +5,22 @@ KITS    := sky130
 RHISP   := bin/rhisp
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all views gen gds test check signoff-% response-% clean
+.PHONY: all views gen gds test check signoff-% response-% phases-% clean
 
-all: signoff-$(KIT) response-$(KIT)
+all: signoff-$(KIT) response-$(KIT) phases-$(KIT)
 
-# rewrite the committed views: device figures, prediction, netlist, layout script and bench
+# rewrite the committed views: device figures, prediction, netlists, layout script and benches
 views:
 	$(RHISP) characterise $(KIT)
 	$(RHISP) predict $(KIT)
 	$(RHISP) netlist $(KIT)
+	$(RHISP) netlist $(KIT) --cell npath4_lo
 	$(RHISP) layout $(KIT)
 	$(RHISP) bench $(KIT)
+	$(RHISP) bench $(KIT) --name phases
 
 # fresh copies for the sign-off's comparison with the committed ones
-GEN = devices.tcl npath4.prediction.tcl npath4.spice npath4.tcl response.sp
+GEN = devices.tcl npath4.prediction.tcl npath4.spice npath4_lo.spice npath4.tcl response.sp phases.sp
 gen: $(addprefix build/$(KIT)/gen/,$(GEN))
 
 build/%/gen/devices.tcl: views/%/npath4.sizing.tcl signoff/npath4_%.limits.toml rhisp/*.tcl
@@ -29,6 +31,12 @@ build/%/gen/npath4.prediction.tcl: views/%/devices.tcl views/%/npath4.sizing.tcl
 
 build/%/gen/npath4.spice: views/%/npath4.sizing.tcl rhisp/*.tcl
 	$(RHISP) netlist $* --out $@
+
+build/%/gen/npath4_lo.spice: views/%/npath4.sizing.tcl rhisp/*.tcl
+	$(RHISP) netlist $* --cell npath4_lo --out $@
+
+build/%/gen/phases.sp: views/%/npath4.sizing.tcl rhisp/*.tcl
+	$(RHISP) bench $* --name phases --out $@
 
 build/%/gen/npath4.tcl: views/%/npath4.sizing.tcl rhisp/*.tcl
 	$(RHISP) layout $* --out $@
@@ -55,11 +63,20 @@ response-%: build/%/npath4.gds
 		cat build/$*/response_tt.log
 	grep -q '^response tt: .*loss_db=' build/$*/response_tt.log
 
+# the LO generator's phase bench at every corner and 30 mismatch samples at
+# tt and at ff_cold, where the gap is least; fails when a gap at the switch
+# threshold is not positive
+phases-%:
+	$(RHISP) phases $* --sample-corner "tt ff_cold"
+
 test:
 	tclsh tests/run.tcl
 
 check: test
-	status=0; for kit in $(KITS); do $(MAKE) --no-print-directory signoff-$$kit || status=1; done; exit $$status
+	status=0; for kit in $(KITS); do \
+		$(MAKE) --no-print-directory signoff-$$kit || status=1; \
+		$(MAKE) --no-print-directory phases-$$kit || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

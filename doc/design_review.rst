@@ -27,8 +27,13 @@ built yet, the part that will carry the check is named instead.
        (tests/model.test). At ff_cold with the characterised switch,
        runs/prediction/trends.txt gives 3.03 dB with 20 ps of overlap,
        2.08 dB with the phases crossing at mid-rail and 1.63 dB with 40 ps
-       of dead time. The LO generator and its ff_cold response run are not
-       built yet, and the core's gates are still ports.
+       of dead time. The LO generator's gap at the switch threshold is
+       9.7 ps at ff_cold and at least 5.1 ps over 30 samples there
+       (runs/lo_generator/phases.txt), and with it in place of the bench's
+       phases the extracted core reads 2.018 dB at ff_cold
+       (runs/lo_generator/response.txt). CI fails when any gap is not
+       positive. The generator is not laid out yet, so the signed-off core
+       still has its gates as ports.
    * - 2
      - Capacitance on rf dominates the loss budget: 2.04 dB at 50 fF and
        2.94 dB at 200 fF in the ideal model.
@@ -142,8 +147,13 @@ held.
        sized at ff_cold. A skewed AND inverter sized for 41 ps at tt gave
        87 ps at ss_hot and 6 ps at ff_cold in the same run, so the spread
        over corners is the design problem that remains.
-     - Not built yet. The LO generator's gap run at the three corners will
-       carry it, before its layout. Listed in the pending list.
+     - The LO generator takes its gap from its last driver, whose PMOS is
+       narrower than its NMOS. The phase bench reads 19.5 ps at tt,
+       36.9 ps at ss_hot and 9.7 ps at ff_cold, and at least 12.6 ps and
+       5.1 ps over 30 samples at tt and at ff_cold
+       (runs/lo_generator/phases.txt). All four switches are then off
+       together for 3 % of the period at tt and 6 % at ss_hot. CI runs the
+       bench and fails on a gap that is not positive.
 
 The same run read the switch threshold at the operating point, with rf at
 0.3 V, as 1.06 V at tt, 1.01 V at ss_hot and 1.09 V at ff_cold, above mid-rail
@@ -308,3 +318,109 @@ Found while building the model
        schematic, which has none of that wiring and smaller source and
        drain areas, the prediction reads 0.28 dB more loss
        (runs/prediction/compare.txt).
+
+Review of the LO generator
+--------------------------
+
+The change from the interlock to a delay difference went to a review given
+only the specification, the plan and the generator as described. The review
+built the generator at transistor level, ran it at the three corners, and
+drove a core with 100 fF on rf and 8 pF banks from it and from ideal gate
+waveforms. Its figures come from that core, not the extracted one, and its
+gaps from its own runs. Where our runs give the same figure, it is quoted
+from ours.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 21
+     - The rule for the gap (positive, otherwise short) is not what sets
+       the loss. At ff_cold the loss falls steadily with the gap, from
+       2.45 dB at 0 ps to 2.32 dB at 11 ps and 1.99 dB at 40 ps, with no
+       step at zero, so the short gap spends about 0.3 dB of the ff_cold
+       margin.
+     - costs loss margin at ff_cold
+     - None. On the extracted core the generator's phases give 2.018 dB at
+       ff_cold, about 1 dB inside the row, and a longer gap would take the
+       ss_hot bandwidth below 14 MHz (13.88 MHz with a 3.0 µm last PMOS).
+       The sizing weighs loss, bandwidth and rejection at both extreme
+       corners, as doc/design.md explains.
+     - runs/lo_generator/skew.txt, the response bench with four sizings
+       of the last driver at ss_hot and ff_cold.
+   * - 22
+     - The gap spreads about 3.5 times from ff_cold to ss_hot, and the long
+       ss_hot gap lowers rejection.
+     - lowers the best rejection figure, which is already out of reach
+     - Accepted, because the gap must stay positive at ff_cold. The skew
+       sits in the last driver, which spreads it less than a skew in an
+       earlier stage.
+     - runs/lo_generator/response.txt: ss_hot rejection 11.40 dB with the
+       generator against 12.06 dB with the bench's phases. The recorded
+       rejection attempts are not made yet.
+   * - 23
+     - After layout the wiring on the LO lines sets the gap. Each fF on a
+       line delays the rise by 1.18 ps and the fall by 0.35 ps at ff_cold,
+       so 20 fF on every line stretches the gap from 11 to 26 ps at ff_cold
+       and to about 70 ps at ss_hot, and lines of 30, 5, 30 and 5 fF split
+       the ff_cold gaps into 44.7 and 6.3 ps. A difference of about 31 fF
+       between neighbouring lines makes the gap negative.
+     - can break the ss_hot bandwidth and the overlap rule after layout
+     - Not yet. The layout must keep the four LO lines alike and short, and
+       the phase bench must run on the extracted generator.
+     - Not built yet. The whole block's sign-off will carry it, and the
+       pending row project:lo_generator names it.
+   * - 24
+     - The rising output of each latch leads its complement's fall by 11 to
+       24 ps, which comes off the gap, and mismatch checked only at tt
+       misses ff_cold, where the gap is least.
+     - can hide an overlap under mismatch
+     - The phase bench takes 30 samples at ff_cold as well as at tt.
+     - runs/lo_generator/phases.txt and CI: least gap 5.1 ps over the
+       ff_cold samples.
+   * - 25
+     - The clock's duty cycle goes straight into the phase widths, because
+       the master switches on the clk rise and the slave on the fall. A
+       45 % clock at tt raised the loss from 2.08 to 2.39 dB and put the
+       440 MHz tone at 360 MHz 31.6 dB down, so the shared ±40 MHz run read
+       the −40 MHz rejection 1 dB high.
+     - misreads rejection and costs loss when clk is not 50 %
+     - None in the block. The specification gives no clock duty, and the
+       benches drive clk at 50 %. The datasheet must state the duty the
+       figures hold for.
+     - Not covered. The datasheet is listed in the pending list as
+       project:views.
+   * - 26
+     - A large blocker lowers rf and with it the switch threshold: at
+       0 dBm rf swings ±0.42 V and the threshold falls to about 0.52 V at
+       ff_cold, where the gates overlap by about 14 ps.
+     - none on today's rows
+     - None. Charge passes between banks through a switch whose source is a
+       bank at 0.3 V, which keeps its threshold, and the gain at f_LO moved
+       by 0.02 dB in the review's run.
+     - Not covered. The blocker bench will run with the generator
+       (project:blocker_bench).
+   * - 27
+     - The divider has no reset, and in ngspice its balanced state at
+       power-up is left only through rounding. i and ib agreed within 1 µV
+       until 1.43 ns.
+     - can fail start-up in a reordered netlist
+     - None in the circuit, since noise settles the pair in silicon. The
+       measurement fails a run in which any gate does not rise and fall in
+       every period of the window, so a divider that stays balanced fails
+       the bench rather than passing it.
+     - The phase bench at every corner and sample, whose start column
+       shows the regular sequence by 3.2 ns at the latest
+       (runs/lo_generator/phases.txt).
+
+The review also found that the power (0.35 to 0.54 mW, 0.67 mW with 20 fF on
+every LO line), 11 mV of supply droop through 10 Ω, and the divider's speed
+(it still divides 1.6 GHz at ss_hot) leave wide margins. It measured gate
+rising edges of 100 to 150 ps and falling edges of 34 to 53 ps, and found
+that the edge speed alone moves the loss by 0.02 dB at a fixed gap.
+

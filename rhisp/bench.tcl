@@ -148,3 +148,74 @@ proc ::rhisp::bench::emit {kit sizing source {offsets ""}} {
     lappend out ".end"
     return [join $out \n]\n
 }
+
+# Phase bench of the LO generator: a supply ramp from 0 V with no initial
+# condition, the clock at 2 f_LO from after the ramp, the core's four switches
+# as the load, and the measuring window after start-up.  The run goes on for
+# half a period past the window, so that every edge in the window has its
+# partner on the next gate.
+namespace eval ::rhisp::bench {
+    variable phase_settings {
+        ramp        1e-9
+        clock_start 1.5e-9
+        stop        20e-9
+        window      10e-9
+        tail        1.25e-9
+        step        1e-12
+    }
+}
+
+proc ::rhisp::bench::phase_setting {name} {
+    variable phase_settings
+    return [dict get $phase_settings $name]
+}
+
+proc ::rhisp::bench::emit_phases {kit sizing source} {
+    set facts [::rhisp::kits::get $kit]
+    set paths [dict get $sizing paths]
+    set f_lo [setting f_lo]
+    set period [expr {1.0 / $f_lo}]
+    set stop [phase_setting stop]
+    set start [expr {$stop - [phase_setting window]}]
+    foreach {name time} [list window [phase_setting window] start $start] {
+        set count [expr {$time / $period}]
+        if {abs($count - round($count)) > 1e-6} {
+            error "the phase bench's $name is not a whole number of LO periods" {} {RHISP INPUT}
+        }
+    }
+    set lo [list]
+    for {set path 0} {$path < $paths} {incr path} {
+        lappend lo lo$path
+    }
+
+    set out [list]
+    lappend out "* npath4_lo phases on [dict get $facts pdk]: written by rhisp bench from $source, do not edit"
+    lappend out [format ".param f_lo=%s edge=%s ramp=%s rf_dc=%s" [spice $f_lo] [spice [setting edge]] \
+        [spice [phase_setting ramp]] [dict get $sizing rf_dc]]
+    lappend out ""
+    lappend out "* supply ramp from 0 V; no node has an initial condition"
+    lappend out "vsupply vdd 0 pwl(0 0 {ramp} {vdd})"
+    lappend out "* clock at 2 f_LO, 50 % duty, from after the ramp"
+    lappend out [format "vclk clk 0 pulse(0 {vdd} %s {edge} {edge} {1/(4*f_lo) - edge} {1/(2*f_lo)})" \
+        [spice [phase_setting clock_start]]]
+    lappend out "xlo clk [join $lo] vdd 0 npath4_lo"
+    lappend out ""
+    lappend out "* the core's switches, rf and banks held at rf's DC level"
+    lappend out "vrf rf 0 {rf_dc}"
+    lappend out "vbank bank 0 {rf_dc}"
+    for {set path 0} {$path < $paths} {incr path} {
+        lappend out "xswitch$path bank lo$path rf 0 npath4_switch"
+    }
+    lappend out ""
+    lappend out ".control"
+    lappend out "set num_threads=1"
+    lappend out "set wr_singlescale"
+    lappend out "set wr_vecnames"
+    lappend out "tran [spice [phase_setting step]] [spice [expr {$stop + [phase_setting tail]}]]"
+    lappend out "echo \"period [format %g $period]\" > phases.dat"
+    lappend out "echo \"window [format %g $start] [format %g $stop]\" >> phases.dat"
+    lappend out "wrdata phases.wave [join [lmap gate $lo {format v(%s) $gate}]] v(vdd) i(vsupply)"
+    lappend out ".endc"
+    lappend out ".end"
+    return [join $out \n]\n
+}

@@ -76,8 +76,9 @@ proc ::rhisp::characterise::diffusion {w placement} {
     return [format "ad=%.6g as=%.6g pd=%.6g ps=%.6g" $area $area $perimeter $perimeter]
 }
 
-# Model header of a corner, exactly as the sign-off writes it
-proc ::rhisp::characterise::header {kit corner} {
+# Model header of a corner, exactly as the sign-off writes it; with a seed,
+# the header of that mismatch sample
+proc ::rhisp::characterise::header {kit corner {seed ""}} {
     set name [dict get $corner name]
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         error "PDK_ROOT must name the process kits" {} {RHISP INPUT}
@@ -101,7 +102,12 @@ proc ::rhisp::characterise::header {kit corner} {
         }
         lappend lines $line
     }
-    lappend lines ".option seed=1"
+    if {$seed ne ""} {
+        set lines [lmap line $lines {string map {MC_MM_SWITCH=0 MC_MM_SWITCH=1} $line}]
+        lappend lines ".option seed=$seed"
+    } else {
+        lappend lines ".option seed=1"
+    }
     lappend lines ".temp [dict get $corner temp]"
     lappend lines ".param vdd=[dict get $corner vdd]"
     return $lines

@@ -4,9 +4,11 @@ namespace eval ::rhisp::cli {
     variable usage {usage: rhisp COMMAND KIT [--sizing FILE] [--out FILE]
 
 commands:
-  netlist KIT   write the SPICE netlist of npath4 (default cells/KIT/npath4.spice)
+  netlist KIT   write the SPICE netlist of npath4, or of npath4_lo with
+                --cell npath4_lo (default cells/KIT/CELL.spice)
   layout KIT    write the Magic Tcl layout script of npath4 (default layout/KIT/npath4.tcl)
-  bench KIT     write the response bench of npath4 (default benches/KIT/response.sp)
+  bench KIT     write the response bench of npath4, or the phase bench of
+                npath4_lo with --name phases (default benches/KIT/NAME.sp)
   measure KIT   print the response figures from the bench's tone table
                 (default $SIGNOFF_DIR/response.dat), and their differences
                 from the prediction for the corner (default $SIGNOFF_CORNER)
@@ -16,6 +18,9 @@ commands:
   predict KIT   write the model's figures for the response bench at every
                 corner (default views/KIT/npath4.prediction.tcl) and print
                 them beside the passive-mixer relations
+  phases KIT    run the phase bench of npath4_lo at every corner and at the
+                mismatch samples of the first, and print its gaps, widths,
+                duty error and power; exit 1 if a gap is not positive
 
 options:
   --sizing FILE  sizing file (default views/KIT/npath4.sizing.tcl)
@@ -27,6 +32,12 @@ options:
   --prediction FILE
                  prediction to measure against (default views/KIT/npath4.prediction.tcl)
   --corner NAME  corner of the prediction; none prints no differences
+  --cell NAME    npath4 or npath4_lo
+  --name NAME    response or phases
+  --samples N    mismatch samples of the phase bench (default 30)
+  --sample-corner NAMES
+                 corners of the samples (default the first of the limits)
+  --work DIR     run folders of the phase bench (default build/phases/KIT)
   --help         this text
 
 kits: }
@@ -49,7 +60,7 @@ proc ::rhisp::cli::main {root arguments} {
 
 proc ::rhisp::cli::run {root arguments} {
     set arguments [lassign $arguments command kit]
-    if {$command ni {netlist layout bench measure characterise predict}} {
+    if {$command ni {netlist layout bench measure characterise predict phases}} {
         error "unknown command '$command' (try rhisp --help)" {} {RHISP USAGE}
     }
     if {$kit eq ""} {
@@ -72,12 +83,24 @@ proc ::rhisp::cli::run {root arguments} {
             --limits [file join $root signoff npath4_$kit.limits.toml] \
             --out [file join $root views $views devices.tcl] \
             --jobs 4]
-    } else {
-        set folder [dict get {netlist cells layout layout bench benches} $command]
-        set name [dict get {netlist npath4.spice layout npath4.tcl bench response.sp} $command]
+    } elseif {$command eq "phases"} {
         set options [dict create \
             --sizing [file join $root views $views npath4.sizing.tcl] \
-            --out [file join $root $folder $views $name]]
+            --limits [file join $root signoff npath4_$kit.limits.toml] \
+            --devices [file join $root views $views devices.tcl] \
+            --samples 30 \
+            --sample-corner "" \
+            --work [file join $root build phases $views] \
+            --jobs 4]
+    } else {
+        set options [dict create \
+            --sizing [file join $root views $views npath4.sizing.tcl] \
+            --out ""]
+        if {$command eq "netlist"} {
+            dict set options --cell npath4
+        } elseif {$command eq "bench"} {
+            dict set options --name response
+        }
     }
     if {[llength $arguments] % 2} {
         error "option '[lindex $arguments end]' needs a value" {} {RHISP USAGE}
@@ -119,11 +142,36 @@ proc ::rhisp::cli::run {root arguments} {
         error "$sizing_path: switch_device [dict get $sizing switch_device] is not drawn yet (only $switch)" {} {RHISP INPUT}
     }
     set source [relative $root $sizing_path]
-    if {$command eq "characterise"} {
+    if {[dict exists $options --jobs]} {
         set jobs [dict get $options --jobs]
         if {![string is entier -strict $jobs] || $jobs < 1 || $jobs > 64} {
             error "--jobs must be a whole number from 1 to 64, not '$jobs'" {} {RHISP USAGE}
         }
+    }
+    if {$command eq "phases"} {
+        set samples [dict get $options --samples]
+        if {![string is entier -strict $samples] || $samples < 0 || $samples > 300} {
+            error "--samples must be a whole number from 0 to 300, not '$samples'" {} {RHISP USAGE}
+        }
+        set corners [::rhisp::limits::corners [dict get $options --limits]]
+        set devices [::rhisp::devices::read [dict get $options --devices]]
+        set sampled [dict get $options --sample-corner]
+        if {![string is list $sampled]} {
+            error "--sample-corner must be a list of corner names, not '$sampled'" {} {RHISP USAGE}
+        }
+        if {[llength $sampled] == 0} {
+            set sampled [dict get [lindex $corners 0] name]
+        }
+        set results [::rhisp::generator::run $kit $sizing $source $corners $samples $sampled $devices \
+            $jobs [dict get $options --work]]
+        puts -nonewline [::rhisp::generator::table $results]
+        set overlaps [::rhisp::generator::overlaps $results]
+        if {[llength $overlaps]} {
+            error "the phases overlap at the switch threshold in [join $overlaps {, }]" {} {RHISP CHECK}
+        }
+        return
+    }
+    if {$command eq "characterise"} {
         set limits [dict get $options --limits]
         set text [::rhisp::characterise::emit $kit $sizing $source $limits [relative $root $limits] \
             $jobs [file join $root build characterise]]
@@ -135,11 +183,31 @@ proc ::rhisp::cli::run {root arguments} {
         if {[dict get $options --out] ne "-"} {
             puts -nonewline [::rhisp::prediction::table $results]
         }
+    } elseif {$command eq "netlist"} {
+        set cell [dict get $options --cell]
+        if {$cell ni {npath4 npath4_lo}} {
+            error "--cell must be npath4 or npath4_lo, not '$cell'" {} {RHISP USAGE}
+        }
+        set text [expr {$cell eq "npath4" ? [::rhisp::netlist::emit $kit $sizing $source] \
+            : [::rhisp::netlist::emit_lo $kit $sizing $source]}]
+        set default [file join $root cells $views $cell.spice]
+    } elseif {$command eq "bench"} {
+        set name [dict get $options --name]
+        if {$name ni {response phases}} {
+            error "--name must be response or phases, not '$name'" {} {RHISP USAGE}
+        }
+        set text [expr {$name eq "response" ? [::rhisp::bench::emit $kit $sizing $source] \
+            : [::rhisp::bench::emit_phases $kit $sizing $source]}]
+        set default [file join $root benches $views $name.sp]
     } else {
-        set text [::rhisp::${command}::emit $kit $sizing $source]
+        set text [::rhisp::layout::emit $kit $sizing $source]
+        set default [file join $root layout $views npath4.tcl]
     }
 
     set out [dict get $options --out]
+    if {$out eq ""} {
+        set out $default
+    }
     if {$out eq "-"} {
         puts -nonewline $text
         return

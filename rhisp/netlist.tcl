@@ -47,3 +47,106 @@ proc ::rhisp::netlist::emit {kit sizing source} {
     lappend out ".ends npath4"
     return [join $out \n]\n
 }
+
+# Devices of one size as equal fingers no wider than the sizing's finger
+# width, each its own instance; name is the instance prefix, such as XN
+proc ::rhisp::netlist::fingers {name model d g s b w l limit} {
+    set count [expr {int(ceil($w / $limit - 1e-9))}]
+    set finger [expr {$w / $count}]
+    set nm [expr {$finger * 1000.0}]
+    if {abs($nm / 5.0 - round($nm / 5.0)) > 1e-6} {
+        error "$name: W=$w does not split into $count fingers on the 5 nm grid" {} {RHISP INPUT}
+    }
+    set lines [list]
+    for {set index 0} {$index < $count} {incr index} {
+        lappend lines [format "%s%d %s %s %s %s %s L=%s W=%s" $name $index $d $g $s $b $model $l \
+            [format %.3f $finger]]
+    }
+    return $lines
+}
+
+# An inverter subcircuit of the generator: in out vdd vss
+proc ::rhisp::netlist::inverter {facts sizing name stage} {
+    set l [dict get $sizing lo_l]
+    set limit [dict get $sizing lo_finger_w]
+    set out [list ".subckt $name in out vdd vss"]
+    lappend out {*}[fingers XN [dict get $facts nfet] out in vss vss [dict get $sizing ${stage}_wn] $l $limit]
+    lappend out {*}[fingers XP [dict get $facts pfet] out in vdd vdd [dict get $sizing ${stage}_wp] $l $limit]
+    lappend out ".ends $name"
+    return $out
+}
+
+# SPICE netlist of the LO generator
+proc ::rhisp::netlist::emit_lo {kit sizing source} {
+    set facts [::rhisp::kits::get $kit]
+    set paths [dict get $sizing paths]
+    set nfet [dict get $facts nfet]
+    set pfet [dict get $facts pfet]
+    set l [dict get $sizing lo_l]
+    set limit [dict get $sizing lo_finger_w]
+
+    set out [list]
+    lappend out "* npath4_lo on [dict get $facts pdk]: written by rhisp netlist from $source, do not edit"
+    lappend out ""
+    lappend out "* inverters, one subcircuit a size"
+    foreach {name stage} {npath4_lo_clock clock npath4_lo_keep keep npath4_lo_buffer latch
+            npath4_lo_and and npath4_lo_drive1 drive1 npath4_lo_drive2 drive2} {
+        lappend out {*}[inverter $facts $sizing $name $stage]
+        lappend out ""
+    }
+
+    lappend out "* latch, transparent while ck is high: pass gates into the storage pair,"
+    lappend out "* weak keepers across it, and an output inverter on each side (q follows d)"
+    lappend out ".subckt npath4_lo_latch d db ck ckb q qb vdd vss"
+    foreach {node input} {x d y db} {
+        lappend out {*}[fingers XN$node $nfet $node ck $input vss [dict get $sizing pass_wn] $l $limit]
+        lappend out {*}[fingers XP$node $pfet $node ckb $input vdd [dict get $sizing pass_wp] $l $limit]
+    }
+    lappend out "Xkeepx y x vdd vss npath4_lo_keep"
+    lappend out "Xkeepy x y vdd vss npath4_lo_keep"
+    lappend out "Xq y q vdd vss npath4_lo_buffer"
+    lappend out "Xqb x qb vdd vss npath4_lo_buffer"
+    lappend out ".ends npath4_lo_latch"
+    lappend out ""
+
+    lappend out "* NAND: the input that starts the phase sits at the top of the stack"
+    lappend out ".subckt npath4_lo_nand start stop out vdd vss"
+    lappend out {*}[fingers XNstop $nfet mid stop vss vss [dict get $sizing nand_wn] $l $limit]
+    lappend out {*}[fingers XNstart $nfet out start mid vss [dict get $sizing nand_wn] $l $limit]
+    lappend out {*}[fingers XPstop $pfet out stop vdd vdd [dict get $sizing nand_wp] $l $limit]
+    lappend out {*}[fingers XPstart $pfet out start vdd vdd [dict get $sizing nand_wp] $l $limit]
+    lappend out ".ends npath4_lo_nand"
+    lappend out ""
+
+    lappend out "* one phase: AND of its two divider outputs, then the switch driver"
+    lappend out ".subckt npath4_lo_phase start stop gate vdd vss"
+    lappend out "Xnand start stop nand vdd vss npath4_lo_nand"
+    lappend out "Xand nand and vdd vss npath4_lo_and"
+    lappend out "Xdrive1 and drive vdd vss npath4_lo_drive1"
+    lappend out "Xdrive2 drive gate vdd vss npath4_lo_drive2"
+    lappend out ".ends npath4_lo_phase"
+    lappend out ""
+
+    # Phase k is the AND of divider output k, whose rise starts it, and output
+    # k - 1, whose fall ends it, in the order i, q, ib, qb.  The master's i
+    # leads the slave's q by one clk period, a quarter of the LO period.
+    set outputs {i q ib qb}
+    set lo [list]
+    for {set path 0} {$path < $paths} {incr path} {
+        lappend lo lo$path
+    }
+    lappend out ".subckt npath4_lo clk [join $lo] vdd vss"
+    lappend out "* clock buffer"
+    lappend out "Xclock1 clk ckb vdd vss npath4_lo_clock"
+    lappend out "Xclock2 ckb ck vdd vss npath4_lo_clock"
+    lappend out "* divide-by-two: master open on ck high, slave on ck low"
+    lappend out "Xmaster qb q ck ckb i ib vdd vss npath4_lo_latch"
+    lappend out "Xslave i ib ckb ck q qb vdd vss npath4_lo_latch"
+    lappend out "* 25 % phases"
+    for {set path 0} {$path < $paths} {incr path} {
+        lappend out [format "Xphase%d %s %s lo%d vdd vss npath4_lo_phase" $path \
+            [lindex $outputs $path] [lindex $outputs [expr {($path + $paths - 1) % $paths}]] $path]
+    }
+    lappend out ".ends npath4_lo"
+    return [join $out \n]\n
+}

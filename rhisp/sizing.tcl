@@ -16,6 +16,24 @@ namespace eval ::rhisp::sizing {
         unit_l         real    2.0   30.0
         units_per_path even    2     200
         rf_dc          real    0.0   1.98
+        lo_l           real    0.15  1.0
+        lo_finger_w    real    0.42  5.0
+        clock_wn       real    0.42  20.0
+        clock_wp       real    0.42  20.0
+        pass_wn        real    0.42  20.0
+        pass_wp        real    0.42  20.0
+        keep_wn        real    0.42  20.0
+        keep_wp        real    0.42  20.0
+        latch_wn       real    0.42  20.0
+        latch_wp       real    0.42  20.0
+        nand_wn        real    0.42  20.0
+        nand_wp        real    0.42  20.0
+        and_wn         real    0.42  20.0
+        and_wp         real    0.42  20.0
+        drive1_wn      real    0.42  20.0
+        drive1_wp      real    0.42  20.0
+        drive2_wn      real    0.42  40.0
+        drive2_wp      real    0.42  40.0
     }
 }
 

@@ -31,7 +31,10 @@ case runs.crf.garbled {lindex [script crf.sh [file join $root tests cases crf_ga
 lassign [script ron.sh] status output
 case runs.ron.status {set status} 0
 case runs.ron.against_ac {
-    set deck [file join [scratch] ron_ac.sp]
+    set folder [file join [scratch] ron_ac]
+    file mkdir $folder
+    set deck [file join $folder run.sp]
+    spit [file join $folder .spiceinit] "set ngbehavior=hsa\n"
     spit $deck "* npath4 switch impedance from an AC run
 .lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
@@ -47,7 +50,7 @@ echo \"zsw = \$&zsw\"
 .endc
 .end
 "
-    regexp -line {^zsw = (\S+)} [exec ngspice -b $deck 2>@1] -> ac
+    regexp -line {^zsw = (\S+)} [exec sh -c {cd "$1" && ngspice -b run.sp 2>&1} sh $folder] -> ac
     set dc [figure $output 0.3]
     expr {abs($dc - $ac) / $ac < 0.02}
 } 1

@@ -2,16 +2,16 @@
 
 Rhisp sizes, draws and signs off shunt N-path band-pass filters on the open PDKs. The tool (`bin/rhisp`, Tcl) characterises the kit's devices with ngspice, predicts the filter's response from them, and writes the filter's SPICE netlist, its response bench and a Magic Tcl layout script from a sizing file. Magic turns the script into GDS, and the project's sign-off command judges the result against the locked specification.
 
-The first block is `npath4`, a 4-path filter that shunts a 500 Ω node at f_LO = 400 MHz. Today it is the filter core on sky130A: four NMOS switches and four interleaved MIM banks, with the switch gates as ports, measured by a multi-tone response bench that drives the gates with its own phases. The design is explained in doc/design.md.
+The first block is `npath4`, a 4-path filter that shunts a 500 Ω node at f_LO = 400 MHz. Today it is the filter core on sky130A: four NMOS switches and four interleaved MIM banks, with the switch gates as ports, measured by a multi-tone response bench that drives the gates with its own phases. Its LO generator `npath4_lo` (divide-by-two, AND gates and drivers, with dead time between the phases) is simulated by a phase bench at every corner and mismatch sample but not laid out yet. The design is explained in doc/design.md.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | the main job on sky130A (the default kit): characterises the devices, predicts the response and builds the netlist, layout and bench from source, runs `signoff run signoff/npath4_sky130.toml`, then runs the response bench at tt and prints its figures |
-| `make check` | what CI runs: the tests, then every build and a whole `signoff run` on every configuration |
+| `make` | the main job on sky130A (the default kit): characterises the devices, predicts the response and builds the netlists, layout and benches from source, runs `signoff run signoff/npath4_sky130.toml`, runs the response bench at tt and prints its figures, then runs the LO generator's phase bench |
+| `make check` | what CI runs: the tests, then every build, a whole `signoff run` and the phase bench on every configuration |
 
-`make views` rewrites the committed device figures, prediction, netlist, layout script and bench, and `bin/rhisp --help` lists the tool's commands.
+`make views` rewrites the committed device figures, prediction, netlists, layout script and benches, and `bin/rhisp --help` lists the tool's commands. `make phases-sky130` runs the phase bench (`rhisp phases`) at the three corners and 30 mismatch samples at tt and at ff_cold, and fails when two phases overlap at the switch threshold.
 
 ## Sign-off
 
@@ -25,7 +25,7 @@ The specification is `signoff/npath4_sky130.limits.toml` (and `signoff/npath4_sg
 |---|---|
 | bin/, rhisp/ | the tool and its Tcl package |
 | views/KIT/ | sizing files, the characterised device figures and the prediction |
-| cells/KIT/, layout/KIT/, benches/KIT/ | the netlist, the Magic script and the response bench, written by the tool and committed |
+| cells/KIT/, layout/KIT/, benches/KIT/ | the netlists, the Magic script and the benches, written by the tool and committed |
 | signoff/ | configurations, locked limits and the pending list |
 | tests/ | the tool's tests (`tclsh tests/run.tcl`), cases, fixtures and fault patches |
 | doc/ | the design and the project's review table |

@@ -1,8 +1,8 @@
-# npath4 filter core on sky130A
+# npath4 on sky130A
 
 npath4 is a 4-path filter that shunts a 500 Ω node. Four NMOS switches connect the node `rf` to four capacitor banks, one at a time, each for a quarter of the LO period. Seen from the node, the banks hold the window averages of the signal at f_LO, so the node keeps the in-band signal and the banks short everything else. The result is a band-pass response centred on f_LO = 400 MHz whose width is set by the source resistance and the bank capacitance, not by any inductor.
 
-This document covers the core (switches and banks) and the response bench that measures it. The 25% phase generator comes later, so the four switch gates are ports for now and the bench drives them.
+This document covers the core (switches and banks), the response bench that measures it, and the 25 % phase generator `npath4_lo`. The generator is simulated but not laid out yet, so the four switch gates are ports of the signed-off core and the response bench drives them.
 
 | port | direction | function |
 |---|---|---|
@@ -139,7 +139,7 @@ From `signoff run signoff/npath4_sky130.toml` on the extracted core with bench p
 
 The loss, bandwidth and peak rows hold at every corner and sample, and both rejection rows stay out of reach, with the +40 MHz side the smaller everywhere. The bandwidth lies 1.0 to 1.9 MHz below the hand figures of the table above, because the gap between phases and the banks' wiring capacitance both narrow it. At ss_hot that leaves 0.75 MHz above the 14 MHz limit, the thinnest margin of the block.
 
-The loss is lower than the 2.4 dB estimate because the bench's gap leaves the node to the source for about 8 % of each period. With ideal switches, the same gap lowers the loss from 1.82 to 1.48 dB (runs/response/ideal.txt). Part of today's margin therefore belongs to the bench phases, and the LO generator's own gap will decide how much of it stays. Over the 30 samples the loss moves by 0.003 dB and the rejection by 0.01 dB.
+The loss is lower than the 2.4 dB estimate because the bench's gap leaves the node to the source for about 8 % of each period. With ideal switches, the same gap lowers the loss from 1.82 to 1.48 dB (runs/response/ideal.txt). Part of this margin therefore belongs to the bench phases. The LO generator leaves a shorter gap, and with its phases the ff_cold loss is 2.018 dB (see LO generator). Over the 30 samples the loss moves by 0.003 dB and the rejection by 0.01 dB.
 
 ## Characterisation
 
@@ -159,7 +159,7 @@ The loss is lower than the 2.4 dB estimate because the bench's gap leaves the no
 
 The PMOS figures are in the file too. With its source at 0.3 V the PMOS barely conducts at any gate voltage, which is why the core uses NMOS switches. Four off switches put 4 × 30 µm × 0.63 fF/µm = 76 fF on rf at tt, and the extracted 106 fF (Layout) leaves 31 fF for the wiring.
 
-The gate voltage at which the switch reaches 1 % of its on conductance is 1.00 V at tt, 0.95 V at ss_hot and 1.05 V at ff_cold. It lies above mid-rail at every corner, so phases that cross at half the supply do not yet overlap at the switches. The inverter figures are for the LO generator, which is not built yet.
+The gate voltage at which the switch reaches 1 % of its on conductance is 1.00 V at tt, 0.95 V at ss_hot and 1.05 V at ff_cold. It lies above mid-rail at every corner, so phases that cross at half the supply do not yet overlap at the switches. The LO generator's phase bench reads its gaps at this level (see LO generator).
 
 ## Model and prediction
 
@@ -181,9 +181,95 @@ The differences are against the extracted core in `signoff run signoff/npath4_sk
 
 The model also shows the trends of design review findings 1 and 2 (runs/prediction/trends.txt). At ff_cold with 60 ps edges and ideal 8 pF banks, the loss is 2.08 dB with the phases crossing at mid-rail, 3.03 dB with 20 ps of overlap and 6.20 dB with 40 ps, and it falls to 1.63 dB with a 40 ps gap. Every 50 fF added on rf costs 0.26 to 0.29 dB there.
 
+## LO generator
+
+`npath4_lo` makes the four switch phases from a clock at 2·f_LO. A clock buffer feeds a divide-by-two, whose two latches give quadrature square waves at 400 MHz, four AND gates pick the 25 % windows out of them, and a driver per phase charges the switch gate. It is drawn from nfet_01v8 and pfet_01v8 alone, every device L = 0.15 µm, and `rhisp netlist sky130 --cell npath4_lo` writes it from the sizing file into `cells/sky130/npath4_lo.spice`. It is simulated but not laid out yet, so the signed-off core still has its gates as ports.
+
+| port | direction | function |
+|---|---|---|
+| clk | input | rail-to-rail clock at 800 MHz, 50 % duty |
+| lo0 to lo3 | output | switch gates, in that order, each high for a quarter of the LO period less the dead time |
+| vdd | supply | the corner's supply, 1.8 V nominal |
+| vss | supply | ground |
+
+### Circuit
+
+The clock buffer is two equal inverters (clk to ckb to ck). Each latch of the divider is differential: two transmission gates write the input pair into a storage pair, two weak cross-coupled inverters hold it, and an output inverter on each side drives the outputs. The master is open while ck is high and the slave while ck is low, and the master takes the slave's outputs crossed, so the pair toggles once per clk period. The master's i then leads the slave's q by one clk period, a quarter of the LO period. We use differential latches so that i and ib come from like inverters at the same moment. A single-ended latch would take the complement one inverter later, and that delay would go straight into the widths of alternate phases. Transmission gates also forgive the skew between ck and ckb, because each gate opens on the earlier of its two clock edges.
+
+Phase k is the AND of divider output k, whose rise starts it, and output k − 1, whose fall ends it, in the order i, q, ib, qb (lo0 = i·qb, lo1 = q·i, and so on). The AND is a NAND2 and an inverter. The starting input sits at the top of the NAND stack, next to the output, so every phase starts through the same transistor, and every divider output drives one top and one bottom input, so the four outputs see the same load.
+
+| stage | sizing keys | NMOS W (µm) | PMOS W (µm) |
+|---|---|---|---|
+| clock buffer, two inverters | clock_wn, clock_wp | 0.84 | 1.68 |
+| latch transmission gates | pass_wn, pass_wp | 0.84 | 0.84 |
+| latch keepers | keep_wn, keep_wp | 0.42 | 0.42 |
+| latch output inverters | latch_wn, latch_wp | 0.84 | 1.68 |
+| NAND2 (NMOS in series) | nand_wn, nand_wp | 0.84 | 1.68 |
+| AND output inverter | and_wn, and_wp | 0.84 | 1.68 |
+| first driver | drive1_wn, drive1_wp | 0.84 | 1.68 |
+| last driver, skewed | drive2_wn, drive2_wp | 5.0 (2 × 2.5) | 4.0 (2 × 2.0) |
+| switch (load) | fingers, finger_w | 30 (6 × 5) | |
+
+The drivers taper by about 3.6 from the first driver to the last and by 3.3 into the switch. A device wider than lo_finger_w (2.5 µm) is split into equal fingers, one instance each, as the switch is.
+
+### Dead time
+
+Two neighbouring switches must never conduct together, or they short banks that are 90° apart. We read the gap between phases where gate k − 1 falls through the switch threshold and gate k rises through it. The threshold is the gate voltage at which the switch passes 1 % of its on conductance, taken from the characterised conductance table of the corner with rf at 0.3 V: 0.983 V at tt, 0.914 V at ss_hot and 1.015 V at ff_cold. Below it a switch shares charge through more than 100 times its on-resistance.
+
+The dead time comes from the last driver, whose PMOS (4.0 µm) is narrower than its NMOS (5.0 µm). A switch therefore turns on more slowly than its neighbour turns off, and the gate's rising edge crosses the threshold later. With a balanced last driver (PMOS 10 µm, twice the NMOS) the phases overlap by 16 to 27 ps at the threshold, and the ff_cold loss rises to 4.13 dB. Any delay difference grows from ff_cold to ss_hot, so we size it at ff_cold and accept what ss_hot gives. Placing the skew in the last stage spreads it a little less than placing it early: a weak AND-inverter PMOS sized for 17 ps at ff_cold gives 76 ps at ss_hot, where the last driver gives 9.7 and 36.9 ps (runs/lo_generator/skew.txt).
+
+Gaps and power from the phase bench, `rhisp phases sky130 --sample-corner "tt ff_cold"`, in runs/lo_generator/phases.txt:
+
+| run | gap at threshold (ps) | time above threshold (ps) | duty error (%) | power (mW) |
+|---|---|---|---|---|
+| tt | 19.5 | 601.3 to 607.1 | 0.64 | 0.438 |
+| ss_hot | 36.9 | 577.5 to 593.7 | 1.37 | 0.351 |
+| ff_cold | 9.7 | 613.9 to 615.0 | 0.37 | 0.541 |
+| 30 samples at tt | 12.6 least | 590.7 to 615.6 | 1.05 greatest | 0.439 greatest |
+| 30 samples at ff_cold | 5.1 least | 606.5 to 623.2 | 0.66 greatest | 0.542 greatest |
+
+The gap is positive at every corner and in every sample. The duty error is the largest difference of a phase's time above half the supply from 25 % of the period. The widths alternate between the phases that start on the master's outputs and those that start on the slave's, by 6 ps at tt and 16 ps at ss_hot, because the two latches do not switch exactly half a clk period apart.
+
+### Why this gap
+
+The gap trades the loss at ff_cold against the bandwidth and rejection at ss_hot. While every switch is off, the node follows the source. That lowers the loss, lets out-of-band signals through, and leaves each bank connected for less of the period, which narrows the bandwidth. The response bench on the extracted core with the generator in place of its ideal phases gives (runs/lo_generator/skew.txt):
+
+| last driver PMOS (µm) | least gap at threshold, ff_cold / ss_hot (ps) | ff_cold loss (dB) | ss_hot bandwidth (MHz) | ss_hot rejection (dB) |
+|---|---|---|---|---|
+| 10.0 (balanced) | −27.3 / −15.7 | 4.131 | 15.78 | 12.27 |
+| 5.0 | −0.4 / 22.9 | 2.162 | 14.72 | 11.84 |
+| 4.0 (chosen) | 9.7 / 36.9 | 2.018 | 14.37 | 11.40 |
+| 3.0 | 25.5 / 58.7 | 1.804 | 13.88 | 10.44 |
+
+The loss row holds with about 1 dB to spare at every gap, so it does not set the dead time. The ss_hot bandwidth does: at 3.0 µm it falls below the 14 MHz limit, and every picosecond of gap there also costs rejection, which is already out of reach. At 5.0 µm the phases overlap at ff_cold. The chosen 4.0 µm is the narrowest step that keeps every ff_cold sample positive (5.1 ps least), and it leaves the ss_hot bandwidth 0.37 MHz above its limit, the thinnest margin of the block.
+
+### Start-up
+
+The phase bench ramps vdd from 0 V in 1 ns with no initial condition on any node and starts the clock at 1.5 ns. The divider has no reset, and at power-up its two sides are alike, so ngspice holds the storage pairs near mid-rail until rounding tips them. The regular sequence of phases then starts between 0.97 and 3.20 ns at every corner and sample (the start column of phases.txt), well before the window from 10 ns. The measurement fails any run in which a gate does not rise and fall once in every period of the window, so a divider that stays balanced fails the bench. In silicon, noise settles the pair at once, and which side wins only renames the paths.
+
+### Phase bench
+
+`benches/sky130/phases.sp`, written by `rhisp bench sky130 --name phases`, loads each phase with the core's switch (`npath4_switch`, rf and bank held at 0.3 V) and runs 21.25 ns at a 1 ps step, about 12 s on one thread. It writes the four gates, vdd and the supply current with `wrdata`, and `rhisp phases` reads them (rhisp/phases.tcl).
+
+| figure | meaning |
+|---|---|
+| gap | least over the four transitions and the four periods of the window (10 to 20 ns) of gate k's rise through the threshold less gate k − 1's fall |
+| width | mean time each gate spends above the threshold |
+| duty error | largest difference of a gate's time above half the supply from 25 % |
+| power | mean of vdd times the supply current over the whole window |
+| start | first rise of the regular sequence, each gate a quarter period after the one before |
+
+CI runs it at the three corners and 30 samples at tt and at ff_cold, and the command fails when any gap is not positive.
+
+### Power
+
+The generator draws 0.351 to 0.541 mW over the corners and at most 0.542 mW over the samples, against the 4 mW row. A hand sum of C·V²·f over the nodes that vdd charges (runs/lo_generator/hand.txt, `::rhisp::power::estimate`) gives 0.350 mW at tt against the bench's 0.438 mW. The switch gates agree within 4 % (hand 176.6 µW, bench 182.9 µW). The logic draws 1.47 times its hand figure, because the per-µm gate capacitance is characterised on a switch finger with its channel at 0.3 V, which reads a small inverter's input low (1.90 fF against 3.19 fF simulated), and because crowbar current is left out (runs/lo_generator/split.txt). A test holds the bench to 0.9 to 1.6 times the hand figure, so a factor of 2 either way fails.
+
+Driving the extracted core, the generator draws 0.453 mW at tt, 0.363 mW at ss_hot and 0.560 mW at ff_cold (runs/lo_generator/response.txt). The lo_power row itself is measured on the whole block, once the generator is laid out.
+
 ## Parts to come
 
-The LO generator will make the dead time between adjacent phases from a delay difference in each phase's own path (turn-on slower than turn-off), sized at ff_cold, where overlap costs loss. It will not take it from feedback through the neighbour's driver. runs/interlock shows why: the interlock with the previous switch gate gave gaps of 152 ps at ff_cold to 308 ps at ss_hot, so that all four switches were off together for a quarter to a half of the period. The gap must be simulated at all three corners before the generator is laid out.
+The generator is laid out next, beside the switches on the side away from the banks, and the whole block `npath4` then takes clk and vdd as ports. Its LO lines will add capacitance that lengthens the gap by about 1.2 ps per fF on the rising edge (design review case 23), so the four lines must be alike, and the phase bench and the response bench must run on the extracted block before the gap of this section is taken as final. The lo_power rows are measured there.
 
 The bench's fit keeps its own free width rather than the model's shape held at the model's width, so a bank error shows in the bandwidth rows. Its tests keep a circuit whose banks are 20 % smaller than the others', and it is tested on the time-stepping model (tests/stepping.test).
 

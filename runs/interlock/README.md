@@ -22,7 +22,7 @@ The switch threshold is taken from the model. The runner reads the BSIM vth of a
 
 ## Running it
 
-`runs/interlock/gap.sh > runs/interlock/gap.txt` writes one deck per corner into `build/interlock/CORNER/`, runs ngspice there on one thread (a 9 ns transient, about 10 s each) and prints the tables. The third LO period is measured. Each gap is the time from gate k-1 falling through the level to gate k rising through it, and the table gives the smallest of the four transitions in that period.
+The runs were made by `gap.sh` with the gates in `phases.sp`, as they stand at commit 8d38896. Both were taken out when the LO generator's phase bench replaced them (see runs/lo_generator). The script wrote one deck per corner into `build/interlock/CORNER/`, ran ngspice there on one thread (a 9 ns transient, about 10 s each) and printed `gap.txt`. The third LO period was measured. Each gap is the time from gate k-1 falling through the level to gate k rising through it, and the table gives the smallest of the four transitions in that period.
 
 ## Results
 
