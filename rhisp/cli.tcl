@@ -18,9 +18,9 @@ commands:
   predict KIT   write the model's figures for the response bench at every
                 corner (default views/KIT/npath4.prediction.tcl) and print
                 them beside the passive-mixer relations
-  phases KIT    run the phase bench of npath4_lo at every corner and at the
-                mismatch samples of the first, and print its gaps, widths,
-                duty error and power; exit 1 if a gap is not positive
+  phases KIT    run the phase bench of npath4_lo at every corner and at
+                mismatch samples, and print its gaps, widths, duty error
+                and power; exit 1 if a gap is not positive
 
 options:
   --sizing FILE  sizing file (default views/KIT/npath4.sizing.tcl)
@@ -111,6 +111,9 @@ proc ::rhisp::cli::run {root arguments} {
         }
         dict set options $name $value
     }
+    if {$command in {characterise predict} && [dict get $options --out] eq ""} {
+        error "--out needs a file, or - for standard output" {} {RHISP USAGE}
+    }
 
     if {$command eq "measure"} {
         set data [dict get $options --data]
@@ -188,16 +191,22 @@ proc ::rhisp::cli::run {root arguments} {
         if {$cell ni {npath4 npath4_lo}} {
             error "--cell must be npath4 or npath4_lo, not '$cell'" {} {RHISP USAGE}
         }
-        set text [expr {$cell eq "npath4" ? [::rhisp::netlist::emit $kit $sizing $source] \
-            : [::rhisp::netlist::emit_lo $kit $sizing $source]}]
+        if {$cell eq "npath4"} {
+            set text [::rhisp::netlist::emit $kit $sizing $source]
+        } else {
+            set text [::rhisp::netlist::emit_lo $kit $sizing $source]
+        }
         set default [file join $root cells $views $cell.spice]
     } elseif {$command eq "bench"} {
         set name [dict get $options --name]
         if {$name ni {response phases}} {
             error "--name must be response or phases, not '$name'" {} {RHISP USAGE}
         }
-        set text [expr {$name eq "response" ? [::rhisp::bench::emit $kit $sizing $source] \
-            : [::rhisp::bench::emit_phases $kit $sizing $source]}]
+        if {$name eq "response"} {
+            set text [::rhisp::bench::emit $kit $sizing $source]
+        } else {
+            set text [::rhisp::bench::emit_phases $kit $sizing $source]
+        }
         set default [file join $root benches $views $name.sp]
     } else {
         set text [::rhisp::layout::emit $kit $sizing $source]

@@ -49,6 +49,7 @@ case generator.bench_window {
     list [regexp -line -inline {^echo "window .*} $bench_text] [regexp -line -inline {^tran .*} $bench_text]
 } {{{echo "window 1e-08 2e-08" >> phases.dat}} {{tran 1p 21.25n}}}
 case generator.bench_no_initial_condition {regexp -nocase {\.ic|uic|\.nodeset} $bench_text} 0
+case generator.out_empty {lrange [rhisp predict sky130 --out ""] 0 1} {2 1}
 case generator.bench_unknown {lrange [rhisp bench sky130 --name blocker --out -] 0 1} {2 1}
 
 # runs: the corners, then the samples at one of them
