@@ -69,6 +69,9 @@ proc ::rhisp::generator::run {kit sizing source corners samples sampled devices 
         set data [::rhisp::phases::read $folder]
         set figures [::rhisp::phases::figures $data $threshold]
         dict set figures start_ns [expr {1e9 * [settled $data $threshold]}]
+        set channel [open [file join $folder figures.txt] w]
+        puts -nonewline $channel [::rhisp::phases::report $figures]
+        close $channel
         lappend results $name $figures
     }
     return $results

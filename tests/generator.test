@@ -155,6 +155,10 @@ case generator.nokit {lindex [rhisp phases nokit] 0} 2
 set ff_limits [file join $root tests cases limits_ff_cold.toml]
 lassign [rhisp phases sky130 --samples 0 --limits $ff_limits --work [file join [scratch] phases_ok]] status - output
 case generator.ff_cold_status {set status} 0
+case generator.ff_cold_figures {
+    regexp -line {^gap_ps = (\S+)$} [slurp [file join [scratch] phases_ok ff_cold figures.txt]] -> written
+    near $written [lindex [regexp -line -inline {^ff_cold\s+\S+\s+\S+\s+(\S+)} $output] 1] 0.05
+} 1
 case generator.ff_cold_gap {
     regexp -line {^ff_cold\s+(\S+)\s+(\S+)\s+(\S+)} $output -> threshold start gap
     expr {$gap > 5.0 && $gap < 20.0 && $start < 5.0}

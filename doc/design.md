@@ -249,7 +249,7 @@ The phase bench ramps vdd from 0 V in 1 ns with no initial condition on any node
 
 ### Phase bench
 
-`benches/sky130/phases.sp`, written by `rhisp bench sky130 --name phases`, loads each phase with the core's switch (`npath4_switch`, rf and bank held at 0.3 V) and runs 21.25 ns at a 1 ps step, about 12 s on one thread. It writes the four gates, vdd and the supply current with `wrdata`, and `rhisp phases` reads them (rhisp/phases.tcl).
+`benches/sky130/phases.sp`, written by `rhisp bench sky130 --name phases`, loads each phase with the core's switch (`npath4_switch`, rf and bank held at 0.3 V) and runs 21.25 ns at a 1 ps step, about 12 s on one thread. It writes the four gates, vdd and the supply current with `wrdata`, and `rhisp phases` reads them (rhisp/phases.tcl), prints a row for each run and leaves the run's figures as `name = value` lines in its folder (figures.txt).
 
 | figure | meaning |
 |---|---|

@@ -1,21 +1,22 @@
 # CI time of npath4 on sky130A
 
-We timed `bash .ci/run` on a clean clone of main beside shared/, with an empty HOME and CI=true, held to two cores with `taskset -c 0,1`. Nothing had to be installed, because the machine already carried every tool. The job now holds the core, its response bench, the characterisation and the prediction.
+We timed `bash .ci/run` on a clean clone of main beside shared/, with an empty HOME and CI=true, held to two cores with `taskset -c 0,1`. Nothing had to be installed, because the machine already carried every tool. The job now holds the core, its response bench, the characterisation, the prediction and the LO generator's phase bench.
 
 | run | cores | wall time |
 |---|---|---|
-| whole `.ci/run` | 2 | 271 s |
+| whole `.ci/run` (commit 4f71473) | 2 | 661 s |
 
-The parts, from the same run, with the tests and the tool's two new steps timed once more on their own, on two cores:
+The parts on two cores. The sign-off steps come from that run's report. The tests and the phase bench were timed on their own in the same clone after it, and the characterisation, the prediction and the layout run come from the run before (commit 2369f92), which they have not changed:
 
 | step | wall time |
 |---|---|
-| tests (`tclsh tests/run.tcl`, 424 cases), of which the ideal-switch response cases, the model against the time-stepping model and the characterisation decks take most | 63 s |
+| tests (`tclsh tests/run.tcl`, 608 cases), of which the ideal-switch response cases, the model against the time-stepping model, the characterisation decks and four phase-bench runs take most | 104 s |
 | `rhisp characterise sky130`, 12 ngspice decks two at a time | 3 s |
 | `rhisp predict sky130`, the model at three corners | 8 s |
 | Magic layout run and the tool's other fresh views | under 1 s |
 | `signoff run`: drc, lvs, pex and rebuilt | 8 s |
-| `signoff run`: spec, 33 response runs (three corners and 30 samples) | 161 s |
+| `signoff run`: spec, 33 response runs (three corners and 30 samples) | 155 s |
 | `signoff run`: faults, open_bank_lvs, open_bank_loss and open_bank_prediction (6 response runs) with their rebuilds and extraction | 32 s |
+| `rhisp phases sky130 --sample-corner "tt ff_cold"`, 63 phase-bench runs (three corners, 30 samples at tt and 30 at ff_cold) | 357 s |
 
-One response run on the extracted core takes about 9 to 11 s on one thread (runs/response/README.md), against the 25 s that the plan set as a target, so the 33 runs cost about 5.5 core-minutes against the plan's 14. The plan's budget of about 101 core-minutes for two kits had 51 minutes of wall time on two cores. With today's figures the sky130A part takes under 5 minutes, and the items still to come (LO generator, blocker bench, the ihp-sg13g2 port and two more faults) have the rest.
+One response run on the extracted core takes about 9 to 11 s on one thread (runs/response/README.md), against the 25 s that the plan set as a target, so the 33 runs cost about 5.5 core-minutes against the plan's 14. A phase-bench run takes about 11 s, so its 63 runs cost about 12 core-minutes, the largest step now. The plan's budget of about 101 core-minutes for two kits had 51 minutes of wall time on two cores. With today's figures the sky130A part takes 11 minutes, and the items still to come (the whole block with the generator, the blocker bench, the ihp-sg13g2 port and two more faults) have the rest. If the budget tightens, the phase bench's step of 1 ps and its 21 ns run are the first places to look.
