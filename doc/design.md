@@ -241,11 +241,11 @@ The gap trades the loss at ff_cold against the bandwidth and rejection at ss_hot
 | 4.0 (chosen) | 9.7 / 36.9 | 2.018 | 14.37 | 11.40 |
 | 3.0 | 25.5 / 58.7 | 1.804 | 13.88 | 10.44 |
 
-The loss row holds with about 1 dB to spare at every gap, so it does not set the dead time. The ss_hot bandwidth does: at 3.0 µm it falls below the 14 MHz limit, and every picosecond of gap there also costs rejection, which is already out of reach. At 5.0 µm the phases overlap at ff_cold. The chosen 4.0 µm is the narrowest step that keeps every ff_cold sample positive (5.1 ps least), and it leaves the ss_hot bandwidth 0.37 MHz above its limit, the thinnest margin of the block.
+Once the phases do not overlap, the loss row holds with about 1 dB to spare, so it does not set the dead time. The ss_hot bandwidth does: at 3.0 µm it falls below the 14 MHz limit, and every picosecond of gap there also costs rejection, which is already out of reach. At 5.0 µm the phases overlap at ff_cold. The chosen 4.0 µm is the widest of these PMOS widths, and so the shortest gap, that keeps every ff_cold sample positive (5.1 ps least), and it leaves the ss_hot bandwidth 0.37 MHz above its limit, the thinnest margin of the block.
 
 ### Start-up
 
-The phase bench ramps vdd from 0 V in 1 ns with no initial condition on any node and starts the clock at 1.5 ns. The divider has no reset, and at power-up its two sides are alike, so ngspice holds the storage pairs near mid-rail until rounding tips them. The regular sequence of phases then starts between 0.97 and 3.20 ns at every corner and sample (the start column of phases.txt), well before the window from 10 ns. The measurement fails any run in which a gate does not rise and fall once in every period of the window, so a divider that stays balanced fails the bench. In silicon, noise settles the pair at once, and which side wins only renames the paths.
+The phase bench ramps vdd from 0 V in 1 ns with no initial condition on any node and starts the clock at 1.5 ns. The divider has no reset, and at power-up its two sides are alike, so ngspice holds the storage pairs near mid-rail until rounding tips them. The regular sequence of phases then starts between 0.97 and 3.20 ns at every corner and sample (the start column of phases.txt), well before the window from 10 ns. A start before the clock means that a gate rose during the ramp and the first clock edges carried the sequence on from it. The measurement fails any run in which a gate does not rise and fall once in every period of the window, so a divider that stays balanced fails the bench. In silicon, noise settles the pair at once, and which side wins only renames the paths.
 
 ### Phase bench
 
