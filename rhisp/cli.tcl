@@ -186,31 +186,24 @@ proc ::rhisp::cli::run {root arguments} {
         if {[dict get $options --out] ne "-"} {
             puts -nonewline [::rhisp::prediction::table $results]
         }
-    } elseif {$command eq "netlist"} {
-        set cell [dict get $options --cell]
-        if {$cell ni {npath4 npath4_lo}} {
-            error "--cell must be npath4 or npath4_lo, not '$cell'" {} {RHISP USAGE}
-        }
-        if {$cell eq "npath4"} {
-            set text [::rhisp::netlist::emit $kit $sizing $source]
-        } else {
-            set text [::rhisp::netlist::emit_lo $kit $sizing $source]
-        }
-        set default [file join $root cells $views $cell.spice]
-    } elseif {$command eq "bench"} {
-        set name [dict get $options --name]
-        if {$name ni {response phases}} {
-            error "--name must be response or phases, not '$name'" {} {RHISP USAGE}
-        }
-        if {$name eq "response"} {
-            set text [::rhisp::bench::emit $kit $sizing $source]
-        } else {
-            set text [::rhisp::bench::emit_phases $kit $sizing $source]
-        }
-        set default [file join $root benches $views $name.sp]
     } else {
-        set text [::rhisp::layout::emit $kit $sizing $source]
-        set default [file join $root layout $views npath4.tcl]
+        # view, option that picks it, emitter and committed file of each choice
+        set choices [dict get {
+            netlist {--cell {npath4 {netlist::emit cells .spice} npath4_lo {netlist::emit_lo cells .spice}}}
+            bench {--name {response {bench::emit benches .sp} phases {bench::emit_phases benches .sp}}}
+            layout {"" {npath4 {layout::emit layout .tcl}}}
+        } $command]
+        lassign $choices option views_of
+        set choice npath4
+        if {$option ne ""} {
+            set choice [dict get $options $option]
+        }
+        if {![dict exists $views_of $choice]} {
+            error "$option must be [join [dict keys $views_of] { or }], not '$choice'" {} {RHISP USAGE}
+        }
+        lassign [dict get $views_of $choice] emitter folder suffix
+        set text [::rhisp::${emitter} $kit $sizing $source]
+        set default [file join $root $folder $views $choice$suffix]
     }
 
     set out [dict get $options --out]
