@@ -229,6 +229,11 @@ proc ::rhisp::layout::emit {kit sizing source} {
     lappend out "    paint \$layer"
     lappend out "\}"
     lappend out ""
+    lappend out "proc name {name layer x0 y0 x1 y1} \{"
+    lappend out "    box values \${x0}um \${y0}um \${x1}um \${y1}um"
+    lappend out "    label \$name c \$layer"
+    lappend out "\}"
+    lappend out ""
     lappend out "proc pin {name index layer x0 y0 x1 y1} \{"
     lappend out "    box values \${x0}um \${y0}um \${x1}um \${y1}um"
     lappend out "    label \$name c \$layer"
@@ -357,14 +362,35 @@ proc ::rhisp::layout::emit {kit sizing source} {
     lappend out [rect via2 [expr {$array_x0 - 700}] [expr {$link_y0 + 100}] \
         [expr {$array_x0 - 400}] [expr {$link_y1 - 100}]]
 
+    # LO generator below the switches
+    set gates [list]
+    foreach x $switch_x {
+        lappend gates [expr {$x + [half $diff_x]}]
+    }
+    set generator [::rhisp::rows::generator $sizing $gates [list $ring_y0 [expr {$ring_y0 + $tap_width}]]]
+    foreach {comment rects} [dict get $generator groups] {
+        lappend out ""
+        lappend out "# $comment"
+        foreach item $rects {
+            lappend out [rect {*}$item]
+        }
+    }
+
+    lappend out ""
+    lappend out "# LO lines"
+    foreach item [dict get $generator labels] {
+        lassign $item name layer x0 y0 x1 y1
+        lappend out "name $name $layer [um $x0] [um $y0] [um $x1] [um $y1]"
+    }
+
     lappend out ""
     lappend out "# ports"
     lappend out "pin rf 1 m2 [um 0] [um $rf_y0] [um $pin] [um $rf_y1]"
-    foreach path [range $paths] x $switch_x {
-        set pin_x [expr {$x + [half $diff_x] - $pin / 2}]
-        lappend out "pin lo$path [expr {$path + 2}] m2 [um $pin_x] [um 0] [um [expr {$pin_x + $pin}]] [um $pin]"
+    foreach {name index} {clk 2 vdd 3} {
+        lassign [dict get $generator ports $name] layer x0 y0 x1 y1
+        lappend out "pin $name $index $layer [um $x0] [um $y0] [um $x1] [um $y1]"
     }
-    lappend out "pin vss [expr {$paths + 2}] m3 [um $plate_x0] [um $plate_y0] [um $array_x0] [um $array_y0]"
+    lappend out "pin vss 4 m3 [um $plate_x0] [um $plate_y0] [um $array_x0] [um $array_y0]"
 
     lappend out ""
     lappend out "select top cell"

@@ -20,6 +20,10 @@ namespace eval ::rhisp::sizing {
         lo_finger_w    real    0.42  5.0
         clock_wn       real    0.42  20.0
         clock_wp       real    0.42  20.0
+        delay_wn       real    0.42  20.0
+        delay_wp       real    0.42  20.0
+        match_wn       real    0.42  20.0
+        match_wp       real    0.42  20.0
         pass_wn        real    0.42  20.0
         pass_wp        real    0.42  20.0
         keep_wn        real    0.42  20.0
