@@ -14,13 +14,12 @@ views:
 	$(RHISP) characterise $(KIT)
 	$(RHISP) predict $(KIT)
 	$(RHISP) netlist $(KIT)
-	$(RHISP) netlist $(KIT) --cell npath4_lo
 	$(RHISP) layout $(KIT)
 	$(RHISP) bench $(KIT)
 	$(RHISP) bench $(KIT) --name phases
 
 # fresh copies for the sign-off's comparison with the committed ones
-GEN = devices.tcl npath4.prediction.tcl npath4.spice npath4_lo.spice npath4.tcl response.sp phases.sp
+GEN = devices.tcl npath4.prediction.tcl npath4.spice npath4.tcl response.sp phases.sp
 gen: $(addprefix build/$(KIT)/gen/,$(GEN))
 
 build/%/gen/devices.tcl: views/%/npath4.sizing.tcl signoff/npath4_%.limits.toml rhisp/*.tcl
@@ -31,9 +30,6 @@ build/%/gen/npath4.prediction.tcl: views/%/devices.tcl views/%/npath4.sizing.tcl
 
 build/%/gen/npath4.spice: views/%/npath4.sizing.tcl rhisp/*.tcl
 	$(RHISP) netlist $* --out $@
-
-build/%/gen/npath4_lo.spice: views/%/npath4.sizing.tcl rhisp/*.tcl
-	$(RHISP) netlist $* --cell npath4_lo --out $@
 
 build/%/gen/phases.sp: views/%/npath4.sizing.tcl rhisp/*.tcl
 	$(RHISP) bench $* --name phases --out $@

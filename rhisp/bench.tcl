@@ -1,7 +1,9 @@
-# Response bench of npath4: a 500 ohm source with small tones, bench-driven phases
+# Response bench of npath4: a 500 ohm source with small tones, the block clocked at 2 f_LO
 
 namespace eval ::rhisp::bench {
-    # Times in seconds, frequencies in hertz
+    # Times in seconds, frequencies in hertz.  The deck no longer draws its
+    # own phases, but the prediction still models the bench phases of edge
+    # and gap.
     variable settings {
         f_lo       400e6
         source     500
@@ -10,8 +12,9 @@ namespace eval ::rhisp::bench {
         gap        40e-12
         settle     150e-9
         window     250e-9
-        step       5e-12
+        step       10e-12
         rejection  40e6
+        gate_periods 5
     }
 
     # Tone offsets from f_LO in MHz, on the 4 MHz grid of the window.  A tone
@@ -48,8 +51,8 @@ proc ::rhisp::bench::tones {{offsets ""}} {
     return $tones
 }
 
-# Start of the whole LO period at the beginning of the run's last tenth, where
-# the four gaps are measured
+# Start of the whole LO period at the beginning of the run's last tenth, from
+# which the four gaps at half the supply are measured
 proc ::rhisp::bench::gap_period {} {
     set period [expr {1.0 / [setting f_lo]}]
     set stop [expr {[setting settle] + [setting window]}]
@@ -65,32 +68,32 @@ proc ::rhisp::bench::emit {kit sizing source {offsets ""}} {
     set stop [expr {$settle + [setting window]}]
     set step [setting step]
     set tones [tones $offsets]
-    set lo [list]
-    for {set path 0} {$path < $paths} {incr path} {
-        lappend lo lo$path
-    }
+    set gates [lmap path [::rhisp::layout::range $paths] {format v(xdut.lo%d) $path}]
 
-    # The window must hold whole periods of f_LO and of every tone
+    # The window must hold whole periods of f_LO and of every tone, and the
+    # gate record whole steps
     foreach frequency [list $f_lo {*}$tones] {
         set cycles [expr {$frequency * [setting window]}]
         if {abs($cycles - round($cycles)) > 1e-6} {
             error "$frequency Hz does not lie on the window's grid" {} {RHISP INPUT}
         }
     }
+    set points [expr {round(($stop - $settle) / $step)}]
+    set record [expr {round([setting gate_periods] * $period / $step)}]
+    if {abs([setting gate_periods] * $period / $step - $record) > 1e-6 || $record > $points} {
+        error "[setting gate_periods] LO periods are no whole number of steps inside the window" {} {RHISP INPUT}
+    }
 
     set out [list]
     lappend out "* npath4 response on [dict get $facts pdk]: written by rhisp bench from $source, do not edit"
-    lappend out [format ".param f_lo=%s edge=%s gap=%s rf_dc=%s amplitude=%s" [spice $f_lo] \
-        [spice [setting edge]] [spice [setting gap]] [dict get $sizing rf_dc] [spice [setting amplitude]]]
-    lappend out ".param paths=$paths period={1/f_lo} low={(paths - 1)*period/paths + gap - edge}"
+    lappend out [format ".param f_lo=%s edge=%s rf_dc=%s amplitude=%s" [spice $f_lo] \
+        [spice [setting edge]] [dict get $sizing rf_dc] [spice [setting amplitude]]]
     lappend out ""
-    lappend out "xdut rf [join $lo] 0 npath4"
+    lappend out "xdut rf clk vdd 0 npath4"
     lappend out ""
-    lappend out "* phases, all high at t = 0 so that the banks start at rf's DC level"
-    for {set path 0} {$path < $paths} {incr path} {
-        lappend out [format "vlo%d lo%d 0 pulse({vdd} 0 {%d*period/paths - gap/2 - edge/2} {edge} {edge} {low} {period})" \
-            $path $path [expr {$path + 1}]]
-    }
+    lappend out "* supply, and the clock at 2 f_LO with 50 % duty"
+    lappend out "vsupply vdd 0 {vdd}"
+    lappend out "vclk clk 0 pulse(0 {vdd} 0 {edge} {edge} {1/(4*f_lo) - edge} {1/(2*f_lo)})"
     lappend out ""
     lappend out "* [setting source] ohm source at rf's DC level, with [llength $tones] tones"
     lappend out "* The first tone carries the DC level as the sine's offset too, because a"
@@ -107,19 +110,25 @@ proc ::rhisp::bench::emit {kit sizing source {offsets ""}} {
     lappend out ""
     lappend out ".control"
     lappend out "set num_threads=1"
+    lappend out "set wr_singlescale"
+    lappend out "set wr_vecnames"
     lappend out "tran [spice $step] [spice $stop] [spice $settle]"
     lappend out "echo \"window [format %g $settle] [format %g $stop] [format %g $step]\" > response.dat"
     lappend out ""
-    lappend out "* gap from each falling phase to the nearest rising edge of the next, at half the supply"
-    lappend out "let half = vecmax(v(lo0))/2"
-    set start [gap_period]
+    lappend out "* LO power over the window, positive when drawn from vdd"
+    lappend out "let drawn = -v(vdd)*i(vsupply)"
+    lappend out "meas tran drawn_power avg drawn from=[spice $settle] to=[spice $stop]"
+    lappend out "echo \"power \$&drawn_power\" >> response.dat"
+    lappend out ""
+    lappend out "* gap from each phase's fall to the next phase's rise, at half the supply"
+    lappend out "let half = vecmax(v(vdd))/2"
+    set start [spice [gap_period]]
     for {set path 1} {$path <= $paths} {incr path} {
         set previous [expr {$path - 1}]
         set next [expr {$path % $paths}]
-        set from [spice [expr {$start + ($path - 0.5) * $period / $paths}]]
-        lappend out "meas tran fall$previous when v(lo$previous)=\$&half fall=1 td=$from"
-        lappend out "let from$next = fall$previous - [spice [expr {$period / 2}]]"
-        lappend out "meas tran rise$next when v(lo$next)=\$&half rise=1 td=\$&from$next"
+        lappend out "meas tran start$previous when v(xdut.lo$previous)=\$&half rise=1 td=$start"
+        lappend out "meas tran fall$previous when v(xdut.lo$previous)=\$&half fall=1 td=\$&start$previous"
+        lappend out "meas tran rise$next when v(xdut.lo$next)=\$&half rise=1 td=\$&start$previous"
         lappend out "let gap$next = rise$next - fall$previous"
     }
     foreach path [::rhisp::layout::range $paths] {
@@ -127,7 +136,7 @@ proc ::rhisp::bench::emit {kit sizing source {offsets ""}} {
     }
     lappend out ""
     lappend out "* coherent DFT of rf and of the open-circuit source, one point dropped to close the window"
-    lappend out "linearize v(rf) v(src)"
+    lappend out "linearize v(rf) v(src) [join $gates]"
     lappend out "let points = length(time)"
     lappend out "let last = points - 2"
     lappend out "let t = time\[0,last\]"
@@ -144,6 +153,22 @@ proc ::rhisp::bench::emit {kit sizing source {offsets ""}} {
     lappend out "  let open_amplitude = 2*sqrt(mean(open*wave_cos)^2 + mean(open*wave_sin)^2)"
     lappend out "  echo \"tone \$frequency \$&node_amplitude \$&open_amplitude\" >> response.dat"
     lappend out "end"
+    lappend out ""
+    lappend out "* the gates over the last [setting gate_periods] LO periods, for the gap at the switch threshold"
+    lappend out "* wrdata writes the plot's whole scale, so the slices go to a plot of their own"
+    set first [expr {$points - $record}]
+    lappend out "let gate_time = time\[$first,$points\]"
+    foreach gate $gates path [::rhisp::layout::range $paths] {
+        lappend out "let gate$path = $gate\[$first,$points\]"
+    }
+    lappend out "set uniform = \$curplot"
+    lappend out "setplot new"
+    lappend out "let time = {\$uniform}.gate_time"
+    foreach path [::rhisp::layout::range $paths] {
+        lappend out "let lo$path = {\$uniform}.gate$path"
+    }
+    lappend out "setscale time"
+    lappend out "wrdata gates.wave [join [lmap path [::rhisp::layout::range $paths] {format lo%d $path}]]"
     lappend out ".endc"
     lappend out ".end"
     return [join $out \n]\n

@@ -4,14 +4,15 @@ namespace eval ::rhisp::cli {
     variable usage {usage: rhisp COMMAND KIT [--sizing FILE] [--out FILE]
 
 commands:
-  netlist KIT   write the SPICE netlist of npath4, or of npath4_lo with
-                --cell npath4_lo (default cells/KIT/CELL.spice)
+  netlist KIT   write the SPICE netlist of npath4, core and LO generator
+                (default cells/KIT/npath4.spice)
   layout KIT    write the Magic Tcl layout script of npath4 (default layout/KIT/npath4.tcl)
   bench KIT     write the response bench of npath4, or the phase bench of
                 npath4_lo with --name phases (default benches/KIT/NAME.sp)
-  measure KIT   print the response figures from the bench's tone table
-                (default $SIGNOFF_DIR/response.dat), and their differences
-                from the prediction for the corner (default $SIGNOFF_CORNER)
+  measure KIT   print the response figures and the LO power from the bench's
+                tone table (default $SIGNOFF_DIR/response.dat), and for the
+                corner (default $SIGNOFF_CORNER) the least gap at the switch
+                threshold and the differences from the prediction
   characterise KIT
                 write the device figures of the kit's corners with ngspice
                 (default views/KIT/devices.tcl)
@@ -28,11 +29,12 @@ options:
   --data FILE    tone table to measure
   --limits FILE  corners to characterise (default signoff/npath4_KIT.limits.toml)
   --jobs N       ngspice runs at once (default 4)
-  --devices FILE device figures to predict from (default views/KIT/devices.tcl)
+  --devices FILE device figures to predict from or to take the switch
+                 threshold from (default views/KIT/devices.tcl)
   --prediction FILE
                  prediction to measure against (default views/KIT/npath4.prediction.tcl)
-  --corner NAME  corner of the prediction; none prints no differences
-  --cell NAME    npath4 or npath4_lo
+  --corner NAME  corner of the prediction and the threshold; none prints
+                 neither
   --name NAME    response or phases
   --samples N    mismatch samples of the phase bench (default 30)
   --sample-corner NAMES
@@ -71,6 +73,7 @@ proc ::rhisp::cli::run {root arguments} {
         set options [dict create \
             --data [expr {[info exists ::env(SIGNOFF_DIR)] ? [file join $::env(SIGNOFF_DIR) response.dat] : ""}] \
             --prediction [file join $root views $views npath4.prediction.tcl] \
+            --devices [file join $root views $views devices.tcl] \
             --corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : ""}]]
     } elseif {$command eq "predict"} {
         set options [dict create \
@@ -96,9 +99,7 @@ proc ::rhisp::cli::run {root arguments} {
         set options [dict create \
             --sizing [file join $root views $views npath4.sizing.tcl] \
             --out ""]
-        if {$command eq "netlist"} {
-            dict set options --cell npath4
-        } elseif {$command eq "bench"} {
+        if {$command eq "bench"} {
             dict set options --name response
         }
     }
@@ -123,6 +124,12 @@ proc ::rhisp::cli::run {root arguments} {
         set figures [::rhisp::response::figures [::rhisp::response::read $data]]
         set corner [dict get $options --corner]
         if {$corner ne ""} {
+            set devices [::rhisp::devices::read [dict get $options --devices]]
+            set threshold [::rhisp::phases::threshold $devices $corner]
+            set record [::rhisp::response::gates [file join [file dirname $data] gates.wave]]
+            set gap [::rhisp::response::least_gap $record $threshold]
+            dict set figures threshold_gap_ps [if {$gap eq "nan"} {list nan} {expr {1e12 * $gap}}]
+
             set path [dict get $options --prediction]
             set prediction [::rhisp::prediction::read $path]
             if {![dict exists $prediction $corner]} {
@@ -189,7 +196,7 @@ proc ::rhisp::cli::run {root arguments} {
     } else {
         # view, option that picks it, emitter and committed file of each choice
         set choices [dict get {
-            netlist {--cell {npath4 {netlist::emit cells .spice} npath4_lo {netlist::emit_lo cells .spice}}}
+            netlist {"" {npath4 {netlist::emit cells .spice}}}
             bench {--name {response {bench::emit benches .sp} phases {bench::emit_phases benches .sp}}}
             layout {"" {npath4 {layout::emit layout .tcl}}}
         } $command]

@@ -42,15 +42,10 @@ proc ::rhisp::generator::run {kit sizing source corners samples sampled devices 
     set runs [runs $corners $samples $sampled]
     file delete -force $work
     file mkdir [file join $work cells]
-    set cells [list]
-    foreach {name text} [list npath4 [::rhisp::netlist::emit $kit $sizing $source] \
-            npath4_lo [::rhisp::netlist::emit_lo $kit $sizing $source]] {
-        set path [file join $work cells $name.spice]
-        set channel [open $path w]
-        puts -nonewline $channel $text
-        close $channel
-        lappend cells $path
-    }
+    set cells [list [file join $work cells npath4.spice]]
+    set channel [open [lindex $cells 0] w]
+    puts -nonewline $channel [::rhisp::netlist::emit $kit $sizing $source]
+    close $channel
     set bench [::rhisp::bench::emit_phases $kit $sizing $source]
 
     set folders [list]

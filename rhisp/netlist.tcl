@@ -1,20 +1,41 @@
-# SPICE netlist of the filter core
+# SPICE netlist of npath4: the filter core, the LO generator and the block that joins them
 
 namespace eval ::rhisp::netlist {}
 
-proc ::rhisp::netlist::emit {kit sizing source} {
-    set facts [::rhisp::kits::get $kit]
-    set paths [dict get $sizing paths]
-    set rows [::rhisp::floorplan::grid $paths [dict get $sizing units_per_path]]
-    set counts [::rhisp::floorplan::counts $rows]
+proc ::rhisp::netlist::gates {sizing} {
     set lo [list]
-    for {set path 0} {$path < $paths} {incr path} {
+    for {set path 0} {$path < [dict get $sizing paths]} {incr path} {
         lappend lo lo$path
     }
+    return $lo
+}
+
+proc ::rhisp::netlist::emit {kit sizing source} {
+    set facts [::rhisp::kits::get $kit]
+    set lo [join [gates $sizing]]
 
     set out [list]
     lappend out "* npath4 on [dict get $facts pdk]: written by rhisp netlist from $source, do not edit"
     lappend out ""
+    lappend out {*}[core $facts $sizing]
+    lappend out ""
+    lappend out {*}[generator $facts $sizing]
+    lappend out ""
+    lappend out "* the block: the generator drives the core's switch gates"
+    lappend out ".subckt npath4 rf clk vdd vss"
+    lappend out "Xlo clk $lo vdd vss npath4_lo"
+    lappend out "Xcore rf $lo vss npath4_core"
+    lappend out ".ends npath4"
+    return [join $out \n]\n
+}
+
+# Switch, unit capacitor and the core npath4_core
+proc ::rhisp::netlist::core {facts sizing} {
+    set paths [dict get $sizing paths]
+    set rows [::rhisp::floorplan::grid $paths [dict get $sizing units_per_path]]
+    set counts [::rhisp::floorplan::counts $rows]
+
+    set out [list]
     lappend out "* switch: one instance a finger"
     lappend out ".subckt npath4_switch bank gate rf body"
     for {set finger 0} {$finger < [dict get $sizing fingers]} {incr finger} {
@@ -29,7 +50,7 @@ proc ::rhisp::netlist::emit {kit sizing source} {
         [dict get $sizing unit_w] [dict get $sizing unit_l]]
     lappend out ".ends npath4_unit"
     lappend out ""
-    lappend out ".subckt npath4 rf [join $lo] vss"
+    lappend out ".subckt npath4_core rf [join [gates $sizing]] vss"
     lappend out "* switches"
     for {set path 0} {$path < $paths} {incr path} {
         lappend out "Xswitch$path bank$path lo$path rf vss npath4_switch"
@@ -44,8 +65,8 @@ proc ::rhisp::netlist::emit {kit sizing source} {
     for {set unit 0} {$unit < [dict get $counts dummy]} {incr unit} {
         lappend out "Xdummy$unit vss vss npath4_unit"
     }
-    lappend out ".ends npath4"
-    return [join $out \n]\n
+    lappend out ".ends npath4_core"
+    return $out
 }
 
 # Devices of one size as equal fingers no wider than the sizing's finger
@@ -76,9 +97,8 @@ proc ::rhisp::netlist::inverter {facts sizing name stage} {
     return $out
 }
 
-# SPICE netlist of the LO generator
-proc ::rhisp::netlist::emit_lo {kit sizing source} {
-    set facts [::rhisp::kits::get $kit]
+# Subcircuits of the LO generator npath4_lo
+proc ::rhisp::netlist::generator {facts sizing} {
     set paths [dict get $sizing paths]
     set nfet [dict get $facts nfet]
     set pfet [dict get $facts pfet]
@@ -86,9 +106,7 @@ proc ::rhisp::netlist::emit_lo {kit sizing source} {
     set limit [dict get $sizing lo_finger_w]
 
     set out [list]
-    lappend out "* npath4_lo on [dict get $facts pdk]: written by rhisp netlist from $source, do not edit"
-    lappend out ""
-    lappend out "* inverters, one subcircuit a size"
+    lappend out "* LO generator inverters, one subcircuit a size"
     foreach {name stage} {npath4_lo_clock clock npath4_lo_keep keep npath4_lo_buffer latch
             npath4_lo_and and npath4_lo_drive1 drive1 npath4_lo_drive2 drive2} {
         lappend out {*}[inverter $facts $sizing $name $stage]
@@ -131,11 +149,7 @@ proc ::rhisp::netlist::emit_lo {kit sizing source} {
     # k - 1, whose fall ends it, in the order i, q, ib, qb.  The master's i
     # leads the slave's q by one clk period, a quarter of the LO period.
     set outputs {i q ib qb}
-    set lo [list]
-    for {set path 0} {$path < $paths} {incr path} {
-        lappend lo lo$path
-    }
-    lappend out ".subckt npath4_lo clk [join $lo] vdd vss"
+    lappend out ".subckt npath4_lo clk [join [gates $sizing]] vdd vss"
     lappend out "* clock buffer"
     lappend out "Xclock1 clk ckb vdd vss npath4_lo_clock"
     lappend out "Xclock2 ckb ck vdd vss npath4_lo_clock"
@@ -148,5 +162,5 @@ proc ::rhisp::netlist::emit_lo {kit sizing source} {
             [lindex $outputs $path] [lindex $outputs [expr {($path + $paths - 1) % $paths}]] $path]
     }
     lappend out ".ends npath4_lo"
-    return [join $out \n]\n
+    return $out
 }

@@ -1,4 +1,4 @@
-# Figures of the response bench, from the tone table that its deck writes
+# Figures of the response bench, from the tone table and the gate record that its deck writes
 #
 # The table gives each tone's amplitude at rf and at the open-circuit source.
 # Loss, bandwidth and peak come from a least-squares fit over the tones inside
@@ -33,9 +33,12 @@ proc ::rhisp::response::number {path number text} {
     return [expr {double($text)}]
 }
 
-# Tone table -> dict with gaps (seconds, by path) and gains (offset in MHz and
-# gain in dB, lowest offset first).  Every expected tone must be there once.
-proc ::rhisp::response::read {path {offsets ""}} {
+# Tone table -> dict with gaps (seconds, by path), gains (offset in MHz and
+# gain in dB, lowest offset first) and the LO power drawn from vdd (watts).
+# Every expected tone must be there once.  A table that the time-stepping
+# model writes (from model) keeps its own step and holds no power line,
+# because the model has no LO generator.
+proc ::rhisp::response::read {path {offsets ""} {from bench}} {
     variable coherence
     variable level_limit
     if {![file isfile $path]} {
@@ -50,6 +53,7 @@ proc ::rhisp::response::read {path {offsets ""}} {
     set window ""
     set points ""
     set level ""
+    set power ""
     set gaps [dict create]
     set amplitudes [dict create]
     set number 0
@@ -73,6 +77,10 @@ proc ::rhisp::response::read {path {offsets ""}} {
                     lappend level [number $path $number $word]
                 }
             }
+            power/2 {
+                if {$power ne ""} {fail $path "line $number: a second power"}
+                set power [number $path $number [lindex $words 1]]
+            }
             gap/3 {
                 set index [lindex $words 1]
                 if {![string is digit -strict $index] || [dict exists $gaps $index]} {
@@ -95,12 +103,16 @@ proc ::rhisp::response::read {path {offsets ""}} {
     }
 
     # The window must be the bench's and whole
-    set bench [list [::rhisp::bench::setting settle] \
-        [expr {[::rhisp::bench::setting settle] + [::rhisp::bench::setting window]}] \
-        [::rhisp::bench::setting step]]
+    if {$from ni {bench model}} {
+        error "a tone table comes from the bench or the model, not '$from'"
+    }
+    set supplied [expr {$from eq "bench"}]
     if {$window eq ""} {
         fail $path "no window line"
     }
+    set bench [list [::rhisp::bench::setting settle] \
+        [expr {[::rhisp::bench::setting settle] + [::rhisp::bench::setting window]}] \
+        [expr {$supplied ? [::rhisp::bench::setting step] : [lindex $window 2]}]]
     foreach value $window want $bench {
         if {abs($value - $want) > 1e-6 * $want} {
             fail $path "window [join $window] is not the bench's [join $bench]"
@@ -118,6 +130,18 @@ proc ::rhisp::response::read {path {offsets ""}} {
         if {abs($value - $want) > $level_limit} {
             fail $path "$name sits at [format %.4f $value] V over the window, not at the bench's [format %.4f $want] V"
         }
+    }
+    if {$supplied && $power eq ""} {
+        fail $path "no power line"
+    }
+    if {!$supplied && $power ne ""} {
+        fail $path "a power line in a table without an LO generator"
+    }
+
+    # Power flows out of vdd into the block, so a reading of zero or less
+    # means a sign or a probe gone wrong, never a block that needs no drive
+    if {$supplied && !($power > 0.0)} {
+        fail $path "the block draws [format %g $power] W from vdd, where it must draw power"
     }
     foreach index [::rhisp::layout::range 4] {
         if {![dict exists $gaps $index]} {
@@ -143,7 +167,11 @@ proc ::rhisp::response::read {path {offsets ""}} {
         }
         lappend gains [expr {round(($frequency - $f_lo) / 1e4) / 100.0}] [expr {20.0 * log10($node / $open)}]
     }
-    return [dict create gaps [lmap index [lsort -integer [dict keys $gaps]] {dict get $gaps $index}] gains $gains]
+    set data [dict create gaps [lmap index [lsort -integer [dict keys $gaps]] {dict get $gaps $index}] gains $gains]
+    if {$supplied} {
+        dict set data power $power
+    }
+    return $data
 }
 
 # Least squares for 1/|H|^2 = (p0 + p1 x + p2 x^2) / (1 + q1 x + q2 x^2),
@@ -406,7 +434,7 @@ proc ::rhisp::response::figures {data} {
     if {$plus ne "nan" && $minus ne "nan"} {
         set smaller [expr {min($plus, $minus)}]
     }
-    return [dict create \
+    set figures [dict create \
         loss_db [expr {$at_lo eq "nan" ? "nan" : -$at_lo}] \
         bw_mhz $bandwidth \
         peak_offset_pct $peak \
@@ -415,6 +443,99 @@ proc ::rhisp::response::figures {data} {
         rejection_m40_db $minus \
         fit_error_db $error \
         gap_ps [expr {1e12 * [tcl::mathfunc::min {*}[dict get $data gaps]]}]]
+    if {[dict exists $data power]} {
+        dict set figures lo_power_mw [expr {1e3 * [dict get $data power]}]
+    }
+    return $figures
+}
+
+# Gate waveforms that the deck writes beside its tone table -> dict of the
+# times and one column a gate.  The record must end with the run and span
+# the bench's gate_periods.
+proc ::rhisp::response::gates {path} {
+    if {![file isfile $path]} {
+        fail $path "no gate record (the deck did not finish)"
+    }
+    set channel [open $path]
+    set lines [split [string trimright [::read $channel] \n] \n]
+    close $channel
+
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set want [list time {*}[lmap index [::rhisp::layout::range 4] {string cat lo $index}]]
+    if {$names ne $want} {
+        fail $path "the columns are '[join $names]', not '[join $want]'"
+    }
+    set columns [lrepeat [llength $names] {}]
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != [llength $names]} {
+            fail $path "line $number has [llength $words] fields, not [llength $names]"
+        }
+        foreach word $words index [::rhisp::layout::range [llength $words]] {
+            lset columns $index end+1 [number $path $number $word]
+        }
+        if {$number > 2 && [lindex $columns 0 end] <= [lindex $columns 0 end-1]} {
+            fail $path "line $number: time does not advance"
+        }
+    }
+
+    set period [expr {1.0 / [::rhisp::bench::setting f_lo]}]
+    set stop [expr {[::rhisp::bench::setting settle] + [::rhisp::bench::setting window]}]
+    set span [expr {[::rhisp::bench::setting gate_periods] * $period}]
+    set times [lindex $columns 0]
+    set step [::rhisp::bench::setting step]
+    if {[llength $times] < 2 || abs([lindex $times end] - $stop) > 0.01 * $step
+            || abs([lindex $times end] - [lindex $times 0] - $span) > 0.01 * $step} {
+        fail $path "the record does not span the last [format %g $span] s of the run"
+    }
+    return [dict create path $path period $period time $times lo [lrange $columns 1 end]]
+}
+
+# Least gap in seconds from a gate's fall through level to the next gate's
+# rise, over every pulse of the record but the last period's.  The next gate's
+# rise is its first after the pulse began, so phases that overlap by more
+# than half a period still read as an overlap.  nan if some gate does not
+# cross the level in the record.
+proc ::rhisp::response::least_gap {record level} {
+    set period [dict get $record period]
+    set times [dict get $record time]
+    set last [expr {[lindex $times end] - $period}]
+    set edges [lmap values [dict get $record lo] {::rhisp::phases::crossings $times $values $level}]
+    set gates [llength $edges]
+    set least ""
+    foreach gate [::rhisp::layout::range $gates] {
+        lassign [lindex $edges $gate] rises falls
+        set next_rises [lindex $edges [expr {($gate + 1) % $gates}] 0]
+        foreach rise $rises {
+            if {$rise >= $last} {
+                break
+            }
+            set fall [first_after $falls $rise]
+            set next [first_after $next_rises $rise]
+            if {$fall eq "" || $next eq ""} {
+                return nan
+            }
+            set gap [expr {$next - $fall}]
+            if {$least eq "" || $gap < $least} {
+                set least $gap
+            }
+        }
+    }
+    if {$least eq ""} {
+        return nan
+    }
+    return $least
+}
+
+proc ::rhisp::response::first_after {times time} {
+    foreach candidate $times {
+        if {$candidate > $time} {
+            return $candidate
+        }
+    }
+    return ""
 }
 
 # Lines "name = number" for signoff

@@ -10,6 +10,10 @@ namespace eval ::rhisp::stepping {
 
     # Parameters without a default
     variable required {switch_r banks}
+
+    # Default time step.  The bench phases' 20 ps half gap must fall on the
+    # grid, so the model keeps a step of its own, finer than the bench's.
+    variable model_step 5e-12
 }
 
 proc ::rhisp::stepping::fail {message} {
@@ -46,13 +50,14 @@ proc ::rhisp::stepping::whole {frequency window what} {
 # Parameters with defaults, checked, and the grid counts that the run needs
 proc ::rhisp::stepping::prepare {parameters tones} {
     variable required
+    variable model_step
     if {[catch {dict size $parameters}]} {
         fail "the parameters are not a dict"
     }
     set defaults [dict create \
         source [::rhisp::bench::setting source] node_c 0 f_lo [::rhisp::bench::setting f_lo] gap 0 \
         amplitude [::rhisp::bench::setting amplitude] settle [::rhisp::bench::setting settle] \
-        window [::rhisp::bench::setting window] step [::rhisp::bench::setting step] read {}]
+        window [::rhisp::bench::setting window] step $model_step read {}]
     foreach key [dict keys $parameters] {
         if {![dict exists $defaults $key] && $key ni $required} {
             fail "unknown parameter '$key'"
@@ -443,7 +448,9 @@ proc ::rhisp::stepping::run {parameters tones} {
     return $result
 }
 
-# Tone table as the response bench writes it, and the run's result
+# Tone table as the response bench writes it, but on the model's step and
+# without a power line, since the model has no LO generator; and the run's
+# result
 proc ::rhisp::stepping::table {parameters tones path} {
     set run [prepare $parameters $tones]
     set result [run $parameters $tones]

@@ -3,14 +3,13 @@
 set sizing [::rhisp::sizing::read [file join $root views sky130 npath4.sizing.tcl]]
 set source views/sky130/npath4.sizing.tcl
 
-# netlist
-set fresh [file join [scratch] npath4_lo.spice]
-rhisp netlist sky130 --cell npath4_lo --out $fresh
-set lo_text [slurp $fresh]
-case generator.netlist_current {expr {[slurp [file join $root cells sky130 npath4_lo.spice]] eq $lo_text}} 1
-case generator.netlist_first_line {
-    string match "* npath4_lo on sky130A: written by rhisp netlist*" [lindex [split $lo_text \n] 0]
-} 1
+# netlist: the generator's subcircuits in the block's one netlist
+set fresh [file join [scratch] block.spice]
+rhisp netlist sky130 --out $fresh
+regexp {\n(\* LO generator inverters.*?\.ends npath4_lo)\n} [slurp $fresh] -> lo_text
+case generator.netlist_alone {
+    list [file exists [file join $root cells sky130 npath4_lo.spice]] [regexp -all -line {^\.ends npath4_lo$} [slurp $fresh]]
+} {0 1}
 case generator.ports {regexp -line {^\.subckt npath4_lo clk lo0 lo1 lo2 lo3 vdd vss$} $lo_text} 1
 case generator.no_m {regexp -nocase {\sm\s*=} $lo_text} 0
 case generator.devices_only {
@@ -23,7 +22,7 @@ case generator.fingers {
     lmap line [split [string trim $body] \n] {lindex $line 7}
 } {W=2.500 W=2.500 W=2.000 W=2.000}
 case generator.finger_off_grid {
-    lassign [rhisp netlist sky130 --cell npath4_lo --sizing [sizing_with lo_finger_w 2.4] --out -] status - output
+    lassign [rhisp netlist sky130 --sizing [sizing_with lo_finger_w 2.4] --out -] status - output
     list $status [string match "*5 nm grid*" $output]
 } {1 1}
 
@@ -35,7 +34,6 @@ case generator.divider_loop {
     lsearch -all -inline -regexp [split $lo_text \n] {^X(master|slave)}
 } {{Xmaster qb q ck ckb i ib vdd vss npath4_lo_latch} {Xslave i ib ckb ck q qb vdd vss npath4_lo_latch}}
 
-case generator.cell_unknown {lrange [rhisp netlist sky130 --cell npath4_hi --out -] 0 1} {2 1}
 
 # phase bench
 set bench_path [file join [scratch] phases.sp]

@@ -1,4 +1,4 @@
-# Netlist of npath4
+# Netlist of npath4: the core, the LO generator and the block
 
 set committed [file join $root cells sky130 npath4.spice]
 set fresh [file join [scratch] npath4.spice]
@@ -25,7 +25,31 @@ case netlist.instances {
         [regexp -all -line {^XM\d+ bank gate rf body sky130_fd_pr__nfet_01v8 } $text]
 } {4 40 32 6}
 
-case netlist.ports {regexp -line {^\.subckt npath4 rf lo0 lo1 lo2 lo3 vss$} [slurp $fresh]} 1
+case netlist.core_ports {regexp -all -line {^\.subckt npath4_core rf lo0 lo1 lo2 lo3 vss$} [slurp $fresh]} 1
+
+# the block: the generator and the core on the nets lo0 to lo3
+case netlist.top_cell {
+    regexp {\n(\.subckt npath4 .*?\.ends npath4)\n} [slurp $fresh] -> top
+    set top
+} [join {
+    ".subckt npath4 rf clk vdd vss"
+    "Xlo clk lo0 lo1 lo2 lo3 vdd vss npath4_lo"
+    "Xcore rf lo0 lo1 lo2 lo3 vss npath4_core"
+    ".ends npath4"
+} \n]
+
+# every subcircuit once, and every instance of one of them defined here or in the kit
+case netlist.subcircuits {
+    set text [slurp $fresh]
+    set defined [lmap {- name} [regexp -all -inline -line {^\.subckt (\S+)} $text] {set name}]
+    set used [lsort -unique [lmap line [lsearch -all -inline -regexp [split $text \n] {^X}] {lindex $line end}]]
+    set unknown [lmap name $used {
+        if {$name in $defined || [regexp {^L=|^W=} $name]} continue
+        set name
+    }]
+    list [llength $defined] [llength [lsort -unique $defined]] $unknown
+} {14 14 {}}
+case netlist.no_cell_option {lrange [rhisp netlist sky130 --cell npath4_lo --out -] 0 1} {2 1}
 
 # the bank nets each hold exactly units_per_path units
 case netlist.bank_sizes {

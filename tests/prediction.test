@@ -7,7 +7,18 @@ set committed [file join $root views sky130 npath4.prediction.tcl]
 # A tone table of ideal switches from the time-stepping model
 set table [file join [scratch] prediction_table.dat]
 ::rhisp::stepping::table {switch_r 20 banks {8e-12 8e-12 8e-12 8e-12} gap 40e-12} [::rhisp::bench::tones] $table
-set measured [::rhisp::response::figures [::rhisp::response::read $table]]
+set measured [::rhisp::response::figures [::rhisp::response::read $table "" model]]
+
+# The same table as the bench leaves it for rhisp measure: on the bench's
+# step, with a power line, and the gate record beside it
+set bench_folder [file join [scratch] prediction_bench]
+file mkdir $bench_folder
+set bench_step [::rhisp::bench::setting step]
+set bench_table [regsub -line {^(window \S+ \S+) \S+$} [slurp $table] "\\1 [format %g $bench_step]"]
+set bench_table [regsub -line {^points .*$} $bench_table \
+    "points [expr {round([::rhisp::bench::setting window] / $bench_step) + 1}]"]
+spit [file join $bench_folder response.dat] "${bench_table}power 4.5e-4\n"
+gate_record [file join $bench_folder gates.wave]
 
 # The prediction file with TEXT mapped, read back
 proc prediction_with {map} {
@@ -77,8 +88,8 @@ case prediction.errors_zero_width {errors_of 2.0 0.0 12.0 1.5 17.0 13.2} {1.200 
 
 # rhisp measure: the table's figures, then the differences for the corner
 proc measure_lines {args} {
-    global table
-    lassign [rhisp measure sky130 --data $table {*}$args] status lines output
+    global bench_folder
+    lassign [rhisp measure sky130 --data [file join $bench_folder response.dat] {*}$args] status lines output
     set figures [dict create]
     foreach line [split [string trim $output] \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
@@ -88,7 +99,7 @@ proc measure_lines {args} {
     list $status $lines $figures
 }
 lassign [measure_lines --corner tt --prediction $known] status lines figures
-case prediction.measure_status {list $status $lines} {0 11}
+case prediction.measure_status {list $status $lines} {0 13}
 case prediction.measure_loss {
     near [dict get $figures loss_error_db] [expr {abs(2.0 - [dict get $measured loss_db])}] 1e-4
 } 1
@@ -103,7 +114,7 @@ case prediction.measure_nan_corner {
     lassign [measure_lines --corner ss_hot --prediction $known] status lines figures
     list $status [dict get $figures loss_error_db] [dict get $figures bw_error_pct] [dict get $figures loss_db]
 } [list 0 nan nan [format %.4f [dict get $measured loss_db]]]
-case prediction.measure_no_corner {lrange [measure_lines --prediction $known] 0 1} {0 8}
+case prediction.measure_no_corner {lrange [measure_lines --prediction $known] 0 1} {0 9}
 case prediction.measure_unknown_corner {lrange [measure_lines --corner nokit --prediction $known] 0 1} {1 1}
 case prediction.measure_missing_prediction {
     lrange [measure_lines --corner tt --prediction [file join [scratch] no_such.tcl]] 0 1

@@ -107,6 +107,51 @@ proc sizing_with {key value} {
     return $path
 }
 
+# A gate record as the response bench writes it (gates.wave), over the run's
+# last LO periods on the bench's step.  The gates swing 0 to 1.8 V with 40 ps
+# edges, and each is high for the quarters given in high.  Gap k, in ps at
+# 0.9 V, runs from gate k - 1's fall to gate k's rise, and the gates named
+# in dead stay low.
+proc gate_record {path {gaps {40 40 40 40}} {high 1} {dead {}}} {
+    set period [expr {1.0 / [::rhisp::bench::setting f_lo]}]
+    set step [::rhisp::bench::setting step]
+    set stop [expr {[::rhisp::bench::setting settle] + [::rhisp::bench::setting window]}]
+    set count [expr {round([::rhisp::bench::setting gate_periods] * $period / $step)}]
+    set start [expr {$stop - $count * $step}]
+    set edge 40e-12
+    set pulses [list]
+    foreach gate {0 1 2 3} {
+        set list [list]
+        if {$gate ni $dead} {
+            set rise_gap [expr {1e-12 * [lindex $gaps $gate]}]
+            set fall_gap [expr {1e-12 * [lindex $gaps [expr {($gate + $high) % 4}]]}]
+            for {set index -2} {$index <= [::rhisp::bench::setting gate_periods] + 1} {incr index} {
+                set base [expr {$start + $index * $period}]
+                lappend list [expr {$base + $gate * $period / 4 + $rise_gap / 2}] \
+                    [expr {$base + ($gate + $high) * $period / 4 - $fall_gap / 2}]
+            }
+        }
+        lappend pulses $list
+    }
+    set lines [list " [format %-16s time][join [lmap gate {0 1 2 3} {format %-16s lo$gate}] {}]"]
+    for {set index 0} {$index <= $count} {incr index} {
+        set time [expr {$start + $index * $step}]
+        set row [list [format %.8e $time]]
+        foreach list $pulses {
+            set value 0.0
+            foreach {rise fall} $list {
+                set up [expr {min(1.0, max(0.0, ($time - $rise) / $edge + 0.5))}]
+                set down [expr {min(1.0, max(0.0, ($fall - $time) / $edge + 0.5))}]
+                set value [expr {max($value, 1.8 * min($up, $down))}]
+            }
+            lappend row [format %.8e $value]
+        }
+        lappend lines " [join $row {  }] "
+    }
+    spit $path [join $lines \n]\n
+    return $path
+}
+
 foreach file [lsort [glob -directory $here *.test]] {
     source $file
 }

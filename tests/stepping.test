@@ -3,14 +3,14 @@
 set tones [::rhisp::bench::tones]
 set eight {8e-12 8e-12 8e-12 8e-12}
 set period [expr {1.0 / [::rhisp::bench::setting f_lo]}]
-set step [::rhisp::bench::setting step]
+set step $::rhisp::stepping::model_step
 
 # Tone table of a run, the bench's figures from it and the run's result
 proc stepping_table {name parameters} {
     global tones
     set path [file join [scratch] stepping_$name.dat]
     set result [::rhisp::stepping::table $parameters $tones $path]
-    return [dict create result $result figures [::rhisp::response::figures [::rhisp::response::read $path]] path $path]
+    return [dict create result $result figures [::rhisp::response::figures [::rhisp::response::read $path "" model]] path $path]
 }
 
 proc stepping_figure {run name} {

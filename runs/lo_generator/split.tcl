@@ -17,30 +17,29 @@ set work [file join $work split]
 file delete -force $work
 file mkdir [file join $work cells]
 
-# Cells: the core, the generator as emitted, and the generator with every
-# device given the diffusion of a finger's end, as the layout draws it
-set lo_text [::rhisp::netlist::emit_lo $kit $sizing $source]
-set diffused [lmap line [split $lo_text \n] {
-    if {[regexp {^X\S+ .* W=([0-9.]+)$} $line -> width]} {
+# Cells: the block's netlist as emitted, and the same with every generator
+# device (XN and XP, where the switch fingers are XM) given the diffusion of
+# a finger's end, as the layout draws it
+set text [::rhisp::netlist::emit $kit $sizing $source]
+set diffused [lmap line [split $text \n] {
+    if {[regexp {^X[NP]\S* .* W=([0-9.]+)$} $line -> width]} {
         append line " [::rhisp::characterise::diffusion $width end]"
     }
     set line
 }]
-foreach {cell text} [list npath4 [::rhisp::netlist::emit $kit $sizing $source] npath4_lo $lo_text \
-        npath4_lo_diffused [join $diffused \n]] {
+foreach {cell lines} [list npath4 $text npath4_diffused [join $diffused \n]] {
     set channel [open [file join $work cells $cell.spice] w]
-    puts -nonewline $channel $text
+    puts -nonewline $channel $lines
     close $channel
 }
-set core [file join $work cells npath4.spice]
 
 # Phase bench variants
 set bench [::rhisp::bench::emit_phases $kit $sizing $source]
 set unloaded [join [lsearch -all -inline -not -regexp [split $bench \n] {^xswitch}] \n]
 set variants [list \
-    loaded      [list $core [file join $work cells npath4_lo.spice]] $bench \
-    unloaded    [list $core [file join $work cells npath4_lo.spice]] $unloaded \
-    diffused    [list $core [file join $work cells npath4_lo_diffused.spice]] $unloaded]
+    loaded      [file join $work cells npath4.spice] $bench \
+    unloaded    [file join $work cells npath4.spice] $unloaded \
+    diffused    [file join $work cells npath4_diffused.spice] $unloaded]
 set folders [list]
 foreach {variant cells text} $variants {
     set folder [file join $work $variant]
@@ -79,7 +78,7 @@ set folder [file join $work inverter]
 ::rhisp::characterise::prepare $folder [join $deck \n]\n
 lappend folders $folder
 
-::rhisp::characterise::simulate $folders 4
+::rhisp::characterise::simulate $folders 3
 
 # Figures
 set threshold [::rhisp::phases::threshold $devices $name]

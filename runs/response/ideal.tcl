@@ -5,27 +5,55 @@ namespace eval ::ideal {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable switch_r 1.0
     variable vdd 1.8
+
+    # The supply's only load, so the LO power reads vdd^2 / supply_r = 1.8 mW
+    variable supply_r 1800.0
 }
 lappend auto_path [file join $::ideal::root rhisp]
 package require rhisp
 
+# Phase parameters of the cases: the bench phases that the prediction models,
+# or with high of the period's quarters, the phases that OR gates make.  The
+# phases start 10 ps late, so that no threshold crossing of the ideal switches
+# falls on a breakpoint of the clock's edges.  On a breakpoint a switch turns
+# a step early or late from period to period, which reads as 0.04 dB of
+# scatter over the tones.  A later start would also turn the image of a
+# mismatched bank against the other rejection tone.
+proc ::ideal::phases {{high 1}} {
+    set period [expr {1.0 / [::rhisp::bench::setting f_lo]}]
+    set gap [::rhisp::bench::setting gap]
+    set edge [::rhisp::bench::setting edge]
+    set low [expr {(4 - $high) * $period / 4 + $gap - $edge}]
+    return [format "phase_delay=10p phase_period=%.6g phase_gap=%.6g phase_edge=%.6g phase_low=%.6g" \
+        $period $gap $edge $low]
+}
+
 # Runs the emitted bench on a case in its own folder under work, in the
-# compatibility modes that signoff gives ngspice, and returns the figures.
-# edits is a string map applied to the bench; offsets narrows the tone set.
+# compatibility modes that signoff gives ngspice, and returns the figures
+# with the least gap at the switch threshold.  edits is a string map applied
+# to the bench; offsets narrows the tone set.
 proc ::ideal::run {work name case parameters {offsets ""} {edits {}}} {
     variable root
     variable vdd
+    variable supply_r
     set sizing [::rhisp::sizing::read [file join $root views sky130 npath4.sizing.tcl]]
     set bench [::rhisp::bench::emit sky130 $sizing ideal.tcl $offsets]
     set body [join [lrange [split [string map $edits $bench] \n] 1 end] \n]
     set folder [file join $work $name]
+    if {![regexp {phase_low=} $parameters]} {
+        append parameters " [phases]"
+    }
     ::rhisp::characterise::prepare $folder [join [list \
         "* npath4 response, ideal case $name" \
-        ".param vdd=$vdd switch_r=1 $parameters" \
+        ".param vdd=$vdd switch_r=1 supply_r=$supply_r $parameters" \
         ".include [file normalize [file join $root tests cases $case]]" \
         $body] \n]
     catch {exec sh -c "cd '$folder' && ngspice -b run.sp >run.log 2>&1"}
-    return [::rhisp::response::figures [::rhisp::response::read [file join $folder response.dat] $offsets]]
+    set figures [::rhisp::response::figures [::rhisp::response::read [file join $folder response.dat] $offsets]]
+    regexp {switch_threshold=(\S+)} $parameters -> threshold
+    set gap [::rhisp::response::least_gap [::rhisp::response::gates [file join $folder gates.wave]] $threshold]
+    dict set figures threshold_gap_ps [if {$gap eq "nan"} {list nan} {expr {1e12 * $gap}}]
+    return $figures
 }
 
 # Hand relations with R_s = 500 ohm and the 1 ohm switch: the loss of
@@ -61,13 +89,12 @@ proc ::ideal::cases {} {
     set all $::rhisp::bench::offsets
     set no_minus [lsearch -all -inline -not -exact $all -40]
     set no_plus [lsearch -all -inline -not -exact $all 40]
-    set overlap [list {low={(paths - 1)*period/paths + gap - edge}} {low={period/paths + gap - edge}}]
     return [list \
         quarter       npath4_ideal.spice    "switch_threshold=$closed bank_c=8p node_c=0" "" {} $quarter [hand_bandwidth 8e-12] \
         dead_time     npath4_ideal.spice    "switch_threshold=[expr {$vdd / 2}] bank_c=8p node_c=0" "" {} $open - \
         small_banks   npath4_ideal.spice    "switch_threshold=$closed bank_c=6.4p node_c=0" "" {} $quarter [hand_bandwidth 6.4e-12] \
         node_2pf      npath4_ideal.spice    "switch_threshold=$closed bank_c=8p node_c=2p" "" {} - - \
-        overlap_75    npath4_ideal.spice    "switch_threshold=[expr {$vdd / 2}] bank_c=8p node_c=0" "" $overlap - - \
+        overlap_75    npath4_ideal.spice    "switch_threshold=[expr {$vdd / 2}] bank_c=8p node_c=0 [phases 3]" "" {} - - \
         mismatch      npath4_mismatch.spice "switch_threshold=$closed bank_c=8p node_c=0" "" {} - - \
         mismatch_plus npath4_mismatch.spice "switch_threshold=$closed bank_c=8p node_c=0" $no_minus {} - - \
         mismatch_minus npath4_mismatch.spice "switch_threshold=$closed bank_c=8p node_c=0" $no_plus {} - - \
@@ -79,14 +106,17 @@ proc ::ideal::value {value format} {
     if {$value eq "nan" || $value eq "-"} {
         return $value
     }
-    return [format $format $value]
+    return [regsub {^-(0\.0*)$} [format $format $value] {\1}]
 }
 
 # The table, one line a case
 proc ::ideal::table {work} {
+    variable vdd
+    variable supply_r
     set lines [list "# written by runs/response/ideal.tcl: the response bench on ideal switches against the hand relations"]
-    lappend lines [format "%-15s %8s %8s %8s %8s %8s %8s %8s %8s %8s" case loss_db hand_db bw_mhz hand_mhz \
-        peak_pct rej_db rej_p40 rej_m40 gap_ps]
+    lappend lines "# gap_ps at half the supply, at_vt_ps at the switch threshold; power from vdd into [format %g $supply_r] ohm, by hand [format %.4f [expr {1e3 * $vdd * $vdd / $supply_r}]] mW"
+    lappend lines [format "%-15s %8s %8s %8s %8s %8s %8s %8s %8s %8s %9s %8s" case loss_db hand_db bw_mhz hand_mhz \
+        peak_pct rej_db rej_p40 rej_m40 gap_ps at_vt_ps power_mw]
     foreach {name case parameters offsets edits hand_loss hand_bandwidth} [cases] {
         set figures [run $work $name $case $parameters $offsets $edits]
         set row [list $name]
@@ -94,8 +124,9 @@ proc ::ideal::table {work} {
             [value [dict get $figures bw_mhz] %.3f] [value $hand_bandwidth %.3f] \
             [value [dict get $figures peak_offset_pct] %.4f] [value [dict get $figures rejection_db] %.3f] \
             [value [dict get $figures rejection_p40_db] %.3f] [value [dict get $figures rejection_m40_db] %.3f] \
-            [value [dict get $figures gap_ps] %.1f]
-        lappend lines [format "%-15s %8s %8s %8s %8s %8s %8s %8s %8s %8s" {*}$row]
+            [value [dict get $figures gap_ps] %.1f] [value [dict get $figures threshold_gap_ps] %.1f] \
+            [value [dict get $figures lo_power_mw] %.4f]
+        lappend lines [format "%-15s %8s %8s %8s %8s %8s %8s %8s %8s %8s %9s %8s" {*}$row]
     }
     return [join $lines \n]\n
 }

@@ -1,6 +1,15 @@
-* npath4 with ideal switches and banks, bank 0 5 % short of the others
-* The deck that includes it sets switch_threshold (V), switch_r (ohm), bank_c and node_c (F).
-.subckt npath4 rf lo0 lo1 lo2 lo3 vss
+* npath4 with ideal phases, switches and banks, bank 0 5 % short of the others
+* The deck that includes it sets switch_threshold (V), switch_r (ohm), bank_c and node_c (F),
+* the phases' phase_delay, phase_period, phase_gap, phase_edge and phase_low (s),
+* and supply_r (ohm).
+.subckt npath4 rf clk vdd vss
+* The phases come from sources of their own, all high at t = 0 so that the
+* banks start at rf's DC level, and clk is left open.  vdd feeds only supply_r.
+vlo0 lo0 vss pulse({vdd} 0 {phase_delay + 1*phase_period/4 - phase_gap/2 - phase_edge/2} {phase_edge} {phase_edge} {phase_low} {phase_period})
+vlo1 lo1 vss pulse({vdd} 0 {phase_delay + 2*phase_period/4 - phase_gap/2 - phase_edge/2} {phase_edge} {phase_edge} {phase_low} {phase_period})
+vlo2 lo2 vss pulse({vdd} 0 {phase_delay + 3*phase_period/4 - phase_gap/2 - phase_edge/2} {phase_edge} {phase_edge} {phase_low} {phase_period})
+vlo3 lo3 vss pulse({vdd} 0 {phase_delay + 4*phase_period/4 - phase_gap/2 - phase_edge/2} {phase_edge} {phase_edge} {phase_low} {phase_period})
+rsupply vdd vss {supply_r}
 s0 rf bank0 lo0 vss ideal_switch
 s1 rf bank1 lo1 vss ideal_switch
 s2 rf bank2 lo2 vss ideal_switch
