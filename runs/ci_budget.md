@@ -20,3 +20,14 @@ The parts on two cores. The sign-off steps come from that run's report. The test
 | `rhisp phases sky130 --sample-corner "tt ff_cold"`, 63 phase-bench runs (three corners, 30 samples at tt and 30 at ff_cold) | 357 s |
 
 One response run on the extracted core takes about 9 to 11 s on one thread (runs/response/README.md), against the 25 s that the plan set as a target, so the 33 runs cost about 5.5 core-minutes against the plan's 14. A phase-bench run takes about 11 s, so its 63 runs cost about 12 core-minutes, the largest step now. The plan's budget of about 101 core-minutes for two kits had 51 minutes of wall time on two cores. With today's figures the sky130A part takes 11 minutes, and the items still to come (the whole block with the generator, the blocker bench, the ihp-sg13g2 port and two more faults) have the rest. If the budget tightens, the phase bench's step of 1 ps and its 21 ns run are the first places to look.
+
+## With the generator in the response bench
+
+The response bench now clocks the whole block, and its step is 10 ps (runs/response/README.md). On the whole-block schematic a run takes 28 to 30 s on one thread with three running at once, where the core with the bench's own phases took about 10 s at 5 ps. Counting 45 response runs a kit (the three corners, the 30 samples, the faults and the runs still to come), the response bench takes about 22 core-minutes a kit, so 22 minutes of wall time on two cores for the two kits. The phase bench adds 12 core-minutes a kit, and the tests, the builds and the other checks a few minutes, which puts the job near 38 of its 60 minutes.
+
+| step | response run (s) | response runs of two kits on two cores | whole job on two cores |
+|---|---|---|---|
+| 10 ps | 28 to 30 | about 22 min | about 38 min |
+| 5 ps | 48 to 51 | about 37 min | about 54 min |
+
+At 5 ps the job would leave no room for the blocker bench or for the slower runs of an extracted block. These are estimates from runs on the schematic, and the job must be timed again once the whole block is laid out.
