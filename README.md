@@ -2,7 +2,7 @@
 
 Rhisp sizes, draws and signs off shunt N-path band-pass filters on the open PDKs. The tool (`bin/rhisp`, Tcl) characterises the kit's devices with ngspice, predicts the filter's response from them, and writes the filter's SPICE netlist, its response bench and a Magic Tcl layout script from a sizing file. Magic turns the script into GDS, and the project's sign-off command judges the result against the locked specification.
 
-The first block is `npath4`, a 4-path filter that shunts a 500 Ω node at f_LO = 400 MHz. Today it is the filter core on sky130A: four NMOS switches and four interleaved MIM banks, with the switch gates as ports, measured by a multi-tone response bench that drives the gates with its own phases. Its LO generator `npath4_lo` (divide-by-two, AND gates and drivers, with dead time between the phases) is simulated by a phase bench at every corner and mismatch sample but not laid out yet. The design is explained in doc/design.md.
+The first block is `npath4`, a 4-path filter that shunts a 500 Ω node at f_LO = 400 MHz, on sky130A. It has the ports rf, clk, vdd and vss, and holds the filter core (four NMOS switches and four interleaved MIM banks) and its LO generator `npath4_lo` (divide-by-two, AND gates and drivers, with dead time between the phases), which makes the four switch phases from an 800 MHz clock. A multi-tone response bench clocks the whole block and reads its response, its LO power and the gaps between phases, and a phase bench runs the generator alone at every corner and mismatch sample. The core is laid out, and the generator's layout is being drawn. Until it lands, `signoff run` fails lvs and the response bench runs on the schematic. The design is explained in doc/design.md.
 
 ## Commands
 

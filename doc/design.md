@@ -2,13 +2,26 @@
 
 npath4 is a 4-path filter that shunts a 500 Ω node. Four NMOS switches connect the node `rf` to four capacitor banks, one at a time, each for a quarter of the LO period. Seen from the node, the banks hold the window averages of the signal at f_LO, so the node keeps the in-band signal and the banks short everything else. The result is a band-pass response centred on f_LO = 400 MHz whose width is set by the source resistance and the bank capacitance, not by any inductor.
 
-This document covers the core (switches and banks), the response bench that measures it, and the 25 % phase generator `npath4_lo`. The generator is simulated but not laid out yet, so the four switch gates are ports of the signed-off core and the response bench drives them.
+This document covers the core (switches and banks), the 25 % phase generator `npath4_lo` that drives the switch gates from a clock at 2·f_LO, and the response bench that measures the whole block. The core is laid out. The generator's layout is being drawn, and until it lands the bench runs on the schematic.
 
 | port | direction | function |
 |---|---|---|
 | rf | inout | the filtered node, DC-coupled at 0.3 V |
-| lo0 to lo3 | input | switch gates, four non-overlapping 25% phases at 400 MHz, 0 V to vdd |
-| vss | supply | ground, bottom plate of every bank and the switches' body |
+| clk | input | rail-to-rail clock at 800 MHz (2·f_LO), 50 % duty |
+| vdd | supply | the corner's supply, 1.8 V nominal, which feeds the generator alone |
+| vss | supply | ground, bottom plate of every bank and body of every NMOS |
+
+`rhisp netlist sky130` writes every subcircuit of the block into one netlist, `cells/sky130/npath4.spice`.
+
+| subcircuit | ports | contents |
+|---|---|---|
+| npath4 | rf clk vdd vss | the generator Xlo and the core Xcore, joined by the switch gates lo0 to lo3 |
+| npath4_core | rf lo0 lo1 lo2 lo3 vss | four switches, four banks and the dummy ring |
+| npath4_lo | clk lo0 lo1 lo2 lo3 vdd vss | the LO generator, with its inverters, latches, NAND2 and phase subcircuits |
+| npath4_switch | bank gate rf body | one switch, one instance a finger |
+| npath4_unit | top bottom | one MIM unit |
+
+The gates keep the names lo0 to lo3 in the top cell, and the layout labels them there, so that the benches can probe them as v(xdut.lo0) to v(xdut.lo3).
 
 The sizing below was done by hand. The tool now characterises the kit's devices and predicts the bench's figures from them (see Characterisation and Model and prediction), but it does not search for a sizing yet, so the hand sizing stands until the sizing search replaces it.
 
@@ -63,7 +76,7 @@ The bandwidth lies inside the 14 to 28 MHz window at every corner. The loss leav
 
 ## Layout
 
-The layout is a Magic script that `rhisp layout` writes from the sizing file. Magic draws it in batch into build/sky130/npath4.gds.
+The layout is a Magic script that `rhisp layout` writes from the sizing file. Magic draws it in batch into build/sky130/npath4.gds. It holds the core so far, and this section describes the core.
 
 The 40 units of the four banks sit in four rows of ten, inside a ring of 32 dummy units, on a 20.9 µm pitch. The first row counts the paths 0 1 2 3 0 1 …, the second starts at path 2, and the last two rows are the first two turned end for end. Every path is then point-symmetric about the array's centre, so all four banks share one centroid, and every row holds units of every path. This needs an even number of units per path, which the tool enforces. The table shows the pattern, with D for a dummy.
 
@@ -85,24 +98,42 @@ The four switches sit side by side under their collector bars, inside a p+ guard
 | wiring capacitance at rf | 30.7 fF, of which 26 fF couples to the banks | the same run's extracted netlist |
 | rf capacitance, every switch off | 106 fF (tt), 114 fF (ss, 125 °C), 99 fF (ff, -40 °C) | runs/hand_sizing/crf.sh on that netlist |
 
-So the rf node carries about 100 fF, mostly the switches' own junctions. By the plan's figure of about 0.6 dB for each 100 fF, the loss at ff_cold would come to about 2.4 dB with exact 25 % phases. The response bench measures 1.75 dB there, because its phases leave a gap between switches (see below). The banks also see about 350 fF each of wiring to vss, about 4 % of the bank, which lowers the bandwidth slightly.
+So the rf node carries about 100 fF, mostly the switches' own junctions. By the plan's figure of about 0.6 dB for each 100 fF, the loss at ff_cold would come to about 2.4 dB with exact 25 % phases. With the bench's former phases the extracted core measured 1.75 dB there, because those phases left a gap between switches (see Measured response). The banks also see about 350 fF each of wiring to vss, about 4 % of the bank, which lowers the bandwidth slightly.
 
 ## Response bench
 
-Every row of the specification except area is read from one bench, `benches/sky130/response.sp`, which `rhisp bench` writes from the sizing file. It drives rf from a 500 Ω source at rf's DC level and drives the four switch gates from pulse sources, in place of the LO generator that comes later. signoff runs it on the extracted core at the three corners and over the 30 mismatch samples.
+Every row of the specification except area is read from one bench, `benches/sky130/response.sp`, which `rhisp bench` writes from the sizing file. It instantiates the whole block as `xdut rf clk vdd 0 npath4`, so the generator makes the phases from the clock. Its only ideal elements are the supply, the clock, the tone sources and the 500 Ω source resistor. signoff runs it at the three corners and over the 30 mismatch samples.
 
 | element | setting |
 |---|---|
+| supply | vdd, DC at the corner's supply |
+| clock | clk, 0 V to vdd at 800 MHz, 50 ps edges, 50 % duty, from t = 0 |
 | source | 500 Ω to rf, 0.3 V DC plus ten tones of 5 mV each |
 | tones | f_LO − 40, −32, −24, −16, −8, +4, +12, +20, +28 and +40 MHz |
-| phases | 0 V to the corner's supply, 400 MHz, 50 ps edges, 40 ps from each falling phase to the next rising one at half the supply |
-| transient | 400 ns in 5 ps steps; the first 150 ns settle, the last 250 ns are measured |
+| transient | 400 ns in 10 ps steps; the first 150 ns settle, the last 250 ns are measured |
 
-The 250 ns window holds 100 LO periods and puts every tone on its 4 MHz grid, so a DFT at each tone frequency reads it without leakage. The control script takes the DFT of rf and of the open-circuit source at every tone, drops the window's last sample so that it closes on whole periods, and writes a tone table into its run folder. The bench's post script, `rhisp measure`, reads that table and prints the figures. It refuses a table whose window, point count, tones or gaps are not the bench's, whose source does not read back within 1 % of 5 mV, or whose rf and source do not sit within 5 mV of rf's DC level on average over the window. A run that was cut short, lost a vector or lost its bias therefore fails instead of printing a figure.
+The 250 ns window holds 100 LO periods and puts every tone on its 4 MHz grid, so a DFT at each tone frequency reads it without leakage. The control script takes the DFT of rf and of the open-circuit source at every tone, drops the window's last sample so that it closes on whole periods, and writes a tone table (`response.dat`) into its run folder, with the gate waveforms beside it (`gates.wave`). The bench's post script, `rhisp measure`, reads both and prints the figures.
+
+| line of the tone table | holds |
+|---|---|
+| window | start and end of the window, and the step |
+| power | mean of vdd times the current that vdd delivers, over the window, in W |
+| gap k | the gap into phase k at half the supply |
+| points | samples of the window on the step grid |
+| level | rf's DC level, and the means of rf and of the source over the window |
+| tone | a tone's frequency and its amplitudes at rf and at the open-circuit source |
+
+`rhisp measure` refuses a table whose window, step, point count, tones or gaps are not the bench's, whose power line is missing, unreadable or not positive, whose source does not read back within 1 % of 5 mV, or whose rf and source do not sit within 5 mV of rf's DC level on average over the window. A run that was cut short, lost a vector or lost its bias therefore fails instead of printing a figure. A block that switches always draws power from vdd, so a reading of zero or less means a sign or a probe gone wrong.
 
 The first tone's source carries rf's DC level both as its dc value and as the sine's offset. In ngspice the dc value sets only the operating point, so with a zero offset the node starts at 0.3 V and then settles to 0 V, which is what the bench did until the model exposed it (design review case 18).
 
-When the paths differ, a tone at f_LO + d leaves an image at f_LO − d. No offset in the set therefore has its negative in the set, except the two rejection tones, which share one run as the plan asks. All four phases start high, so the DC operating point charges every bank to rf's level, and 150 ns is about 7 time constants of the banks at ss_hot. The bench's 40 ps gap at mid-rail becomes about 49 ps at the switch threshold of 1.06 V, because the falling gate crosses the threshold earlier and the rising one later.
+When the paths differ, a tone at f_LO + d leaves an image at f_LO − d. No offset in the set therefore has its negative in the set, except the two rejection tones, which share one run as the plan asks.
+
+The block starts from the DC operating point with vdd at the corner's supply, and the clock runs from t = 0. The divider settles into its sequence in the first periods, and the banks then charge to rf's level through the switches. 150 ns is about 7 time constants of the banks at ss_hot, and it still settles: at ss_hot a 300 ns settle moves no tone by more than 0.004 dB and the loss by 0.001 dB, and rf's mean over the window sits at 0.3000 V at every corner (runs/response/step.txt).
+
+The switch gates are inner nets of the block. The deck measures the four gaps at half the supply in one LO period from 360 ns, and writes the four gates over the last five LO periods (387.5 to 400 ns) into gates.wave. Given a corner (SIGNOFF_CORNER under signoff), `rhisp measure` takes that corner's switch threshold from views/sky130/devices.tcl as the phase bench does (see Dead time), and prints the least gap through it over the first four of those periods. Each gap runs from a gate's fall to the next gate's first rise after the first gate rose. The 75 % phases that OR gates make therefore read as an overlap of half a period less the gap, and the run still prints every figure.
+
+The step is 10 ps. Against runs at 2.5 ps at tt and ff_cold, 5 ps moves no tone by more than 0.005 dB and 10 ps moves them by up to 0.036 dB. At 10 ps the loss moves by up to 0.025 dB, the bandwidth by 0.6 %, the rejection by 0.054 dB and the power by 0.2 %, all at ff_cold. Against 5 ps, the ss_hot bandwidth, the thinnest margin, moves by 0.007 %. A run on the whole-block schematic takes 28 to 30 s at 10 ps against 48 to 51 s at 5 ps (runs/response/step.txt). At 5 ps the response runs of two kits would take most of the CI hour on two cores (runs/ci_budget.md).
 
 | figure | read as |
 |---|---|
@@ -111,8 +142,10 @@ When the paths differ, a tone at f_LO + d leaves an image at f_LO − d. No offs
 | peak_offset_pct | the fit's highest point minus f_LO, in % of f_LO |
 | rejection_p40_db, rejection_m40_db | the fit's gain at f_LO minus the gain of the tone at f_LO + 40 MHz, or − 40 MHz |
 | rejection_db | the smaller of the two |
-| gap_ps | the least of the four gaps between adjacent phases at half the supply, in one LO period near the end of the run |
+| gap_ps | the least of the four gaps between adjacent phases at half the supply, in one LO period from 360 ns |
 | fit_error_db | the fit's largest miss at any of its tones |
+| lo_power_mw | mean of vdd times the current that it delivers over the window, in mW |
+| threshold_gap_ps | the least gap at the corner's switch threshold over four LO periods at the end of the run, printed with a corner |
 
 The fit runs over the eight tones inside ±40 MHz and has the form
 
@@ -128,7 +161,17 @@ A response with no peak, such as the flat one that OR-gate phases give, must not
 
 ### Measured response
 
-From `signoff run signoff/npath4_sky130.toml` on the extracted core with bench phases:
+On the whole-block schematic, from `signoff sim signoff/npath4_sky130.toml response --samples 0 --schematic`:
+
+| corner | loss (dB) | bandwidth (MHz) | peak (%) | rejection at +40 / −40 MHz (dB) | gap at half supply / at threshold (ps) | LO power (mW) |
+|---|---|---|---|---|---|---|
+| tt | 1.606 | 17.79 | +0.018 | 11.82 / 12.95 | 14.1 / 21.4 | 0.438 |
+| ss_hot | 1.285 | 14.82 | +0.007 | 11.11 / 11.45 | 24.8 / 37.5 | 0.351 |
+| ff_cold | 1.845 | 21.21 | +0.022 | 10.86 / 12.61 | 10.3 / 12.3 | 0.542 |
+
+The loss, bandwidth, peak and lo_power rows hold at every corner, and the rejection rows stay out of reach, with the +40 MHz side the smaller. The schematic has none of the layout's source and drain areas or wiring, which added about 0.24 dB of loss to the core (runs/prediction/compare.txt), so these are not the figures that the block will be signed off with. The gaps at the threshold lie within 3 ps of the phase bench's (see Dead time), which reads them closer to start-up and with fixed voltages behind the switches.
+
+Before the bench took the whole block, it drove the extracted core's gates with its own phases, 0 V to the supply at 400 MHz with 50 ps edges and 40 ps from each falling phase to the next rising one at half the supply. All four started high, so the operating point charged every bank to rf's level. From `signoff run signoff/npath4_sky130.toml` with those phases:
 
 | corner | loss (dB) | bandwidth (MHz) | peak (%) | rejection at +40 / −40 MHz (dB) |
 |---|---|---|---|---|
@@ -139,7 +182,7 @@ From `signoff run signoff/npath4_sky130.toml` on the extracted core with bench p
 
 The loss, bandwidth and peak rows hold at every corner and sample, and both rejection rows stay out of reach, with the +40 MHz side the smaller everywhere. The bandwidth lies 1.0 to 1.9 MHz below the hand figures of the table above, because the gap between phases and the banks' wiring capacitance both narrow it. At ss_hot that leaves 0.75 MHz above the 14 MHz limit, the thinnest margin of the block.
 
-The loss is lower than the 2.4 dB estimate because the bench's gap leaves the node to the source for about 8 % of each period. With ideal switches, the same gap lowers the loss from 1.82 to 1.48 dB (runs/response/ideal.txt). Part of this margin therefore belongs to the bench phases. The LO generator leaves a shorter gap, and with its phases the ff_cold loss is 2.018 dB (see LO generator). Over the 30 samples the loss moves by 0.003 dB and the rejection by 0.01 dB.
+The loss was lower than the 2.4 dB estimate because the bench's gap left the node to the source for about 8 % of each period. With ideal switches, the same gap lowers the loss from 1.82 to 1.48 dB (runs/response/ideal.txt). Part of that margin therefore belonged to the bench phases. The LO generator leaves a shorter gap, and with its phases the extracted core's ff_cold loss was 2.018 dB (see LO generator). Over the 30 samples the loss moved by 0.003 dB and the rejection by 0.01 dB.
 
 ## Characterisation
 
@@ -159,7 +202,7 @@ The loss is lower than the 2.4 dB estimate because the bench's gap leaves the no
 
 The PMOS figures are in the file too. With its source at 0.3 V the PMOS barely conducts at any gate voltage, which is why the core uses NMOS switches. Four off switches put 4 × 30 µm × 0.63 fF/µm = 76 fF on rf at tt, and the extracted 106 fF (Layout) leaves 31 fF for the wiring.
 
-The gate voltage at which the switch reaches 1 % of its on conductance is 1.00 V at tt, 0.95 V at ss_hot and 1.05 V at ff_cold. It lies above mid-rail at every corner, so phases that cross at half the supply do not yet overlap at the switches. The LO generator's phase bench reads its gaps at this level (see LO generator).
+The gate voltage at which the switch reaches 1 % of its on conductance is 1.00 V at tt, 0.95 V at ss_hot and 1.05 V at ff_cold. It lies above mid-rail at every corner, so phases that cross at half the supply do not yet overlap at the switches. The LO generator's phase bench and the response bench read their gaps at this level (see LO generator).
 
 ## Model and prediction
 
@@ -175,7 +218,9 @@ A second calculation checks the model. `rhisp/stepping.tcl` integrates the same 
 | ss_hot | 1.642 | 14.97 | 12.01 / 12.19 | 0.03 | 1.4 | 0.05 |
 | ff_cold | 1.811 | 19.88 | 11.29 / 12.59 | 0.06 | 1.7 | 0.08 |
 
-The differences are against the extracted core in `signoff run signoff/npath4_sky130.toml`, so all three predicted rows hold with wide margin. Against the schematic, which lacks the wiring and the source and drain areas, the loss differs by 0.28 dB at every corner (runs/prediction/compare.txt). The model reads the −40 MHz side 0.14 to 0.20 dB low.
+The differences are against the extracted core in `signoff run signoff/npath4_sky130.toml`, driven by the bench's former phases, so all three predicted rows hold with wide margin. Against the schematic, which lacks the wiring and the source and drain areas, the loss differs by 0.28 dB at every corner (runs/prediction/compare.txt). The model reads the −40 MHz side 0.14 to 0.20 dB low.
+
+The model still takes those bench phases (`edge` and `gap` in rhisp/bench.tcl), while the bench now runs the generator's. On the whole-block schematic the differences are 0.03 to 0.36 dB of loss, 1.0 to 6.3 % of bandwidth and 0.17 to 0.91 dB of rejection, still inside the rows.
 
 `rhisp predict` also prints the passive-mixer relations (4-1) to (4-3) of "Advances in Integrated Circuit Design and Implementation for New Generation of Wireless Transceivers", section IV.2, beside the model. The core has no baseband resistor, so Z(f_LO) and the blocker attenuation of (4-3) are unbounded. With the bank's impedance for Z_IN(Δω) in (4-2) and the 500 Ω source in front, the relations give no loss, the same rejection on both sides (14.7 dB at tt) and 14.2 MHz of bandwidth at tt. The model gives 1.74 dB, 12.0 and 12.8 dB, and 17.3 MHz, because the relations leave out the harmonic loss and the source's share of the width and assume a current drive.
 
@@ -183,7 +228,7 @@ The model also shows the trends of design review findings 1 and 2 (runs/predicti
 
 ## LO generator
 
-`npath4_lo` makes the four switch phases from a clock at 2·f_LO. A clock buffer feeds a divide-by-two, whose two latches give quadrature square waves at 400 MHz, four AND gates pick the 25 % windows out of them, and a driver per phase charges the switch gate. It is drawn from nfet_01v8 and pfet_01v8 alone, every device L = 0.15 µm, and `rhisp netlist sky130 --cell npath4_lo` writes it from the sizing file into `cells/sky130/npath4_lo.spice`. It is simulated but not laid out yet, so the signed-off core still has its gates as ports.
+`npath4_lo` makes the four switch phases from a clock at 2·f_LO. A clock buffer feeds a divide-by-two, whose two latches give quadrature square waves at 400 MHz, four AND gates pick the 25 % windows out of them, and a driver per phase charges the switch gate. It is drawn from nfet_01v8 and pfet_01v8 alone, every device L = 0.15 µm, and `rhisp netlist sky130` writes it from the sizing file into the block's netlist, `cells/sky130/npath4.spice`. Its layout is being drawn.
 
 | port | direction | function |
 |---|---|---|
@@ -249,7 +294,7 @@ The phase bench ramps vdd from 0 V in 1 ns with no initial condition on any node
 
 ### Phase bench
 
-`benches/sky130/phases.sp`, written by `rhisp bench sky130 --name phases`, loads each phase with the core's switch (`npath4_switch`, rf and bank held at 0.3 V) and runs 21.25 ns at a 1 ps step, about 12 s on one thread. It writes the four gates, vdd and the supply current with `wrdata`, and `rhisp phases` reads them (rhisp/phases.tcl), prints a row for each run and leaves the run's figures as `name = value` lines in its folder (figures.txt).
+`benches/sky130/phases.sp`, written by `rhisp bench sky130 --name phases`, loads each phase with the core's switch (`npath4_switch`, rf and bank held at 0.3 V) and runs 21.25 ns at a 1 ps step, about 12 s on one thread. Its decks include the block's netlist, of which it takes npath4_lo and npath4_switch. It writes the four gates, vdd and the supply current with `wrdata`, and `rhisp phases` reads them (rhisp/phases.tcl), prints a row for each run and leaves the run's figures as `name = value` lines in its folder (figures.txt).
 
 | figure | meaning |
 |---|---|
@@ -265,11 +310,11 @@ CI runs it at the three corners and 30 samples at tt and at ff_cold, and the com
 
 The generator draws 0.351 to 0.541 mW over the corners and at most 0.542 mW over the samples, against the 4 mW row. A hand sum of C·V²·f over the nodes that vdd charges (runs/lo_generator/hand.txt, `::rhisp::power::estimate`) gives 0.350 mW at tt against the bench's 0.438 mW. The switch gates agree within 4 % (hand 176.6 µW, bench 182.9 µW). The logic draws 1.47 times its hand figure, because the per-µm gate capacitance is characterised on a switch finger with its channel at 0.3 V, which reads a small inverter's input low (1.90 fF against 3.19 fF simulated), and because crowbar current is left out (runs/lo_generator/split.txt). A test holds the bench to 0.9 to 1.6 times the hand figure, so a factor of 2 either way fails.
 
-Driving the extracted core, the generator draws 0.453 mW at tt, 0.363 mW at ss_hot and 0.560 mW at ff_cold (runs/lo_generator/response.txt). The lo_power row itself is measured on the whole block, once the generator is laid out.
+The response bench reads the lo_power row on the whole block. On the schematic it gives 0.438 mW at tt, 0.351 mW at ss_hot and 0.542 mW at ff_cold, within 0.001 mW of the phase bench. Driving the extracted core, the generator drew 0.453, 0.363 and 0.560 mW (runs/lo_generator/response.txt), so the core's wiring adds about 3 %. A test runs the bench's control script on a case whose vdd feeds 1.8 kΩ and holds the reading to 1.8 mW within 0.1 %.
 
 ## Parts to come
 
-The generator is laid out next, beside the switches on the side away from the banks, and the whole block `npath4` then takes clk and vdd as ports. Its LO lines will add capacitance that lengthens the gap by about 1.2 ps per fF on the rising edge (design review case 23), so the four lines must be alike, and the phase bench and the response bench must run on the extracted block before the gap of this section is taken as final. The lo_power rows are measured there.
+The generator is laid out next, beside the switches on the side away from the banks, with lo0 to lo3 labelled in the top cell. Until then the layout holds the core alone, whose ports are not the block's, so `signoff run` fails lvs and cannot run the response bench on the extracted block. The LO lines will add capacitance that lengthens the gap by about 1.2 ps per fF on the rising edge (design review case 23), so the four lines must be alike, and the phase bench and the response bench must run on the extracted block before the gap of this section is taken as final. The lo_power rows are signed off there.
 
 The bench's fit keeps its own free width rather than the model's shape held at the model's width, so a bank error shows in the bandwidth rows. Its tests keep a circuit whose banks are 20 % smaller than the others', and it is tested on the time-stepping model (tests/stepping.test).
 

@@ -1,6 +1,6 @@
 # LO generator: gaps, power and the filter with real phases
 
-`npath4_lo` (cells/sky130/npath4_lo.spice) drives the core's four switch gates from an 800 MHz clock. These runs measure its dead time at the switch threshold, its supply power and its effect on the filter, on the schematic of the generator. The generator is not laid out yet, so none of them includes LO wiring. The circuit and the reasoning behind its sizing are in doc/design.md, section LO generator.
+`npath4_lo` (in cells/sky130/npath4.spice) drives the core's four switch gates from an 800 MHz clock. These runs measure its dead time at the switch threshold, its supply power and its effect on the filter, on the schematic of the generator. The generator is not laid out yet, so none of them includes LO wiring. The circuit and the reasoning behind its sizing are in doc/design.md, section LO generator.
 
 ## Phase bench at the corners and samples
 
@@ -30,7 +30,7 @@ The switch gates agree. The logic reads higher than the hand sum, because the pe
 
 ## The filter with the generator's phases
 
-`runs/lo_generator/response.tcl` runs the response bench on the extracted core from the last sign-off run (`make signoff-sky130` must have run), once with the bench's ideal phases and once with the generator and an 800 MHz clock in their place. Gaps here are at half the supply, as the response bench reads them.
+`runs/lo_generator/response.tcl` runs the response bench on the extracted core from the last sign-off run (`make signoff-sky130` must have run), once with the bench's ideal phases and once with the generator and an 800 MHz clock in their place. Gaps here are at half the supply, as the response bench reads them. The response bench now clocks the whole block itself, so response.tcl and skew.tcl, which take the bench's own phases and the generator's former netlist file, run only on the tree of commit 0b489bc.
 
 | corner | phases | loss (dB) | bandwidth (MHz) | rejection +40 / −40 (dB) | gaps at half supply (ps) | power (mW) |
 |---|---|---|---|---|---|---|

@@ -4,8 +4,10 @@ These runs hold the tool's prediction (`views/sky130/npath4.prediction.tcl`, fro
 
 | script | writes | needs |
 |---|---|---|
-| `tclsh runs/prediction/compare.tcl > runs/prediction/compare.txt` | the prediction beside `signoff sim` of the response bench on the schematic and on the extracted core, three corners, about 25 s | a layout in build/sky130 (`make gds`) |
-| `tclsh runs/prediction/behavioural.tcl > runs/prediction/behavioural.txt` | the model beside ngspice on a core whose switches are conductances of the gate voltage, about 7 s | nothing else |
+| `tclsh runs/prediction/compare.tcl > runs/prediction/compare.txt` | the prediction beside `signoff sim` of the response bench on the schematic and on the extracted core, three corners, about 25 s | a layout in build/sky130 (`make gds`) that matches the schematic |
+| `tclsh runs/prediction/behavioural.tcl > runs/prediction/behavioural.txt` | the model beside ngspice on a core whose switches are conductances of the gate voltage, about 7 s | the tree of commit 0b489bc |
+
+The tables below come from the response bench as it was before it clocked the whole block, when it drove the core's gates with the phases that the model takes. behavioural.tcl gives its own core the gates as ports and needs that bench. compare.tcl runs the bench as it stands, and its extracted half waits for the layout of the whole block.
 | `tclsh runs/prediction/trends.tcl > runs/prediction/trends.txt` | the model's loss against dead time and rf capacitance at ff_cold, about 25 s | nothing else |
 
 ## Before and after extraction
