@@ -107,7 +107,7 @@ proc ::rhisp::netlist::generator {facts sizing} {
 
     set out [list]
     lappend out "* LO generator inverters, one subcircuit a size"
-    foreach {name stage} {npath4_lo_clock clock npath4_lo_keep keep npath4_lo_buffer latch
+    foreach {name stage} {npath4_lo_delay delay npath4_lo_clock clock npath4_lo_keep keep npath4_lo_buffer latch
             npath4_lo_and and npath4_lo_drive1 drive1 npath4_lo_drive2 drive2} {
         lappend out {*}[inverter $facts $sizing $name $stage]
         lappend out ""
@@ -150,9 +150,13 @@ proc ::rhisp::netlist::generator {facts sizing} {
     # leads the slave's q by one clk period, a quarter of the LO period.
     set outputs {i q ib qb}
     lappend out ".subckt npath4_lo clk [join [gates $sizing]] vdd vss"
-    lappend out "* clock buffer"
-    lappend out "Xclock1 clk ckb vdd vss npath4_lo_clock"
-    lappend out "Xclock2 ckb ck vdd vss npath4_lo_clock"
+    lappend out "* clock splitter: an always-on pass gate stands in for the first inverter"
+    lappend out "* on the way to ckb, so that ck and ckb switch together"
+    lappend out "Xdelay clk ckd vdd vss npath4_lo_delay"
+    lappend out "Xck ckd ck vdd vss npath4_lo_clock"
+    lappend out {*}[fingers XNmatch $nfet ckm vdd clk vss [dict get $sizing match_wn] $l $limit]
+    lappend out {*}[fingers XPmatch $pfet ckm vss clk vdd [dict get $sizing match_wp] $l $limit]
+    lappend out "Xckb ckm ckb vdd vss npath4_lo_clock"
     lappend out "* divide-by-two: master open on ck high, slave on ck low"
     lappend out "Xmaster qb q ck ckb i ib vdd vss npath4_lo_latch"
     lappend out "Xslave i ib ckb ck q qb vdd vss npath4_lo_latch"

@@ -101,9 +101,14 @@ Xdummy31 vss vss npath4_unit
 .ends npath4_core
 
 * LO generator inverters, one subcircuit a size
-.subckt npath4_lo_clock in out vdd vss
+.subckt npath4_lo_delay in out vdd vss
 XN0 out in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.840
 XP0 out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.680
+.ends npath4_lo_delay
+
+.subckt npath4_lo_clock in out vdd vss
+XN0 out in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.250
+XP0 out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.500
 .ends npath4_lo_clock
 
 .subckt npath4_lo_keep in out vdd vss
@@ -129,8 +134,8 @@ XP0 out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.680
 .subckt npath4_lo_drive2 in out vdd vss
 XN0 out in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.500
 XN1 out in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.500
-XP0 out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.000
-XP1 out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.000
+XP0 out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.500
+XP1 out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.500
 .ends npath4_lo_drive2
 
 * latch, transparent while ck is high: pass gates into the storage pair,
@@ -163,9 +168,13 @@ Xdrive2 drive gate vdd vss npath4_lo_drive2
 .ends npath4_lo_phase
 
 .subckt npath4_lo clk lo0 lo1 lo2 lo3 vdd vss
-* clock buffer
-Xclock1 clk ckb vdd vss npath4_lo_clock
-Xclock2 ckb ck vdd vss npath4_lo_clock
+* clock splitter: an always-on pass gate stands in for the first inverter
+* on the way to ckb, so that ck and ckb switch together
+Xdelay clk ckd vdd vss npath4_lo_delay
+Xck ckd ck vdd vss npath4_lo_clock
+XNmatch0 ckm vdd clk vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.840
+XPmatch0 ckm vss clk vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.840
+Xckb ckm ckb vdd vss npath4_lo_clock
 * divide-by-two: master open on ck high, slave on ck low
 Xmaster qb q ck ckb i ib vdd vss npath4_lo_latch
 Xslave i ib ckb ck q qb vdd vss npath4_lo_latch
