@@ -59,11 +59,12 @@ response-%: build/%/npath4.gds
 		cat build/$*/response_tt.log
 	grep -q '^response tt: .*loss_db=' build/$*/response_tt.log
 
-# the LO generator's phase bench at every corner and 30 mismatch samples at
-# tt and at ff_cold, where the gap is least; fails when a gap at the switch
-# threshold is not positive
-phases-%:
-	$(RHISP) phases $* --sample-corner "tt ff_cold"
+# the phase bench on the extracted block at every corner and 30 mismatch
+# samples at tt and at ff_cold, where the gap is least; fails when a gap at
+# the switch threshold is not positive
+phases-%: build/%/npath4.gds
+	signoff extract signoff/npath4_$*.toml npath4
+	$(RHISP) phases $* --sample-corner "tt ff_cold" --netlist build/extracted/npath4.spice
 
 test:
 	tclsh tests/run.tcl

@@ -174,9 +174,9 @@ proc ::rhisp::bench::emit {kit sizing source {offsets ""}} {
     return [join $out \n]\n
 }
 
-# Phase bench of the LO generator: a supply ramp from 0 V with no initial
-# condition, the clock at 2 f_LO from after the ramp, the core's four switches
-# as the load, and the measuring window after start-up.  The run goes on for
+# Phase bench of the whole block: a supply ramp from 0 V with no initial
+# condition, the clock at 2 f_LO from after the ramp, rf held at its DC
+# level, and the measuring window after start-up.  The run goes on for
 # half a period past the window, so that every edge in the window has its
 # partner on the next gate.
 namespace eval ::rhisp::bench {
@@ -214,7 +214,7 @@ proc ::rhisp::bench::emit_phases {kit sizing source} {
     }
 
     set out [list]
-    lappend out "* npath4_lo phases on [dict get $facts pdk]: written by rhisp bench from $source, do not edit"
+    lappend out "* npath4 phases on [dict get $facts pdk]: written by rhisp bench from $source, do not edit"
     lappend out [format ".param f_lo=%s edge=%s ramp=%s rf_dc=%s" [spice $f_lo] [spice [setting edge]] \
         [spice [phase_setting ramp]] [dict get $sizing rf_dc]]
     lappend out ""
@@ -223,14 +223,10 @@ proc ::rhisp::bench::emit_phases {kit sizing source} {
     lappend out "* clock at 2 f_LO, 50 % duty, from after the ramp"
     lappend out [format "vclk clk 0 pulse(0 {vdd} %s {edge} {edge} {1/(4*f_lo) - edge} {1/(2*f_lo)})" \
         [spice [phase_setting clock_start]]]
-    lappend out "xlo clk [join $lo] vdd 0 npath4_lo"
+    lappend out "xdut rf clk vdd 0 npath4"
     lappend out ""
-    lappend out "* the core's switches, rf and banks held at rf's DC level"
+    lappend out "* rf held at its DC level; the banks reach it through their switches"
     lappend out "vrf rf 0 {rf_dc}"
-    lappend out "vbank bank 0 {rf_dc}"
-    for {set path 0} {$path < $paths} {incr path} {
-        lappend out "xswitch$path bank lo$path rf 0 npath4_switch"
-    }
     lappend out ""
     lappend out ".control"
     lappend out "set num_threads=1"
@@ -239,7 +235,7 @@ proc ::rhisp::bench::emit_phases {kit sizing source} {
     lappend out "tran [spice [phase_setting step]] [spice [expr {$stop + [phase_setting tail]}]]"
     lappend out "echo \"period [format %g $period]\" > phases.dat"
     lappend out "echo \"window [format %g $start] [format %g $stop]\" >> phases.dat"
-    lappend out "wrdata phases.wave [join [lmap gate $lo {format v(%s) $gate}]] v(vdd) i(vsupply)"
+    lappend out "wrdata phases.wave [join [lmap gate $lo {format v(xdut.%s) $gate}]] v(vdd) i(vsupply)"
     lappend out ".endc"
     lappend out ".end"
     return [join $out \n]\n

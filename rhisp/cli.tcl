@@ -19,7 +19,7 @@ commands:
   predict KIT   write the model's figures for the response bench at every
                 corner (default views/KIT/npath4.prediction.tcl) and print
                 them beside the passive-mixer relations
-  phases KIT    run the phase bench of npath4_lo at every corner and at
+  phases KIT    run the phase bench of npath4 at every corner and at
                 mismatch samples, and print its gaps, widths, duty error
                 and power; exit 1 if a gap is not positive
 
@@ -40,6 +40,8 @@ options:
   --sample-corner NAMES
                  corners of the samples (default the first of the limits)
   --work DIR     run folders of the phase bench (default build/phases/KIT)
+  --netlist FILE netlist of the block for the phase bench, such as the
+                 extracted layout (default the schematic from the sizing)
   --help         this text
 
 kits: }
@@ -94,6 +96,7 @@ proc ::rhisp::cli::run {root arguments} {
             --samples 30 \
             --sample-corner "" \
             --work [file join $root build phases $views] \
+            --netlist "" \
             --jobs 4]
     } else {
         set options [dict create \
@@ -123,7 +126,7 @@ proc ::rhisp::cli::run {root arguments} {
         }
         set figures [::rhisp::response::figures [::rhisp::response::read $data]]
         set corner [dict get $options --corner]
-        if {$corner ne ""} {
+        if {$corner ni {"" none}} {
             set devices [::rhisp::devices::read [dict get $options --devices]]
             set threshold [::rhisp::phases::threshold $devices $corner]
             set record [::rhisp::response::gates [file join [file dirname $data] gates.wave]]
@@ -173,7 +176,7 @@ proc ::rhisp::cli::run {root arguments} {
             set sampled [dict get [lindex $corners 0] name]
         }
         set results [::rhisp::generator::run $kit $sizing $source $corners $samples $sampled $devices \
-            $jobs [dict get $options --work]]
+            $jobs [dict get $options --work] [dict get $options --netlist]]
         puts -nonewline [::rhisp::generator::table $results]
         set overlaps [::rhisp::generator::overlaps $results]
         if {[llength $overlaps]} {

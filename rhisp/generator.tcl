@@ -27,7 +27,7 @@ proc ::rhisp::generator::runs {corners samples sampled} {
 proc ::rhisp::generator::deck {kit corner seed cells bench} {
     set name [dict get $corner name]
     set what [expr {$seed eq "" ? $name : "$name, mismatch sample $seed"}]
-    set out [list "* npath4_lo phase bench at $what: written by rhisp phases $kit, do not edit"]
+    set out [list "* npath4 phase bench at $what: written by rhisp phases $kit, do not edit"]
     lappend out {*}[::rhisp::characterise::header $kit $corner $seed]
     foreach path $cells {
         lappend out ".include [file normalize $path]"
@@ -36,16 +36,25 @@ proc ::rhisp::generator::deck {kit corner seed cells bench} {
     return [join $out \n]\n
 }
 
-# Every run, simulated and measured, with the cells and the bench written
-# afresh from the sizing; a run that cannot be read fails the lot
-proc ::rhisp::generator::run {kit sizing source corners samples sampled devices jobs work} {
+# Every run, simulated and measured, with the bench written afresh from the
+# sizing.  The block is the given netlist, such as the extracted layout, or
+# else the schematic written from the sizing.  A run that cannot be read
+# fails the lot.
+proc ::rhisp::generator::run {kit sizing source corners samples sampled devices jobs work netlist} {
     set runs [runs $corners $samples $sampled]
+    if {$netlist ne "" && ![file isfile $netlist]} {
+        error "$netlist: no such netlist of the block" {} {RHISP INPUT}
+    }
     file delete -force $work
     file mkdir [file join $work cells]
-    set cells [list [file join $work cells npath4.spice]]
-    set channel [open [lindex $cells 0] w]
-    puts -nonewline $channel [::rhisp::netlist::emit $kit $sizing $source]
-    close $channel
+    if {$netlist eq ""} {
+        set cells [list [file join $work cells npath4.spice]]
+        set channel [open [lindex $cells 0] w]
+        puts -nonewline $channel [::rhisp::netlist::emit $kit $sizing $source]
+        close $channel
+    } else {
+        set cells [list $netlist]
+    }
     set bench [::rhisp::bench::emit_phases $kit $sizing $source]
 
     set folders [list]

@@ -69,19 +69,23 @@ proc ::rhisp::netlist::core {facts sizing} {
     return $out
 }
 
-# Devices of one size as equal fingers no wider than the sizing's finger
-# width, each its own instance; name is the instance prefix, such as XN
+# Devices of one size as fingers no wider than the sizing's finger width,
+# each its own instance; name is the instance prefix, such as XN.  Fingers
+# lie on the 5 nm grid, and where W does not split evenly the first ones
+# are 5 nm wider.
 proc ::rhisp::netlist::fingers {name model d g s b w l limit} {
-    set count [expr {int(ceil($w / $limit - 1e-9))}]
-    set finger [expr {$w / $count}]
-    set nm [expr {$finger * 1000.0}]
-    if {abs($nm / 5.0 - round($nm / 5.0)) > 1e-6} {
-        error "$name: W=$w does not split into $count fingers on the 5 nm grid" {} {RHISP INPUT}
+    set total [expr {round($w * 1000.0)}]
+    if {abs($w * 1000.0 - $total) > 1e-6 || $total % 5} {
+        error "$name: W=$w is off the 5 nm grid" {} {RHISP INPUT}
     }
+    set count [expr {int(ceil($w / $limit - 1e-9))}]
+    set base [expr {$total / $count / 5 * 5}]
+    set wider [expr {($total - $base * $count) / 5}]
     set lines [list]
     for {set index 0} {$index < $count} {incr index} {
-        lappend lines [format "%s%d %s %s %s %s %s L=%s W=%s" $name $index $d $g $s $b $model $l \
-            [format %.3f $finger]]
+        set finger [expr {$base + ($index < $wider ? 5 : 0)}]
+        lappend lines [format "%s%d %s %s %s %s %s L=%s W=%.3f" $name $index $d $g $s $b $model $l \
+            [expr {$finger / 1000.0}]]
     }
     return $lines
 }

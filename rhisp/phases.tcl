@@ -112,8 +112,8 @@ proc ::rhisp::phases::read {folder} {
         fail $path "the last columns are '[join [lrange $names end-1 end]]', not v(vdd) and i(vsupply)"
     }
     foreach name [lrange $names 1 end-2] index [::rhisp::layout::range [expr {[llength $names] - 3}]] {
-        if {$name ne "v(lo$index)"} {
-            fail $path "column [expr {$index + 2}] is '$name', not v(lo$index)"
+        if {$name ne "v(xdut.lo$index)"} {
+            fail $path "column [expr {$index + 2}] is '$name', not v(xdut.lo$index)"
         }
     }
     if {[llength $names] < 5} {

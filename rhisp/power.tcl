@@ -2,7 +2,7 @@
 
 namespace eval ::rhisp::power {
     variable widths {
-        lo_l clock_wn clock_wp pass_wn pass_wp keep_wn keep_wp latch_wn latch_wp
+        lo_l clock_wn clock_wp delay_wn delay_wp match_wn match_wp pass_wn pass_wp keep_wn keep_wp latch_wn latch_wp
         nand_wn nand_wp and_wn and_wp drive1_wn drive1_wp drive2_wn drive2_wp
         fingers finger_w
     }
@@ -72,7 +72,7 @@ proc ::rhisp::power::estimate {sizing devices corner f_lo} {
     # gate and drain of a complementary pair
     set gate [dict create]
     set drain [dict create]
-    foreach stage {clock pass keep latch nand and drive1 drive2} {
+    foreach stage {clock delay match pass keep latch nand and drive1 drive2} {
         dict set gate $stage [expr {[set ${stage}_wn] * $nfet_gate + [set ${stage}_wp] * $pfet_gate}]
         dict set drain $stage [expr {[set ${stage}_wn] * $nfet_junction + [set ${stage}_wp] * $pfet_junction}]
     }
@@ -80,12 +80,14 @@ proc ::rhisp::power::estimate {sizing devices corner f_lo} {
     # We leave out the crowbar current of every edge and the fight of a pass
     # gate against the keeper it overwrites, so the estimate is a floor.
 
-    # Clock buffer.  ckb and ck each take the gates of one side of all four
-    # transmission gates (ck the master's NMOS and the slave's PMOS).
+    # Clock splitter.  ckd is the delay inverter's output on the way to ck.
+    # The pass gate's side, ckm, is charged from clk, not from vdd.  ckb and
+    # ck each take the gates of one side of all four transmission gates (ck
+    # the master's NMOS and the slave's PMOS).
     set pass_gates [expr {2.0 * ($pass_wn * $nfet_gate + $pass_wp * $pfet_gate)}]
     set rows [list]
-    lappend rows [list ckb [expr {2.0 * $f_lo}] \
-        [expr {[dict get $drain clock] + [dict get $gate clock] + $pass_gates}]]
+    lappend rows [list ckd [expr {2.0 * $f_lo}] [expr {[dict get $drain delay] + [dict get $gate clock]}]]
+    lappend rows [list ckb [expr {2.0 * $f_lo}] [expr {[dict get $drain clock] + $pass_gates}]]
     lappend rows [list ck [expr {2.0 * $f_lo}] [expr {[dict get $drain clock] + $pass_gates}]]
 
     # Latches.  A storage node has a pass gate's diffusion, a keeper's drain

@@ -386,11 +386,13 @@ proc ::rhisp::rows::place {rects dx dy {mirror 0} {flip 0}} {
     return $out
 }
 
-# Finger width and count of a generator device, as the netlist draws it
+# Finger width in nm and count of a generator device.  Where the netlist's
+# fingers differ by 5 nm, the layout draws them all at the mean on the 5 nm
+# grid, which LVS takes as the same total width.
 proc ::rhisp::rows::fingers {sizing key} {
     set w [dict get $sizing $key]
     set count [expr {int(ceil($w / [dict get $sizing lo_finger_w] - 1e-9))}]
-    return [list [expr {round($w * 1000.0 / $count)}] $count]
+    return [list [expr {round($w * 1000.0 / $count / 5.0) * 5}] $count]
 }
 
 # One island of an inverter with equal finger counts in both bands.  The

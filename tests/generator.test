@@ -16,14 +16,20 @@ case generator.devices_only {
     lsort -unique [lmap line [lsearch -all -inline -regexp [split $lo_text \n] {^X[NP]}] {lindex $line 5}]
 } {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8}
 
-# the last driver: 5 um in two 2.5 um fingers, 4 um in two 2 um fingers
+# the last driver: 5 um in two 2.5 um fingers on both sides
 case generator.fingers {
     regexp {\.subckt npath4_lo_drive2 in out vdd vss\n(.*?)\.ends} $lo_text -> body
     lmap line [split [string trim $body] \n] {lindex $line 7}
-} {W=2.500 W=2.500 W=2.000 W=2.000}
-case generator.finger_off_grid {
+} {W=2.500 W=2.500 W=2.500 W=2.500}
+# 5 um in 2.4 um fingers: three on the 5 nm grid, the first 5 nm wider
+case generator.finger_uneven {
     lassign [rhisp netlist sky130 --sizing [sizing_with lo_finger_w 2.4] --out -] status - output
-    list $status [string match "*5 nm grid*" $output]
+    regexp {\.subckt npath4_lo_drive2 in out vdd vss\n(.*?)\.ends} $output -> body
+    list $status [lmap line [lsearch -all -inline [split [string trim $body] \n] XN*] {lindex $line 7}]
+} {0 {W=1.670 W=1.665 W=1.665}}
+case generator.finger_off_grid {
+    lassign [rhisp netlist sky130 --sizing [sizing_with drive2_wn 5.002] --out -] status - output
+    list $status [string match "*W=5.002 is off the 5 nm grid*" $output]
 } {1 1}
 
 # each phase starts on its own divider output and ends on the previous one
@@ -34,6 +40,12 @@ case generator.divider_loop {
     lsearch -all -inline -regexp [split $lo_text \n] {^X(master|slave)}
 } {{Xmaster qb q ck ckb i ib vdd vss npath4_lo_latch} {Xslave i ib ckb ck q qb vdd vss npath4_lo_latch}}
 
+# the clock splitter: ck through two inverters, ckb through an always-on pass
+# gate and an inverter of the same subcircuit as ck's
+case generator.splitter {
+    lsearch -all -inline -regexp [split $lo_text \n] {^X(delay|ck|ckb|[NP]match)\d*\s}
+} {{Xdelay clk ckd vdd vss npath4_lo_delay} {Xck ckd ck vdd vss npath4_lo_clock} {XNmatch0 ckm vdd clk vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.840} {XPmatch0 ckm vss clk vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.840} {Xckb ckm ckb vdd vss npath4_lo_clock}}
+
 
 # phase bench
 set bench_path [file join [scratch] phases.sp]
@@ -41,7 +53,7 @@ rhisp bench sky130 --name phases --out $bench_path
 set bench_text [slurp $bench_path]
 case generator.bench_current {expr {[slurp [file join $root benches sky130 phases.sp]] eq $bench_text}} 1
 case generator.bench_first_line {
-    string match "* npath4_lo phases on sky130A: written by rhisp bench*" [lindex [split $bench_text \n] 0]
+    string match "* npath4 phases on sky130A: written by rhisp bench*" [lindex [split $bench_text \n] 0]
 } 1
 case generator.bench_window {
     list [regexp -line -inline {^echo "window .*} $bench_text] [regexp -line -inline {^tran .*} $bench_text]
@@ -148,10 +160,15 @@ case generator.samples_negative {lrange [rhisp phases sky130 --samples -1] 0 1} 
 case generator.jobs_zero {lrange [rhisp phases sky130 --jobs 0] 0 1} {2 1}
 case generator.nokit {lindex [rhisp phases nokit] 0} 2
 
-# one ff_cold run: the committed sizing has a positive gap, and a last driver
-# without skew overlaps and fails the command
+# one ff_cold run on the extracted block: the committed layout has a positive
+# gap.  The layout is built and extracted as the sign-off does it.
 set ff_limits [file join $root tests cases limits_ff_cold.toml]
-lassign [rhisp phases sky130 --samples 0 --limits $ff_limits --work [file join [scratch] phases_ok]] status - output
+set extracted [file join $root build extracted npath4.spice]
+lassign [run make -C $root --no-print-directory build/sky130/npath4.gds] gds_status
+lassign [run sh -c {cd "$1" && exec signoff extract signoff/npath4_sky130.toml npath4} sh $root] extract_status
+case generator.extracted {list $gds_status $extract_status [file isfile $extracted]} {0 0 1}
+lassign [rhisp phases sky130 --samples 0 --limits $ff_limits --netlist $extracted \
+    --work [file join [scratch] phases_ok]] status - output
 case generator.ff_cold_status {set status} 0
 case generator.ff_cold_figures {
     regexp -line {^gap_ps = (\S+)$} [slurp [file join [scratch] phases_ok ff_cold figures.txt]] -> written
@@ -161,6 +178,12 @@ case generator.ff_cold_gap {
     regexp -line {^ff_cold\s+(\S+)\s+(\S+)\s+(\S+)} $output -> threshold start gap
     expr {$gap > 5.0 && $gap < 20.0 && $start < 5.0}
 } 1
+case generator.netlist_missing {
+    lrange [rhisp phases sky130 --samples 0 --limits $ff_limits --netlist [file join [scratch] none.spice] \
+        --work [file join [scratch] phases_none]] 0 1
+} {1 1}
+
+# a last driver without skew overlaps on the schematic and fails the command
 lassign [rhisp phases sky130 --samples 0 --limits $ff_limits --sizing [sizing_with drive2_wp 8.0] \
     --work [file join [scratch] phases_overlap]] status - output
 case generator.no_skew_fails {

@@ -16,15 +16,22 @@ case layout.ports {
         lappend names $index:$name
     }
     set names
-} {1:rf 2:lo0 3:lo1 4:lo2 5:lo3 6:vss}
+} {1:rf 2:clk 3:vdd 4:vss}
+
+# the switch gates are named but are no ports
+case layout.lo_labels {
+    lmap {- name} [regexp -all -inline -line {^name (lo\d) m2 } [slurp $fresh]] {set name}
+} {lo0 lo1 lo2 lo3}
 
 # one unit capacitor a floorplan place
 case layout.units {regexp -all -line {^rect mimcap } [slurp $fresh]} 72
 
-# the open-bank fault patch still applies to the committed script
-case layout.fault_patch_applies {
-    lindex [run patch -p1 --dry-run -d $root -i [file join $root tests faults open_bank.patch]] 0
-} 0
+# the fault patches still apply to the committed script and netlist
+foreach fault {open_bank or_phases} {
+    case layout.fault_patch_applies.$fault {
+        lindex [run patch -p1 --dry-run -d $root -i [file join $root tests faults $fault.patch]] 0
+    } 0
+}
 
 case layout.short_unit {
     lindex [rhisp layout sky130 --sizing [sizing_with unit_l 12.0] --out -] 0

@@ -48,7 +48,7 @@ case netlist.subcircuits {
         set name
     }]
     list [llength $defined] [llength [lsort -unique $defined]] $unknown
-} {14 14 {}}
+} {15 15 {}}
 case netlist.no_cell_option {lrange [rhisp netlist sky130 --cell npath4_lo --out -] 0 1} {2 1}
 
 # the bank nets each hold exactly units_per_path units

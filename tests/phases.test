@@ -113,7 +113,7 @@ proc phases_bench {name args} {
     lappend columns $vdd [lmap volts $vdd load [phases_sample $triangle $times] {
         expr {-($volts / 1000.0 + 0.5e-3 * $load)}
     }]
-    set names [list time {*}[lmap gate [::rhisp::layout::range $gates] {string cat v(lo $gate )}] v(vdd) i(vsupply)]
+    set names [list time {*}[lmap gate [::rhisp::layout::range $gates] {string cat v(xdut.lo $gate )}] v(vdd) i(vsupply)]
     set lines [list " [join [lmap name $names {format %-16s $name}] {}]"]
     foreach row [::rhisp::layout::range [llength $times]] {
         lappend lines " [join [lmap column $columns {format %.8e [lindex $column $row]}] {  }] "
@@ -304,7 +304,7 @@ foreach {name pattern file body} {
     garbled         "*/phases.wave: line 100: '1.2.3e-01' is not a number" phases.wave {lset lines 99 [lreplace [lindex $lines 99] 2 2 1.2.3e-01]}
     nan             "*/phases.wave: line 100: 'nan' is not a number"  phases.wave {lset lines 99 [lreplace [lindex $lines 99] 3 3 nan]}
     no_current      "*/phases.wave: no column i(vsupply)"             phases.wave {lmap line $lines {lrange $line 0 end-1}}
-    unknown         "*/phases.wave: column 4 is 'v(clk)', not v(lo2)" phases.wave {lset lines 0 [lreplace [lindex $lines 0] 3 3 v(clk)]}
+    unknown         "*/phases.wave: column 4 is 'v(clk)', not v(xdut.lo2)" phases.wave {lset lines 0 [lreplace [lindex $lines 0] 3 3 v(clk)]}
     extra_column    "*/phases.wave: the last columns are 'i(vsupply) v(x)', not v(vdd) and i(vsupply)" phases.wave {lmap line $lines {linsert $line end [expr {[string match *time* $line] ? "v(x)" : "0.0"}]}}
     swapped         "*/phases.wave: the last columns are 'i(vsupply) v(vdd)', not v(vdd) and i(vsupply)" phases.wave {lmap line $lines {lreplace $line end-1 end [lindex $line end] [lindex $line end-1]}}
     one_gate        "*/phases.wave: a phase bench needs at least 2 gates, not 1" phases.wave {lmap line $lines {lreplace $line 2 4}}
@@ -384,7 +384,8 @@ case phases.fail.twice {
 # Through ngspice: PWL gates with a 30 ps gap from lo0 to lo1, and the supply
 # into 1 kohm, so 3.24 mW.  The control block writes what the bench writes.
 set options [dict merge $phases_defaults {gaps {60 30 60 60}}]
-set deck [list "* phase bench readback: PWL gates and a resistive supply"]
+set deck [list "* phase bench readback: PWL gates inside the block, and a resistive supply"]
+lappend deck ".subckt gates"
 foreach gate {0 1 2 3} {
     lappend deck "vlo$gate lo$gate 0 pwl("
     foreach {time value} [phases_gate $options $gate] {
@@ -392,11 +393,12 @@ foreach gate {0 1 2 3} {
     }
     lappend deck "+ )"
 }
+lappend deck ".ends gates" "xdut gates"
 lappend deck "vsupply vdd 0 pwl(0 0 1n 1.8)" "rload vdd 0 1k" \
     ".control" "set num_threads=1" "tran 10p 22n" \
     {echo "period 2.5e-09" > phases.dat} {echo "window 1.0e-08 2.0e-08" >> phases.dat} \
     "set wr_singlescale" "set wr_vecnames" \
-    "wrdata phases.wave v(lo0) v(lo1) v(lo2) v(lo3) v(vdd) i(vsupply)" ".endc" ".end"
+    "wrdata phases.wave v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(vdd) i(vsupply)" ".endc" ".end"
 set folder [file join [scratch] phases ngspice]
 file delete -force $folder
 file mkdir $folder

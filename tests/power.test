@@ -1,9 +1,9 @@
-# Hand power estimate of npath4_lo, and the phase bench against it
+# Hand power estimate of the LO generator, and the phase bench against it
 
 # Made-up sizing: every generator device 1 um wide, and a 2 x 3 um switch
 proc power_sizing {args} {
     set sizing [dict create kit sky130A lo_l 0.15 fingers 2 finger_w 3.0]
-    foreach stage {clock pass keep latch nand and drive1 drive2} {
+    foreach stage {clock delay match pass keep latch nand and drive1 drive2} {
         dict set sizing ${stage}_wn 1.0
         dict set sizing ${stage}_wp 1.0
     }
@@ -41,20 +41,21 @@ proc power_refused {script word} {
 # By hand, with 1 fF/um of gate and 0.5 fF/um of junction on both devices,
 # an inverter's input is 2 fF and its drains 1 fF, and a transmission gate's
 # gates are 2 fF.  At 1 V and f_LO = 100 MHz:
-#   ckb            1 + 2 + 2 x 2 =  7 fF at 200 MHz   1.4 uW
-#   ck             1 + 2 x 2     =  5 fF at 200 MHz   1.0 uW
+#   ckd            1 + 2         =  3 fF at 200 MHz   0.6 uW
+#   ckb, ck        1 + 2 x 2     =  5 fF at 200 MHz   1.0 uW each
 #   latch_storage  4 (1 + 1 + 2 + 2)     = 24 fF      2.4 uW
 #   latch_output   4 (1 + 1 + 2 x 2)     = 24 fF      2.4 uW
 #   nand           4 (0.5 + 2 x 0.5 + 2) = 14 fF      1.4 uW
 #   and, drive1    4 (1 + 2)             = 12 fF each 1.2 uW each
 #   drive2         4 x 1                 =  4 fF      0.4 uW
 #   switch_gate    4 x 2 x 3 x 1         = 24 fF      2.4 uW
-# which is 13.8 uW in all.
+# which is 14.0 uW in all.  The matching pass gate's node is charged from
+# clk, so it has no row.
 set estimate [::rhisp::power::estimate [power_sizing] [power_devices] tt 100e6]
-case power.hand.rows {power_rows $estimate} [list {ckb 200 7 1.4} {ck 200 5 1} {latch_storage 100 24 2.4} \
-    {latch_output 100 24 2.4} {nand 100 14 1.4} {and 100 12 1.2} {drive1 100 12 1.2} {drive2 100 4 0.4} \
-    {switch_gate 100 24 2.4}]
-case power.hand.total {power_relative [dict get $estimate total] 13.8e-6} 1
+case power.hand.rows {power_rows $estimate} [list {ckd 200 3 0.6} {ckb 200 5 1} {ck 200 5 1} \
+    {latch_storage 100 24 2.4} {latch_output 100 24 2.4} {nand 100 14 1.4} {and 100 12 1.2} \
+    {drive1 100 12 1.2} {drive2 100 4 0.4} {switch_gate 100 24 2.4}]
+case power.hand.total {power_relative [dict get $estimate total] 14.0e-6} 1
 case power.hand.sum {
     set sum 0.0
     foreach row [dict get $estimate rows] {
@@ -64,21 +65,21 @@ case power.hand.sum {
 } 1
 
 # With the PMOS at half those figures, a pair's input is 1.5 fF and its
-# drains 0.75 fF: ckb 5.25 and ck 3.75 fF at 200 MHz, storage and outputs
-# 18 fF each, nand 4 (0.5 + 2 x 0.25 + 1.5) = 10 fF, and and drive1 9 fF
-# each, drive2 3 fF and the switch 24 fF, so 10.9 uW.
+# drains 0.75 fF: ckd 2.25, ckb and ck 3.75 fF at 200 MHz, storage and
+# outputs 18 fF each, nand 4 (0.5 + 2 x 0.25 + 1.5) = 10 fF, and and drive1
+# 9 fF each, drive2 3 fF and the switch 24 fF, so 11.05 uW.
 case power.hand.pfet {
     set halved [::rhisp::power::estimate [power_sizing] [power_devices 1.0 0.5e-15 0.25e-15] tt 100e6]
-    list [lmap row [power_rows $halved] {lindex $row 2}] [power_relative [dict get $halved total] 10.9e-6]
-} {{5.25 3.75 18 18 10 9 9 3 24} 1}
+    list [lmap row [power_rows $halved] {lindex $row 2}] [power_relative [dict get $halved total] 11.05e-6]
+} {{2.25 3.75 3.75 18 18 10 9 9 3 24} 1}
 
 # A 2 um pass PMOS puts 3 fF of gate on each clock per transmission gate
-# and 1.5 fF of diffusion on each side: ckb 9, ck 7, storage and outputs
-# 26 fF, so 15.0 uW
+# and 1.5 fF of diffusion on each side: ckb and ck 7, storage and outputs
+# 26 fF, so 15.2 uW
 case power.hand.pass_width {
     set wider [::rhisp::power::estimate [power_sizing pass_wp 2.0] [power_devices] tt 100e6]
-    list [lmap row [lrange [power_rows $wider] 0 3] {lindex $row 2}] [power_relative [dict get $wider total] 15.0e-6]
-} {{9 7 26 26} 1}
+    list [lmap row [lrange [power_rows $wider] 0 4] {lindex $row 2}] [power_relative [dict get $wider total] 15.2e-6]
+} {{3 7 7 26 26} 1}
 
 # Scaling with supply and f_LO
 case power.scale.supply {
@@ -92,7 +93,7 @@ case power.scale.frequency {
 
 # Missing and unusable inputs
 set power_refusal {{RHISP INPUT} 1}
-foreach key {drive2_wp pass_wn fingers finger_w lo_l kit} {
+foreach key {drive2_wp pass_wn delay_wp fingers finger_w lo_l kit} {
     case power.refused.no_$key {
         power_refused {::rhisp::power::estimate [dict remove [power_sizing] $key] [power_devices] tt 100e6} '$key'
     } $power_refusal

@@ -115,6 +115,7 @@ case prediction.measure_nan_corner {
     list $status [dict get $figures loss_error_db] [dict get $figures bw_error_pct] [dict get $figures loss_db]
 } [list 0 nan nan [format %.4f [dict get $measured loss_db]]]
 case prediction.measure_no_corner {lrange [measure_lines --prediction $known] 0 1} {0 9}
+case prediction.measure_corner_none {lrange [measure_lines --corner none --prediction $known] 0 1} {0 9}
 case prediction.measure_unknown_corner {lrange [measure_lines --corner nokit --prediction $known] 0 1} {1 1}
 case prediction.measure_missing_prediction {
     lrange [measure_lines --corner tt --prediction [file join [scratch] no_such.tcl]] 0 1
