@@ -371,18 +371,23 @@ from ours.
        the ff_cold gaps into 44.7 and 6.3 ps. A difference of about 31 fF
        between neighbouring lines makes the gap negative.
      - can break the ss_hot bandwidth and the overlap rule after layout
-     - Not yet. The layout must keep the four LO lines alike and short, and
-       the phase bench must run on the extracted generator.
-     - Not built yet. The whole block's sign-off will carry it, and the
-       pending row project:lo_generator names it.
+     - The four drivers sit straight under their switches, and each LO line
+       is one met2 run of the same length. The four drivers are one drawing
+       moved by the switch pitch, so the lines' mismatch is 0 µm, and after
+       extraction they carry 4.91 to 4.99 fF each. The last driver was
+       sized on the extracted block, and the phase bench runs there.
+     - tests/rows.test (rows.drivers_alike, rows.lo_lines_reach_switches)
+       and the phase bench on the extracted block in CI:
+       runs/lo_layout/phases.txt, least gap 9.8 ps at ff_cold and 34.9 ps
+       at ss_hot.
    * - 24
      - The rising output of each latch leads its complement's fall by 11 to
        24 ps, which comes off the gap, and mismatch checked only at tt
        misses ff_cold, where the gap is least.
      - can hide an overlap under mismatch
      - The phase bench takes 30 samples at ff_cold as well as at tt.
-     - runs/lo_generator/phases.txt and CI: least gap 5.1 ps over the
-       ff_cold samples.
+     - runs/lo_layout/phases.txt and CI, on the extracted block: least gap
+       2.7 ps over the ff_cold samples and 6.3 ps over the tt samples.
    * - 25
      - The clock's duty cycle goes straight into the phase widths, because
        the master switches on the clk rise and the slave on the fall. A
@@ -415,12 +420,100 @@ from ours.
        every period of the window, so a divider that stays balanced fails
        the bench rather than passing it.
      - The phase bench at every corner and sample, whose start column
-       shows the regular sequence by 3.2 ns at the latest
-       (runs/lo_generator/phases.txt).
+       shows the regular sequence by 2.1 ns at the latest on the extracted
+       block (runs/lo_layout/phases.txt).
 
 The review also found that the power (0.35 to 0.54 mW, 0.67 mW with 20 fF on
 every LO line), 11 mV of supply droop through 10 Ω, and the divider's speed
 (it still divides 1.6 GHz at ss_hot) leave wide margins. It measured gate
 rising edges of 100 to 150 ps and falling edges of 34 to 53 ps, and found
 that the edge speed alone moves the loss by 0.02 dB at a fixed gap.
+
+Findings from the layout of the generator
+-----------------------------------------
+
+Laying the generator out beside the core and signing the whole block off on
+its extracted netlist showed the following. They come from our own runs, not
+from a review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 28
+     - With a clock buffer of two inverters in series, ckb switches one
+       inverter delay before ck, and the wiring of ck lengthens that delay.
+       The master's pass gates then open on the PMOS and the slave's on the
+       NMOS, so the latches' outputs cross early in opposite directions and
+       the gaps alternate between long and short. With the extracted wiring
+       added to the schematic the least gap at ff_cold is 0.8 ps.
+     - can overlap the phases and costs ss_hot rejection
+     - A clock splitter: ck through two inverters, ckb through an always-on
+       pass gate and one inverter of the same subcircuit as ck's, so both
+       edges leave together. The least gap at ff_cold becomes 10.7 ps on the
+       same circuit.
+     - runs/lo_layout/splitter.txt, and the phase bench on the extracted
+       block in CI.
+   * - 29
+     - The schematic no longer tells the gap. The layout's drains and
+       wiring slow the rising edges more than the falling ones, so the
+       committed sizing leaves 1.3 ps at ff_cold on the schematic and
+       9.8 ps on the extracted block. A phase bench on the schematic would
+       fail a sizing that is sound, or pass one sized on the schematic
+       that the layout then stretches.
+     - misjudges the gap and the ss_hot bandwidth
+     - The last driver was sized on the extracted block (PMOS 5.0 µm), and
+       the phase bench in CI runs on the extracted block. The schematic
+       path stays for tests and studies.
+     - runs/lo_layout/schematic.txt, runs/lo_layout/phases.txt,
+       runs/lo_layout/skew.txt, and tests/generator.test, which runs the
+       phase bench on the extracted block at ff_cold.
+   * - 30
+     - Wiring resistance lengthens the path from the divider to the switch
+       gates by about 40 ps and the least gap by 6 to 8 ps at every corner.
+       The sign-off extracts capacitance only.
+     - reads the ss_hot bandwidth a little high
+     - None in the sign-off, whose configuration keeps "c" extraction.
+       Strapping the drivers' outputs in metal did not move the gap, so the
+       resistance is spread over contacts and li along the path.
+     - runs/lo_layout/resistance.txt, the phase bench and the response bench
+       on both extractions.
+   * - 31
+     - With bank 0 left open the response is no longer one resonance at
+       ss_hot and ff_cold, and the fit misses its tones by 0.026 and
+       0.244 dB, so the loss prints nan there and the loss row fails. At tt
+       the fit stands, and the loss improves from 1.85 to 1.50 dB as the
+       plan's review expected.
+     - none on the rows, but the fault open_bank_loss is caught for
+       another reason than the one it names
+     - The pending row of open_bank_loss is removed, because the sign-off
+       now counts the fault as caught. The catch rests on the fit refusing
+       a response it cannot follow, not on the loss passing 3 dB, and it
+       can turn back into a miss if the open-bank response comes within
+       the fit's 0.02 dB.
+     - The faults check of signoff run signoff/npath4_sky130.toml.
+   * - 32
+     - On the extracted block the widths of the phases alternate between
+       the phases that start on the master and those that start on the
+       slave, by 41 ps at tt and 62 ps at ss_hot, where the schematic
+       alternates by 6 and 16 ps. A stronger matching PMOS and weaker clock
+       inverters each moved it by less than 10 ps.
+     - none on today's rows
+     - None yet. The cause is not found.
+     - Printed by the phase bench (duty error 1.29 % at tt, 2.15 % at
+       ss_hot, runs/lo_layout/phases.txt), not gated.
+   * - 33
+     - The characterisation cannot run at process ss and −40 °C, a
+       crossing of the specification's ranges: the PMOS finger conducts so
+       little that its two readings of the on conductance differ by 3 %,
+       against the 0.1 % that it allows.
+     - none on the specification's corners
+     - None. The crossing study takes the switch threshold from the
+       switch finger's deck alone.
+     - runs/crossings/README.md. Not covered in CI.
 

@@ -2,16 +2,16 @@
 
 Rhisp sizes, draws and signs off shunt N-path band-pass filters on the open PDKs. The tool (`bin/rhisp`, Tcl) characterises the kit's devices with ngspice, predicts the filter's response from them, and writes the filter's SPICE netlist, its response bench and a Magic Tcl layout script from a sizing file. Magic turns the script into GDS, and the project's sign-off command judges the result against the locked specification.
 
-The first block is `npath4`, a 4-path filter that shunts a 500 Ω node at f_LO = 400 MHz, on sky130A. It has the ports rf, clk, vdd and vss, and holds the filter core (four NMOS switches and four interleaved MIM banks) and its LO generator `npath4_lo` (divide-by-two, AND gates and drivers, with dead time between the phases), which makes the four switch phases from an 800 MHz clock. A multi-tone response bench clocks the whole block and reads its response, its LO power and the gaps between phases, and a phase bench runs the generator alone at every corner and mismatch sample. The core is laid out, and the generator's layout is being drawn. Until it lands, `signoff run` fails lvs and the response bench runs on the schematic. The design is explained in doc/design.md.
+The first block is `npath4`, a 4-path filter that shunts a 500 Ω node at f_LO = 400 MHz, on sky130A. It has the ports rf, clk, vdd and vss, and holds the filter core (four NMOS switches and four interleaved MIM banks) and its LO generator `npath4_lo` (clock splitter, divide-by-two, AND gates and drivers, with dead time between the phases), which makes the four switch phases from an 800 MHz clock. The whole block is laid out, the generator in two rows below the switches, and `signoff run` judges it on its extracted netlist. A multi-tone response bench clocks the whole block and reads its response, its LO power and the gaps between phases, and a phase bench runs the extracted block at every corner and at mismatch samples. The design is explained in doc/design.md.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | the main job on sky130A (the default kit): characterises the devices, predicts the response and builds the netlists, layout and benches from source, runs `signoff run signoff/npath4_sky130.toml`, runs the response bench at tt and prints its figures, then runs the LO generator's phase bench |
+| `make` | the main job on sky130A (the default kit): characterises the devices, predicts the response and builds the netlists, layout and benches from source, runs `signoff run signoff/npath4_sky130.toml`, runs the response bench at tt and prints its figures, then runs the phase bench on the extracted block |
 | `make check` | what CI runs: the tests, then every build, a whole `signoff run` and the phase bench on every configuration |
 
-`make views` rewrites the committed device figures, prediction, netlists, layout script and benches, and `bin/rhisp --help` lists the tool's commands. `make phases-sky130` runs the phase bench (`rhisp phases`) at the three corners and 30 mismatch samples at tt and at ff_cold, and fails when two phases overlap at the switch threshold.
+`make views` rewrites the committed device figures, prediction, netlists, layout script and benches, and `bin/rhisp --help` lists the tool's commands. `make phases-sky130` extracts the layout with `signoff extract` and runs the phase bench (`rhisp phases`) on it at the three corners and 30 mismatch samples at tt and at ff_cold, and fails when two phases overlap at the switch threshold.
 
 ## Sign-off
 

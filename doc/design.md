@@ -2,7 +2,7 @@
 
 npath4 is a 4-path filter that shunts a 500 Ω node. Four NMOS switches connect the node `rf` to four capacitor banks, one at a time, each for a quarter of the LO period. Seen from the node, the banks hold the window averages of the signal at f_LO, so the node keeps the in-band signal and the banks short everything else. The result is a band-pass response centred on f_LO = 400 MHz whose width is set by the source resistance and the bank capacitance, not by any inductor.
 
-This document covers the core (switches and banks), the 25 % phase generator `npath4_lo` that drives the switch gates from a clock at 2·f_LO, and the response bench that measures the whole block. The core is laid out. The generator's layout is being drawn, and until it lands the bench runs on the schematic.
+This document covers the core (switches and banks), the 25 % phase generator `npath4_lo` that drives the switch gates from a clock at 2·f_LO, the layout of the whole block, and the response bench that measures it. The whole block is laid out and signed off on its extracted netlist.
 
 | port | direction | function |
 |---|---|---|
@@ -17,7 +17,7 @@ This document covers the core (switches and banks), the 25 % phase generator `np
 |---|---|---|
 | npath4 | rf clk vdd vss | the generator Xlo and the core Xcore, joined by the switch gates lo0 to lo3 |
 | npath4_core | rf lo0 lo1 lo2 lo3 vss | four switches, four banks and the dummy ring |
-| npath4_lo | clk lo0 lo1 lo2 lo3 vdd vss | the LO generator, with its inverters, latches, NAND2 and phase subcircuits |
+| npath4_lo | clk lo0 lo1 lo2 lo3 vdd vss | the LO generator: clock splitter, latches, NAND2 and phase subcircuits |
 | npath4_switch | bank gate rf body | one switch, one instance a finger |
 | npath4_unit | top bottom | one MIM unit |
 
@@ -76,7 +76,28 @@ The bandwidth lies inside the 14 to 28 MHz window at every corner. The loss leav
 
 ## Layout
 
-The layout is a Magic script that `rhisp layout` writes from the sizing file. Magic draws it in batch into build/sky130/npath4.gds. It holds the core so far, and this section describes the core.
+The layout is a Magic script that `rhisp layout` writes from the sizing file. Magic draws it in batch into build/sky130/npath4.gds. The banks fill the block's upper right, the switches sit in its lower left corner, and the LO generator lies below the switches, so that no clock line crosses a bank.
+
+| region | x (µm) | y (µm) | holds |
+|---|---|---|---|
+| bank array | 18.4 to 270.3 | 0 to 126.5 | 40 bank units and 32 dummies on one met3 plate |
+| switches | 0.1 to 17.4 | 0.1 to 7.4 | four switches in a p+ guard ring, rf on met2 |
+| generator row A | 0.4 to 15.9 | −7.5 to 0.5 | the two driver stages of each phase, under its switch |
+| generator row B | 1.1 to 41.0 | −14.3 to −7.0 | the four AND gates, master latch, slave latch, clock splitter |
+| channel 1 | 17.6 to 41.0 | −6.1 to −5.2 | ck and ckb to the latches' PMOS clock gates |
+| channel 2 | 0.2 to 41.0 | −17.3 to −14.4 | the four divider outputs, a vss shield, ck and ckb |
+
+| figure | value | from |
+|---|---|---|
+| bounding box | 270.3 µm × 144.1 µm = 38,961 µm² | `signoff run signoff/npath4_sky130.toml`, area row |
+| wiring capacitance of the block | 1,761 fF | the same run, pex check |
+| wiring capacitance at rf | 30.7 fF, of which 26 fF couples to the banks | the same run's extracted netlist |
+| wiring of each LO line | 4.91 to 4.99 fF | the same |
+| wiring of each divider output | 12.64 to 12.94 fF | the same |
+| wiring of ck and ckb | 16.1 and 13.2 fF | the same |
+| rf capacitance, every switch off | 106 fF (tt), 114 fF (ss, 125 °C), 99 fF (ff, −40 °C) | runs/hand_sizing/crf.sh on the core's extraction |
+
+### Core
 
 The 40 units of the four banks sit in four rows of ten, inside a ring of 32 dummy units, on a 20.9 µm pitch. The first row counts the paths 0 1 2 3 0 1 …, the second starts at path 2, and the last two rows are the first two turned end for end. Every path is then point-symmetric about the array's centre, so all four banks share one centroid, and every row holds units of every path. This needs an even number of units per path, which the tool enforces. The table shows the pattern, with D for a dummy.
 
@@ -89,146 +110,13 @@ The 40 units of the four banks sit in four rows of ten, inside a ring of 32 dumm
 
 One met3 plate under the whole array is the bottom plate of every unit and is vss. Each active row carries four met4 straps across it, one a path, and each unit's top plate is contacted only under its own path's strap. At the left end every strap goes up to a met5 stub, crosses the dummy ring and drops onto its path's vertical met4 collector bar. The dummies' top plates are joined by one met4 ring that is tied down to the plate, so they are shorted capacitors that LVS drops.
 
-The four switches sit side by side under their collector bars, inside a p+ guard ring that is tied to the bottom plate. Each drain is stacked straight up to its bar. The sources of all four switches are joined by one met2 line of about 16.5 µm, which is the rf port, so rf carries little wiring. The gates leave on met2 at the bottom edge as lo0 to lo3.
+The four switches sit side by side under their collector bars, inside a p+ guard ring that is tied to the bottom plate. Each drain is stacked straight up to its bar. The sources of all four switches are joined by one met2 line of about 16.5 µm, which is the rf port, so rf carries little wiring. Each gate leaves on met2 at the bottom edge, where its LO line arrives from below, and the script labels it lo0 to lo3 there.
 
-| figure | value | from |
-|---|---|---|
-| bounding box | 270.3 µm × 126.5 µm = 34,196 µm² | `signoff run signoff/npath4_sky130.toml`, area row |
-| wiring capacitance of the block | 1,646 fF | the same run, pex check |
-| wiring capacitance at rf | 30.7 fF, of which 26 fF couples to the banks | the same run's extracted netlist |
-| rf capacitance, every switch off | 106 fF (tt), 114 fF (ss, 125 °C), 99 fF (ff, -40 °C) | runs/hand_sizing/crf.sh on that netlist |
+So the rf node carries about 100 fF, mostly the switches' own junctions. By the plan's figure of about 0.6 dB for each 100 fF, the loss at ff_cold would come to about 2.4 dB with exact 25 % phases. The generator's dead time leaves the node to the source for part of each period, and the whole block measures 2.05 dB there (see Measured response). The banks also see about 350 fF each of wiring to vss, about 4 % of the bank, which lowers the bandwidth slightly.
 
-So the rf node carries about 100 fF, mostly the switches' own junctions. By the plan's figure of about 0.6 dB for each 100 fF, the loss at ff_cold would come to about 2.4 dB with exact 25 % phases. With the bench's former phases the extracted core measured 1.75 dB there, because those phases left a gap between switches (see Measured response). The banks also see about 350 fF each of wiring to vss, about 4 % of the bank, which lowers the bandwidth slightly.
+### LO generator
 
-## Response bench
-
-Every row of the specification except area is read from one bench, `benches/sky130/response.sp`, which `rhisp bench` writes from the sizing file. It instantiates the whole block as `xdut rf clk vdd 0 npath4`, so the generator makes the phases from the clock. Its only ideal elements are the supply, the clock, the tone sources and the 500 Ω source resistor. signoff runs it at the three corners and over the 30 mismatch samples.
-
-| element | setting |
-|---|---|
-| supply | vdd, DC at the corner's supply |
-| clock | clk, 0 V to vdd at 800 MHz, 50 ps edges, 50 % duty, from t = 0 |
-| source | 500 Ω to rf, 0.3 V DC plus ten tones of 5 mV each |
-| tones | f_LO − 40, −32, −24, −16, −8, +4, +12, +20, +28 and +40 MHz |
-| transient | 400 ns in 10 ps steps; the first 150 ns settle, the last 250 ns are measured |
-
-The 250 ns window holds 100 LO periods and puts every tone on its 4 MHz grid, so a DFT at each tone frequency reads it without leakage. The control script takes the DFT of rf and of the open-circuit source at every tone, drops the window's last sample so that it closes on whole periods, and writes a tone table (`response.dat`) into its run folder, with the gate waveforms beside it (`gates.wave`). The bench's post script, `rhisp measure`, reads both and prints the figures.
-
-| line of the tone table | holds |
-|---|---|
-| window | start and end of the window, and the step |
-| power | mean of vdd times the current that vdd delivers, over the window, in W |
-| gap k | the gap into phase k at half the supply |
-| points | samples of the window on the step grid |
-| level | rf's DC level, and the means of rf and of the source over the window |
-| tone | a tone's frequency and its amplitudes at rf and at the open-circuit source |
-
-`rhisp measure` refuses a table whose window, step, point count, tones or gaps are not the bench's, whose power line is missing, unreadable or not positive, whose source does not read back within 1 % of 5 mV, or whose rf and source do not sit within 5 mV of rf's DC level on average over the window. A run that was cut short, lost a vector or lost its bias therefore fails instead of printing a figure. A block that switches always draws power from vdd, so a reading of zero or less means a sign or a probe gone wrong.
-
-The first tone's source carries rf's DC level both as its dc value and as the sine's offset. In ngspice the dc value sets only the operating point, so with a zero offset the node starts at 0.3 V and then settles to 0 V, which is what the bench did until the model exposed it (design review case 18).
-
-When the paths differ, a tone at f_LO + d leaves an image at f_LO − d. No offset in the set therefore has its negative in the set, except the two rejection tones, which share one run as the plan asks.
-
-The block starts from the DC operating point with vdd at the corner's supply, and the clock runs from t = 0. The divider settles into its sequence in the first periods, and the banks then charge to rf's level through the switches. 150 ns is about 7 time constants of the banks at ss_hot, and it still settles: at ss_hot a 300 ns settle moves no tone by more than 0.004 dB and the loss by 0.001 dB, and rf's mean over the window sits at 0.3000 V at every corner (runs/response/step.txt).
-
-The switch gates are inner nets of the block. The deck measures the four gaps at half the supply in one LO period from 360 ns, and writes the four gates over the last five LO periods (387.5 to 400 ns) into gates.wave. Given a corner (SIGNOFF_CORNER under signoff), `rhisp measure` takes that corner's switch threshold from views/sky130/devices.tcl as the phase bench does (see Dead time), and prints the least gap through it over the first four of those periods. Each gap runs from a gate's fall to the next gate's first rise after the first gate rose. The 75 % phases that OR gates make therefore read as an overlap of half a period less the gap, and the run still prints every figure.
-
-The step is 10 ps. Against runs at 2.5 ps at tt and ff_cold, 5 ps moves no tone by more than 0.005 dB and 10 ps moves them by up to 0.036 dB. At 10 ps the loss moves by up to 0.025 dB, the bandwidth by 0.6 %, the rejection by 0.054 dB and the power by 0.2 %, all at ff_cold. Against 5 ps, the ss_hot bandwidth, the thinnest margin, moves by 0.007 %. A run on the whole-block schematic takes 28 to 30 s at 10 ps against 48 to 51 s at 5 ps (runs/response/step.txt). At 5 ps the response runs of two kits would take most of the CI hour on two cores (runs/ci_budget.md).
-
-| figure | read as |
-|---|---|
-| loss_db | −20·log10\|H\| at f_LO from the fit, with H the rf tone over the open-circuit source tone |
-| bw_mhz | distance between the fit's −3 dB points |
-| peak_offset_pct | the fit's highest point minus f_LO, in % of f_LO |
-| rejection_p40_db, rejection_m40_db | the fit's gain at f_LO minus the gain of the tone at f_LO + 40 MHz, or − 40 MHz |
-| rejection_db | the smaller of the two |
-| gap_ps | the least of the four gaps between adjacent phases at half the supply, in one LO period from 360 ns |
-| fit_error_db | the fit's largest miss at any of its tones |
-| lo_power_mw | mean of vdd times the current that it delivers over the window, in mW |
-| threshold_gap_ps | the least gap at the corner's switch threshold over four LO periods at the end of the run, printed with a corner |
-
-The fit runs over the eight tones inside ±40 MHz and has the form
-
-    1/|H|² = (p0 + p1·x + p2·x²) / (1 + q1·x + q2·x²)
-
-with x the offset from f_LO. This is the magnitude of a one-pole band-pass over a floor, with its centre, width, gain, floor and lean all free. Multiplied out, it is linear in the five coefficients, and we solve it by least squares with each equation weighted by 1/|H|² at its tone. Because the width is free, a change in the banks shows in the bandwidth (design review case 10).
-
-We first planned a cubic in 1/|H|². On the extracted core it reads the loss at ss_hot 0.86 dB high and the width 28 % wide, because 1/|H|² flattens away from the peak toward the floor that the switch resistance sets, and a cubic cannot follow that over ±32 MHz. The fitted form agrees with a dense 2 MHz comb within 0.004 dB of loss and 0.1 % of width at all three corners (runs/response/truth.txt).
-
-The fit stands only where it misses none of its tones by more than 0.02 dB. In `signoff run` the extracted core misses by 0.001 dB at most at every corner and sample, and by 0.007 dB under the open-bank fault. In the review of the fit (design review cases 13 to 17), responses that were not one resonance, such as two humps, a flat top, or 250 Ω switches against 1 pF on rf, missed by 0.05 to 2.3 dB, so they are now refused rather than misread. The peak is the fit's lowest 1/|H|² inside the span of the tones, and it must stand no more than 3 dB above the highest tone, because a narrower peak would fall between tones that cannot place it. The bandwidth also needs both −3 dB points inside the span.
-
-A response with no peak, such as the flat one that OR-gate phases give, must not void the run. Where the fit stands but has no lowest point inside the span, `bw_mhz` and `peak_offset_pct` print nan and the loss is read on a straight line in dB between the nearest tone on each side of f_LO. That line would cut across a peak and read the loss high, so it serves only for a response without one. Where the fit has a peak but an edge lies past the span, the loss and the peak still come from the fit and only the bandwidth prints nan. Where the fit is refused, the loss, the bandwidth, the peak and both rejection figures print nan, since the tones cannot tell the loss at f_LO. signoff counts a nan as no value, so those rows fail and the others are still judged.
-
-### Measured response
-
-On the whole-block schematic, from `signoff sim signoff/npath4_sky130.toml response --samples 0 --schematic`:
-
-| corner | loss (dB) | bandwidth (MHz) | peak (%) | rejection at +40 / −40 MHz (dB) | gap at half supply / at threshold (ps) | LO power (mW) |
-|---|---|---|---|---|---|---|
-| tt | 1.606 | 17.79 | +0.018 | 11.82 / 12.95 | 14.1 / 21.4 | 0.438 |
-| ss_hot | 1.285 | 14.82 | +0.007 | 11.11 / 11.45 | 24.8 / 37.5 | 0.351 |
-| ff_cold | 1.845 | 21.21 | +0.022 | 10.86 / 12.61 | 10.3 / 12.3 | 0.542 |
-
-The loss, bandwidth, peak and lo_power rows hold at every corner, and the rejection rows stay out of reach, with the +40 MHz side the smaller. The schematic has none of the layout's source and drain areas or wiring, which added about 0.24 dB of loss to the core (runs/prediction/compare.txt), so these are not the figures that the block will be signed off with. The gaps at the threshold lie within 3 ps of the phase bench's (see Dead time), which reads them closer to start-up and with fixed voltages behind the switches.
-
-Before the bench took the whole block, it drove the extracted core's gates with its own phases, 0 V to the supply at 400 MHz with 50 ps edges and 40 ps from each falling phase to the next rising one at half the supply. All four started high, so the operating point charged every bank to rf's level. From `signoff run signoff/npath4_sky130.toml` with those phases:
-
-| corner | loss (dB) | bandwidth (MHz) | peak (%) | rejection at +40 / −40 MHz (dB) |
-|---|---|---|---|---|
-| tt | 1.694 | 17.00 | −0.017 | 12.06 / 12.96 |
-| ss_hot | 1.608 | 14.75 | −0.035 | 12.06 / 12.33 |
-| ff_cold | 1.754 | 19.54 | +0.002 | 11.37 / 12.79 |
-| 30 samples at tt | 1.692 to 1.695 | 16.99 to 17.00 | −0.018 to −0.017 | 12.05 to 12.06 / 12.95 to 12.97 |
-
-The loss, bandwidth and peak rows hold at every corner and sample, and both rejection rows stay out of reach, with the +40 MHz side the smaller everywhere. The bandwidth lies 1.0 to 1.9 MHz below the hand figures of the table above, because the gap between phases and the banks' wiring capacitance both narrow it. At ss_hot that leaves 0.75 MHz above the 14 MHz limit, the thinnest margin of the block.
-
-The loss was lower than the 2.4 dB estimate because the bench's gap left the node to the source for about 8 % of each period. With ideal switches, the same gap lowers the loss from 1.82 to 1.48 dB (runs/response/ideal.txt). Part of that margin therefore belonged to the bench phases. The LO generator leaves a shorter gap, and with its phases the extracted core's ff_cold loss was 2.018 dB (see LO generator). Over the 30 samples the loss moved by 0.003 dB and the rejection by 0.01 dB.
-
-## Characterisation
-
-`rhisp characterise sky130` runs the kit's devices in ngspice at the three corners of the specification and writes `views/sky130/devices.tcl`. Every deck carries the model header that the sign-off writes for its corner and runs in its own folder under build/characterise, on one thread, four at a time. The switch is characterised as one 5 µm finger with the source and drain areas of the layout, at rf's DC level of 0.3 V, and every figure is kept per µm of width.
-
-| figure | how | tt | ss_hot | ff_cold |
-|---|---|---|---|---|
-| R_on·W (Ω·µm) | channel conductance with the gate at the corner's supply | 962 | 1642 | 580 |
-| R_on of the 30 µm switch (Ω) | | 32.1 | 54.7 | 19.3 |
-| conductance against gate voltage | 1 mV across the channel, gate from 0 V to the supply in 50 mV steps | table | table | table |
-| C at source and drain tied (fF/µm), off / on | AC at 400 MHz, every gate voltage | 1.26 / 2.44 | 1.39 / 2.55 | 1.14 / 2.31 |
-| C_junction (fF/µm) | AC at the source of an off finger, overlap included | 0.63 | 0.69 | 0.57 |
-| C_gate (fF/µm) | gate charge from 0 V to the supply, over the supply | 1.14 | 1.09 | 1.19 |
-| FO4 inverter delay / 20–80 % edge (ps) | 1 µm NMOS, 2 µm PMOS, driving four copies | 69.8 / 68.0 | 98.2 / 94.3 | 53.1 / 55.0 |
-| inverter energy (fJ per cycle and µm of NMOS) | supply charge over one cycle, load included | 57.9 | 47.4 | 70.2 |
-| MIM unit, 20 µm × 20 µm (fF) | area, perimeter and fixed terms solved from three sizes, checked at a fourth | 812 | 914 | 716 |
-
-The PMOS figures are in the file too. With its source at 0.3 V the PMOS barely conducts at any gate voltage, which is why the core uses NMOS switches. Four off switches put 4 × 30 µm × 0.63 fF/µm = 76 fF on rf at tt, and the extracted 106 fF (Layout) leaves 31 fF for the wiring.
-
-The gate voltage at which the switch reaches 1 % of its on conductance is 1.00 V at tt, 0.95 V at ss_hot and 1.05 V at ff_cold. It lies above mid-rail at every corner, so phases that cross at half the supply do not yet overlap at the switches. The LO generator's phase bench and the response bench read their gaps at this level (see LO generator).
-
-## Model and prediction
-
-`rhisp predict sky130` reads the devices file and the sizing file and writes `views/sky130/npath4.prediction.tcl`, the figures that the response bench should read at each corner. The response bench's post script compares its own figures with that file for the corner it runs at and prints the differences, which the three predicted rows hold to 1.5 dB, 1.5 dB and 15 %.
-
-The model is the circuit of the core taken as linear and periodically time-varying. Over one LO period every switch has a conductance and a capacitance that follow its gate voltage, read from the characterised tables, and the period is cut into segments at every edge, with each 50 ps edge cut into 12 pieces. Within a segment the circuit is linear with constant elements, so a tone at f gives a state X(t)·e^(j2πft) whose periodic part maps exactly from the start of the segment to its end through the matrix exponential. Requiring X to repeat after one period gives the steady state, and the mean of rf's X over the period is the node's response at f. Charges are the states, so charge is kept where a switch's channel appears or vanishes. Half of each switch's capacitance sits on rf and half on its bank. The model adds wiring capacitance of 31 fF at rf and 460 fF at each bank, taken from the extraction of the present layout (see Parts to come). It then reads its own response the way the bench does: the gain at f_LO, the peak within ±20 MHz, the −3 dB points about the peak and the two sides at ±40 MHz.
-
-A second calculation checks the model. `rhisp/stepping.tcl` integrates the same circuit with ideal switches in time, with every tone at once, and takes the bench's DFT of the result. The two agree within 0.005 dB at every bench tone for exact quarters, for a 40 ps gap, for overlapping phases, with capacitance on rf and with one bank 5 % short (tests/model.test). With ideal switches the model gives 1.819 dB against the hand 1.820 dB (the 1.82 dB harmonic loss with 1 Ω switches), and a bandwidth 0.27 % below 1/(π·4·(R_s + R_sw)·C). The response bench in ngspice on a behavioural core, whose switches follow the characterised conductance table at tt, reads the same loss, bandwidth and rejection as the model within 0.001 dB, 0.02 % and 0.002 dB (runs/prediction/behavioural.txt).
-
-| corner | predicted loss (dB) | bandwidth (MHz) | rejection +40 / −40 (dB) | loss difference (dB) | bandwidth difference (%) | rejection difference (dB) |
-|---|---|---|---|---|---|---|
-| tt | 1.741 | 17.28 | 11.98 / 12.77 | 0.05 | 1.7 | 0.07 |
-| ss_hot | 1.642 | 14.97 | 12.01 / 12.19 | 0.03 | 1.4 | 0.05 |
-| ff_cold | 1.811 | 19.88 | 11.29 / 12.59 | 0.06 | 1.7 | 0.08 |
-
-The differences are against the extracted core in `signoff run signoff/npath4_sky130.toml`, driven by the bench's former phases, so all three predicted rows hold with wide margin. Against the schematic, which lacks the wiring and the source and drain areas, the loss differs by 0.28 dB at every corner (runs/prediction/compare.txt). The model reads the −40 MHz side 0.14 to 0.20 dB low.
-
-The model still takes those bench phases (`edge` and `gap` in rhisp/bench.tcl), while the bench now runs the generator's. On the whole-block schematic the differences are 0.03 to 0.36 dB of loss, 1.0 to 6.3 % of bandwidth and 0.17 to 0.91 dB of rejection, still inside the rows.
-
-`rhisp predict` also prints the passive-mixer relations (4-1) to (4-3) of "Advances in Integrated Circuit Design and Implementation for New Generation of Wireless Transceivers", section IV.2, beside the model. The core has no baseband resistor, so Z(f_LO) and the blocker attenuation of (4-3) are unbounded. With the bank's impedance for Z_IN(Δω) in (4-2) and the 500 Ω source in front, the relations give no loss, the same rejection on both sides (14.7 dB at tt) and 14.2 MHz of bandwidth at tt. The model gives 1.74 dB, 12.0 and 12.8 dB, and 17.3 MHz, because the relations leave out the harmonic loss and the source's share of the width and assume a current drive.
-
-The model also shows the trends of design review findings 1 and 2 (runs/prediction/trends.txt). At ff_cold with 60 ps edges and ideal 8 pF banks, the loss is 2.08 dB with the phases crossing at mid-rail, 3.03 dB with 20 ps of overlap and 6.20 dB with 40 ps, and it falls to 1.63 dB with a 40 ps gap. Every 50 fF added on rf costs 0.26 to 0.29 dB there.
-
-## LO generator
-
-`npath4_lo` makes the four switch phases from a clock at 2·f_LO. A clock buffer feeds a divide-by-two, whose two latches give quadrature square waves at 400 MHz, four AND gates pick the 25 % windows out of them, and a driver per phase charges the switch gate. It is drawn from nfet_01v8 and pfet_01v8 alone, every device L = 0.15 µm, and `rhisp netlist sky130` writes it from the sizing file into the block's netlist, `cells/sky130/npath4.spice`. Its layout is being drawn.
+`npath4_lo` makes the four switch phases from a clock at 2·f_LO. A clock splitter feeds a divide-by-two, whose two latches give quadrature square waves at 400 MHz, four AND gates pick the 25 % windows out of them, and a driver per phase charges the switch gate. It is drawn from nfet_01v8 and pfet_01v8 alone, every device L = 0.15 µm, and `rhisp netlist sky130` writes it from the sizing file into the block's netlist, `cells/sky130/npath4.spice`. Its layout is described under Layout.
 
 | port | direction | function |
 |---|---|---|
@@ -239,41 +127,52 @@ The model also shows the trends of design review findings 1 and 2 (runs/predicti
 
 ### Circuit
 
-The clock buffer is two equal inverters (clk to ckb to ck). Each latch of the divider is differential: two transmission gates write the input pair into a storage pair, two weak cross-coupled inverters hold it, and an output inverter on each side drives the outputs. The master is open while ck is high and the slave while ck is low, and the master takes the slave's outputs crossed, so the pair toggles once per clk period. The master's i then leads the slave's q by one clk period, a quarter of the LO period. We use differential latches so that i and ib come from like inverters at the same moment. A single-ended latch would take the complement one inverter later, and that delay would go straight into the widths of alternate phases. Transmission gates also forgive the skew between ck and ckb, because each gate opens on the earlier of its two clock edges.
+The clock splitter makes ck through two inverters (clk to ckd to ck) and ckb through an always-on transmission gate and one inverter (clk to ckm to ckb). The pass gate's NMOS has its gate on vdd and its PMOS on vss, and it delays the clock about as much as the first inverter does, so ck and ckb switch together. The two output inverters are one subcircuit and carry like loads. Each latch of the divider is differential: two transmission gates write the input pair into a storage pair, two weak cross-coupled inverters hold it, and an output inverter on each side drives the outputs. The master is open while ck is high and the slave while ck is low, and the master takes the slave's outputs crossed, so the pair toggles once per clk period. The master's i then leads the slave's q by one clk period, a quarter of the LO period. We use differential latches so that i and ib come from like inverters at the same moment. A single-ended latch would take the complement one inverter later, and that delay would go straight into the widths of alternate phases.
+
+The splitter replaced a buffer of two inverters in series (clk to ckb to ck) once the generator was laid out. With the buffer, ckb switched one inverter delay before ck, and the wiring of ck lengthened that delay. Each pass gate opens on the earlier of its two clock edges, so the master opened on its PMOS and the slave on its NMOS. The NMOS passes a falling input first and the PMOS a rising one, so the master's outputs crossed early in one direction and the slave's in the other, and the gaps alternated between long and short from one phase to the next. The schematic, with no wiring on ck and ckb, hid most of this. runs/lo_layout/splitter.txt shows it on the schematic with the extracted wiring added as lumped capacitors (15 fF on ck, 13 fF on ckb and on each divider output):
+
+| clock | least gap at threshold, tt / ss_hot / ff_cold (ps) | time above threshold at tt (ps) |
+|---|---|---|
+| buffer of two inverters | 2.4 / 5.3 / 0.8 | 594.0 to 630.6 |
+| splitter | 17.3 / 27.1 / 10.7 | 598.2 to 615.6 |
 
 Phase k is the AND of divider output k, whose rise starts it, and output k − 1, whose fall ends it, in the order i, q, ib, qb (lo0 = i·qb, lo1 = q·i, and so on). The AND is a NAND2 and an inverter. The starting input sits at the top of the NAND stack, next to the output, so every phase starts through the same transistor, and every divider output drives one top and one bottom input, so the four outputs see the same load.
 
 | stage | sizing keys | NMOS W (µm) | PMOS W (µm) |
 |---|---|---|---|
-| clock buffer, two inverters | clock_wn, clock_wp | 0.84 | 1.68 |
+| splitter, first inverter on the way to ck | delay_wn, delay_wp | 0.84 | 1.68 |
+| splitter, matching pass gate on the way to ckb | match_wn, match_wp | 0.84 | 0.84 |
+| splitter, ck and ckb inverters | clock_wn, clock_wp | 1.25 | 2.5 |
 | latch transmission gates | pass_wn, pass_wp | 0.84 | 0.84 |
 | latch keepers | keep_wn, keep_wp | 0.42 | 0.42 |
 | latch output inverters | latch_wn, latch_wp | 0.84 | 1.68 |
 | NAND2 (NMOS in series) | nand_wn, nand_wp | 0.84 | 1.68 |
 | AND output inverter | and_wn, and_wp | 0.84 | 1.68 |
 | first driver | drive1_wn, drive1_wp | 0.84 | 1.68 |
-| last driver, skewed | drive2_wn, drive2_wp | 5.0 (2 × 2.5) | 4.0 (2 × 2.0) |
+| last driver, skewed | drive2_wn, drive2_wp | 5.0 (2 × 2.5) | 5.0 (2 × 2.5) |
 | switch (load) | fingers, finger_w | 30 (6 × 5) | |
 
-The drivers taper by about 3.6 from the first driver to the last and by 3.3 into the switch. A device wider than lo_finger_w (2.5 µm) is split into equal fingers, one instance each, as the switch is.
+The drivers taper by about 4 from the first driver to the last and by 3 into the switch. A device wider than lo_finger_w (2.5 µm) is split into fingers, one instance each, as the switch is. The fingers lie on the 5 nm grid, and where a width does not split evenly the first fingers are 5 nm wider. The layout draws the stages of one finger, and the last two stages with as many NMOS as PMOS fingers, and refuses a sizing that needs more.
 
 ### Dead time
 
 Two neighbouring switches must never conduct together, or they short banks that are 90° apart. We read the gap between phases where gate k − 1 falls through the switch threshold and gate k rises through it. The threshold is the gate voltage at which the switch passes 1 % of its on conductance, taken from the characterised conductance table of the corner with rf at 0.3 V: 0.983 V at tt, 0.914 V at ss_hot and 1.015 V at ff_cold. Below it a switch shares charge through more than 100 times its on-resistance.
 
-The dead time comes from the last driver, whose PMOS (4.0 µm) is narrower than its NMOS (5.0 µm). A switch therefore turns on more slowly than its neighbour turns off, and the gate's rising edge crosses the threshold later. With a balanced last driver (PMOS 10 µm, twice the NMOS) the phases overlap by 16 to 27 ps at the threshold, and the ff_cold loss rises to 4.13 dB. Any delay difference grows from ff_cold to ss_hot, so we size it at ff_cold and accept what ss_hot gives. Placing the skew in the last stage spreads it a little less than placing it early: a weak AND-inverter PMOS sized for 17 ps at ff_cold gives 76 ps at ss_hot, where the last driver gives 9.7 and 36.9 ps (runs/lo_generator/skew.txt).
+The dead time comes from the last driver, whose PMOS is no wider than its NMOS (5.0 µm each), where a balanced inverter would have a PMOS about twice as wide. A switch therefore turns on more slowly than its neighbour turns off, and the gate's rising edge crosses the threshold later. With a PMOS of 10 µm the phases overlap by 16 to 27 ps at the threshold, and the ff_cold loss rises to 4.13 dB (runs/lo_generator/skew.txt, on the schematic generator). Any delay difference grows from ff_cold to ss_hot, so we size it at ff_cold and accept what ss_hot gives. Placing the skew in the last stage spreads it a little less than placing it early.
 
-Gaps and power from the phase bench, `rhisp phases sky130 --sample-corner "tt ff_cold"`, in runs/lo_generator/phases.txt:
+Gaps and power from the phase bench on the extracted block, as CI runs it (runs/lo_layout/phases.sh, runs/lo_layout/phases.txt):
 
 | run | gap at threshold (ps) | time above threshold (ps) | duty error (%) | power (mW) |
 |---|---|---|---|---|
-| tt | 19.5 | 601.3 to 607.1 | 0.64 | 0.438 |
-| ss_hot | 36.9 | 577.5 to 593.7 | 1.37 | 0.351 |
-| ff_cold | 9.7 | 613.9 to 615.0 | 0.37 | 0.541 |
-| 30 samples at tt | 12.6 least | 590.7 to 615.6 | 1.05 greatest | 0.439 greatest |
-| 30 samples at ff_cold | 5.1 least | 606.5 to 623.2 | 0.66 greatest | 0.542 greatest |
+| tt | 18.8 | 584.5 to 625.5 | 1.29 | 0.776 |
+| ss_hot | 34.9 | 556.6 to 618.9 | 2.15 | 0.633 |
+| ff_cold | 9.8 | 600.8 to 627.7 | 0.89 | 0.941 |
+| 30 samples at tt | 6.3 least | 569.9 to 640.7 | 1.87 greatest | 0.777 greatest |
+| 30 samples at ff_cold | 2.7 least | 591.5 to 637.8 | 1.26 greatest | 0.942 greatest |
 
-The gap is positive at every corner and in every sample. The duty error is the largest difference of a phase's time above half the supply from 25 % of the period. The widths alternate between the phases that start on the master's outputs and those that start on the slave's, by 6 ps at tt and 16 ps at ss_hot, because the two latches do not switch exactly half a clk period apart.
+The gap is positive at every corner and in every sample. The duty error is the largest difference of a phase's time above half the supply from 25 % of the period. The widths alternate between the phases that start on the master's outputs and those that start on the slave's, by 41 ps at tt and 62 ps at ss_hot on the extracted block, where the schematic alternated by 6 and 16 ps. The master's outputs switch about 20 ps late against the slave's. A stronger matching PMOS (1.68 µm) or weaker clock inverters changed this by less than 10 ps, so the cause lies elsewhere and is not found yet. The specification sets no duty, and the response rows hold with it.
+
+The layout lengthened the gap. On the schematic the committed sizing leaves 1.3 ps at ff_cold (runs/lo_layout/schematic.txt), and the extracted block 9.8 ps, because the drains, the LO lines and the wiring slow the rising edge more than the falling one. The last driver was therefore sized on the extracted block: its PMOS went from 4.0 to 5.0 µm. The phase bench in CI runs on the extracted block for the same reason (see Phase bench).
 
 ### Why this gap
 
@@ -290,11 +189,11 @@ Once the phases do not overlap, the loss row holds with about 1 dB to spare, so 
 
 ### Start-up
 
-The phase bench ramps vdd from 0 V in 1 ns with no initial condition on any node and starts the clock at 1.5 ns. The divider has no reset, and at power-up its two sides are alike, so ngspice holds the storage pairs near mid-rail until rounding tips them. The regular sequence of phases then starts between 0.97 and 3.20 ns at every corner and sample (the start column of phases.txt), well before the window from 10 ns. A start before the clock means that a gate rose during the ramp and the first clock edges carried the sequence on from it. The measurement fails any run in which a gate does not rise and fall once in every period of the window, so a divider that stays balanced fails the bench. In silicon, noise settles the pair at once, and which side wins only renames the paths.
+The phase bench ramps vdd from 0 V in 1 ns with no initial condition on any node and starts the clock at 1.5 ns. The divider has no reset, and at power-up its two sides are alike, so ngspice holds the storage pairs near mid-rail until rounding tips them. On the extracted block the regular sequence of phases then starts between 1.15 and 2.10 ns at every corner and sample (the start column of runs/lo_layout/phases.txt), well before the window from 10 ns. A start before the clock means that a gate rose during the ramp and the first clock edges carried the sequence on from it. The measurement fails any run in which a gate does not rise and fall once in every period of the window, so a divider that stays balanced fails the bench. In silicon, noise settles the pair at once, and which side wins only renames the paths. The bench still relies on ngspice's rounding and gives the divider no deliberate asymmetry (design review case 27).
 
 ### Phase bench
 
-`benches/sky130/phases.sp`, written by `rhisp bench sky130 --name phases`, loads each phase with the core's switch (`npath4_switch`, rf and bank held at 0.3 V) and runs 21.25 ns at a 1 ps step, about 12 s on one thread. Its decks include the block's netlist, of which it takes npath4_lo and npath4_switch. It writes the four gates, vdd and the supply current with `wrdata`, and `rhisp phases` reads them (rhisp/phases.tcl), prints a row for each run and leaves the run's figures as `name = value` lines in its folder (figures.txt).
+`benches/sky130/phases.sp`, written by `rhisp bench sky130 --name phases`, instantiates the whole block as `xdut rf clk vdd 0 npath4`, holds rf at 0.3 V so that the banks settle there through their switches, and runs 21.25 ns at a 1 ps step, about 12 s on one thread. `rhisp phases` includes the block's netlist in each deck: the schematic written from the sizing, or with `--netlist` another one. CI builds the layout, extracts it with `signoff extract signoff/npath4_sky130.toml npath4` and runs the bench on build/extracted/npath4.spice, because on the schematic the gap at ff_cold is too short to be a check (1.3 ps against 9.8 ps). The deck writes the four gates v(xdut.lo0) to v(xdut.lo3), vdd and the supply current with `wrdata`, and `rhisp phases` reads them (rhisp/phases.tcl), prints a row for each run and leaves the run's figures as `name = value` lines in its folder (figures.txt).
 
 | figure | meaning |
 |---|---|
@@ -304,18 +203,30 @@ The phase bench ramps vdd from 0 V in 1 ns with no initial condition on any node
 | power | mean of vdd times the supply current over the whole window |
 | start | first rise of the regular sequence, each gate a quarter period after the one before |
 
-CI runs it at the three corners and 30 samples at tt and at ff_cold, and the command fails when any gap is not positive.
+CI runs it at the three corners and 30 samples at tt and at ff_cold, and the command fails when any gap is not positive. A test runs it on the extracted block at ff_cold and on a schematic whose last driver has no skew, which overlaps and fails.
 
 ### Power
 
-The generator draws 0.351 to 0.541 mW over the corners and at most 0.542 mW over the samples, against the 4 mW row. A hand sum of C·V²·f over the nodes that vdd charges (runs/lo_generator/hand.txt, `::rhisp::power::estimate`) gives 0.350 mW at tt against the bench's 0.438 mW. The switch gates agree within 4 % (hand 176.6 µW, bench 182.9 µW). The logic draws 1.47 times its hand figure, because the per-µm gate capacitance is characterised on a switch finger with its channel at 0.3 V, which reads a small inverter's input low (1.90 fF against 3.19 fF simulated), and because crowbar current is left out (runs/lo_generator/split.txt). A test holds the bench to 0.9 to 1.6 times the hand figure, so a factor of 2 either way fails.
+The generator draws 0.633 to 0.942 mW over the corners and at most 0.942 mW over the samples, against the 4 mW row. The response bench reads the same on the whole block within 0.001 mW. The table gives a hand sum of C·V²·f over the nodes that vdd charges, by stage, at tt (`::rhisp::power::estimate`, runs/lo_layout/power.txt), beside the wiring that the extraction adds to the generator's nets.
 
-The response bench reads the lo_power row on the whole block. On the schematic it gives 0.438 mW at tt, 0.351 mW at ss_hot and 0.542 mW at ff_cold, within 0.001 mW of the phase bench. Driving the extracted core, the generator drew 0.453, 0.363 and 0.560 mW (runs/lo_generator/response.txt), so the core's wiring adds about 3 %. A test runs the bench's control script on a case whose vdd feeds 1.8 kΩ and holds the reading to 1.8 mW within 0.1 %.
+| stage | hand estimate at tt (µW) |
+|---|---|
+| splitter (ckd, ck, ckb) | 32.3 |
+| latches (storage and outputs) | 48.3 |
+| NAND2 and AND inverter | 32.4 |
+| first driver (its output and the last driver's gate) | 49.1 |
+| last driver (its drains) | 23.5 |
+| switch gates | 176.6 |
+| sum | 362.2 |
+| wiring of the generator's nets, 132 fF | 209.0 |
+| phase bench on the extracted block | 776.0 |
+
+The switch gates take about half of the hand sum, and the wiring adds more than half again, mostly the divider outputs, ck and ckb, whose tracks run the length of the generator. The extracted block draws 1.36 times the hand sum with wiring, about what the schematic drew against the hand sum alone (1.25 in runs/lo_generator/split.txt), because the per-µm gate capacitance is characterised on a switch finger with its channel at 0.3 V, which reads a small inverter's input low, and because crowbar current is left out. A test holds the schematic's phase bench to 0.9 to 1.6 times the hand sum without wiring, so a factor of 2 either way fails, and another runs the response bench's control script on a case whose vdd feeds 1.8 kΩ and holds the reading to 1.8 mW within 0.1 %.
 
 ## Parts to come
 
-The generator is laid out next, beside the switches on the side away from the banks, with lo0 to lo3 labelled in the top cell. Until then the layout holds the core alone, whose ports are not the block's, so `signoff run` fails lvs and cannot run the response bench on the extracted block. The LO lines will add capacitance that lengthens the gap by about 1.2 ps per fF on the rising edge (design review case 23), so the four lines must be alike, and the phase bench and the response bench must run on the extracted block before the gap of this section is taken as final. The lo_power rows are signed off there.
-
 The bench's fit keeps its own free width rather than the model's shape held at the model's width, so a bank error shows in the bandwidth rows. Its tests keep a circuit whose banks are 20 % smaller than the others', and it is tested on the time-stepping model (tests/stepping.test).
 
-The model takes its wiring capacitance from the extraction of the present layout. The plan asks for the layout plan's own estimate, so that the sizing search can predict a layout before it is drawn. That estimate comes with the sizing search and stands in the pending list until then.
+The model takes its wiring capacitance from the extraction of the core, and it drives the switches with the bench's former phases (40 ps at half the supply), not with the generator's. Its predictions stay within 0.93 dB, 0.24 dB and 3.0 % of the whole block, inside the prediction rows. The plan asks for the layout plan's own wiring estimate, so that the sizing search can predict a layout before it is drawn. That estimate comes with the sizing search and stands in the pending list until then, and the search must also take the generator's gap from the extracted block rather than the schematic.
+
+The widths of the phases alternate by about 40 ps at tt on the extracted block, and the cause is not found yet (see Dead time). The datasheet must state the clock duty that the figures hold for (design review case 25).

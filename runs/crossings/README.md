@@ -20,7 +20,7 @@ so the layout is extracted and simulated as in sign-off, with one folder for eac
 
 npath4_crossings.toml includes signoff/npath4_sky130.limits.toml and adds the five corners as [[corner]] tables. `signoff validate` accepts it, because included corners add up, so every row of the specification is judged at all eight corners in this file and no limit is written twice.
 
-The bench's post is `bin/rhisp measure sky130 --corner ''`. The tool predicts only the three corners of the specification, so no corner is given and the three predicted rows have no figure here. They do not apply at a crossing. At the three corners of the specification they are judged by `signoff run signoff/npath4_sky130.toml`, not by this file. Note that `--corner none` does not work, although `rhisp --help` says that none prints neither. `rhisp measure` takes "none" as a corner's name and stops with "the devices hold no corner 'none' with a switch conductance table", so every row went unmeasured in a first run at tt. Only an empty name leaves the corner out.
+The bench's post is `bin/rhisp measure sky130 --corner ''`. The tool predicts only the three corners of the specification, so no corner is given and the three predicted rows have no figure here. They do not apply at a crossing. At the three corners of the specification they are judged by `signoff run signoff/npath4_sky130.toml`, not by this file. When this ran, `--corner none` did not work, although `rhisp --help` said that none prints neither: `rhisp measure` took "none" as a corner's name and stopped, so every row went unmeasured in a first run at tt. The tool now takes none as no corner, as its help says (tests/prediction.test, prediction.measure_corner_none).
 
 The switch threshold of a crossing is not in views/sky130/devices.tcl. `rhisp characterise sky130` with this file as its limits stops at ss_cold, where the PMOS finger conducts so little (about 5.6 fS/µm) that its two readings of the on conductance differ by 3 %, against the 0.1 % that the characterisation allows. The script therefore runs only the characterisation's switch-finger deck at each crossing and takes the threshold from its conductance table as `rhisp phases` does.
 

@@ -1,6 +1,6 @@
 # LO generator: gaps, power and the filter with real phases
 
-`npath4_lo` (in cells/sky130/npath4.spice) drives the core's four switch gates from an 800 MHz clock. These runs measure its dead time at the switch threshold, its supply power and its effect on the filter, on the schematic of the generator. The generator is not laid out yet, so none of them includes LO wiring. The circuit and the reasoning behind its sizing are in doc/design.md, section LO generator.
+`npath4_lo` drives the core's four switch gates from an 800 MHz clock. These runs measured its dead time at the switch threshold, its supply power and its effect on the filter on the schematic of the generator, before it was laid out, with its first clock buffer (two inverters in series) and a last driver PMOS of 4.0 µm. The tables below were taken at commit 0b489bc. Once the generator was laid out, its clock buffer became a matched splitter and its last driver was sized again on the extracted block, and those runs are in runs/lo_layout/README.md. phases.sh, hand.tcl and split.tcl still run on today's tree, but they then print today's sizing, not these tables.
 
 ## Phase bench at the corners and samples
 
