@@ -7,8 +7,8 @@ commands:
   netlist KIT   write the SPICE netlist of npath4, core and LO generator
                 (default cells/KIT/npath4.spice)
   layout KIT    write the Magic Tcl layout script of npath4 (default layout/KIT/npath4.tcl)
-  bench KIT     write the response bench of npath4, or the phase bench of
-                npath4_lo with --name phases (default benches/KIT/NAME.sp)
+  bench KIT     write the response bench of npath4, or its phase bench with
+                --name phases (default benches/KIT/NAME.sp)
   measure KIT   print the response figures and the LO power from the bench's
                 tone table (default $SIGNOFF_DIR/response.dat), and for the
                 corner (default $SIGNOFF_CORNER) the least gap at the switch

@@ -1,4 +1,4 @@
-# Magic layout script of the filter core
+# Magic layout script of npath4: banks, switches and the LO generator
 
 namespace eval ::rhisp::layout {
     # Lengths in nm, sky130 rules with a little margin

@@ -85,8 +85,10 @@ proc ::rhisp::rows::island_columns {island} {
 # contact column without a contact.  levels gives each routed net its track
 # in the gap, and pins lists {net column level side}, where column is
 # {island index} or {island index offset} and side is n, p or both, the way
-# the pin's m2 leaves the cell.  Returns the rectangles, the pins as
-# {net x y side} and the cell's width.
+# the pin's m2 leaves the cell, or vss or vdd for a tie that ends on that
+# rail.  joined names gate nets drawn with one contact and a poly bar, and
+# strapped names contact nets strapped in metal from band to band.  Returns
+# the rectangles, the pins as {net x y side} and the cell's width.
 proc ::rhisp::rows::cell {profile spec} {
     variable rules
     dict with rules {}
@@ -151,6 +153,7 @@ proc ::rhisp::rows::cell {profile spec} {
 
     # Pins: a via1 on the net's track and a stub of m2 to the cell's edge
     set pins [list]
+    set stubs [list]
     foreach pin [dict get $spec pins] {
         lassign $pin net where level side
         lassign $where island index offset
@@ -180,6 +183,13 @@ proc ::rhisp::rows::cell {profile spec} {
             set y1 [expr {max($py, $rail_y) + $stub_end}]
         }
         lappend rects [list m2 [expr {$px - $via_half}] $y0 [expr {$px + $via_half}] $y1]
+        foreach other $stubs {
+            lassign $other other_net other_x other_y0 other_y1
+            if {abs($other_x - $px) < $pin_space && $other_y0 < $y1 && $y0 < $other_y1} {
+                fail "the m2 of pins $other_net and $net lie [expr {abs($other_x - $px)}] nm apart, under $pin_space"
+            }
+        }
+        lappend stubs [list $net $px $y0 $y1]
         if {$side ni {vss vdd}} {
             lappend pins [list $net $px $py $side]
         }

@@ -124,6 +124,18 @@ case rows.tracks_135_apart {
     error_of {::rhisp::rows::cell $row [level_cell 195]}
 } "tracks of a and b run into each other on level 1"
 
+# two pins whose m2 runs side by side: 400 nm apart holds, 395 nm does not
+proc pin_cell {offset} {
+    dict create \
+        islands [list [dict create wn 840 wp 840 columns {{c a a} {g g g} {c b b}}]] \
+        levels {a 1 b 2 g 0} \
+        pins [list {a {0 0} 1 n} [list b [list 0 0 $offset] 2 n]]
+}
+case rows.pins_400_apart {error_of {::rhisp::rows::cell $row [pin_cell 400]}} ok
+case rows.pins_395_apart {
+    error_of {::rhisp::rows::cell $row [pin_cell 395]}
+} "the m2 of pins a and b lie 395 nm apart, under 400"
+
 # a tie pin ends on its rail with a via1 there
 case rows.tie_to_rail {
     lassign [::rhisp::rows::cell $row [dict create \

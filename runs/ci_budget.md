@@ -31,3 +31,19 @@ The response bench now clocks the whole block, and its step is 10 ps (runs/respo
 | 5 ps | 48 to 51 | about 37 min | about 54 min |
 
 At 5 ps the job would leave no room for the blocker bench or for the slower runs of an extracted block. These are estimates from runs on the schematic, and the job must be timed again once the whole block is laid out.
+
+## The whole block laid out
+
+With the generator laid out, `signoff run` judges the whole block on its extracted netlist, and the phase bench runs on the extracted block too. `bash .ci/run` on a clean clone of commit 302a809 beside shared/, with an empty HOME and CI=true, held to two cores with `taskset -c 6,7`, exited 0 in 1,350 s. The machine ran other simulations on its other cores meanwhile. The sign-off steps come from that run's report, and the tests and the phase bench were timed again on their own in the same clone and on the same two cores.
+
+| step | wall time |
+|---|---|
+| tests (`tclsh tests/run.tcl`, 708 cases), now with one layout build and extraction and an ff_cold phase-bench run on it | 102 s |
+| characterisation, prediction, Magic layout and the other fresh views | about 15 s |
+| `signoff run`: drc, lvs, pex and rebuilt | 8 s |
+| `signoff run`: spec, 33 response runs on the extracted block | 541 s |
+| `signoff run`: faults, four entries with their rebuilds and 12 response runs | 192 s |
+| `make phases-sky130`: extraction and 63 phase-bench runs on the extracted block | 494 s |
+
+A response run on the extracted block takes about 33 s of a core, and a phase-bench run about 15 s. The sky130A part now takes 23 minutes of the hour on two cores, and about 45 core-minutes. The ihp-sg13g2 port will add as much again if its runs cost the same, which would bring the job to about 45 minutes and leave little room for the blocker bench. The phase bench is the first place to look: its 63 runs cost almost as much as the 33 response runs.
+
