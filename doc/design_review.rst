@@ -474,15 +474,21 @@ from a review.
        runs/lo_layout/skew.txt, and tests/generator.test, which runs the
        phase bench on the extracted block at ff_cold.
    * - 30
-     - Wiring resistance lengthens the path from the divider to the switch
-       gates by about 40 ps and the least gap by 6 to 8 ps at every corner.
-       The sign-off extracts capacitance only.
-     - reads the ss_hot bandwidth a little high
-     - None in the sign-off, whose configuration keeps "c" extraction.
-       Strapping the drivers' outputs in metal did not move the gap, so the
-       resistance is spread over contacts and li along the path.
-     - runs/lo_layout/resistance.txt, the phase bench and the response bench
-       on both extractions.
+     - Wiring resistance lengthens the least gap by 6 to 7 ps at every
+       corner. With it the loss moves by 0.13 to 0.14 dB, the ss_hot
+       rejection by 0.62 dB and the ss_hot bandwidth from 14.52 to
+       14.11 MHz, which fails the plan's condition for capacitance-only
+       extraction. The rails' resistance takes 3.8 to 5.0 ps of the gap, the LO
+       lines and the switches' poly gates about 1 ps.
+     - costs most of the ss_hot bandwidth margin, and the sign-off does not
+       see it
+     - None yet. The sign-off keeps "c" extraction, because a response run
+       on the resistive extraction takes 18 to 21 minutes of a core. Wider
+       rails or decoupling by the drivers are the mend, and the pending
+       list holds both items (project:wire_resistance,
+       project:supply_rails).
+     - runs/lo_layout/resistance.txt and runs/lo_layout/rails.txt. Not
+       covered in CI.
    * - 31
      - With bank 0 left open the response is no longer one resonance at
        ss_hot and ff_cold, and the fit misses its tones by 0.026 and

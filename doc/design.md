@@ -116,6 +116,157 @@ So the rf node carries about 100 fF, mostly the switches' own junctions. By the 
 
 ### LO generator
 
+The generator is drawn by the tool in rows of its own devices (rhisp/rows.tcl), with no kit cell. A row has an NMOS band and a PMOS band with a gap of routing between them, the vss rail and its p+ taps beyond the NMOS band and the vdd rail and its n+ taps beyond the PMOS band. A cell is a run of islands, and an island is a strip of diffusion whose columns alternate between contacts and gates, 0.34 µm apart, with one device width in each band. A gate column either carries one poly across the gap, for an inverter pair, or ends two polys on their own contacts, for the two clocks of a transmission gate. Every net that joins more than one column has its own met1 track in the gap, and li stubs from the contacts reach up or down to it. A pin leaves its track on met2, up or down out of the row, and the rows meet through met1 channels. The compiler refuses a cell whose stubs, polys, tracks or pins would meet, and tests/rows.test holds each of those rules just inside and just past its limit.
+
+Row A holds the last two stages of each phase, the first driver and the skewed last driver, straight below its switch. Its NMOS band faces the switches, and the guard ring's lower side is its vss rail. Each driver's output column is strapped in metal from band to band, and its met2 continues straight up to the switch's gate strap. The four drivers are one drawing moved by the switch pitch of 4.17 µm, so the four LO lines are the same length on the same layers, and their mismatch is 0 µm. tests/rows.test holds the four drivers and the four AND gates to be exact copies moved along x. After extraction the lines carry 4.91 to 4.99 fF of wiring. At the 1.2 ps per fF of the review (design review case 23) the 0.08 fF difference is worth about 0.1 ps of gap.
+
+Row B shares row A's vdd rail and n-well. It holds each phase's NAND2 and AND inverter under that phase's driver, mirrored so that the AND output rises on one met2 line into the driver above. To the right of the switches it holds the master latch, the slave latch and the clock splitter. The latches' NMOS clock gates and outputs leave downward into channel 2, their PMOS clock gates upward into channel 1. The four divider outputs run equally long tracks in channel 2, each beside quadrature neighbours only, between row B's vss rail and a vss shield. They therefore load their latches alike, within 0.3 fF. The matched pass gate of the splitter ties its gates to the rails on met2.
+
+The vss rail of row B is tied to the guard ring at the left end and to the bank plate at the right end. vdd enters on met1 at the left end of the shared rail, and clk on met2 at the block's lower edge below the splitter. The bench feeds vdd from an ideal source at the port. With capacitance-only extraction the rails carry no resistance, so the sign-off cannot show supply bounce. The run with resistance extracted does (see Wire resistance): the rails' resistance moves the least gap by 3.8 to 5.0 ps. The block has no decoupling yet, and stronger rails or decoupling stand in the pending list.
+
+### Wire resistance
+
+The sign-off extracts capacitance only, and the plan keeps it so unless wiring resistance moves a figure by more than 0.1 dB. runs/lo_layout/resistance.tcl extracts the block a second time with resistance (3,166 resistors) and runs the phase bench at the three corners and the response bench at ss_hot and ff_cold on both extractions (runs/lo_layout/resistance.txt):
+
+| figure | capacitance only | with resistance |
+|---|---|---|
+| least gap at threshold, tt / ss_hot / ff_cold (ps) | 18.8 / 34.9 / 9.8 | 26.1 / 41.5 / 16.0 |
+| ss_hot loss (dB) | 1.526 | 1.400 |
+| ss_hot bandwidth (MHz) | 14.52 | 14.11 |
+| ss_hot rejection (dB) | 11.09 | 10.47 |
+| ff_cold loss (dB) | 2.056 | 1.913 |
+| ff_cold bandwidth (MHz) | 20.37 | 19.66 |
+| LO power, ss_hot / ff_cold (mW) | 0.633 / 0.942 | 0.632 / 0.943 |
+
+Resistance lengthens every gap by 6 to 7 ps and moves the loss by 0.13 to 0.14 dB and the ss_hot rejection by 0.62 dB, so it fails the plan's condition for capacitance-only extraction. Every reachable row still holds with it, but the ss_hot bandwidth keeps only 0.11 MHz of its 0.52 MHz margin. runs/lo_layout/rails.tcl finds where the resistance sits, by setting some of its resistors to 0.01 Ω (runs/lo_layout/rails.txt). With the vdd and vss rails ideal the gaps come back to 21.2, 36.5 and 12.2 ps, and with the four LO lines ideal to 24.9, 40.4 and 15.0 ps. The rails' resistance therefore takes most of it, through the drop that the drivers' edges draw along the rails, and the LO lines and the switches' poly gates about 1 ps. A response run on the resistive extraction took 18 to 21 minutes of a core against 28 to 32 s for the capacitance-only one, so the sign-off cannot take it within CI's hour. It stays capacitance only, and the pending list holds the open condition and the rails.
+
+## Response bench
+
+Every row of the specification except area is read from one bench, `benches/sky130/response.sp`, which `rhisp bench` writes from the sizing file. It instantiates the whole block as `xdut rf clk vdd 0 npath4`, so the generator makes the phases from the clock. Its only ideal elements are the supply, the clock, the tone sources and the 500 Ω source resistor. signoff runs it at the three corners and over the 30 mismatch samples.
+
+| element | setting |
+|---|---|
+| supply | vdd, DC at the corner's supply |
+| clock | clk, 0 V to vdd at 800 MHz, 50 ps edges, 50 % duty, from t = 0 |
+| source | 500 Ω to rf, 0.3 V DC plus ten tones of 5 mV each |
+| tones | f_LO − 40, −32, −24, −16, −8, +4, +12, +20, +28 and +40 MHz |
+| transient | 400 ns in 10 ps steps; the first 150 ns settle, the last 250 ns are measured |
+
+The 250 ns window holds 100 LO periods and puts every tone on its 4 MHz grid, so a DFT at each tone frequency reads it without leakage. The control script takes the DFT of rf and of the open-circuit source at every tone, drops the window's last sample so that it closes on whole periods, and writes a tone table (`response.dat`) into its run folder, with the gate waveforms beside it (`gates.wave`). The bench's post script, `rhisp measure`, reads both and prints the figures.
+
+| line of the tone table | holds |
+|---|---|
+| window | start and end of the window, and the step |
+| power | mean of vdd times the current that vdd delivers, over the window, in W |
+| gap k | the gap into phase k at half the supply |
+| points | samples of the window on the step grid |
+| level | rf's DC level, and the means of rf and of the source over the window |
+| tone | a tone's frequency and its amplitudes at rf and at the open-circuit source |
+
+`rhisp measure` refuses a table whose window, step, point count, tones or gaps are not the bench's, whose power line is missing, unreadable or not positive, whose source does not read back within 1 % of 5 mV, or whose rf and source do not sit within 5 mV of rf's DC level on average over the window. A run that was cut short, lost a vector or lost its bias therefore fails instead of printing a figure. A block that switches always draws power from vdd, so a reading of zero or less means a sign or a probe gone wrong.
+
+The first tone's source carries rf's DC level both as its dc value and as the sine's offset. In ngspice the dc value sets only the operating point, so with a zero offset the node starts at 0.3 V and then settles to 0 V, which is what the bench did until the model exposed it (design review case 18).
+
+When the paths differ, a tone at f_LO + d leaves an image at f_LO − d. No offset in the set therefore has its negative in the set, except the two rejection tones, which share one run as the plan asks.
+
+The block starts from the DC operating point with vdd at the corner's supply, and the clock runs from t = 0. The divider settles into its sequence in the first periods, and the banks then charge to rf's level through the switches. 150 ns is about 7 time constants of the banks at ss_hot, and it still settles: at ss_hot a 300 ns settle moves no tone by more than 0.004 dB and the loss by 0.001 dB, and rf's mean over the window sits at 0.3000 V at every corner (runs/response/step.txt).
+
+The switch gates are inner nets of the block. The deck measures the four gaps at half the supply in one LO period from 360 ns, and writes the four gates over the last five LO periods (387.5 to 400 ns) into gates.wave. Given a corner (SIGNOFF_CORNER under signoff), `rhisp measure` takes that corner's switch threshold from views/sky130/devices.tcl as the phase bench does (see Dead time), and prints the least gap through it over the first four of those periods. Each gap runs from a gate's fall to the next gate's first rise after the first gate rose. The 75 % phases that OR gates make therefore read as an overlap of half a period less the gap, and the run still prints every figure.
+
+The step is 10 ps. Against runs at 2.5 ps at tt and ff_cold, 5 ps moves no tone by more than 0.005 dB and 10 ps moves them by up to 0.036 dB. At 10 ps the loss moves by up to 0.025 dB, the bandwidth by 0.6 %, the rejection by 0.054 dB and the power by 0.2 %, all at ff_cold. Against 5 ps, the ss_hot bandwidth, the thinnest margin, moves by 0.007 %. A run on the whole-block schematic takes 28 to 30 s at 10 ps against 48 to 51 s at 5 ps (runs/response/step.txt). At 5 ps the response runs of two kits would take most of the CI hour on two cores (runs/ci_budget.md).
+
+| figure | read as |
+|---|---|
+| loss_db | −20·log10\|H\| at f_LO from the fit, with H the rf tone over the open-circuit source tone |
+| bw_mhz | distance between the fit's −3 dB points |
+| peak_offset_pct | the fit's highest point minus f_LO, in % of f_LO |
+| rejection_p40_db, rejection_m40_db | the fit's gain at f_LO minus the gain of the tone at f_LO + 40 MHz, or − 40 MHz |
+| rejection_db | the smaller of the two |
+| gap_ps | the least of the four gaps between adjacent phases at half the supply, in one LO period from 360 ns |
+| fit_error_db | the fit's largest miss at any of its tones |
+| lo_power_mw | mean of vdd times the current that it delivers over the window, in mW |
+| threshold_gap_ps | the least gap at the corner's switch threshold over four LO periods at the end of the run, printed with a corner |
+
+The fit runs over the eight tones inside ±40 MHz and has the form
+
+    1/|H|² = (p0 + p1·x + p2·x²) / (1 + q1·x + q2·x²)
+
+with x the offset from f_LO. This is the magnitude of a one-pole band-pass over a floor, with its centre, width, gain, floor and lean all free. Multiplied out, it is linear in the five coefficients, and we solve it by least squares with each equation weighted by 1/|H|² at its tone. Because the width is free, a change in the banks shows in the bandwidth (design review case 10).
+
+We first planned a cubic in 1/|H|². On the extracted core it reads the loss at ss_hot 0.86 dB high and the width 28 % wide, because 1/|H|² flattens away from the peak toward the floor that the switch resistance sets, and a cubic cannot follow that over ±32 MHz. The fitted form agrees with a dense 2 MHz comb within 0.004 dB of loss and 0.1 % of width at all three corners (runs/response/truth.txt).
+
+The fit stands only where it misses none of its tones by more than 0.02 dB. In `signoff run` the extracted block misses by 0.014 dB at most (at ss_hot) and by 0.004 dB over the samples (runs/whole_block/figures.txt). In the review of the fit (design review cases 13 to 17), responses that were not one resonance, such as two humps, a flat top, or 250 Ω switches against 1 pF on rf, missed by 0.05 to 2.3 dB, so they are now refused rather than misread. The peak is the fit's lowest 1/|H|² inside the span of the tones, and it must stand no more than 3 dB above the highest tone, because a narrower peak would fall between tones that cannot place it. The bandwidth also needs both −3 dB points inside the span.
+
+A response with no peak, such as the flat one that OR-gate phases give, must not void the run. Where the fit stands but has no lowest point inside the span, `bw_mhz` and `peak_offset_pct` print nan and the loss is read on a straight line in dB between the nearest tone on each side of f_LO. That line would cut across a peak and read the loss high, so it serves only for a response without one. Where the fit has a peak but an edge lies past the span, the loss and the peak still come from the fit and only the bandwidth prints nan. Where the fit is refused, the loss, the bandwidth, the peak and both rejection figures print nan, since the tones cannot tell the loss at f_LO. signoff counts a nan as no value, so those rows fail and the others are still judged.
+
+### Measured response
+
+From `signoff run signoff/npath4_sky130.toml` on the extracted block, gathered by runs/whole_block/table.tcl into runs/whole_block/figures.txt:
+
+| corner | loss (dB) | bandwidth (MHz) | peak (%) | rejection at +40 / −40 MHz (dB) | gap at half supply / at threshold (ps) | LO power (mW) |
+|---|---|---|---|---|---|---|
+| tt | 1.853 | 17.35 | −0.038 | 11.97 / 13.30 | 12.5 / 20.3 | 0.777 |
+| ss_hot | 1.526 | 14.52 | −0.033 | 11.09 / 11.78 | 21.8 / 36.8 | 0.633 |
+| ff_cold | 2.050 | 20.34 | −0.036 | 11.41 / 13.17 | 9.3 / 11.5 | 0.942 |
+| 30 samples at tt | 1.756 to 1.928 | 17.12 to 17.53 | −0.046 to −0.030 | 11.84 to 12.01 / 12.85 to 13.55 | −0.6 to 18.1 / 8.1 to 26.4 | 0.775 to 0.778 |
+
+The loss, bandwidth, peak, lo_power and prediction rows hold at every corner and sample, and both rejection rows stay out of reach, with the +40 MHz side the smaller everywhere. The thinnest margins are the ss_hot bandwidth, 0.52 MHz above its 14 MHz limit, and the ff_cold loss, 0.95 dB inside its 3 dB limit. The samples spread the loss by 0.17 dB, where the bench's own phases spread it by 0.003 dB, because mismatch in the generator moves each sample's gaps. At half the supply one sample's gates overlap by 0.6 ps, but at the switch threshold every sample keeps at least 8.1 ps. The block also holds every reachable row at five crossings of the specification's ranges, with the least bandwidth margin still at ss_hot (runs/crossings/README.md).
+
+Before the generator was laid out, the bench drove the extracted core's gates with its own phases, 0 V to the supply at 400 MHz with 50 ps edges and 40 ps from each falling phase to the next rising one at half the supply. All four started high, so the operating point charged every bank to rf's level. From `signoff run signoff/npath4_sky130.toml` at commit 0b489bc with those phases:
+
+| corner | loss (dB) | bandwidth (MHz) | peak (%) | rejection at +40 / −40 MHz (dB) |
+|---|---|---|---|---|
+| tt | 1.694 | 17.00 | −0.017 | 12.06 / 12.96 |
+| ss_hot | 1.608 | 14.75 | −0.035 | 12.06 / 12.33 |
+| ff_cold | 1.754 | 19.54 | +0.002 | 11.37 / 12.79 |
+| 30 samples at tt | 1.692 to 1.695 | 16.99 to 17.00 | −0.018 to −0.017 | 12.05 to 12.06 / 12.95 to 12.97 |
+
+The bandwidth there lay 1.0 to 1.9 MHz below the hand figures of the table above, because the gap between phases and the banks' wiring capacitance both narrow it. The bench's gap left the node to the source for about 8 % of each period, and with ideal switches the same gap lowers the loss from 1.82 to 1.48 dB (runs/response/ideal.txt). The generator's gap is shorter at tt and ff_cold, so the whole block reads 0.16 dB more loss at tt and 0.30 dB more at ff_cold than the core did with the bench's phases. At ss_hot its gap is about as long, and the loss is 0.08 dB lower.
+
+## Characterisation
+
+`rhisp characterise sky130` runs the kit's devices in ngspice at the three corners of the specification and writes `views/sky130/devices.tcl`. Every deck carries the model header that the sign-off writes for its corner and runs in its own folder under build/characterise, on one thread, four at a time. The switch is characterised as one 5 µm finger with the source and drain areas of the layout, at rf's DC level of 0.3 V, and every figure is kept per µm of width.
+
+| figure | how | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| R_on·W (Ω·µm) | channel conductance with the gate at the corner's supply | 962 | 1642 | 580 |
+| R_on of the 30 µm switch (Ω) | | 32.1 | 54.7 | 19.3 |
+| conductance against gate voltage | 1 mV across the channel, gate from 0 V to the supply in 50 mV steps | table | table | table |
+| C at source and drain tied (fF/µm), off / on | AC at 400 MHz, every gate voltage | 1.26 / 2.44 | 1.39 / 2.55 | 1.14 / 2.31 |
+| C_junction (fF/µm) | AC at the source of an off finger, overlap included | 0.63 | 0.69 | 0.57 |
+| C_gate (fF/µm) | gate charge from 0 V to the supply, over the supply | 1.14 | 1.09 | 1.19 |
+| FO4 inverter delay / 20–80 % edge (ps) | 1 µm NMOS, 2 µm PMOS, driving four copies | 69.8 / 68.0 | 98.2 / 94.3 | 53.1 / 55.0 |
+| inverter energy (fJ per cycle and µm of NMOS) | supply charge over one cycle, load included | 57.9 | 47.4 | 70.2 |
+| MIM unit, 20 µm × 20 µm (fF) | area, perimeter and fixed terms solved from three sizes, checked at a fourth | 812 | 914 | 716 |
+
+The PMOS figures are in the file too. With its source at 0.3 V the PMOS barely conducts at any gate voltage, which is why the core uses NMOS switches. Four off switches put 4 × 30 µm × 0.63 fF/µm = 76 fF on rf at tt, and the extracted 106 fF (Layout) leaves 31 fF for the wiring.
+
+The gate voltage at which the switch reaches 1 % of its on conductance is 1.00 V at tt, 0.95 V at ss_hot and 1.05 V at ff_cold. It lies above mid-rail at every corner, so phases that cross at half the supply do not yet overlap at the switches. The LO generator's phase bench and the response bench read their gaps at this level (see LO generator).
+
+## Model and prediction
+
+`rhisp predict sky130` reads the devices file and the sizing file and writes `views/sky130/npath4.prediction.tcl`, the figures that the response bench should read at each corner. The response bench's post script compares its own figures with that file for the corner it runs at and prints the differences, which the three predicted rows hold to 1.5 dB, 1.5 dB and 15 %.
+
+The model is the circuit of the core taken as linear and periodically time-varying. Over one LO period every switch has a conductance and a capacitance that follow its gate voltage, read from the characterised tables, and the period is cut into segments at every edge, with each 50 ps edge cut into 12 pieces. Within a segment the circuit is linear with constant elements, so a tone at f gives a state X(t)·e^(j2πft) whose periodic part maps exactly from the start of the segment to its end through the matrix exponential. Requiring X to repeat after one period gives the steady state, and the mean of rf's X over the period is the node's response at f. Charges are the states, so charge is kept where a switch's channel appears or vanishes. Half of each switch's capacitance sits on rf and half on its bank. The model adds wiring capacitance of 31 fF at rf and 460 fF at each bank, taken from the extraction of the present layout (see Parts to come). It then reads its own response the way the bench does: the gain at f_LO, the peak within ±20 MHz, the −3 dB points about the peak and the two sides at ±40 MHz.
+
+A second calculation checks the model. `rhisp/stepping.tcl` integrates the same circuit with ideal switches in time, with every tone at once, and takes the bench's DFT of the result. The two agree within 0.005 dB at every bench tone for exact quarters, for a 40 ps gap, for overlapping phases, with capacitance on rf and with one bank 5 % short (tests/model.test). With ideal switches the model gives 1.819 dB against the hand 1.820 dB (the 1.82 dB harmonic loss with 1 Ω switches), and a bandwidth 0.27 % below 1/(π·4·(R_s + R_sw)·C). The response bench in ngspice on a behavioural core, whose switches follow the characterised conductance table at tt, reads the same loss, bandwidth and rejection as the model within 0.001 dB, 0.02 % and 0.002 dB (runs/prediction/behavioural.txt).
+
+| corner | predicted loss (dB) | bandwidth (MHz) | rejection +40 / −40 (dB) | loss difference (dB) | bandwidth difference (%) | rejection difference (dB) |
+|---|---|---|---|---|---|---|
+| tt | 1.741 | 17.28 | 11.98 / 12.77 | 0.05 | 1.7 | 0.07 |
+| ss_hot | 1.642 | 14.97 | 12.01 / 12.19 | 0.03 | 1.4 | 0.05 |
+| ff_cold | 1.811 | 19.88 | 11.29 / 12.59 | 0.06 | 1.7 | 0.08 |
+
+The differences are against the extracted core in `signoff run signoff/npath4_sky130.toml`, driven by the bench's former phases, so all three predicted rows hold with wide margin. Against the schematic, which lacks the wiring and the source and drain areas, the loss differs by 0.28 dB at every corner (runs/prediction/compare.txt). The model reads the −40 MHz side 0.14 to 0.20 dB low.
+
+The model still takes those bench phases (`edge` and `gap` in rhisp/bench.tcl), while the bench now runs the generator's. On the whole-block schematic the differences are 0.03 to 0.36 dB of loss, 1.0 to 6.3 % of bandwidth and 0.17 to 0.91 dB of rejection, still inside the rows.
+
+`rhisp predict` also prints the passive-mixer relations (4-1) to (4-3) of "Advances in Integrated Circuit Design and Implementation for New Generation of Wireless Transceivers", section IV.2, beside the model. The core has no baseband resistor, so Z(f_LO) and the blocker attenuation of (4-3) are unbounded. With the bank's impedance for Z_IN(Δω) in (4-2) and the 500 Ω source in front, the relations give no loss, the same rejection on both sides (14.7 dB at tt) and 14.2 MHz of bandwidth at tt. The model gives 1.74 dB, 12.0 and 12.8 dB, and 17.3 MHz, because the relations leave out the harmonic loss and the source's share of the width and assume a current drive.
+
+The model also shows the trends of design review findings 1 and 2 (runs/prediction/trends.txt). At ff_cold with 60 ps edges and ideal 8 pF banks, the loss is 2.08 dB with the phases crossing at mid-rail, 3.03 dB with 20 ps of overlap and 6.20 dB with 40 ps, and it falls to 1.63 dB with a 40 ps gap. Every 50 fF added on rf costs 0.26 to 0.29 dB there.
+
+## LO generator
+
 `npath4_lo` makes the four switch phases from a clock at 2·f_LO. A clock splitter feeds a divide-by-two, whose two latches give quadrature square waves at 400 MHz, four AND gates pick the 25 % windows out of them, and a driver per phase charges the switch gate. It is drawn from nfet_01v8 and pfet_01v8 alone, every device L = 0.15 µm, and `rhisp netlist sky130` writes it from the sizing file into the block's netlist, `cells/sky130/npath4.spice`. Its layout is described under Layout.
 
 | port | direction | function |
@@ -176,16 +327,16 @@ The layout lengthened the gap. On the schematic the committed sizing leaves 1.3 
 
 ### Why this gap
 
-The gap trades the loss at ff_cold against the bandwidth and rejection at ss_hot. While every switch is off, the node follows the source. That lowers the loss, lets out-of-band signals through, and leaves each bank connected for less of the period, which narrows the bandwidth. The response bench on the extracted core with the generator in place of its ideal phases gives (runs/lo_generator/skew.txt):
+The gap trades the loss at ff_cold against the bandwidth and rejection at ss_hot. While every switch is off, the node follows the source. That lowers the loss, lets out-of-band signals through, and leaves each bank connected for less of the period, which narrows the bandwidth. runs/lo_layout/skew.tcl builds the block with four PMOS widths of the last driver, extracts each, and runs the phase bench and the response bench on it (runs/lo_layout/skew.txt):
 
-| last driver PMOS (µm) | least gap at threshold, ff_cold / ss_hot (ps) | ff_cold loss (dB) | ss_hot bandwidth (MHz) | ss_hot rejection (dB) |
-|---|---|---|---|---|
-| 10.0 (balanced) | −27.3 / −15.7 | 4.131 | 15.78 | 12.27 |
-| 5.0 | −0.4 / 22.9 | 2.162 | 14.72 | 11.84 |
-| 4.0 (chosen) | 9.7 / 36.9 | 2.018 | 14.37 | 11.40 |
-| 3.0 | 25.5 / 58.7 | 1.804 | 13.88 | 10.44 |
+| last driver PMOS (µm) | least gap at threshold, tt / ss_hot / ff_cold (ps) | least over 30 ff_cold samples (ps) | ss_hot loss (dB) | ss_hot bandwidth (MHz) | ss_hot rejection (dB) | ff_cold loss (dB) |
+|---|---|---|---|---|---|---|
+| 4.0 | 32.3 / 51.7 / 21.4 | 11.5 | 1.382 | 14.20 | 10.63 | 1.921 |
+| 4.5 | 25.0 / 42.5 / 15.1 | 5.5 | 1.459 | 14.37 | 10.89 | 1.976 |
+| 5.0 (chosen) | 18.8 / 34.9 / 9.8 | 2.7 | 1.526 | 14.52 | 11.09 | 2.050 |
+| 5.5 (2.75 µm fingers) | 13.6 / 28.4 / 5.3 | −5.1 | 1.587 | 14.66 | 11.24 | 2.127 |
 
-Once the phases do not overlap, the loss row holds with about 1 dB to spare, so it does not set the dead time. The ss_hot bandwidth does: at 3.0 µm it falls below the 14 MHz limit, and every picosecond of gap there also costs rejection, which is already out of reach. At 5.0 µm the phases overlap at ff_cold. The chosen 4.0 µm is the widest of these PMOS widths, and so the shortest gap, that keeps every ff_cold sample positive (5.1 ps least), and it leaves the ss_hot bandwidth 0.37 MHz above its limit, the thinnest margin of the block.
+Once the phases do not overlap, the loss row holds with about 1 dB to spare, so it does not set the dead time. The ss_hot bandwidth does: every picosecond of gap there narrows it, and at 4.0 µm it is only 0.20 MHz above the 14 MHz limit. Each picosecond also costs rejection, which is already out of reach. At 5.5 µm a sample at ff_cold overlaps. The chosen 5.0 µm is the widest of these PMOS widths, and so the shortest gap, that keeps every ff_cold sample positive (2.7 ps least), and it leaves the ss_hot bandwidth 0.52 MHz above its limit, the thinnest margin of the block. Wiring resistance, which the sign-off does not extract, lengthens every gap by about 6 to 8 ps and takes 0.41 MHz off that margin (see Wire resistance under Layout).
 
 ### Start-up
 
