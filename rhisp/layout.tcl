@@ -120,7 +120,7 @@ proc ::rhisp::layout::draw_switch {x y fingers gate_l finger_w bottom} {
         lappend out [rect mcon $cx $contact_y0 [expr {$cx + $contact}] $contact_y1]
     }
 
-    # Gate down to its port
+    # Gate down to its LO line
     set via_y0 [expr {$gate_m1_y0 + 50}]
     set via_y1 [expr {$via_y0 + $via1 + 30}]
     lappend out [rect via1 [expr {$x + $stack_inset}] $via_y0 [expr {$x + $diff_x - $stack_inset}] $via_y1]

@@ -45,5 +45,7 @@ With the generator laid out, `signoff run` judges the whole block on its extract
 | `signoff run`: faults, four entries with their rebuilds and 12 response runs | 192 s |
 | `make phases-sky130`: extraction and 63 phase-bench runs on the extracted block | 494 s |
 
+The same job on commit 5935b2d, on the same two cores, exited 0 in 1,372 s (spec 551 s, faults 203 s).
+
 A response run on the extracted block takes about 33 s of a core, and a phase-bench run about 15 s. The sky130A part now takes 23 minutes of the hour on two cores, and about 45 core-minutes. The ihp-sg13g2 port will add as much again if its runs cost the same, which would bring the job to about 45 minutes and leave little room for the blocker bench. The phase bench is the first place to look: its 63 runs cost almost as much as the 33 response runs.
 
