@@ -68,7 +68,7 @@ proc ::rhisp::bench::emit {kit sizing source {offsets ""}} {
     set stop [expr {$settle + [setting window]}]
     set step [setting step]
     set tones [tones $offsets]
-    set gates [lmap path [::rhisp::layout::range $paths] {format v(xdut.lo%d) $path}]
+    set gates [lmap path [::rhisp::numeric::range $paths] {format v(xdut.lo%d) $path}]
 
     # The window must hold whole periods of f_LO and of every tone, and the
     # gate record whole steps
@@ -99,7 +99,7 @@ proc ::rhisp::bench::emit {kit sizing source {offsets ""}} {
     lappend out "* The first tone carries the DC level as the sine's offset too, because a"
     lappend out "* source's dc value sets only the operating point, not the transient."
     set node src
-    foreach frequency $tones index [::rhisp::layout::range [llength $tones]] {
+    foreach frequency $tones index [::rhisp::numeric::range [llength $tones]] {
         set next [expr {$index == [llength $tones] - 1 ? "0" : "tone$index"}]
         set level [expr {$index == 0 ? "{rf_dc}" : "0"}]
         set dc [expr {$index == 0 ? " dc {rf_dc}" : ""}]
@@ -131,7 +131,7 @@ proc ::rhisp::bench::emit {kit sizing source {offsets ""}} {
         lappend out "meas tran rise$next when v(xdut.lo$next)=\$&half rise=1 td=\$&start$previous"
         lappend out "let gap$next = rise$next - fall$previous"
     }
-    foreach path [::rhisp::layout::range $paths] {
+    foreach path [::rhisp::numeric::range $paths] {
         lappend out "echo \"gap $path \$&gap$path\" >> response.dat"
     }
     lappend out ""
@@ -158,17 +158,17 @@ proc ::rhisp::bench::emit {kit sizing source {offsets ""}} {
     lappend out "* wrdata writes the plot's whole scale, so the slices go to a plot of their own"
     set first [expr {$points - $record}]
     lappend out "let gate_time = time\[$first,$points\]"
-    foreach gate $gates path [::rhisp::layout::range $paths] {
+    foreach gate $gates path [::rhisp::numeric::range $paths] {
         lappend out "let gate$path = $gate\[$first,$points\]"
     }
     lappend out "set uniform = \$curplot"
     lappend out "setplot new"
     lappend out "let time = {\$uniform}.gate_time"
-    foreach path [::rhisp::layout::range $paths] {
+    foreach path [::rhisp::numeric::range $paths] {
         lappend out "let lo$path = {\$uniform}.gate$path"
     }
     lappend out "setscale time"
-    lappend out "wrdata gates.wave [join [lmap path [::rhisp::layout::range $paths] {format lo%d $path}]]"
+    lappend out "wrdata gates.wave [join [lmap path [::rhisp::numeric::range $paths] {format lo%d $path}]]"
     lappend out ".endc"
     lappend out ".end"
     return [join $out \n]\n

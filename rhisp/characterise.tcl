@@ -26,20 +26,11 @@ namespace eval ::rhisp::characterise {
     variable mim_sizes {2 2 10 10 10 2 20 20}
 
     variable kinds {nfet pfet inverter mim}
-
-    variable waiting {}
-    variable running 0
-    variable failures {}
-    variable done 0
 }
 
 proc ::rhisp::characterise::setting {name} {
     variable settings
     return [dict get $settings $name]
-}
-
-proc ::rhisp::characterise::number? {text} {
-    regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $text
 }
 
 proc ::rhisp::characterise::label {kit kind} {
@@ -76,43 +67,6 @@ proc ::rhisp::characterise::diffusion {w placement} {
     return [format "ad=%.6g as=%.6g pd=%.6g ps=%.6g" $area $area $perimeter $perimeter]
 }
 
-# Model header of a corner, exactly as the sign-off writes it; with a seed,
-# the header of that mismatch sample
-proc ::rhisp::characterise::header {kit corner {seed ""}} {
-    set name [dict get $corner name]
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        error "PDK_ROOT must name the process kits" {} {RHISP INPUT}
-    }
-    set models [file join $::env(PDK_ROOT) [::rhisp::kits::get $kit pdk] [::rhisp::kits::get $kit models]]
-    set rescap [::rhisp::kits::get $kit rescap]
-    foreach key {res cap} {
-        if {![dict exists $rescap [dict get $corner $key]]} {
-            error "corner $name: $key '[dict get $corner $key]' is none of [join [dict keys $rescap] {, }]" {} {RHISP INPUT}
-        }
-    }
-    set map [list <models> $models <process> [dict get $corner process] \
-        <res> [dict get $corner res] <cap> [dict get $corner cap] \
-        <rescap_res> [dict get $rescap [dict get $corner res]] \
-        <rescap_cap> [dict get $rescap [dict get $corner cap]]]
-    set lines [list]
-    foreach line [split [string trim [::rhisp::kits::get $kit header]] \n] {
-        set line [string map $map [string trim $line]]
-        if {[regexp {^\.include\s+(\S+)$} $line -> path] && ![file isfile $path]} {
-            error "corner $name: no model file $path" {} {RHISP INPUT}
-        }
-        lappend lines $line
-    }
-    if {$seed ne ""} {
-        set lines [lmap line $lines {string map {MC_MM_SWITCH=0 MC_MM_SWITCH=1} $line}]
-        lappend lines ".option seed=$seed"
-    } else {
-        lappend lines ".option seed=1"
-    }
-    lappend lines ".temp [dict get $corner temp]"
-    lappend lines ".param vdd=[dict get $corner vdd]"
-    return $lines
-}
-
 proc ::rhisp::characterise::deck {kind kit corner sizing} {
     set label [label $kit $kind]
     set name [dict get $corner name]
@@ -120,7 +74,7 @@ proc ::rhisp::characterise::deck {kind kit corner sizing} {
     lappend out [format "* %s at %s (%s, %s V, %s C, res %s, cap %s): written by rhisp characterise %s, do not edit" \
         $label $name [dict get $corner process] [dict get $corner vdd] [dict get $corner temp] \
         [dict get $corner res] [dict get $corner cap] $kit]
-    lappend out {*}[header $kit $corner]
+    lappend out {*}[::rhisp::ngspice::header $kit $corner]
     lappend out ""
     lappend out {*}[${kind}_deck $kit $corner $sizing]
     lappend out ".end"
@@ -330,7 +284,7 @@ proc ::rhisp::characterise::read_results {deck path expected} {
     set lines [lsearch -all -inline -not -regexp [split $text \n] {^\s*$}]
 
     set values [list]
-    foreach pattern $expected index [::rhisp::layout::range [llength $expected]] {
+    foreach pattern $expected index [::rhisp::numeric::range [llength $expected]] {
         if {$index >= [llength $lines]} {
             fail $deck "no '[lindex $pattern 0]' line in $path"
         }
@@ -340,11 +294,11 @@ proc ::rhisp::characterise::read_results {deck path expected} {
         }
         foreach word $line want $pattern {
             if {$want eq "?"} {
-                if {![number? $word]} {
+                if {![::rhisp::numeric::number? $word]} {
                     fail $deck "'$word' in line '$line' of $path is not a number"
                 }
                 lappend values [expr {double($word)}]
-            } elseif {[number? $want] ? !([number? $word] && $word == $want) : $word ne $want} {
+            } elseif {[::rhisp::numeric::number? $want] ? !([::rhisp::numeric::number? $word] && $word == $want) : $word ne $want} {
                 fail $deck "line '$line' of $path is not '[join $pattern]'"
             }
         }
@@ -444,70 +398,6 @@ proc ::rhisp::characterise::cramer {rows right} {
     return $result
 }
 
-# Runs
-
-# Run ngspice in every folder, at most jobs at once; every exit status is checked
-proc ::rhisp::characterise::simulate {folders jobs} {
-    variable waiting $folders
-    variable running 0
-    variable failures [list]
-    launch $jobs
-    while {$running > 0} {
-        vwait ::rhisp::characterise::done
-    }
-    if {[llength $failures]} {
-        lassign [lindex $failures 0] folder message
-        set more [expr {[llength $failures] > 1 ? " ([llength $failures] decks failed)" : ""}]
-        fail [file join {*}[lrange [file split $folder] end-1 end]] \
-            "ngspice failed ($message), see [file join $folder run.log]$more"
-    }
-}
-
-proc ::rhisp::characterise::launch {jobs} {
-    variable waiting
-    variable running
-    while {$running < $jobs && [llength $waiting]} {
-        set waiting [lassign $waiting folder]
-        set channel [open |[list sh -c {cd "$1" && exec ngspice -b run.sp </dev/null >run.log 2>&1} sh $folder] r]
-        fconfigure $channel -blocking 0
-        fileevent $channel readable [list ::rhisp::characterise::finished $channel $folder $jobs]
-        incr running
-    }
-}
-
-proc ::rhisp::characterise::finished {channel folder jobs} {
-    variable running
-    variable failures
-    variable done
-    read $channel
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    if {[catch {close $channel} message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            set message "exit [lindex $code 2]"
-        }
-        lappend failures [list $folder $message]
-    }
-    incr running -1
-    launch $jobs
-    set done 1
-}
-
-# Write a deck into a fresh folder of its own
-proc ::rhisp::characterise::prepare {folder text} {
-    file delete -force $folder
-    file mkdir $folder
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set ngbehavior=hsa"
-    close $channel
-    set channel [open [file join $folder run.sp] w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # The devices file of a kit: every deck of every corner of the limits file
 proc ::rhisp::characterise::emit {kit sizing source limits_path limits_source jobs work} {
     variable kinds
@@ -518,11 +408,11 @@ proc ::rhisp::characterise::emit {kit sizing source limits_path limits_source jo
     foreach kind [list inverter {*}[lsearch -all -inline -not $kinds inverter]] {
         foreach corner $corners {
             set folder [file join $work [dict get $corner name] [label $kit $kind]]
-            prepare $folder [deck $kind $kit $corner $sizing]
+            ::rhisp::ngspice::prepare $folder [deck $kind $kit $corner $sizing]
             lappend folders $folder
         }
     }
-    simulate $folders $jobs
+    ::rhisp::ngspice::simulate $folders $jobs
 
     set out [list]
     lappend out "# written by rhisp characterise $kit from the kit's models with ngspice, do not edit"
@@ -645,7 +535,7 @@ proc ::rhisp::devices::fail {path message} {
 # A number of the file, within the range of its key if it has one
 proc ::rhisp::devices::number {path where value {key ""}} {
     variable ranges
-    if {![::rhisp::characterise::number? $value]} {
+    if {![::rhisp::numeric::number? $value]} {
         fail $path "$where must be a number, not '$value'"
     }
     if {$key ne ""} {
@@ -763,7 +653,7 @@ proc ::rhisp::devices::read {path} {
     }
     set labels [::rhisp::kits::get $kit labels]
     set rf_dc [dict get $settings rf_dc]
-    if {![::rhisp::characterise::number? $rf_dc] || $rf_dc < 0 || $rf_dc > 6} {
+    if {![::rhisp::numeric::number? $rf_dc] || $rf_dc < 0 || $rf_dc > 6} {
         fail $path "rf_dc must be a voltage, not '$rf_dc'"
     }
     set names [dict get $settings corners]

@@ -28,7 +28,7 @@ proc ::rhisp::generator::deck {kit corner seed cells bench} {
     set name [dict get $corner name]
     set what [expr {$seed eq "" ? $name : "$name, mismatch sample $seed"}]
     set out [list "* npath4 phase bench at $what: written by rhisp phases $kit, do not edit"]
-    lappend out {*}[::rhisp::characterise::header $kit $corner $seed]
+    lappend out {*}[::rhisp::ngspice::header $kit $corner $seed]
     foreach path $cells {
         lappend out ".include [file normalize $path]"
     }
@@ -61,10 +61,10 @@ proc ::rhisp::generator::run {kit sizing source corners samples sampled devices 
     foreach entry $runs {
         lassign $entry name corner seed
         set folder [file join $work $name]
-        ::rhisp::characterise::prepare $folder [deck $kit $corner $seed $cells $bench]
+        ::rhisp::ngspice::prepare $folder [deck $kit $corner $seed $cells $bench]
         lappend folders $folder
     }
-    ::rhisp::characterise::simulate $folders $jobs
+    ::rhisp::ngspice::simulate $folders $jobs
 
     set results [list]
     foreach entry $runs folder $folders {
@@ -88,7 +88,7 @@ proc ::rhisp::generator::settled {data threshold} {
     set gates [llength [dict get $data lo]]
     set step [expr {[dict get $data period] / $gates}]
     set rises [list]
-    foreach values [dict get $data lo] gate [::rhisp::layout::range $gates] {
+    foreach values [dict get $data lo] gate [::rhisp::numeric::range $gates] {
         foreach rise [lindex [::rhisp::phases::crossings [dict get $data time] $values $threshold] 0] {
             lappend rises [list $rise $gate]
         }

@@ -69,14 +69,6 @@ proc ::rhisp::layout::rect {layer x0 y0 x1 y1} {
     return "rect $layer [um $x0] [um $y0] [um $x1] [um $y1]"
 }
 
-proc ::rhisp::layout::range {count} {
-    set values [list]
-    for {set value 0} {$value < $count} {incr value} {
-        lappend values $value
-    }
-    return $values
-}
-
 # One switch with its diffusion's lower left corner at x y.  The gates are
 # joined by a poly bar below the diffusion, sources and drains by met2
 # straps across the fingers: sources in the lower half, drains in the upper.
@@ -96,7 +88,7 @@ proc ::rhisp::layout::draw_switch {x y fingers gate_l finger_w bottom} {
     set bar_y1 [expr {$y - $gate_bar_gap}]
     set bar_y0 [expr {$bar_y1 - $gate_bar}]
     set first_gate [expr {$x + $diff_end + $contact + $contact_to_gate}]
-    foreach finger [range $fingers] {
+    foreach finger [::rhisp::numeric::range $fingers] {
         set gx [expr {$first_gate + $finger * $finger_pitch}]
         lappend out [rect poly $gx $bar_y1 [expr {$gx + $gate_l}] [expr {$top + $gate_endcap}]]
     }
@@ -114,7 +106,7 @@ proc ::rhisp::layout::draw_switch {x y fingers gate_l finger_w bottom} {
     set gate_m1_y0 [expr {$bar_y0 - $gate_m1_drop}]
     lappend out [rect m1 [expr {$first_center - $reach}] $gate_m1_y0 \
         [expr {$last_center + $reach}] [expr {$contact_y1 + $gate_m1_cover}]]
-    foreach finger [range $fingers] {
+    foreach finger [::rhisp::numeric::range $fingers] {
         set cx [expr {$first_center + $finger * $finger_pitch - $half_contact}]
         lappend out [rect pc $cx $contact_y0 [expr {$cx + $contact}] $contact_y1]
         lappend out [rect mcon $cx $contact_y0 [expr {$cx + $contact}] $contact_y1]
@@ -131,7 +123,7 @@ proc ::rhisp::layout::draw_switch {x y fingers gate_l finger_w bottom} {
     # Source and drain columns, sources on the odd ones
     set source_y1 [expr {$middle - $drain_split}]
     set drain_y0 [expr {$middle + $drain_split}]
-    foreach column [range [expr {$fingers + 1}]] {
+    foreach column [::rhisp::numeric::range [expr {$fingers + 1}]] {
         set cx [expr {$x + $diff_end + $column * $finger_pitch}]
         set cy0 [expr {$y + $diff_end}]
         set cy1 [expr {$top - $diff_end}]
@@ -190,7 +182,7 @@ proc ::rhisp::layout::emit {kit sizing source} {
     set ring_x0 $implant
     set ring_y0 $implant
     set switch_x [list]
-    foreach path [range $paths] {
+    foreach path [::rhisp::numeric::range $paths] {
         lappend switch_x [expr {$ring_x0 + $tap_width + $tap_clearance + $path * $switch_pitch}]
     }
     set switch_y [expr {$ring_y0 + $tap_width + $tap_below}]
@@ -206,11 +198,11 @@ proc ::rhisp::layout::emit {kit sizing source} {
     set array_x1 [expr {$array_x0 + $column_count * $pitch_x - $cap_gap}]
     set array_y1 [expr {$array_y0 + $row_count * $pitch_y - $cap_gap}]
     set column_x [list]
-    foreach column [range $column_count] {
+    foreach column [::rhisp::numeric::range $column_count] {
         lappend column_x [expr {$array_x0 + $column * $pitch_x}]
     }
     set row_y [list]
-    foreach row [range $row_count] {
+    foreach row [::rhisp::numeric::range $row_count] {
         lappend row_y [expr {$array_y0 + ($row_count - 1 - $row) * $pitch_y}]
     }
     set plate [list [expr {$array_x0 - $plate_margin}] [expr {$array_y0 - $plate_margin}] \
@@ -263,13 +255,13 @@ proc ::rhisp::layout::emit {kit sizing source} {
     # own strap only
     set contact_x0 $cap_contact_x
     set contact_x1 [expr {$cap_w - $cap_contact_x}]
-    foreach row [range $row_count] {
+    foreach row [::rhisp::numeric::range $row_count] {
         set y [lindex $row_y $row]
         lappend out ""
         lappend out "# unit row $row"
         foreach unit [lindex $rows $row] x $column_x {
             lappend out [rect mimcap $x $y [expr {$x + $cap_w}] [expr {$y + $cap_l}]]
-            set tracks [expr {$unit eq "dummy" ? [range $paths] : $unit}]
+            set tracks [expr {$unit eq "dummy" ? [::rhisp::numeric::range $paths] : $unit}]
             foreach path $tracks {
                 set strap_y0 [expr {$y + $path * $track + $strap_gap / 2}]
                 lappend out [rect mimcc [expr {$x + $contact_x0}] [expr {$strap_y0 + $cap_contact_y}] \
@@ -286,13 +278,13 @@ proc ::rhisp::layout::emit {kit sizing source} {
     }
     set strap_x0 [lindex $column_x 1]
     set strap_x1 [expr {[lindex $column_x end-1] + $cap_w}]
-    foreach row [range $row_count] {
+    foreach row [::rhisp::numeric::range $row_count] {
         if {$row == 0 || $row == $row_count - 1} {
             continue
         }
         lappend out ""
         lappend out "# straps of unit row $row"
-        foreach path [range $paths] bar $bars {
+        foreach path [::rhisp::numeric::range $paths] bar $bars {
             lassign $bar bar_x0 bar_x1
             set y0 [expr {[lindex $row_y $row] + $path * $track + $strap_gap / 2}]
             set y1 [expr {$y0 + $strap_w}]
@@ -315,7 +307,7 @@ proc ::rhisp::layout::emit {kit sizing source} {
     }
 
     set stacks [list]
-    foreach path [range $paths] x $switch_x {
+    foreach path [::rhisp::numeric::range $paths] x $switch_x {
         lassign [draw_switch $x $switch_y $fingers $gate_l $finger_w 0] drawing stack
         lappend out ""
         lappend out "# switch $path"

@@ -206,7 +206,7 @@ proc ::rhisp::model::shifted_solve {a omega real imaginary {transpose 0}} {
     }
     set are [list]
     set aim [list]
-    foreach row $a index [::rhisp::layout::range $size] {
+    foreach row $a index [::rhisp::numeric::range $size] {
         set imaginary_row [lrepeat $size 0.0]
         lset imaginary_row $index [expr {-$omega}]
         lappend are $row
@@ -309,7 +309,7 @@ proc ::rhisp::model::equations {circuit values switches} {
             lappend first [expr {$value / $side}]
         }
         lappend rows $first
-        foreach value $values side $sides index [::rhisp::layout::range $count] {
+        foreach value $values side $sides index [::rhisp::numeric::range $count] {
             set row [lrepeat [expr {$count + 1}] 0.0]
             lset row 0 [expr {$value / $node}]
             lset row [expr {$index + 1}] [expr {-$value / $side}]
@@ -321,7 +321,7 @@ proc ::rhisp::model::equations {circuit values switches} {
     } else {
         set weights [lmap value $values {expr {$value / $total}}]
         set feed [expr {$source_g / $total}]
-        foreach value $values index [::rhisp::layout::range $count] {
+        foreach value $values index [::rhisp::numeric::range $count] {
             set row [lmap weight $weights side $sides {expr {$value * $weight / $side}}]
             lset row $index [expr {[lindex $row $index] - $value / [lindex $sides $index]}]
             lappend rows $row
@@ -491,7 +491,7 @@ proc ::rhisp::model::complex_solve {system real imaginary} {
         lassign $entry r i
         lappend rows [concat $i $r]
     }
-    set solution [::rhisp::response::solve $rows [concat $real $imaginary]]
+    set solution [::rhisp::numeric::solve $rows [concat $real $imaginary]]
     if {$solution eq ""} {
         fail "the model's periodic state is singular"
     }

@@ -11,7 +11,7 @@ proc ::rhisp::phases::fail {path message} {
 }
 
 proc ::rhisp::phases::number {path where text} {
-    if {![::rhisp::characterise::number? $text]} {
+    if {![::rhisp::numeric::number? $text]} {
         fail $path "$where: '$text' is not a number"
     }
     return [expr {double($text)}]
@@ -41,7 +41,7 @@ proc ::rhisp::phases::threshold {devices corner} {
         error "corner $corner: $label conductance_w is not a list of gate voltages and conductances" {} {RHISP INPUT}
     }
     foreach value $table {
-        if {![::rhisp::characterise::number? $value]} {
+        if {![::rhisp::numeric::number? $value]} {
             error "corner $corner: $label conductance_w holds '$value'" {} {RHISP INPUT}
         }
     }
@@ -111,7 +111,7 @@ proc ::rhisp::phases::read {folder} {
     if {[lrange $names end-1 end] ne {v(vdd) i(vsupply)}} {
         fail $path "the last columns are '[join [lrange $names end-1 end]]', not v(vdd) and i(vsupply)"
     }
-    foreach name [lrange $names 1 end-2] index [::rhisp::layout::range [expr {[llength $names] - 3}]] {
+    foreach name [lrange $names 1 end-2] index [::rhisp::numeric::range [expr {[llength $names] - 3}]] {
         if {$name ne "v(xdut.lo$index)"} {
             fail $path "column [expr {$index + 2}] is '$name', not v(xdut.lo$index)"
         }
@@ -134,7 +134,7 @@ proc ::rhisp::phases::read {folder} {
             fail $path "line $number: time steps back to [format %g [lindex $values 0]] s"
         }
         set last [lindex $values 0]
-        foreach value $values index [::rhisp::layout::range $fields] {
+        foreach value $values index [::rhisp::numeric::range $fields] {
             lset columns $index end+1 $value
         }
     }
@@ -221,7 +221,7 @@ proc ::rhisp::phases::figures {data threshold} {
 
     # one rise and one fall per period
     set edges [list]
-    foreach values $lo gate [::rhisp::layout::range $gates] {
+    foreach values $lo gate [::rhisp::numeric::range $gates] {
         lassign [crossings $time $values $threshold] rising falling
         foreach {kind list} [list rises $rising falls $falling] {
             set count [llength [inside $list $start $stop]]
@@ -234,7 +234,7 @@ proc ::rhisp::phases::figures {data threshold} {
 
     # gaps, gate k-1 falling to gate k rising
     set gaps [list]
-    foreach gate [::rhisp::layout::range $gates] {
+    foreach gate [::rhisp::numeric::range $gates] {
         set rising [lindex $edges $gate 0]
         set least ""
         foreach fall [inside [lindex $edges [expr {($gate - 1) % $gates}] 1] $start $stop] {
@@ -259,7 +259,7 @@ proc ::rhisp::phases::figures {data threshold} {
         lappend gaps $least
     }
     set transition 0
-    foreach gap $gaps index [::rhisp::layout::range $gates] {
+    foreach gap $gaps index [::rhisp::numeric::range $gates] {
         if {$gap < [lindex $gaps $transition]} {
             set transition $index
         }
@@ -267,7 +267,7 @@ proc ::rhisp::phases::figures {data threshold} {
 
     # widths above the threshold
     set widths [list]
-    foreach gate [::rhisp::layout::range $gates] {
+    foreach gate [::rhisp::numeric::range $gates] {
         lassign [lindex $edges $gate] rising falling
         set sum 0.0
         foreach rise [inside $rising $start $stop] {
@@ -311,7 +311,7 @@ proc ::rhisp::phases::report {figures} {
     lappend lines [format "gap_ps = %.3f" [dict get $figures gap_ps]]
     set gates [llength [dict get $figures gaps_ps]]
     foreach key {gap width} {
-        foreach index [::rhisp::layout::range $gates] {
+        foreach index [::rhisp::numeric::range $gates] {
             lappend lines [format "%s%d_ps = %.3f" $key $index [lindex [dict get $figures ${key}s_ps] $index]]
         }
     }

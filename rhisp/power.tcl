@@ -13,7 +13,7 @@ proc ::rhisp::power::fail {message} {
 }
 
 proc ::rhisp::power::positive {where value} {
-    if {![::rhisp::characterise::number? $value] || !($value > 0.0)} {
+    if {![::rhisp::numeric::number? $value] || !($value > 0.0)} {
         fail "$where must be a positive number, not '$value'"
     }
     return [expr {double($value)}]

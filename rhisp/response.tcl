@@ -143,7 +143,7 @@ proc ::rhisp::response::read {path {offsets ""} {from bench}} {
     if {$supplied && !($power > 0.0)} {
         fail $path "the block draws [format %g $power] W from vdd, where it must draw power"
     }
-    foreach index [::rhisp::layout::range 4] {
+    foreach index [::rhisp::numeric::range 4] {
         if {![dict exists $gaps $index]} {
             fail $path "no gap for path $index"
         }
@@ -190,61 +190,15 @@ proc ::rhisp::response::fit {gains} {
         set value [expr {pow(10.0, -$gain / 10.0)}]
         set weight [expr {1.0 / ($value * $value)}]
         set terms [list 1.0 $x [expr {$x * $x}] [expr {-$x * $value}] [expr {-$x * $x * $value}]]
-        foreach row [::rhisp::layout::range $size] {
+        foreach row [::rhisp::numeric::range $size] {
             set term [lindex $terms $row]
             lset vector $row [expr {[lindex $vector $row] + $weight * $term * $value}]
-            foreach column [::rhisp::layout::range $size] {
+            foreach column [::rhisp::numeric::range $size] {
                 lset matrix $row $column [expr {[lindex $matrix $row $column] + $weight * $term * [lindex $terms $column]}]
             }
         }
     }
-    return [solve $matrix $vector]
-}
-
-# Gaussian elimination with partial pivoting; "" for a singular system
-proc ::rhisp::response::solve {matrix vector} {
-    set size [llength $vector]
-    set largest 0.0
-    foreach row $matrix {
-        foreach value $row {
-            set largest [expr {max($largest, abs($value))}]
-        }
-    }
-    for {set column 0} {$column < $size} {incr column} {
-        set pivot $column
-        for {set row $column} {$row < $size} {incr row} {
-            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
-                set pivot $row
-            }
-        }
-        if {abs([lindex $matrix $pivot $column]) <= 1e-12 * $largest} {
-            return ""
-        }
-        if {$pivot != $column} {
-            set swap [lindex $matrix $pivot]
-            lset matrix $pivot [lindex $matrix $column]
-            lset matrix $column $swap
-            set swap [lindex $vector $pivot]
-            lset vector $pivot [lindex $vector $column]
-            lset vector $column $swap
-        }
-        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
-            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
-            for {set k $column} {$k < $size} {incr k} {
-                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $column $k]}]
-            }
-            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $column]}]
-        }
-    }
-    set result [lrepeat $size 0.0]
-    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
-        set sum [lindex $vector $row]
-        for {set k [expr {$row + 1}]} {$k < $size} {incr k} {
-            set sum [expr {$sum - [lindex $matrix $row $k] * [lindex $result $k]}]
-        }
-        lset result $row [expr {$sum / [lindex $matrix $row $row]}]
-    }
-    return $result
+    return [::rhisp::numeric::solve $matrix $vector]
 }
 
 # 1/|H|^2 of the fit at x, or "" where its denominator is not positive
@@ -277,7 +231,7 @@ proc ::rhisp::response::samples {coefficients low high count} {
 proc ::rhisp::response::minimum {coefficients low high values} {
     set count [expr {[llength $values] - 1}]
     set best 0
-    foreach value $values index [::rhisp::layout::range [llength $values]] {
+    foreach value $values index [::rhisp::numeric::range [llength $values]] {
         if {$value < [lindex $values $best]} {
             set best $index
         }
@@ -461,7 +415,7 @@ proc ::rhisp::response::gates {path} {
     close $channel
 
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    set want [list time {*}[lmap index [::rhisp::layout::range 4] {string cat lo $index}]]
+    set want [list time {*}[lmap index [::rhisp::numeric::range 4] {string cat lo $index}]]
     if {$names ne $want} {
         fail $path "the columns are '[join $names]', not '[join $want]'"
     }
@@ -473,7 +427,7 @@ proc ::rhisp::response::gates {path} {
         if {[llength $words] != [llength $names]} {
             fail $path "line $number has [llength $words] fields, not [llength $names]"
         }
-        foreach word $words index [::rhisp::layout::range [llength $words]] {
+        foreach word $words index [::rhisp::numeric::range [llength $words]] {
             lset columns $index end+1 [number $path $number $word]
         }
         if {$number > 2 && [lindex $columns 0 end] <= [lindex $columns 0 end-1]} {
@@ -505,7 +459,7 @@ proc ::rhisp::response::least_gap {record level} {
     set edges [lmap values [dict get $record lo] {::rhisp::phases::crossings $times $values $level}]
     set gates [llength $edges]
     set least ""
-    foreach gate [::rhisp::layout::range $gates] {
+    foreach gate [::rhisp::numeric::range $gates] {
         lassign [lindex $edges $gate] rises falls
         set next_rises [lindex $edges [expr {($gate + 1) % $gates}] 0]
         foreach rise $rises {

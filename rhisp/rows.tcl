@@ -68,7 +68,7 @@ proc ::rhisp::rows::island_columns {island} {
     }
     set first [expr {[rule diff_end] + [rule contact] / 2}]
     set centres [list]
-    foreach column $columns index [::rhisp::layout::range [llength $columns]] {
+    foreach column $columns index [::rhisp::numeric::range [llength $columns]] {
         set kind [lindex $column 0]
         if {$kind ne [expr {$index % 2 ? "g" : "c"}]} {
             fail "column $index of an island is '$kind' where contacts and gates must alternate"
@@ -549,7 +549,7 @@ proc ::rhisp::rows::generator {sizing gates ring} {
     lassign $cells(driver) rects cell_pins
     set lo_x [lindex [lsearch -index 0 -inline $cell_pins lo] 1]
     set driver_and_x [lindex [lsearch -index 0 -inline $cell_pins and] 1]
-    foreach gate $gates path [::rhisp::layout::range $paths] {
+    foreach gate $gates path [::rhisp::numeric::range $paths] {
         set dx [expr {$gate - $lo_x}]
         lappend groups "driver $path" [place $rects $dx $top_a 0 1]
         lappend drawn_a {*}[place $rects $dx $top_a 0 1]
@@ -561,7 +561,7 @@ proc ::rhisp::rows::generator {sizing gates ring} {
     set drawn_b [list]
     lassign $cells(and) rects cell_pins
     set local_and [lindex [lsearch -index 0 -inline $cell_pins and] 1]
-    foreach x $and_x path [::rhisp::layout::range $paths] {
+    foreach x $and_x path [::rhisp::numeric::range $paths] {
         set dx [expr {$x + $local_and}]
         set placed [place $rects $dx $bottom_b 1 0]
         lappend groups "and gate $path" $placed
@@ -684,7 +684,7 @@ proc ::rhisp::rows::generator {sizing gates ring} {
 
     # Labels of the LO lines, which the benches probe, and the ports
     set labels [list]
-    foreach gate $gates path [::rhisp::layout::range $paths] {
+    foreach gate $gates path [::rhisp::numeric::range $paths] {
         lappend labels [list lo$path m2 [expr {$gate - $via_half}] 0 [expr {$gate + $via_half}] 200]
     }
     set ports [dict create \

@@ -162,7 +162,7 @@ proc ::rhisp::stepping::multiply {a b} {
     set columns [llength [lindex $b 0]]
     lmap row $a {
         set out [lrepeat $columns 0.0]
-        foreach x $row inner [::rhisp::layout::range $size] {
+        foreach x $row inner [::rhisp::numeric::range $size] {
             if {$x == 0.0} continue
             set other [lindex $b $inner]
             set out [lmap value $out y $other {expr {$value + $x * $y}}]
@@ -185,8 +185,8 @@ proc ::rhisp::stepping::exponential {matrix} {
     set scale [expr {pow(2.0, -$squarings)}]
     set small [lmap row $matrix {lmap value $row {expr {$value * $scale}}}]
     set size [llength $matrix]
-    set result [lmap i [::rhisp::layout::range $size] {
-        lmap j [::rhisp::layout::range $size] {expr {$i == $j ? 1.0 : 0.0}}
+    set result [lmap i [::rhisp::numeric::range $size] {
+        lmap j [::rhisp::numeric::range $size] {expr {$i == $j ? 1.0 : 0.0}}
     }]
     set term $result
     for {set order 1} {$order <= 16} {incr order} {
@@ -216,7 +216,7 @@ proc ::rhisp::stepping::update {run closed} {
         }
         lappend matrix $row
         lappend input [expr {1.0 / ($source * $node_c)}]
-        foreach path $closed index [::rhisp::layout::range [llength $closed]] {
+        foreach path $closed index [::rhisp::numeric::range [llength $closed]] {
             set bank [lindex $banks $path]
             set row [lrepeat [expr {[llength $closed] + 1}] 0.0]
             lset row 0 [expr {1.0 / ($switch_r * $bank)}]
@@ -230,7 +230,7 @@ proc ::rhisp::stepping::update {run closed} {
         set feed [expr {1.0 / ($source * $conductance)}]
         set weight [expr {1.0 / ($switch_r * $conductance)}]
         set weights [lrepeat [llength $closed] $weight]
-        foreach path $closed index [::rhisp::layout::range [llength $closed]] {
+        foreach path $closed index [::rhisp::numeric::range [llength $closed]] {
             set bank [lindex $banks $path]
             set row [lrepeat [llength $closed] [expr {$weight / ($switch_r * $bank)}]]
             lset row $index [expr {($weight - 1.0) / ($switch_r * $bank)}]
@@ -368,12 +368,12 @@ proc ::rhisp::stepping::integrate {run wave total} {
 proc ::rhisp::stepping::transform {run samples opens cosines sines} {
     dict with run {}
     set body [list]
-    foreach cycles_here $cycles index [::rhisp::layout::range [llength $cycles]] {
+    foreach cycles_here $cycles index [::rhisp::numeric::range [llength $cycles]] {
         lappend body "set k$index [expr {($cycles_here * $steps_settle) % $steps_window}]"
         lappend body "set nc$index 0.0" "set ns$index 0.0" "set oc$index 0.0" "set os$index 0.0"
     }
     lappend body "foreach v \$samples u \$opens {"
-    foreach cycles_here $cycles driven_here $driven index [::rhisp::layout::range [llength $cycles]] {
+    foreach cycles_here $cycles driven_here $driven index [::rhisp::numeric::range [llength $cycles]] {
         lappend body "set c \[lindex \$cosines \$k$index\]" "set s \[lindex \$sines \$k$index\]"
         lappend body "set nc$index \[expr {\$nc$index + \$v*\$c}\]" "set ns$index \[expr {\$ns$index + \$v*\$s}\]"
         if {$driven_here} {
@@ -382,7 +382,7 @@ proc ::rhisp::stepping::transform {run samples opens cosines sines} {
         lappend body "if {\[incr k$index $cycles_here\] >= $steps_window} {incr k$index -$steps_window}"
     }
     lappend body "}"
-    lappend body "list [join [lmap index [::rhisp::layout::range [llength $cycles]] {
+    lappend body "list [join [lmap index [::rhisp::numeric::range [llength $cycles]] {
         format {$nc%d $ns%d $oc%d $os%d} $index $index $index $index
     }]]"
     return [apply [list {samples opens cosines sines} [join $body \n]] $samples $opens $cosines $sines]

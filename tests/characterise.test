@@ -71,15 +71,15 @@ foreach {section process res cap} {
 } {
     case characterise.header.$section {
         set corner [dict create name $section process $process vdd 1.8 temp 27 res $res cap $cap]
-        set header [::rhisp::characterise::header sky130 $corner]
+        set header [::rhisp::ngspice::header sky130 $corner]
         list [expr {[lrange $header 0 end-3] eq [characterise_lib_section $section]}] [lrange $header end-2 end]
     } {1 {{.option seed=1} {.temp 27} {.param vdd=1.8}}}
 }
 case characterise.header.unknown_res {
-    characterise_failure wcs {::rhisp::characterise::header sky130 [dict replace $tt res wcs]}
+    characterise_failure wcs {::rhisp::ngspice::header sky130 [dict replace $tt res wcs]}
 } {{RHISP INPUT} 1}
 case characterise.header.no_process {
-    characterise_failure {no model file} {::rhisp::characterise::header sky130 [dict replace $tt process xx]}
+    characterise_failure {no model file} {::rhisp::ngspice::header sky130 [dict replace $tt process xx]}
 } {{RHISP INPUT} 1}
 
 case characterise.gate_points.1v8 {
@@ -332,10 +332,10 @@ case characterise.run.side_by_side {
     set folders [list]
     foreach index {0 1 2} {
         set folder [file join $characterise_work jobs deck$index]
-        ::rhisp::characterise::prepare $folder "* deck $index\nr1 a 0 $index.5k\nv1 a 0 1\n.control\nset num_threads=1\nop\nlet current = i(v1)\necho \"current \$&current\" >> results.txt\n.endc\n.end\n"
+        ::rhisp::ngspice::prepare $folder "* deck $index\nr1 a 0 $index.5k\nv1 a 0 1\n.control\nset num_threads=1\nop\nlet current = i(v1)\necho \"current \$&current\" >> results.txt\n.endc\n.end\n"
         lappend folders $folder
     }
-    ::rhisp::characterise::simulate $folders 2
+    ::rhisp::ngspice::simulate $folders 2
     lmap folder $folders {
         format %.6g [::rhisp::characterise::read_results deck [file join $folder results.txt] {{current ?}}]
     }
@@ -343,9 +343,9 @@ case characterise.run.side_by_side {
 case characterise.run.failed {
     set good [file join $characterise_work good nfet]
     set broken [file join $characterise_work broken nfet]
-    ::rhisp::characterise::prepare $good "* good\nr1 a 0 1\nv1 a 0 1\n.control\nop\n.endc\n.end\n"
-    ::rhisp::characterise::prepare $broken "* broken\nx1 a b no_such_cell\n.control\nop\n.endc\n.end\n"
-    characterise_failure broken/nfet {::rhisp::characterise::simulate [list $good $broken] 2}
+    ::rhisp::ngspice::prepare $good "* good\nr1 a 0 1\nv1 a 0 1\n.control\nop\n.endc\n.end\n"
+    ::rhisp::ngspice::prepare $broken "* broken\nx1 a b no_such_cell\n.control\nop\n.endc\n.end\n"
+    characterise_failure broken/nfet {::rhisp::ngspice::simulate [list $good $broken] 2}
 } {{RHISP RUN} 1}
 case characterise.run.spiceinit {
     string trim [slurp [file join $characterise_work good nfet .spiceinit]]
@@ -380,11 +380,11 @@ append units ".endc\n.end\n"
 set folders [dict create \
     nfet [file join $characterise_work tt nfet_01v8] mim [file join $characterise_work tt mim_m3_1] \
     impedance [file join $characterise_work tt impedance] units [file join $characterise_work tt units]]
-::rhisp::characterise::prepare [dict get $folders nfet] [::rhisp::characterise::deck nfet sky130 $tt $sizing]
-::rhisp::characterise::prepare [dict get $folders mim] [::rhisp::characterise::deck mim sky130 $tt $sizing]
-::rhisp::characterise::prepare [dict get $folders impedance] $impedance
-::rhisp::characterise::prepare [dict get $folders units] $units
-::rhisp::characterise::simulate [dict values $folders] 4
+::rhisp::ngspice::prepare [dict get $folders nfet] [::rhisp::characterise::deck nfet sky130 $tt $sizing]
+::rhisp::ngspice::prepare [dict get $folders mim] [::rhisp::characterise::deck mim sky130 $tt $sizing]
+::rhisp::ngspice::prepare [dict get $folders impedance] $impedance
+::rhisp::ngspice::prepare [dict get $folders units] $units
+::rhisp::ngspice::simulate [dict values $folders] 4
 
 case characterise.real.nfet_ac {
     set nfet [characterise_figures nfet [file join [dict get $folders nfet] results.txt]]

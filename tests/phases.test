@@ -86,7 +86,7 @@ proc phases_bench {name args} {
     for {set index 0} {$index * $period < $end} {incr index} {
         lappend triangle [expr {($index + 0.3) * $period}] 0.0 [expr {($index + 0.8) * $period}] 1.0
     }
-    set corners [lmap gate [::rhisp::layout::range $gates] {phases_gate $options $gate}]
+    set corners [lmap gate [::rhisp::numeric::range $gates] {phases_gate $options $gate}]
     set times [list]
     set time 0.0
     set index 0
@@ -113,9 +113,9 @@ proc phases_bench {name args} {
     lappend columns $vdd [lmap volts $vdd load [phases_sample $triangle $times] {
         expr {-($volts / 1000.0 + 0.5e-3 * $load)}
     }]
-    set names [list time {*}[lmap gate [::rhisp::layout::range $gates] {string cat v(xdut.lo $gate )}] v(vdd) i(vsupply)]
+    set names [list time {*}[lmap gate [::rhisp::numeric::range $gates] {string cat v(xdut.lo $gate )}] v(vdd) i(vsupply)]
     set lines [list " [join [lmap name $names {format %-16s $name}] {}]"]
-    foreach row [::rhisp::layout::range [llength $times]] {
+    foreach row [::rhisp::numeric::range [llength $times]] {
         lappend lines " [join [lmap column $columns {format %.8e [lindex $column $row]}] {  }] "
     }
     spit [file join $folder phases.wave] [join $lines \n]\n

@@ -174,7 +174,7 @@ proc power_bench {output run} {
         error "the phases table has [llength $found] rows for $run"
     }
     set power [lindex $found 0 7]
-    if {![::rhisp::characterise::number? $power]} {
+    if {![::rhisp::numeric::number? $power]} {
         error "the power of $run reads '$power'"
     }
     return $power

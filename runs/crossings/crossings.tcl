@@ -71,10 +71,10 @@ set label [::rhisp::characterise::label sky130 nfet]
 set folders [list]
 foreach corner $crossings {
     set folder [file join $work threshold [dict get $corner name]]
-    ::rhisp::characterise::prepare $folder [::rhisp::characterise::deck nfet sky130 $corner $sizing]
+    ::rhisp::ngspice::prepare $folder [::rhisp::characterise::deck nfet sky130 $corner $sizing]
     lappend folders $folder
 }
-::rhisp::characterise::simulate $folders 3
+::rhisp::ngspice::simulate $folders 3
 set devices [::rhisp::devices::read views/sky130/devices.tcl]
 foreach corner $crossings {
     set name [dict get $corner name]

@@ -78,7 +78,7 @@ proc simulate_variants {corners variants work script} {
         set name [dict get $corner name]
         foreach {variant generator} $variants {
             set deck [list "* npath4 response at $name, $variant phases: written by $script"]
-            lappend deck {*}[::rhisp::characterise::header $kit $corner]
+            lappend deck {*}[::rhisp::ngspice::header $kit $corner]
             lappend deck ".include $extracted"
             if {$generator ne "ideal"} {
                 lappend deck ".include $generator" {*}$driven
@@ -86,12 +86,12 @@ proc simulate_variants {corners variants work script} {
                 lappend deck {*}$body
             }
             set folder [file join $work $name $variant]
-            ::rhisp::characterise::prepare $folder [join $deck \n]\n
+            ::rhisp::ngspice::prepare $folder [join $deck \n]\n
             lappend runs [list $name $variant $folder [expr {$generator ne "ideal"}]]
             lappend folders $folder
         }
     }
-    ::rhisp::characterise::simulate $folders 3
+    ::rhisp::ngspice::simulate $folders 3
     return $runs
 }
 
@@ -129,7 +129,7 @@ proc table {runs} {
         if {$driven} {
             set path [file join $folder power.dat]
             if {![file isfile $path] || ![regexp {^power (\S+)\s*$} [slurp $path] -> power]
-                    || ![::rhisp::characterise::number? $power]} {
+                    || ![::rhisp::numeric::number? $power]} {
                 error "$path: no 'power WATTS' line"
             }
             set power [expr {1e3 * $power}]

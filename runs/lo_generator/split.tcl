@@ -45,7 +45,7 @@ foreach {variant cells text} $variants {
     set folder [file join $work $variant]
     set deck [split [::rhisp::generator::deck $kit $corner "" $cells $text] \n]
     set title "* npath4_lo phase bench at $name, $variant: written by runs/lo_generator/split.tcl"
-    ::rhisp::characterise::prepare $folder [join [lreplace $deck 0 0 $title] \n]
+    ::rhisp::ngspice::prepare $folder [join [lreplace $deck 0 0 $title] \n]
     lappend folders $folder
 }
 
@@ -56,7 +56,7 @@ set wp [dict get $sizing clock_wp]
 set l [dict get $sizing lo_l]
 set vdd [dict get $corner vdd]
 set deck [list "* npath4_lo inverter input charge at $name: written by runs/lo_generator/split.tcl"]
-lappend deck {*}[::rhisp::characterise::header $kit $corner]
+lappend deck {*}[::rhisp::ngspice::header $kit $corner]
 lappend deck \
     ".subckt inverter in out vdd vss" \
     "xn out in vss vss [::rhisp::kits::get $kit nfet] l=$l w=$wn" \
@@ -75,10 +75,10 @@ lappend deck \
     ".endc" \
     ".end"
 set folder [file join $work inverter]
-::rhisp::characterise::prepare $folder [join $deck \n]\n
+::rhisp::ngspice::prepare $folder [join $deck \n]\n
 lappend folders $folder
 
-::rhisp::characterise::simulate $folders 3
+::rhisp::ngspice::simulate $folders 3
 
 # Figures
 set threshold [::rhisp::phases::threshold $devices $name]
@@ -93,7 +93,7 @@ if {![file isfile $path]} {
 }
 set words [regexp -all -inline {\S+} [::rhisp::phases::slurp $path]]
 if {[llength $words] != 3 || [lindex $words 0] ne "input" \
-        || ![::rhisp::characterise::number? [lindex $words 1]] || ![::rhisp::characterise::number? [lindex $words 2]]} {
+        || ![::rhisp::numeric::number? [lindex $words 1]] || ![::rhisp::numeric::number? [lindex $words 2]]} {
     error "$path: '[join $words]' is not 'input RISE FALL'"
 }
 set input [expr {(abs([lindex $words 1]) + abs([lindex $words 2])) / (2.0 * $vdd)}]

@@ -22,7 +22,7 @@ set estimates [dict create]
 foreach corner {tt ss_hot ff_cold} {
     dict set estimates $corner [::rhisp::power::estimate $sizing $devices $corner $f_lo]
 }
-foreach row [dict get $estimates tt rows] index [::rhisp::layout::range [llength [dict get $estimates tt rows]]] {
+foreach row [dict get $estimates tt rows] index [::rhisp::numeric::range [llength [dict get $estimates tt rows]]] {
     set values [lmap corner {tt ss_hot ff_cold} {
         format %.1f [expr {1e6 * [lindex [dict get $estimates $corner rows] $index 3]}]
     }]

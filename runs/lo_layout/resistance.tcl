@@ -61,14 +61,14 @@ dict for {variant netlist} $netlists {
             continue
         }
         set deck [list "* npath4 response at $name, $variant extraction: written by runs/lo_layout/resistance.tcl"]
-        lappend deck {*}[::rhisp::characterise::header sky130 $corner] ".include [file normalize $netlist]" {*}$body
+        lappend deck {*}[::rhisp::ngspice::header sky130 $corner] ".include [file normalize $netlist]" {*}$body
         set folder [file join $work response $variant $name]
-        ::rhisp::characterise::prepare $folder [join $deck \n]\n
+        ::rhisp::ngspice::prepare $folder [join $deck \n]\n
         lappend folders $folder
         lappend runs $variant $name $folder
     }
 }
-::rhisp::characterise::simulate $folders 4
+::rhisp::ngspice::simulate $folders 4
 lappend lines "== response bench" [format "%-8s %-8s %8s %8s %8s %8s %8s" extract corner loss_dB bw_MHz rej_dB gap_ps power_mW]
 foreach {variant name folder} $runs {
     catch {exec tclsh bin/rhisp measure sky130 --data [file join $folder response.dat] --corner $name 2>@1} output

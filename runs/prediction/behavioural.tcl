@@ -31,7 +31,7 @@ foreach node_c {50e-15 100e-15} {
     }
     lappend lines "cnode rf vss $node_c" ".ends npath4"
     lappend lines {*}[lrange $bench 1 end]
-    ::rhisp::characterise::prepare $folder [join $lines \n]\n
+    ::rhisp::ngspice::prepare $folder [join $lines \n]\n
     exec sh -c {cd "$1" && ngspice -b run.sp > run.log 2>&1} sh $folder
     set simulated [::rhisp::response::figures [::rhisp::response::read [file join $folder response.dat]]]
 

@@ -43,7 +43,7 @@ proc ::ideal::run {work name case parameters {offsets ""} {edits {}}} {
     if {![regexp {phase_low=} $parameters]} {
         append parameters " [phases]"
     }
-    ::rhisp::characterise::prepare $folder [join [list \
+    ::rhisp::ngspice::prepare $folder [join [list \
         "* npath4 response, ideal case $name" \
         ".param vdd=$vdd switch_r=1 supply_r=$supply_r $parameters" \
         ".include [file normalize [file join $root tests cases $case]]" \

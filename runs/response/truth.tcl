@@ -92,7 +92,7 @@ proc cubic_fit {gains} {
             }
         }
     }
-    return [::rhisp::response::solve $matrix $vector]
+    return [::rhisp::numeric::solve $matrix $vector]
 }
 
 # Loss at f_LO, -3 dB width and peak offset of a curve of 1/|H|^2 against

@@ -1,0 +1,106 @@
+# ngspice runs: the model header of a corner, run folders, and decks run side by side
+
+namespace eval ::rhisp::ngspice {
+    variable waiting {}
+    variable running 0
+    variable failures {}
+    variable done 0
+}
+
+# Model header of a corner, exactly as the sign-off writes it; with a seed,
+# the header of that mismatch sample
+proc ::rhisp::ngspice::header {kit corner {seed ""}} {
+    set name [dict get $corner name]
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT must name the process kits" {} {RHISP INPUT}
+    }
+    set models [file join $::env(PDK_ROOT) [::rhisp::kits::get $kit pdk] [::rhisp::kits::get $kit models]]
+    set rescap [::rhisp::kits::get $kit rescap]
+    foreach key {res cap} {
+        if {![dict exists $rescap [dict get $corner $key]]} {
+            error "corner $name: $key '[dict get $corner $key]' is none of [join [dict keys $rescap] {, }]" {} {RHISP INPUT}
+        }
+    }
+    set map [list <models> $models <process> [dict get $corner process] \
+        <res> [dict get $corner res] <cap> [dict get $corner cap] \
+        <rescap_res> [dict get $rescap [dict get $corner res]] \
+        <rescap_cap> [dict get $rescap [dict get $corner cap]]]
+    set lines [list]
+    foreach line [split [string trim [::rhisp::kits::get $kit header]] \n] {
+        set line [string map $map [string trim $line]]
+        if {[regexp {^\.include\s+(\S+)$} $line -> path] && ![file isfile $path]} {
+            error "corner $name: no model file $path" {} {RHISP INPUT}
+        }
+        lappend lines $line
+    }
+    if {$seed ne ""} {
+        set lines [lmap line $lines {string map {MC_MM_SWITCH=0 MC_MM_SWITCH=1} $line}]
+        lappend lines ".option seed=$seed"
+    } else {
+        lappend lines ".option seed=1"
+    }
+    lappend lines ".temp [dict get $corner temp]"
+    lappend lines ".param vdd=[dict get $corner vdd]"
+    return $lines
+}
+
+# Run ngspice in every folder, at most jobs at once; every exit status is checked
+proc ::rhisp::ngspice::simulate {folders jobs} {
+    variable waiting $folders
+    variable running 0
+    variable failures [list]
+    launch $jobs
+    while {$running > 0} {
+        vwait ::rhisp::ngspice::done
+    }
+    if {[llength $failures]} {
+        lassign [lindex $failures 0] folder message
+        set more [expr {[llength $failures] > 1 ? " ([llength $failures] decks failed)" : ""}]
+        error "[file join {*}[lrange [file split $folder] end-1 end]]: ngspice failed ($message), see [file join $folder run.log]$more" {} {RHISP RUN}
+    }
+}
+
+proc ::rhisp::ngspice::launch {jobs} {
+    variable waiting
+    variable running
+    while {$running < $jobs && [llength $waiting]} {
+        set waiting [lassign $waiting folder]
+        set channel [open |[list sh -c {cd "$1" && exec ngspice -b run.sp </dev/null >run.log 2>&1} sh $folder] r]
+        fconfigure $channel -blocking 0
+        fileevent $channel readable [list ::rhisp::ngspice::finished $channel $folder $jobs]
+        incr running
+    }
+}
+
+proc ::rhisp::ngspice::finished {channel folder jobs} {
+    variable running
+    variable failures
+    variable done
+    read $channel
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            set message "exit [lindex $code 2]"
+        }
+        lappend failures [list $folder $message]
+    }
+    incr running -1
+    launch $jobs
+    set done 1
+}
+
+# Write a deck into a fresh folder of its own
+proc ::rhisp::ngspice::prepare {folder text} {
+    file delete -force $folder
+    file mkdir $folder
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set ngbehavior=hsa"
+    close $channel
+    set channel [open [file join $folder run.sp] w]
+    puts -nonewline $channel $text
+    close $channel
+}
