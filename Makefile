@@ -9,9 +9,10 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 all: signoff-$(KIT) response-$(KIT) phases-$(KIT)
 
-# rewrite the committed views: device figures, prediction, netlists, layout script and benches
+# rewrite the committed views: device figures, sizing, prediction, netlists, layout script and benches
 views:
 	$(RHISP) characterise $(KIT)
+	$(RHISP) size $(KIT)
 	$(RHISP) predict $(KIT)
 	$(RHISP) netlist $(KIT)
 	$(RHISP) layout $(KIT)
@@ -19,13 +20,16 @@ views:
 	$(RHISP) bench $(KIT) --name phases
 
 # fresh copies for the sign-off's comparison with the committed ones
-GEN = devices.tcl npath4.prediction.tcl npath4.spice npath4.tcl response.sp phases.sp
+GEN = devices.tcl npath4.sizing.tcl npath4.prediction.tcl npath4.spice npath4.tcl response.sp phases.sp
 gen: $(addprefix build/$(KIT)/gen/,$(GEN))
 
-build/%/gen/devices.tcl: views/%/npath4.sizing.tcl signoff/npath4_%.limits.toml rhisp/*.tcl
+build/%/gen/devices.tcl: views/%/npath4.search.tcl signoff/npath4_%.limits.toml rhisp/*.tcl
 	$(RHISP) characterise $* --out $@
 
-build/%/gen/npath4.prediction.tcl: views/%/devices.tcl views/%/npath4.sizing.tcl rhisp/*.tcl
+build/%/gen/npath4.sizing.tcl: views/%/npath4.search.tcl views/%/devices.tcl signoff/npath4_%.limits.toml rhisp/*.tcl
+	$(RHISP) size $* --out $@
+
+build/%/gen/npath4.prediction.tcl: views/%/devices.tcl views/%/npath4.sizing.tcl views/%/npath4.search.tcl rhisp/*.tcl
 	$(RHISP) predict $* --out $@
 
 build/%/gen/npath4.spice: views/%/npath4.sizing.tcl rhisp/*.tcl

@@ -15,7 +15,12 @@ commands:
                 threshold and the differences from the prediction
   characterise KIT
                 write the device figures of the kit's corners with ngspice
+                for the switch and generator that the search file holds
                 (default views/KIT/devices.tcl)
+  size KIT      search the grid of the search file for the least-area
+                sizing that holds every reachable row at every corner, write
+                it (default views/KIT/npath4.sizing.tcl) and print the best
+                candidates and the trade of area against rejection
   predict KIT   write the model's figures for the response bench at every
                 corner (default views/KIT/npath4.prediction.tcl) and print
                 them beside the passive-mixer relations
@@ -25,9 +30,12 @@ commands:
 
 options:
   --sizing FILE  sizing file (default views/KIT/npath4.sizing.tcl)
+  --search FILE  search file: fixed choices, grid, margins and the anchor's
+                 measured gaps and power (default views/KIT/npath4.search.tcl)
   --out FILE     where to write, or - for standard output
   --data FILE    tone table to measure
-  --limits FILE  corners to characterise (default signoff/npath4_KIT.limits.toml)
+  --limits FILE  corners to characterise, or corners and rows to size for
+                 (default signoff/npath4_KIT.limits.toml)
   --jobs N       ngspice runs at once (default 4)
   --devices FILE device figures to predict from or to take the switch
                  threshold from (default views/KIT/devices.tcl)
@@ -64,7 +72,7 @@ proc ::rhisp::cli::main {root arguments} {
 
 proc ::rhisp::cli::run {root arguments} {
     set arguments [lassign $arguments command kit]
-    if {$command ni {netlist layout bench measure characterise predict phases}} {
+    if {$command ni {netlist layout bench measure characterise size predict phases}} {
         error "unknown command '$command' (try rhisp --help)" {} {RHISP USAGE}
     }
     if {$kit eq ""} {
@@ -80,14 +88,21 @@ proc ::rhisp::cli::run {root arguments} {
     } elseif {$command eq "predict"} {
         set options [dict create \
             --sizing [file join $root views $views npath4.sizing.tcl] \
+            --search [file join $root views $views npath4.search.tcl] \
             --devices [file join $root views $views devices.tcl] \
             --out [file join $root views $views npath4.prediction.tcl]]
     } elseif {$command eq "characterise"} {
         set options [dict create \
-            --sizing [file join $root views $views npath4.sizing.tcl] \
+            --search [file join $root views $views npath4.search.tcl] \
             --limits [file join $root signoff npath4_$kit.limits.toml] \
             --out [file join $root views $views devices.tcl] \
             --jobs 4]
+    } elseif {$command eq "size"} {
+        set options [dict create \
+            --search [file join $root views $views npath4.search.tcl] \
+            --devices [file join $root views $views devices.tcl] \
+            --limits [file join $root signoff npath4_$kit.limits.toml] \
+            --out [file join $root views $views npath4.sizing.tcl]]
     } elseif {$command eq "phases"} {
         set options [dict create \
             --sizing [file join $root views $views npath4.sizing.tcl] \
@@ -115,7 +130,7 @@ proc ::rhisp::cli::run {root arguments} {
         }
         dict set options $name $value
     }
-    if {$command in {characterise predict} && [dict get $options --out] eq ""} {
+    if {$command in {characterise size predict} && [dict get $options --out] eq ""} {
         error "--out needs a file, or - for standard output" {} {RHISP USAGE}
     }
 
@@ -144,8 +159,20 @@ proc ::rhisp::cli::run {root arguments} {
         return
     }
 
-    set sizing_path [dict get $options --sizing]
-    set sizing [::rhisp::sizing::read $sizing_path]
+    if {$command in {characterise size}} {
+        set search_path [dict get $options --search]
+        set setup [::rhisp::search::read $search_path]
+        set sizing_path $search_path
+        set sizing [::rhisp::search::characterised $setup]
+    } else {
+        set sizing_path [dict get $options --sizing]
+        set sizing [::rhisp::sizing::read $sizing_path]
+    }
+    foreach key {kit switch_device} {
+        if {![dict exists $sizing $key]} {
+            error "$sizing_path: '$key' is not set" {} {RHISP INPUT}
+        }
+    }
     set pdk [::rhisp::kits::get $kit pdk]
     if {[dict get $sizing kit] ne $pdk} {
         error "$sizing_path: sized for [dict get $sizing kit], not $pdk" {} {RHISP INPUT}
@@ -184,15 +211,28 @@ proc ::rhisp::cli::run {root arguments} {
         }
         return
     }
-    if {$command eq "characterise"} {
+    if {$command eq "size"} {
+        set devices_path [dict get $options --devices]
+        set devices [::rhisp::devices::read $devices_path]
+        set limits [dict get $options --limits]
+        set search [::rhisp::search::run $kit $setup $devices $limits]
+        set text [::rhisp::search::emit $kit $search \
+            [list $source [relative $root $devices_path] [relative $root $limits]]]
+        if {[dict get $options --out] ne "-"} {
+            puts -nonewline [::rhisp::search::table $search]
+        }
+    } elseif {$command eq "characterise"} {
         set limits [dict get $options --limits]
         set text [::rhisp::characterise::emit $kit $sizing $source $limits [relative $root $limits] \
             $jobs [file join $root build characterise]]
     } elseif {$command eq "predict"} {
         set devices_path [dict get $options --devices]
         set devices [::rhisp::devices::read $devices_path]
-        set results [::rhisp::prediction::run $sizing $devices]
-        set text [::rhisp::prediction::emit $kit $results [list $source [relative $root $devices_path]]]
+        set search_path [dict get $options --search]
+        set anchor [dict get [::rhisp::search::read $search_path] anchor]
+        set results [::rhisp::prediction::run $sizing $devices $anchor]
+        set text [::rhisp::prediction::emit $kit $results \
+            [list $source [relative $root $devices_path] [relative $root $search_path]]]
         if {[dict get $options --out] ne "-"} {
             puts -nonewline [::rhisp::prediction::table $results]
         }

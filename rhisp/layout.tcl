@@ -69,6 +69,28 @@ proc ::rhisp::layout::rect {layer x0 y0 x1 y1} {
     return "rect $layer [um $x0] [um $y0] [um $x1] [um $y1]"
 }
 
+# Extent of a layout script: the box around every rect, name and pin, in um
+proc ::rhisp::layout::extent {script} {
+    set x0 ""
+    foreach line [split $script \n] {
+        if {![regexp {^(rect|name|pin) } $line]} {
+            continue
+        }
+        lassign [lrange $line end-3 end] a b c d
+        if {$x0 eq ""} {
+            lassign [list $a $b $c $d] x0 y0 x1 y1
+        }
+        set x0 [expr {min($x0, $a, $c)}]
+        set y0 [expr {min($y0, $b, $d)}]
+        set x1 [expr {max($x1, $a, $c)}]
+        set y1 [expr {max($y1, $b, $d)}]
+    }
+    if {$x0 eq ""} {
+        error "the layout script draws nothing" {} {RHISP INPUT}
+    }
+    return [list $x0 $y0 $x1 $y1]
+}
+
 # One switch with its diffusion's lower left corner at x y.  The gates are
 # joined by a poly bar below the diffusion, sources and drains by met2
 # straps across the fingers: sources in the lower half, drains in the upper.

@@ -1,4 +1,4 @@
-# Corners of a sign-off limits file
+# Corners and rows of a sign-off limits file
 
 namespace eval ::rhisp::limits {
     # key  kind  required
@@ -9,6 +9,18 @@ namespace eval ::rhisp::limits {
         temp     number  1
         res      word    0
         cap      word    0
+    }
+
+    # key  kind  required
+    variable row_keys {
+        name     word    1
+        figure   word    1
+        min      number  0
+        max      number  0
+        unit     string  0
+        about    string  0
+        samples  number  0
+        stretch  boolean 0
     }
 }
 
@@ -22,18 +34,19 @@ proc ::rhisp::limits::value {path number text} {
     if {[regexp {^"([^"\\]*)"\s*(#.*)?$} $text -> value]} {
         return $value
     }
-    if {[regexp {^([^\s#]+)\s*(#.*)?$} $text -> value] && [number? $value]} {
+    if {[regexp {^([^\s#]+)\s*(#.*)?$} $text -> value] && ([number? $value] || $value in {true false})} {
         return $value
     }
-    fail $path "line $number: '$text' is neither a quoted string nor a number"
+    fail $path "line $number: '$text' is neither a quoted string, a number nor true or false"
 }
 
 proc ::rhisp::limits::number? {text} {
     regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $text
 }
 
-proc ::rhisp::limits::corners {path} {
-    variable corner_keys
+# Entries of every [[table]] of a limits file, as {entry line} pairs, with
+# only the keys given allowed
+proc ::rhisp::limits::entries {path table names what} {
     if {![file isfile $path]} {
         fail $path "no such limits file"
     }
@@ -41,14 +54,8 @@ proc ::rhisp::limits::corners {path} {
     set text [read $channel]
     close $channel
 
-    set names [list]
-    foreach {key kind required} $corner_keys {
-        lappend names $key
-    }
-
-    # Tables and their keys, corners only
-    set corners [list]
-    set corner ""
+    set entries [list]
+    set entry ""
     set inside 0
     set number 0
     foreach line [split $text \n] {
@@ -57,13 +64,13 @@ proc ::rhisp::limits::corners {path} {
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
-        if {[regexp {^\[\[\s*([^]]*?)\s*\]\]\s*(#.*)?$} $line -> table] ||
-            [regexp {^\[\s*([^]]*?)\s*\]\s*(#.*)?$} $line -> table]} {
+        if {[regexp {^\[\[\s*([^]]*?)\s*\]\]\s*(#.*)?$} $line -> name] ||
+            [regexp {^\[\s*([^]]*?)\s*\]\s*(#.*)?$} $line -> name]} {
             if {$inside} {
-                lappend corners [list $corner $start]
+                lappend entries [list $entry $start]
             }
-            set inside [expr {$table eq "corner" && [string match {\[\[*} $line]}]
-            set corner [dict create]
+            set inside [expr {$name eq $table && [string match {\[\[*} $line]}]
+            set entry [dict create]
             set start $number
             continue
         }
@@ -74,49 +81,82 @@ proc ::rhisp::limits::corners {path} {
             fail $path "line $number is not 'key = value'"
         }
         if {$key ni $names} {
-            fail $path "line $number: unknown corner key '$key'"
+            fail $path "line $number: unknown $what key '$key'"
         }
-        if {[dict exists $corner $key]} {
-            fail $path "line $number: '$key' is set twice in one corner"
+        if {[dict exists $entry $key]} {
+            fail $path "line $number: '$key' is set twice in one $what"
         }
-        dict set corner $key [value $path $number $rest]
+        dict set entry $key [value $path $number $rest]
     }
     if {$inside} {
-        lappend corners [list $corner $start]
+        lappend entries [list $entry $start]
     }
-    if {[llength $corners] == 0} {
-        fail $path "no \[\[corner\]\] table"
+    if {[llength $entries] == 0} {
+        fail $path "no \[\[$table\]\] table"
     }
+    return $entries
+}
 
-    # Checks, defaults, names
+# Each entry checked against its keys: {key kind required}
+proc ::rhisp::limits::checked {path entries keys what} {
     set result [list]
     set seen [list]
-    foreach entry $corners {
-        lassign $entry corner start
+    foreach entry $entries {
+        lassign $entry fields start
         set checked [dict create]
-        foreach {key kind required} $corner_keys {
-            if {![dict exists $corner $key]} {
+        foreach {key kind required} $keys {
+            if {![dict exists $fields $key]} {
                 if {$required} {
-                    fail $path "the corner at line $start has no '$key'"
+                    fail $path "the $what at line $start has no '$key'"
                 }
-                dict set checked $key nom
                 continue
             }
-            set value [dict get $corner $key]
-            if {$kind eq "number" && ![number? $value]} {
-                fail $path "the corner at line $start: '$key' must be a number, not '$value'"
+            set value [dict get $fields $key]
+            set bad 0
+            switch -- $kind {
+                number {set bad [expr {![number? $value]}]}
+                word {set bad [expr {![regexp {^[A-Za-z0-9_][A-Za-z0-9_.-]*$} $value]}]}
+                boolean {set bad [expr {$value ni {true false}}]}
             }
-            if {$kind eq "word" && ![regexp {^[A-Za-z0-9_][A-Za-z0-9_.-]*$} $value]} {
-                fail $path "the corner at line $start: '$key' must be a name, not '$value'"
+            if {$bad} {
+                fail $path "the $what at line $start: '$key' must be a $kind, not '$value'"
             }
             dict set checked $key $value
         }
         set name [dict get $checked name]
         if {$name in $seen} {
-            fail $path "corner '$name' is given twice"
+            fail $path "$what '$name' is given twice"
         }
         lappend seen $name
         lappend result $checked
     }
     return $result
+}
+
+proc ::rhisp::limits::corners {path} {
+    variable corner_keys
+    set names [lmap {key kind required} $corner_keys {set key}]
+    set corners [checked $path [entries $path corner $names corner] $corner_keys corner]
+    return [lmap corner $corners {
+        foreach key {res cap} {
+            if {![dict exists $corner $key]} {
+                dict set corner $key nom
+            }
+        }
+        set corner
+    }]
+}
+
+# The [[spec]] rows, each a dict of its keys; a row with neither min nor max
+# is refused
+proc ::rhisp::limits::rows {path} {
+    variable row_keys
+    set names [lmap {key kind required} $row_keys {set key}]
+    set rows [checked $path [entries $path spec $names row] $row_keys row]
+    foreach row $rows {
+        if {![dict exists $row min] && ![dict exists $row max]} {
+            fail $path "row '[dict get $row name]' has neither min nor max"
+        }
+    }
+    return $rows
 }

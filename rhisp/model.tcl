@@ -12,9 +12,11 @@ namespace eval ::rhisp::model {
     # -3 dB points, and the search's tolerance, in hertz
     variable settings {
         edge_steps  12
+        quick_edge_steps 4
         peak_span   20e6
         edge_span   80e6
         tolerance   1e3
+        quick_tolerance 1e4
     }
 }
 
@@ -88,6 +90,9 @@ proc ::rhisp::model::segments {circuit} {
 
     set segments [list]
     set steps [dict get $settings edge_steps]
+    if {[dict exists $circuit edge_steps]} {
+        set steps [dict get $circuit edge_steps]
+    }
     foreach start [lrange $cuts 0 end-1] stop [lrange $cuts 1 end] {
         set length [expr {$stop - $start}]
         if {$length < 1e-16} {
@@ -575,6 +580,67 @@ proc ::rhisp::model::figures {model rejection} {
         loss_db [expr {-$at_lo}] \
         bw_mhz $bandwidth \
         peak_offset_pct $peak \
+        rejection_db [expr {min($plus, $minus)}] \
+        rejection_p40_db $plus \
+        rejection_m40_db $minus]
+}
+
+# The same figures from fewer tones, for the sizing search: the peak from a
+# parabola through three tones in dB, each -3 dB edge by the secant method
+# from the parabola's width, to within the search's tolerance
+proc ::rhisp::model::quick_figures {model rejection} {
+    set f_lo [dict get $model circuit f_lo]
+    set step 2e6
+    set at_lo [gain $model $f_lo]
+    set below [gain $model [expr {$f_lo - $step}]]
+    set above [gain $model [expr {$f_lo + $step}]]
+    set curvature [expr {($above + $below - 2.0 * $at_lo) / ($step * $step)}]
+    if {!($curvature < 0.0)} {
+        fail "the response has no peak near f_LO"
+    }
+    set shift [expr {-($above - $below) / (4.0 * $step * $curvature) * 2.0}]
+    set shift [expr {max(-2.0 * $step, min(2.0 * $step, $shift))}]
+    set centre [expr {$f_lo + $shift}]
+    set top [gain $model $centre]
+    set target [expr {$top - 3.0}]
+    set width [expr {sqrt(-3.0 / $curvature)}]
+
+    set edges [list]
+    foreach sign {-1 1} {
+        set f0 [expr {$centre + $sign * 0.9 * $width}]
+        set f1 [expr {$centre + $sign * 1.2 * $width}]
+        set g0 [expr {[gain $model $f0] - $target}]
+        set g1 [expr {[gain $model $f1] - $target}]
+        set found ""
+        for {set count 0} {$count < 12} {incr count} {
+            if {$g1 == $g0} {
+                break
+            }
+            set f2 [expr {$f1 - $g1 * ($f1 - $f0) / ($g1 - $g0)}]
+            if {$sign * ($f2 - $centre) <= 0} {
+                set f2 [expr {($centre + $f1) / 2.0}]
+            }
+            if {abs($f2 - $f1) < [dict get $::rhisp::model::settings quick_tolerance]} {
+                set found $f2
+                break
+            }
+            set f0 $f1
+            set g0 $g1
+            set f1 $f2
+            set g1 [expr {[gain $model $f1] - $target}]
+        }
+        if {$found eq ""} {
+            fail "the model's -3 dB edge was not found"
+        }
+        lappend edges $found
+    }
+    lassign $edges lower upper
+    set plus [expr {$at_lo - [gain $model [expr {$f_lo + $rejection}]]}]
+    set minus [expr {$at_lo - [gain $model [expr {$f_lo - $rejection}]]}]
+    return [dict create \
+        loss_db [expr {-$at_lo}] \
+        bw_mhz [expr {($upper - $lower) / 1e6}] \
+        peak_offset_pct [expr {100.0 * ($centre - $f_lo) / $f_lo}] \
         rejection_db [expr {min($plus, $minus)}] \
         rejection_p40_db $plus \
         rejection_m40_db $minus]

@@ -18,8 +18,9 @@ proc ::rhisp::prediction::fail {path message} {
     error "$path: $message" {} {RHISP INPUT}
 }
 
-# The model's circuit at one corner of the devices file
-proc ::rhisp::prediction::circuit {sizing devices} {
+# The model's circuit at one corner of the devices file, with the phases
+# of the delay model (gap_half and edge) or else the bench's own
+proc ::rhisp::prediction::circuit {sizing devices {phases ""}} {
     variable wiring
     set device [dict get $devices [dict get $sizing switch_device]]
     set width [expr {[dict get $sizing fingers] * [dict get $sizing finger_w]}]
@@ -45,8 +46,8 @@ proc ::rhisp::prediction::circuit {sizing devices} {
         source [::rhisp::bench::setting source] \
         f_lo [::rhisp::bench::setting f_lo] \
         vdd [dict get $devices vdd] \
-        edge [::rhisp::bench::setting edge] \
-        gap [::rhisp::bench::setting gap] \
+        edge [expr {$phases eq "" ? [::rhisp::bench::setting edge] : [dict get $phases edge]}] \
+        gap [expr {$phases eq "" ? [::rhisp::bench::setting gap] : [dict get $phases gap_half]}] \
         conductance $conductance \
         capacitance $capacitance \
         banks [lrepeat $paths $bank] \
@@ -55,12 +56,13 @@ proc ::rhisp::prediction::circuit {sizing devices} {
 
 # Figures of every corner, with the model's gain at each bench tone and the
 # relations beside them
-proc ::rhisp::prediction::run {sizing devices} {
+proc ::rhisp::prediction::run {sizing devices anchor} {
     set results [dict create]
     set rejection [::rhisp::bench::setting rejection]
     set f_lo [::rhisp::bench::setting f_lo]
     foreach corner [dict keys $devices] {
-        set circuit [circuit $sizing [dict get $devices $corner]]
+        set phases [::rhisp::timing::phases $sizing $devices $corner $anchor]
+        set circuit [circuit $sizing [dict get $devices $corner] $phases]
         set model [::rhisp::model::prepare $circuit]
         set figures [::rhisp::model::figures $model $rejection]
         set gains [list]

@@ -85,12 +85,17 @@ proc ::rhisp::sizing::commands {path what} {
 }
 
 proc ::rhisp::sizing::read {path} {
+    return [check $path [commands $path sizing]]
+}
+
+# A sizing dict that must hold every key, each of its kind and inside its
+# range; path names it in the errors
+proc ::rhisp::sizing::check {path sizing} {
     variable fields
     set names [list]
     foreach {key kind low high} $fields {
         lappend names $key
     }
-    set sizing [commands $path sizing]
     dict for {key value} $sizing {
         if {$key ni $names} {
             fail $path "unknown setting '$key'"

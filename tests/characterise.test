@@ -303,7 +303,8 @@ foreach {key range} $::rhisp::devices::ranges {
 
 # the committed file is what the models give on this machine, byte for byte
 case characterise.committed {
-    set fresh [::rhisp::characterise::emit sky130 $sizing views/sky130/npath4.sizing.tcl \
+    set characterised [::rhisp::search::characterised [::rhisp::search::read [file join $root views sky130 npath4.search.tcl]]]
+    set fresh [::rhisp::characterise::emit sky130 $characterised views/sky130/npath4.search.tcl \
         [file join $root signoff npath4_sky130.limits.toml] signoff/npath4_sky130.limits.toml 4 \
         [file join [scratch] characterise_full]]
     expr {$fresh eq $devices_text}

@@ -1,5 +1,5 @@
 # written by rhisp characterise sky130 from the kit's models with ngspice, do not edit
-# from views/sky130/npath4.sizing.tcl at the corners of signoff/npath4_sky130.limits.toml
+# from views/sky130/npath4.search.tcl at the corners of signoff/npath4_sky130.limits.toml
 # Units: um, ohm, F, S, s and J, so c_gate_w is in F/um and energy_w in J/um.
 # c_junction_w is seen at the source of an off finger: its junction and gate
 # overlap together, which is what the rf node sees. capacitance_w is seen at
