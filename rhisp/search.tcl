@@ -101,7 +101,7 @@ proc ::rhisp::search::read {path} {
         if {$corner eq "sizing"} {
             continue
         }
-        foreach key {gap_half_ps gap_threshold_ps lo_power_mw} {
+        foreach key {gap_half_ps gap_threshold_ps spread_ps lo_power_mw} {
             if {![dict exists $figures $key] || ![::rhisp::numeric::number? [dict get $figures $key]]} {
                 fail $path "the anchor's corner $corner needs '$key' as a number"
             }
@@ -213,6 +213,7 @@ proc ::rhisp::search::windows {rows margins} {
         }
     }
     dict set windows gap [list [dict get $margins gap_ps] ""]
+    dict set windows settling [list 0.0 ""]
     return $windows
 }
 
@@ -259,12 +260,16 @@ proc ::rhisp::search::judge {kit sizing devices corners windows anchor {pieces 4
         return $result
     }
 
-    # gap and power at every corner
+    # gap less the samples' spread, settling and power at every corner
+    set quarter [expr {0.25 / [::rhisp::bench::setting f_lo]}]
     foreach name $names {
         set phases [::rhisp::timing::phases $sizing $devices $name $anchor]
         set gap [expr {1e12 * [dict get $phases gap_threshold]}]
         dict set result figures $name gap_ps $gap
-        lappend note [list gap $name $gap]
+        lappend note [list gap $name [expr {$gap - [dict get $anchor $name spread_ps]}]]
+        set slowest [expr {max([dict get $phases tau_rise], [dict get $phases tau_fall])}]
+        set settled [expr {1e12 * ($quarter - [dict get $phases gap_half] - log(50.0) * $slowest)}]
+        lappend note [list settling $name $settled]
         set power [power $sizing $devices $name $anchor]
         dict set result figures $name lo_power_mw $power
         lappend note [list lo_power $name $power]
@@ -429,20 +434,39 @@ proc ::rhisp::search::run {kit setup devices limits_path} {
         error "no candidate of the [llength $candidates] holds every row (refused by $reasons)" {} {RHISP CHECK}
     }
 
-    # the best again at full resolution
+    # the best and the trade again at full resolution
+    set full [list ::rhisp::search::judge $kit]
+    set tail [list $devices $corners $windows $anchor ""]
+    set best [finalists $kept [dict get $setup keep] [dict get $setup recheck] $full $tail]
+    set front [list]
+    foreach result [trade $kept] {
+        set again [{*}$full [dict get $result sizing] {*}$tail]
+        if {[dict get $again refused] eq ""} {
+            lappend front $again
+        }
+    }
+    return [dict create chosen [lindex $best 0] best $best trade [trade $front] \
+        judged [llength $candidates] kept [llength $kept] refused $refused windows $windows]
+}
+
+# The first count candidates in the search's order that hold every row when
+# judged again by judge (a command prefix, the sizing and then tail), in the
+# order of their new figures; a candidate that fails is passed over
+proc ::rhisp::search::finalists {kept keep count judge tail} {
     set rechecked [list]
-    foreach result [lrange [order $kept [dict get $setup keep]] 0 [dict get $setup recheck]-1] {
-        set full [judge $kit [dict get $result sizing] $devices $corners $windows $anchor ""]
-        if {[dict get $full refused] eq ""} {
-            lappend rechecked $full
+    foreach result [order $kept $keep] {
+        set again [{*}$judge [dict get $result sizing] {*}$tail]
+        if {[dict get $again refused] eq ""} {
+            lappend rechecked $again
+        }
+        if {[llength $rechecked] >= $count} {
+            break
         }
     }
     if {[llength $rechecked] == 0} {
-        error "none of the best [dict get $setup recheck] candidates holds every row at full resolution" {} {RHISP CHECK}
+        error "no candidate holds every row when judged again at full resolution" {} {RHISP CHECK}
     }
-    set best [order $rechecked [dict get $setup keep]]
-    return [dict create chosen [lindex $best 0] best $best trade [trade $kept] \
-        judged [llength $candidates] kept [llength $kept] refused $refused windows $windows]
+    return [order $rechecked $keep]
 }
 
 # Tables for the terminal

@@ -50,7 +50,7 @@ case search.no_grid {search_refused {{set grid} {set grids}} {'grid' is not set}
 case search.unknown_grid_key {search_refused {{fingers        } {fingerz }} fingerz} {1 1}
 case search.searched_and_fixed {search_refused {{set lo_l } {set fingers 6
 set lo_l }} {'fingers' is searched}} {1 1}
-case search.garbled_margin {search_refused {{gap_ps         8.0} {gap_ps eight}} gap_ps} {1 1}
+case search.garbled_margin {search_refused {{gap_ps         1.0} {gap_ps one}} gap_ps} {1 1}
 case search.anchor_corner_garbled {search_refused {{gap_half_ps 12.5} {gap_half_ps twelve}} gap_half_ps} {1 1}
 case search.count_exceeded {
     set caught [catch {::rhisp::search::candidates [dict replace $setup count 809]} message]
@@ -89,7 +89,7 @@ proc judged {row value} {
 }
 case search.windows {
     lmap row {loss bandwidth peak lo_power area gap} {dict get $windows $row}
-} {{{} 2.8} {14.42 27.16} {-0.5 0.5} {{} 3.6} {{} 40000.0} {8.0 {}}}
+} {{{} 2.8} {14.42 27.16} {-0.5 0.5} {{} 3.6} {{} 40000.0} {1.0 {}}}
 case search.loss_inside {judged loss 2.7999} 1
 case search.loss_past {judged loss 2.8001} 0
 case search.bandwidth_low_inside {judged bandwidth 14.4201} 1
@@ -103,8 +103,8 @@ case search.power_inside {judged lo_power 3.5999} 1
 case search.power_past {judged lo_power 3.6001} 0
 case search.area_inside {judged area 39999.9} 1
 case search.area_past {judged area 40000.1} 0
-case search.gap_inside {judged gap 8.001} 1
-case search.gap_past {judged gap 7.999} 0
+case search.gap_inside {judged gap 1.001} 1
+case search.gap_past {judged gap 0.999} 0
 case search.nan_refused {judged bandwidth nan} 0
 case search.no_row {
     set rows [lsearch -all -inline -not -index 1 [::rhisp::limits::rows $limits_path] bandwidth]
@@ -209,3 +209,35 @@ case search.size_garbled_devices {
     list $status [file exists $out]
 } {1 0}
 case search.size_nokit {lrange [rhisp size nokit] 0 1} {2 1}
+
+# recheck: a candidate that fails at full resolution is passed over
+proc recheck_judge {sizing refuse} {
+    set result [dict create sizing $sizing refused "" rejection_db 11.0 area_um2 [expr {1000.0 * [dict get $sizing fingers]}]]
+    if {[dict get $sizing fingers] in $refuse} {
+        dict set result refused {bandwidth ss_hot 14.3}
+    }
+    return $result
+}
+case search.recheck_passes_over {
+    set best [::rhisp::search::finalists [list [kept 11.3 38000 4] [kept 11.25 39000 6] [kept 11.0 30000 5]] 0.1 1 \
+        recheck_judge {4}]
+    lmap result $best {dict get $result sizing fingers}
+} 6
+case search.recheck_none {
+    set caught [catch {::rhisp::search::finalists [list [kept 11.3 38000 4]] 0.1 1 recheck_judge {4}} message]
+    list $caught [string match "*no candidate holds every row*" $message]
+} {1 1}
+
+# a specification that no candidate can meet names the rows that refused it
+proc size_refused {map} {
+    global one limits_path
+    set limits [file join [scratch] refused_[incr ::search_count].limits.toml]
+    spit $limits [string map $map [slurp $limits_path]]
+    set out [file join [scratch] size_refused.tcl]
+    file delete $out
+    lassign [rhisp size sky130 --search $one --limits $limits --out $out] status lines output
+    regexp {refused by (.*)\)} $output -> rows
+    list $status $rows [file exists $out]
+}
+case search.size_lo_power {size_refused {"max = 4\nunit = \"mW\"\nabout" "max = 0.5\nunit = \"mW\"\nabout"}} {1 {lo_power 1} 0}
+case search.size_area {size_refused {"max = 40000" "max = 20000"}} {1 {area 1} 0}

@@ -43,13 +43,13 @@ set grid {
 set count 1000
 
 # loss: the model within 0.05 dB of the extraction and 0.08 dB of 30-sample
-# spread; bandwidth: 1.2 % and 1.4 %; gap: the 7.1 ps that the 30 samples
-# took at ff_cold; LO power: the estimate scaled to the anchor
+# spread; bandwidth: 1.2 % and 1.4 %; gap: 1 ps left once the samples'
+# spread is taken off; LO power: the estimate scaled to the anchor
 set margins {
     loss_db        0.2
     bandwidth_pct  3.0
     peak_pct       0.5
-    gap_ps         8.0
+    gap_ps         1.0
     lo_power_pct   10.0
     area_um2       0.0
 }
@@ -61,10 +61,13 @@ set recheck 5
 
 # extracted block at the hand sizing, sign-off run of f94b9a3 (whole-block
 # figures of the response bench): gaps between neighbouring phases at half
-# supply and at the switch threshold, and the LO power
+# supply and at the switch threshold, and the LO power.  spread is what the
+# 30 samples took off the least gap at the threshold: 12.2 ps at tt in the
+# response bench, 7.1 ps at ff_cold in the phase bench on the extracted
+# block; ss_hot, which has no samples, takes the tt figure.
 set anchor {
     sizing  {fingers 6 finger_w 5.0 drive2_wn 5.0 drive2_wp 5.0}
-    tt      {gap_half_ps 12.5 gap_threshold_ps 20.344 lo_power_mw 0.7767}
-    ss_hot  {gap_half_ps 21.8 gap_threshold_ps 36.767 lo_power_mw 0.6329}
-    ff_cold {gap_half_ps 9.3 gap_threshold_ps 11.509 lo_power_mw 0.9420}
+    tt      {gap_half_ps 12.5 gap_threshold_ps 20.344 spread_ps 12.2 lo_power_mw 0.7767}
+    ss_hot  {gap_half_ps 21.8 gap_threshold_ps 36.767 spread_ps 12.2 lo_power_mw 0.6329}
+    ff_cold {gap_half_ps 9.3 gap_threshold_ps 11.509 spread_ps 7.1 lo_power_mw 0.9420}
 }

@@ -1,0 +1,111 @@
+#!/usr/bin/env tclsh
+# Writes tests/faults/quarter_switch.patch from the committed netlist and layout script
+#
+# Every switch finger keeps its poly and metal, and its diffusion and contacts
+# shrink to the middle quarter of the finger, so the drawn width is a quarter
+# and the source and drain straps still reach the fingers.  The netlist's
+# switch fingers get the same width.
+#
+# tclsh tests/faults/quarter_switch.tcl
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname [file dirname $here]]
+set netlist cells/sky130/npath4.spice
+set layout layout/sky130/npath4.tcl
+
+proc slurp {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc grid {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+# netlist: the fingers of npath4_switch
+set lines [list]
+set inside 0
+set changed 0
+foreach line [split [slurp [file join $root $netlist]] \n] {
+    if {[string match ".subckt npath4_switch *" $line]} {
+        set inside 1
+    } elseif {[string match ".ends*" $line]} {
+        set inside 0
+    }
+    if {$inside && [regexp {^(XM\d+ .* W=)([0-9.]+)$} $line -> head width]} {
+        set line $head[grid [expr {$width / 4.0}]]
+        incr changed
+    }
+    lappend lines $line
+}
+if {$changed == 0} {
+    error "$netlist: no switch finger found"
+}
+set netlist_text [join $lines \n]
+
+# layout: each switch's diffusion, contacts and local interconnect
+set lines [list]
+set section ""
+set switches 0
+foreach line [split [slurp [file join $root $layout]] \n] {
+    if {[regexp {^# (.*)$} $line -> title]} {
+        set section $title
+        set band ""
+    }
+    if {[regexp {^switch \d+$} $section] && [regexp {^rect (\S+) (\S+) (\S+) (\S+) (\S+)$} $line -> layer x0 y0 x1 y1]} {
+        if {$layer eq "ndiff"} {
+            set middle [expr {($y0 + $y1) / 2.0}]
+            set quarter [expr {($y1 - $y0) / 4.0}]
+            set b0 [grid [expr {$middle - $quarter / 2.0}]]
+            set b1 [grid [expr {$middle + $quarter / 2.0}]]
+            set band [list $y0 $y1 $b0 $b1]
+            set line "rect ndiff $x0 $b0 $x1 $b1"
+            incr switches
+        } elseif {$band ne ""} {
+            lassign $band d0 d1 b0 b1
+            set contact [list [grid [expr {$d0 + 0.06}]] [grid [expr {$d1 - 0.06}]]]
+            set local [list [grid [expr {$d0 - 0.02}]] [grid [expr {$d1 + 0.02}]]]
+            if {$layer in {ndc mcon} && [list $y0 $y1] eq $contact} {
+                set line "rect $layer $x0 [grid [expr {$b0 + 0.06}]] $x1 [grid [expr {$b1 - 0.06}]]"
+            } elseif {$layer eq "li" && [list $y0 $y1] eq $local} {
+                set line "rect li $x0 [grid [expr {$b0 - 0.02}]] $x1 [grid [expr {$b1 + 0.02}]]"
+            }
+        }
+    }
+    lappend lines $line
+}
+if {$switches != 4} {
+    error "$layout: $switches switch diffusions found, not 4"
+}
+set layout_text [join $lines \n]
+
+# the patch
+set work [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] quarter_switch-[pid]]
+file delete -force $work
+foreach {path text} [list $netlist $netlist_text $layout $layout_text] {
+    foreach side {a b} {
+        file mkdir [file join $work $side [file dirname $path]]
+    }
+    file copy [file join $root $path] [file join $work a $path]
+    set channel [open [file join $work b $path] w]
+    puts -nonewline $channel $text
+    close $channel
+}
+set diff ""
+foreach path [list $netlist $layout] {
+    catch {exec sh -c "cd '$work' && diff -u a/$path b/$path | sed -e '1s/\t.*//' -e '2s/\t.*//'"} output
+    append diff $output \n
+}
+file delete -force $work
+
+set head {Deliberate test bug: quarters the width of every switch finger. In the emitted
+netlist each finger of npath4_switch gets a quarter of its width, and in the
+emitted layout script each switch's diffusion, contacts and local interconnect
+shrink to the middle quarter of the finger, so the drawn gates are a quarter as
+wide while the straps still reach them. Written by tests/faults/quarter_switch.tcl.
+}
+set channel [open [file join $here quarter_switch.patch] w]
+puts -nonewline $channel "$head\n$diff"
+close $channel
