@@ -4,7 +4,19 @@ namespace eval ::rhisp::kits {
     # A kit's header is the model header that the sign-off writes for a
     # corner, under the PDK's models folder; rescap names the rescap files
     # after the res and cap levels of the corner, and drain is the vector of
-    # the channel current of a transistor instance
+    # the channel current of a transistor instance.
+    #
+    # extraction holds the parasitic figures of Magic's extract section in
+    # libs.tech/magic/<pdk>.tech, nominal variants (),(orig),(si): area and
+    # perimeter from defaultareacap and defaultperimeter, sidewall from
+    # defaultsidewall (capacitance and offset), overlap from defaultoverlap
+    # (upper layer over lower) and sideoverlap from defaultsideoverlap (an
+    # edge's fringe onto another layer), in aF/um2 and aF/um.  layers lists
+    # the planes bottom up; poly stands for allpolynonres and diff for
+    # allactivenonfet (allactive under m3).  halo is the section's sidehalo
+    # in um.  fringe_multiplier is not in the tech file: it is FRINGE_MULT of
+    # Magic's extract/ExtTech.c, which turns an overlap figure into the 1/um
+    # of the fringe's arctangent falloff.
     variable table {
         sky130 {
             pdk        sky130A
@@ -38,6 +50,30 @@ namespace eval ::rhisp::kits {
                 .include <models>/rescap/res_<rescap_res>__cap_<rescap_cap>.spice
                 .include <models>/rescap/res_<rescap_res>__cap_<rescap_cap>__lin.spice
             }
+            extraction {
+                layers            {{poly diff} li m1 m2 m3 m4 m5}
+                halo              8
+                fringe_multiplier 0.02
+                area      {li 36.99 m1 25.78 m2 17.5 m3 12.37 m4 8.42 m5 6.32}
+                perimeter {li 40.70 m1 40.57 m2 37.76 m3 40.99 m4 36.68 m5 38.85}
+                sidewall  {li {25.5 0.14} m1 {44 0.25} m2 {50 0.3} m3 {74.0 0.40} m4 {94.0 0.57} m5 {155 0.5}}
+                overlap {
+                    li {poly 94.16 diff 55.3}
+                    m1 {poly 44.81 diff 33.6 li 114.20}
+                    m2 {poly 24.50 diff 20.8 li 37.56 m1 133.86}
+                    m3 {poly 16.06 diff 14.2 li 20.79 m1 34.54 m2 86.19}
+                    m4 {poly 10.01 diff 9.41 li 11.67 m1 15.03 m2 20.33 m3 84.03}
+                    m5 {poly 7.21 diff 6.88 li 8.03 m1 9.48 m2 11.34 m3 19.63 m4 68.33}
+                }
+                sideoverlap {
+                    li {poly 51.85 diff 44.27 m1 34.70 m2 21.74 m3 15.08 m4 10.14 m5 7.64}
+                    m1 {poly 46.72 diff 43.10 li 59.50 m2 48.19 m3 26.68 m4 16.42 m5 12.02}
+                    m2 {poly 41.22 diff 39.54 li 46.28 m1 67.05 m3 44.43 m4 22.33 m5 15.69}
+                    m3 {poly 43.53 diff 42.25 li 46.71 m1 54.81 m2 69.85 m4 42.64 m5 27.84}
+                    m4 {poly 38.11 diff 37.57 li 39.71 m1 42.56 m2 46.38 m3 70.52 m5 46.98}
+                    m5 {poly 39.91 diff 39.52 li 41.15 m1 43.19 m2 45.59 m3 54.15 m4 82.82}
+                }
+            }
         }
     }
 }
@@ -56,4 +92,15 @@ proc ::rhisp::kits::get {kit {key ""}} {
         return [dict get $table $kit]
     }
     return [dict get $table $kit $key]
+}
+
+# The kit that draws on a PDK, such as sky130 for sky130A
+proc ::rhisp::kits::of_pdk {pdk} {
+    variable table
+    dict for {kit facts} $table {
+        if {[dict get $facts pdk] eq $pdk} {
+            return $kit
+        }
+    }
+    error "no kit draws on '$pdk'" {} {RHISP INPUT}
 }

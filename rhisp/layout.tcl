@@ -72,7 +72,8 @@ proc ::rhisp::layout::rect {layer x0 y0 x1 y1} {
 # One switch with its diffusion's lower left corner at x y.  The gates are
 # joined by a poly bar below the diffusion, sources and drains by met2
 # straps across the fingers: sources in the lower half, drains in the upper.
-# Returns the drawing and the via3 that joins the drain to its bar.
+# Returns the shapes, each as net (rf, bank, gate or none) and rect, and the
+# via3 that joins the drain to its bar.
 proc ::rhisp::layout::draw_switch {x y fingers gate_l finger_w bottom} {
     variable rules
     dict with rules {}
@@ -84,13 +85,13 @@ proc ::rhisp::layout::draw_switch {x y fingers gate_l finger_w bottom} {
     set out [list]
 
     # Fingers
-    lappend out [rect ndiff $x $y [expr {$x + $diff_x}] $top]
+    lappend out [list "" ndiff $x $y [expr {$x + $diff_x}] $top]
     set bar_y1 [expr {$y - $gate_bar_gap}]
     set bar_y0 [expr {$bar_y1 - $gate_bar}]
     set first_gate [expr {$x + $diff_end + $contact + $contact_to_gate}]
     foreach finger [::rhisp::numeric::range $fingers] {
         set gx [expr {$first_gate + $finger * $finger_pitch}]
-        lappend out [rect poly $gx $bar_y1 [expr {$gx + $gate_l}] [expr {$top + $gate_endcap}]]
+        lappend out [list gate poly $gx $bar_y1 [expr {$gx + $gate_l}] [expr {$top + $gate_endcap}]]
     }
 
     # Gate bar
@@ -99,26 +100,26 @@ proc ::rhisp::layout::draw_switch {x y fingers gate_l finger_w bottom} {
     set contact_y1 [expr {$bar_y1 - $gate_contact_gap}]
     set contact_y0 [expr {$contact_y1 - $contact}]
     set reach [expr {$half_contact + $gate_poly_side}]
-    lappend out [rect poly [expr {$first_center - $reach}] $bar_y0 [expr {$last_center + $reach}] $bar_y1]
+    lappend out [list gate poly [expr {$first_center - $reach}] $bar_y0 [expr {$last_center + $reach}] $bar_y1]
     set reach [expr {$half_contact + $gate_li_side}]
-    lappend out [rect li [expr {$first_center - $reach}] $contact_y0 [expr {$last_center + $reach}] $contact_y1]
+    lappend out [list gate li [expr {$first_center - $reach}] $contact_y0 [expr {$last_center + $reach}] $contact_y1]
     set reach [expr {$half_contact + $gate_m1_side}]
     set gate_m1_y0 [expr {$bar_y0 - $gate_m1_drop}]
-    lappend out [rect m1 [expr {$first_center - $reach}] $gate_m1_y0 \
+    lappend out [list gate m1 [expr {$first_center - $reach}] $gate_m1_y0 \
         [expr {$last_center + $reach}] [expr {$contact_y1 + $gate_m1_cover}]]
     foreach finger [::rhisp::numeric::range $fingers] {
         set cx [expr {$first_center + $finger * $finger_pitch - $half_contact}]
-        lappend out [rect pc $cx $contact_y0 [expr {$cx + $contact}] $contact_y1]
-        lappend out [rect mcon $cx $contact_y0 [expr {$cx + $contact}] $contact_y1]
+        lappend out [list gate pc $cx $contact_y0 [expr {$cx + $contact}] $contact_y1]
+        lappend out [list gate mcon $cx $contact_y0 [expr {$cx + $contact}] $contact_y1]
     }
 
     # Gate down to its LO line
     set via_y0 [expr {$gate_m1_y0 + 50}]
     set via_y1 [expr {$via_y0 + $via1 + 30}]
-    lappend out [rect via1 [expr {$x + $stack_inset}] $via_y0 [expr {$x + $diff_x - $stack_inset}] $via_y1]
-    lappend out [rect m2 [expr {$x + $pad_inset}] $gate_m1_y0 [expr {$x + $diff_x - $pad_inset}] [expr {$via_y1 + 50}]]
+    lappend out [list gate via1 [expr {$x + $stack_inset}] $via_y0 [expr {$x + $diff_x - $stack_inset}] $via_y1]
+    lappend out [list gate m2 [expr {$x + $pad_inset}] $gate_m1_y0 [expr {$x + $diff_x - $pad_inset}] [expr {$via_y1 + 50}]]
     set pin_x [expr {$x + [half $diff_x] - $pin / 2}]
-    lappend out [rect m2 $pin_x $bottom [expr {$pin_x + $pin}] $gate_m1_y0]
+    lappend out [list gate m2 $pin_x $bottom [expr {$pin_x + $pin}] $gate_m1_y0]
 
     # Source and drain columns, sources on the odd ones
     set source_y1 [expr {$middle - $drain_split}]
@@ -127,33 +128,39 @@ proc ::rhisp::layout::draw_switch {x y fingers gate_l finger_w bottom} {
         set cx [expr {$x + $diff_end + $column * $finger_pitch}]
         set cy0 [expr {$y + $diff_end}]
         set cy1 [expr {$top - $diff_end}]
-        lappend out [rect ndc $cx $cy0 [expr {$cx + $contact}] $cy1]
-        lappend out [rect li $cx [expr {$cy0 - $li_end}] [expr {$cx + $contact}] [expr {$cy1 + $li_end}]]
-        lappend out [rect mcon $cx $cy0 [expr {$cx + $contact}] $cy1]
-        lappend out [rect m1 [expr {$cx - $m1_side}] $y [expr {$cx + $contact + $m1_side}] $top]
+        set side [expr {$column % 2 ? "rf" : "bank"}]
+        lappend out [list $side ndc $cx $cy0 [expr {$cx + $contact}] $cy1]
+        lappend out [list $side li $cx [expr {$cy0 - $li_end}] [expr {$cx + $contact}] [expr {$cy1 + $li_end}]]
+        lappend out [list $side mcon $cx $cy0 [expr {$cx + $contact}] $cy1]
+        lappend out [list $side m1 [expr {$cx - $m1_side}] $y [expr {$cx + $contact + $m1_side}] $top]
         set vx [expr {$cx + $half_contact - $via1 / 2}]
         if {$column % 2} {
-            lappend out [rect via1 $vx [expr {$y + $sd_via_end}] [expr {$vx + $via1}] [expr {$source_y1 - 100}]]
+            lappend out [list rf via1 $vx [expr {$y + $sd_via_end}] [expr {$vx + $via1}] [expr {$source_y1 - 100}]]
         } else {
-            lappend out [rect via1 $vx [expr {$drain_y0 + 100}] [expr {$vx + $via1}] [expr {$top - $sd_via_end}]]
+            lappend out [list bank via1 $vx [expr {$drain_y0 + 100}] [expr {$vx + $via1}] [expr {$top - $sd_via_end}]]
         }
     }
-    lappend out [rect m2 $x [expr {$y + $sd_strap_end}] [expr {$x + $diff_x}] $source_y1]
-    lappend out [rect m2 $x $drain_y0 [expr {$x + $diff_x}] [expr {$top - $sd_strap_end}]]
+    lappend out [list rf m2 $x [expr {$y + $sd_strap_end}] [expr {$x + $diff_x}] $source_y1]
+    lappend out [list bank m2 $x $drain_y0 [expr {$x + $diff_x}] [expr {$top - $sd_strap_end}]]
 
     # Drain stack, stopping at met3
     set stack [list [expr {$x + $stack_inset}] [expr {$drain_y0 + $sd_strap_end}] \
         [expr {$x + $diff_x - $stack_inset}] [expr {$top - $stack_inset}]]
-    lappend out [rect via2 {*}$stack]
-    lappend out [rect m3 [expr {$x + $pad_inset}] [expr {$drain_y0 + 50}] \
+    lappend out [list bank via2 {*}$stack]
+    lappend out [list bank m3 [expr {$x + $pad_inset}] [expr {$drain_y0 + 50}] \
         [expr {$x + $diff_x - $pad_inset}] [expr {$top - $pad_inset}]]
     return [list $out [rect via3 {*}$stack]]
 }
 
-proc ::rhisp::layout::emit {kit sizing source} {
+# Coordinates of the core in nm, shared by the drawing and the wiring estimate
+proc ::rhisp::layout::plan {sizing} {
     variable rules
     dict with rules {}
-    set facts [::rhisp::kits::get $kit]
+    foreach key {paths units_per_path fingers switch_l finger_w unit_w unit_l} {
+        if {![dict exists $sizing $key]} {
+            error "the sizing has no $key" {} {RHISP INPUT}
+        }
+    }
     set paths [dict get $sizing paths]
     set rows [::rhisp::floorplan::grid $paths [dict get $sizing units_per_path]]
     set row_count [llength $rows]
@@ -209,6 +216,64 @@ proc ::rhisp::layout::emit {kit sizing source} {
         [expr {$array_x1 + $plate_margin}] [expr {$array_y1 + $plate_margin}]]
     lassign $plate plate_x0 plate_y0 plate_x1 plate_y1
 
+    # Dummy top plates as one met4 ring: top, bottom, left and right
+    set dummies [list \
+        [list $plate_x0 [lindex $row_y 0] $plate_x1 $plate_y1] \
+        [list $plate_x0 $plate_y0 $plate_x1 [expr {[lindex $row_y end] + $cap_l}]] \
+        [list $plate_x0 $plate_y0 [expr {$array_x0 + $cap_w}] $plate_y1] \
+        [list [lindex $column_x end] $plate_y0 $plate_x1 $plate_y1]]
+
+    # Lower edge of each track, row by row
+    set track_y [list]
+    foreach y $row_y {
+        lappend track_y [lmap path [::rhisp::numeric::range $paths] {
+            expr {$y + $path * $track + $strap_gap / 2}
+        }]
+    }
+
+    # Straps, stubs and collector bars
+    set bars [list]
+    foreach x $switch_x {
+        lappend bars [list [expr {$x - $bar_margin}] [expr {$x + $diff_x + $bar_margin}]]
+    }
+    set strap_x0 [lindex $column_x 1]
+    set strap_x1 [expr {[lindex $column_x end-1] + $cap_w}]
+    set stub_x1 [expr {$strap_x0 + $stub_overhang}]
+    set bar_y0 [expr {$middle + $drain_split - 50}]
+    set bar_y1 [expr {[lindex $row_y 1] + $paths * $track - $strap_gap / 2}]
+
+    set rf_y0 [expr {$switch_y + $sd_strap_end}]
+    set rf_y1 [expr {$middle - $drain_split}]
+    set rf_x1 [expr {[lindex $switch_x end] + $diff_x}]
+
+    set sides [list \
+        [list $ring_x0 $ring_y0 $ring_x1 [expr {$ring_y0 + $tap_width}]] \
+        [list $ring_x0 [expr {$ring_y1 - $tap_width}] $ring_x1 $ring_y1] \
+        [list $ring_x0 $ring_y0 [expr {$ring_x0 + $tap_width}] $ring_y1] \
+        [list [expr {$ring_x1 - $tap_width}] $ring_y0 $ring_x1 $ring_y1]]
+    set link_y0 [expr {$switch_y + $link_pad}]
+    set link_y1 [expr {$link_y0 + $link_height}]
+    set link_m1 [list [expr {$ring_x1 - 100}] $link_y0 [expr {$ring_x1 + $link_pad}] $link_y1]
+    set link_m2 [list [expr {$ring_x1 + 50}] $link_y0 [expr {$array_x0 - 300}] $link_y1]
+
+    set plan [dict create]
+    foreach name {paths rows row_count column_count fingers gate_l finger_w cap_w cap_l track strap_w
+            finger_pitch diff_x switch_pitch ring_x0 ring_y0 ring_x1 ring_y1 switch_x switch_y middle
+            pitch_x pitch_y array_x0 array_y0 array_x1 array_y1 column_x row_y plate
+            plate_x0 plate_y0 plate_x1 plate_y1 dummies track_y bars strap_x0 strap_x1 stub_x1
+            bar_y0 bar_y1 rf_y0 rf_y1 rf_x1 sides link_y0 link_y1 link_m1 link_m2} {
+        dict set plan $name [set $name]
+    }
+    return $plan
+}
+
+proc ::rhisp::layout::emit {kit sizing source} {
+    variable rules
+    dict with rules {}
+    set facts [::rhisp::kits::get $kit]
+    set plan [plan $sizing]
+    dict with plan {}
+
     set out [list]
     lappend out "# npath4 on [dict get $facts pdk]: written by rhisp layout from $source, do not edit"
     lappend out ""
@@ -240,10 +305,9 @@ proc ::rhisp::layout::emit {kit sizing source} {
     # in the margin.  The left margin is kept clear for the guard ring's via2.
     lappend out ""
     lappend out "# dummy top plates"
-    lappend out [rect m4 $plate_x0 [lindex $row_y 0] $plate_x1 $plate_y1]
-    lappend out [rect m4 $plate_x0 $plate_y0 $plate_x1 [expr {[lindex $row_y end] + $cap_l}]]
-    lappend out [rect m4 $plate_x0 $plate_y0 [expr {$array_x0 + $cap_w}] $plate_y1]
-    lappend out [rect m4 [lindex $column_x end] $plate_y0 $plate_x1 $plate_y1]
+    foreach dummy $dummies {
+        lappend out [rect m4 {*}$dummy]
+    }
     lappend out [rect via3 [expr {$array_x0 - $margin_via_out}] [expr {$array_y1 + $margin_via_in}] \
         [expr {$array_x1 + $margin_via_out}] [expr {$array_y1 + $margin_via_out}]]
     lappend out [rect via3 [expr {$array_x0 - $margin_via_out}] [expr {$array_y0 - $margin_via_out}] \
@@ -263,7 +327,7 @@ proc ::rhisp::layout::emit {kit sizing source} {
             lappend out [rect mimcap $x $y [expr {$x + $cap_w}] [expr {$y + $cap_l}]]
             set tracks [expr {$unit eq "dummy" ? [::rhisp::numeric::range $paths] : $unit}]
             foreach path $tracks {
-                set strap_y0 [expr {$y + $path * $track + $strap_gap / 2}]
+                set strap_y0 [lindex $track_y $row $path]
                 lappend out [rect mimcc [expr {$x + $contact_x0}] [expr {$strap_y0 + $cap_contact_y}] \
                     [expr {$x + $contact_x1}] [expr {$strap_y0 + $strap_w - $cap_contact_y}]]
             }
@@ -272,12 +336,6 @@ proc ::rhisp::layout::emit {kit sizing source} {
 
     # Straps, each lifted to a met5 stub at its left end and dropped onto
     # its path's met4 bar
-    set bars [list]
-    foreach x $switch_x {
-        lappend bars [list [expr {$x - $bar_margin}] [expr {$x + $diff_x + $bar_margin}]]
-    }
-    set strap_x0 [lindex $column_x 1]
-    set strap_x1 [expr {[lindex $column_x end-1] + $cap_w}]
     foreach row [::rhisp::numeric::range $row_count] {
         if {$row == 0 || $row == $row_count - 1} {
             continue
@@ -286,12 +344,12 @@ proc ::rhisp::layout::emit {kit sizing source} {
         lappend out "# straps of unit row $row"
         foreach path [::rhisp::numeric::range $paths] bar $bars {
             lassign $bar bar_x0 bar_x1
-            set y0 [expr {[lindex $row_y $row] + $path * $track + $strap_gap / 2}]
+            set y0 [lindex $track_y $row $path]
             set y1 [expr {$y0 + $strap_w}]
             lappend out [rect m4 $strap_x0 $y0 $strap_x1 $y1]
             lappend out [rect via4 [expr {$strap_x0 + $via4_inset}] [expr {$y0 + $via4_inset}] \
                 [expr {$strap_x0 + $via4_end}] [expr {$y1 - $via4_inset}]]
-            lappend out [rect m5 $bar_x0 $y0 [expr {$strap_x0 + $stub_overhang}] $y1]
+            lappend out [rect m5 $bar_x0 $y0 $stub_x1 $y1]
             lappend out [rect via4 [expr {$bar_x0 + $via4_inset}] [expr {$y0 + $via4_inset}] \
                 [expr {$bar_x1 - $via4_inset}] [expr {$y1 - $via4_inset}]]
         }
@@ -299,8 +357,6 @@ proc ::rhisp::layout::emit {kit sizing source} {
 
     lappend out ""
     lappend out "# collector bars"
-    set bar_y0 [expr {$middle + $drain_split - 50}]
-    set bar_y1 [expr {[lindex $row_y 1] + $paths * $track - $strap_gap / 2}]
     foreach bar $bars {
         lassign $bar bar_x0 bar_x1
         lappend out [rect m4 $bar_x0 $bar_y0 $bar_x1 $bar_y1]
@@ -311,7 +367,9 @@ proc ::rhisp::layout::emit {kit sizing source} {
         lassign [draw_switch $x $switch_y $fingers $gate_l $finger_w 0] drawing stack
         lappend out ""
         lappend out "# switch $path"
-        lappend out {*}$drawing
+        foreach shape $drawing {
+            lappend out [rect {*}[lrange $shape 1 end]]
+        }
         lappend stacks $stack
     }
 
@@ -322,17 +380,10 @@ proc ::rhisp::layout::emit {kit sizing source} {
 
     lappend out ""
     lappend out "# rf"
-    set rf_y0 [expr {$switch_y + $sd_strap_end}]
-    set rf_y1 [expr {$middle - $drain_split}]
-    lappend out [rect m2 0 $rf_y0 [expr {[lindex $switch_x end] + $diff_x}] $rf_y1]
+    lappend out [rect m2 0 $rf_y0 $rf_x1 $rf_y1]
 
     lappend out ""
     lappend out "# guard ring"
-    set sides [list \
-        [list $ring_x0 $ring_y0 $ring_x1 [expr {$ring_y0 + $tap_width}]] \
-        [list $ring_x0 [expr {$ring_y1 - $tap_width}] $ring_x1 $ring_y1] \
-        [list $ring_x0 $ring_y0 [expr {$ring_x0 + $tap_width}] $ring_y1] \
-        [list [expr {$ring_x1 - $tap_width}] $ring_y0 $ring_x1 $ring_y1]]
     set inset [expr {($tap_width - $contact) / 2}]
     foreach layer {psd li m1 psc mcon} {
         set shrink [expr {$layer in {psc mcon} ? $inset : 0}]
@@ -345,12 +396,10 @@ proc ::rhisp::layout::emit {kit sizing source} {
 
     lappend out ""
     lappend out "# guard ring to the bottom plate"
-    set link_y0 [expr {$switch_y + $link_pad}]
-    set link_y1 [expr {$link_y0 + $link_height}]
-    lappend out [rect m1 [expr {$ring_x1 - 100}] $link_y0 [expr {$ring_x1 + $link_pad}] $link_y1]
+    lappend out [rect m1 {*}$link_m1]
     lappend out [rect via1 [expr {$ring_x1 + 120}] [expr {$link_y0 + 100}] \
         [expr {$ring_x1 + 120 + $via1}] [expr {$link_y1 - 100}]]
-    lappend out [rect m2 [expr {$ring_x1 + 50}] $link_y0 [expr {$array_x0 - 300}] $link_y1]
+    lappend out [rect m2 {*}$link_m2]
     lappend out [rect via2 [expr {$array_x0 - 700}] [expr {$link_y0 + 100}] \
         [expr {$array_x0 - 400}] [expr {$link_y1 - 100}]]
 

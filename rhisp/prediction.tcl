@@ -1,16 +1,6 @@
 # Prediction of the response bench's figures at every corner
 
 namespace eval ::rhisp::prediction {
-    # Wiring capacitance that the model adds to the devices, from the
-    # extraction of the present layout (doc/design.md, Layout).  The rf node
-    # carries 31 fF, most of it coupling to the banks; each bank carries about
-    # 350 fF to vss and 110 fF to the other banks, rf and its gate, all taken
-    # here as if to ground.
-    variable wiring {
-        rf    31e-15
-        bank  460e-15
-    }
-
     variable figures {loss_db bw_mhz peak_offset_pct rejection_db rejection_p40_db rejection_m40_db}
 }
 
@@ -18,9 +8,18 @@ proc ::rhisp::prediction::fail {path message} {
     error "$path: $message" {} {RHISP INPUT}
 }
 
+# The floorplan's wiring of rf and of a bank (the mean of the paths), which
+# the model takes as if to ground
+proc ::rhisp::prediction::wiring {sizing} {
+    set kit [::rhisp::kits::of_pdk [dict get $sizing kit]]
+    return [dict filter [::rhisp::wiring::estimate $kit $sizing] key rf bank]
+}
+
 # The model's circuit at one corner of the devices file
-proc ::rhisp::prediction::circuit {sizing devices} {
-    variable wiring
+proc ::rhisp::prediction::circuit {sizing devices {wiring ""}} {
+    if {$wiring eq ""} {
+        set wiring [wiring $sizing]
+    }
     set device [dict get $devices [dict get $sizing switch_device]]
     set width [expr {[dict get $sizing fingers] * [dict get $sizing finger_w]}]
     set conductance [list]
@@ -56,11 +55,12 @@ proc ::rhisp::prediction::circuit {sizing devices} {
 # Figures of every corner, with the model's gain at each bench tone and the
 # relations beside them
 proc ::rhisp::prediction::run {sizing devices} {
+    set wiring [wiring $sizing]
     set results [dict create]
     set rejection [::rhisp::bench::setting rejection]
     set f_lo [::rhisp::bench::setting f_lo]
     foreach corner [dict keys $devices] {
-        set circuit [circuit $sizing [dict get $devices $corner]]
+        set circuit [circuit $sizing [dict get $devices $corner] $wiring]
         set model [::rhisp::model::prepare $circuit]
         set figures [::rhisp::model::figures $model $rejection]
         set gains [list]
@@ -71,7 +71,7 @@ proc ::rhisp::prediction::run {sizing devices} {
         set relations [::rhisp::model::relations $r_sw "" [lindex [dict get $circuit banks] 0] \
             [dict get $circuit source] $f_lo $rejection]
         dict set results $corner [dict create figures $figures gains $gains \
-            relations [dict merge $relations [dict create r_sw_ohm $r_sw]] circuit $circuit]
+            relations [dict merge $relations [dict create r_sw_ohm $r_sw]] circuit $circuit wiring $wiring]
     }
     return $results
 }
@@ -183,6 +183,9 @@ proc ::rhisp::prediction::table {results} {
             [number [dict get $relations loss_db] %.2f] [number [dict get $relations bw_mhz] %.2f] \
             [number [dict get $relations rejection_db] %.2f] [number [dict get $relations rejection_db] %.2f]]
     }
+    set wiring [dict get [lindex [dict values $results] 0] wiring]
+    lappend lines [format "wiring from the floorplan: %.1f fF on rf, %.1f fF on each bank" \
+        [expr {[dict get $wiring rf] * 1e15}] [expr {[dict get $wiring bank] * 1e15}]]
     lappend lines "relations: (4-1) to (4-3) with no baseband resistor, so Z(f_LO) and the blocker attenuation are unbounded;"
     lappend lines "the node's gain is Z / (R_s + Z) with Z = R_sw + (2/pi^2) / (j 2 pi df C) at each offset df"
     return [join $lines \n]\n

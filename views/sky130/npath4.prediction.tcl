@@ -1,29 +1,29 @@
 # npath4 prediction on sky130A: written by rhisp predict from views/sky130/npath4.sizing.tcl and views/sky130/devices.tcl, do not edit
 # the model's figures for the response bench at each corner, and its gain in dB at each tone (offset in MHz)
 set tt {
-    loss_db           1.7406
-    bw_mhz            17.2760
-    peak_offset_pct   -0.0302
-    rejection_db      11.9835
-    rejection_p40_db  11.9835
-    rejection_m40_db  12.7675
-    gains             {-40 -14.5081 -32 -13.0231 -24 -11.0003 -16 -8.1940 -8 -4.4187 4 -2.6251 12 -6.2981 20 -9.3395 28 -11.5121 40 -13.7241}
+    loss_db           1.7383
+    bw_mhz            17.2742
+    peak_offset_pct   -0.0298
+    rejection_db      11.9827
+    rejection_p40_db  11.9827
+    rejection_m40_db  12.7678
+    gains             {-40 -14.5061 -32 -13.0216 -24 -10.9993 -16 -8.1934 -8 -4.4180 4 -2.6223 12 -6.2954 20 -9.3369 28 -11.5093 40 -13.7210}
 }
 set ss_hot {
-    loss_db           1.6422
-    bw_mhz            14.9652
-    peak_offset_pct   -0.0444
-    rejection_db      12.0131
-    rejection_p40_db  12.0131
-    rejection_m40_db  12.1912
-    gains             {-40 -13.8334 -32 -12.7866 -24 -11.1948 -16 -8.7046 -8 -4.8527 4 -2.8302 12 -7.0421 20 -10.0391 28 -11.9466 40 -13.6553}
+    loss_db           1.6401
+    bw_mhz            14.9634
+    peak_offset_pct   -0.0440
+    rejection_db      12.0117
+    rejection_p40_db  12.0117
+    rejection_m40_db  12.1914
+    gains             {-40 -13.8314 -32 -12.7851 -24 -11.1938 -16 -8.7041 -8 -4.8523 4 -2.8275 12 -7.0396 20 -10.0365 28 -11.9437 40 -13.6518}
 }
 set ff_cold {
-    loss_db           1.8107
-    bw_mhz            19.8773
-    peak_offset_pct   -0.0133
-    rejection_db      11.2888
-    rejection_p40_db  11.2888
-    rejection_m40_db  12.5876
-    gains             {-40 -14.3983 -32 -12.6342 -24 -10.4002 -16 -7.5264 -8 -4.0183 4 -2.4687 12 -5.5823 20 -8.4711 28 -10.6843 40 -13.0995}
+    loss_db           1.8083
+    bw_mhz            19.8755
+    peak_offset_pct   -0.0127
+    rejection_db      11.2883
+    rejection_p40_db  11.2883
+    rejection_m40_db  12.5882
+    gains             {-40 -14.3964 -32 -12.6328 -24 -10.3991 -16 -7.5256 -8 -4.0173 4 -2.4658 12 -5.5794 20 -8.4684 28 -10.6816 40 -13.0966}
 }

@@ -1,0 +1,141 @@
+#!/usr/bin/env tclsh
+# The wiring estimate against Magic's extraction at the hand sizing and at wide.sizing.tcl; writes compare.txt beside this script
+#
+# tclsh runs/wiring/compare.tcl   (the variant is built under build/wiring/wide)
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname [file dirname $here]]
+lappend auto_path [file join $root rhisp]
+package require rhisp
+cd $root
+
+proc spit {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc slurp {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc add {name key value} {
+    upvar 1 $name sums
+    if {![dict exists $sums $key]} {
+        dict set sums $key 0.0
+    }
+    dict set sums $key [expr {[dict get $sums $key] + $value}]
+}
+
+# Wiring of rf and the banks in an extracted netlist, in fF, split by what
+# it couples to.  Bank k is the switch drain whose gate is lok.
+proc extracted {path} {
+    set text [slurp $path]
+    set names [dict create rf rf vss vss]
+    foreach {- drain gate source} [regexp -all -inline -line {^X\S+ (\S+) (lo\d) (\S+) \S+ sky130_fd_pr__nfet_01v8 } $text] {
+        set bank [expr {$drain eq "rf" ? $source : $drain}]
+        dict set names $bank bank[string range $gate 2 end]
+        dict set names $gate $gate
+    }
+    set sums [dict create]
+    foreach {- one two value} [regexp -all -inline -line {^C\S+ (\S+) (\S+) (\S+)$} $text] {
+        set one [expr {[dict exists $names $one] ? [dict get $names $one] : "other"}]
+        set two [expr {[dict exists $names $two] ? [dict get $names $two] : "other"}]
+        add sums "$one $two" [expr {$value * 1e15}]
+        if {$one ne $two} {
+            add sums "$two $one" [expr {$value * 1e15}]
+        }
+    }
+    return $sums
+}
+
+# The same from the estimate's pieces
+proc estimated {estimate} {
+    set sums [dict create]
+    foreach item [dict get $estimate pieces] {
+        lassign $item - - net other - - - - value
+        add sums "$net $other" [expr {$value * 1e15}]
+        add sums "$other $net" [expr {$value * 1e15}]
+    }
+    return $sums
+}
+
+proc total {sums net} {
+    set sum 0.0
+    dict for {pair value} $sums {
+        if {[lindex $pair 0] eq $net} {
+            set sum [expr {$sum + $value}]
+        }
+    }
+    return $sum
+}
+
+proc part {sums net others} {
+    set sum 0.0
+    foreach other $others {
+        if {[dict exists $sums "$net $other"]} {
+            set sum [expr {$sum + [dict get $sums "$net $other"]}]
+        }
+    }
+    return $sum
+}
+
+# Hand sizing: the committed script, built and extracted as CI does it
+exec make -B gds >@stdout
+exec signoff extract signoff/npath4_sky130.toml npath4 >@stdout
+set work [file join build wiring]
+file mkdir [file join $work hand]
+file copy -force build/extracted/npath4.spice [file join $work hand npath4.spice]
+
+# Variant: its own script, run by Magic in its folder, where the script's
+# build/sky130/npath4.gds lands, and a copy of the configuration that points
+# at that GDS and at the variant's netlist
+set wide [file join $work wide]
+file delete -force $wide
+file mkdir $wide
+set variant runs/wiring/wide.sizing.tcl
+exec bin/rhisp layout sky130 --sizing $variant --out [file join $wide npath4.tcl]
+exec bin/rhisp netlist sky130 --sizing $variant --out [file join $wide npath4.spice]
+exec sh -c {cd "$1" && magic -dnull -noconsole -rcfile "$2" npath4.tcl </dev/null >magic.log 2>&1} sh \
+    $wide [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+set config [slurp signoff/npath4_sky130.toml]
+set config [string range $config 0 [string first "\n\[\[bench\]\]" $config]]
+foreach {key value} [list layout [file join $wide build sky130 {{cell}.gds}] schematic [file join $wide {{cell}.spice}]] {
+    if {![regsub -line "^$key = .*\$" $config "$key = \"$value\"" config]} {
+        error "the configuration has no $key"
+    }
+}
+spit [file join $wide npath4_wide.toml] $config
+exec signoff extract [file join $wide npath4_wide.toml] npath4 >@stdout
+file copy -force build/extracted/npath4.spice [file join $wide npath4_extracted.spice]
+
+set lines [list "# written by runs/wiring/compare.tcl: rhisp/wiring.tcl against signoff extract, wiring in fF, couplings counted on both nets" ""]
+foreach {name sizing_path netlist} [list \
+        hand views/sky130/npath4.sizing.tcl [file join $work hand npath4.spice] \
+        wide $variant [file join $wide npath4_extracted.spice]] {
+    set sizing [::rhisp::sizing::read $sizing_path]
+    set estimate [::rhisp::wiring::estimate sky130 $sizing]
+    set sides [list [estimated $estimate] [extracted $netlist]]
+    lappend lines "$name: $sizing_path (fingers [dict get $sizing fingers], units [dict get $sizing unit_w] x [dict get $sizing unit_l] um, [dict get $sizing units_per_path] a path)"
+    lappend lines [format "%-6s %9s %9s %7s   %-23s %-23s %-23s %-23s" net estimate extracted diff \
+        "vss est/ext" "banks est/ext" "rf est/ext" "lo est/ext"]
+    foreach net {rf bank0 bank1 bank2 bank3} {
+        set estimated [total [lindex $sides 0] $net]
+        set measured [total [lindex $sides 1] $net]
+        set columns [list]
+        foreach others {vss {bank0 bank1 bank2 bank3} rf {lo0 lo1 lo2 lo3}} {
+            lappend columns [format "%9.2f / %-9.2f" [part [lindex $sides 0] $net $others] [part [lindex $sides 1] $net $others]]
+        }
+        lappend lines [format "%-6s %9.2f %9.2f %6.2f%%   %-23s %-23s %-23s %-23s" $net $estimated $measured \
+            [expr {100.0 * ($estimated - $measured) / $measured}] {*}$columns]
+    }
+    lappend lines ""
+}
+lappend lines "the estimate's pieces at the hand sizing:"
+lappend lines {*}[split [string trimright [::rhisp::wiring::table [::rhisp::wiring::estimate sky130 \
+    [::rhisp::sizing::read views/sky130/npath4.sizing.tcl]]]] \n]
+spit [file join $here compare.txt] [join $lines \n]\n
+puts [join [lrange $lines 0 17] \n]

@@ -114,6 +114,43 @@ The four switches sit side by side under their collector bars, inside a p+ guard
 
 So the rf node carries about 100 fF, mostly the switches' own junctions. By the plan's figure of about 0.6 dB for each 100 fF, the loss at ff_cold would come to about 2.4 dB with exact 25 % phases. The generator's dead time leaves the node to the source for part of each period, and the whole block measures 2.05 dB there (see Measured response). The banks also see about 350 fF each of wiring to vss, about 4 % of the bank, which lowers the bandwidth slightly.
 
+### Wiring estimate
+
+The tool works out the wiring of rf and of each bank from the sizing alone (`::rhisp::wiring::estimate`, rhisp/wiring.tcl), so that the model, and later the sizing search, can predict a layout before it is drawn. The estimate takes the core's coordinates from `::rhisp::layout::plan`, the same proc that the layout script is drawn from, and turns them into rectangles with their nets: the plate, the dummy ring, the straps, stubs and bars, the switches with their diffusion cut at the gates, the rf line and the guard ring. Contacts and vias lie inside the metal they join and are left out. Each rectangle is then charged with the kit's extraction figures the way Magic charges them.
+
+| part | how it is charged |
+|---|---|
+| area | overlap figure for the part over the nearest conductor below that no layer in between covers, area figure to the substrate where nothing lies below |
+| sidewall | C·L/(s + offset) to the nearest shape beside an edge on the same layer within the 8 µm halo, half from each of the two edges |
+| fringe | sideoverlap figure times the share 2/π·(atan(m·far) − atan(m·near)) that falls on a shape of another layer between the edge and that neighbour, or the halo, less what the layers in between cover, with m = 0.02/µm times the overlap figure of the two layers (Magic's FRINGE_MULT) |
+| fringe to the substrate | perimeter figure, less the share that lands on a lower layer or beyond the neighbour |
+
+The figures are copied into the kit's entry in rhisp/kits.tcl from the extract section of sky130A.tech (defaultareacap, defaultperimeter, defaultsidewall, defaultoverlap and defaultsideoverlap of the nominal variants), and tests/wiring.test holds them to the file. The gates and the diffusion only receive charge, because Magic gives a gate no fringe inside the diffusion and the diffusion none at all. The estimate takes about 0.5 s.
+
+Magic sees nothing of a MIM top plate when it charges wiring. A strap therefore couples to the plate at 84.03 aF/µm² over the whole of its length, and that includes the 600 µm² of each bank that lie over the bank's own units, where the top plate sits in between on the bank's own net. That part is about 50 fF a bank. We count it as Magic does, because the sign-off simulates Magic's netlist.
+
+Where the wiring of a bank lies at the hand sizing, for an outer bank and an inner one (the outer straps face the dummy ring on one side):
+
+| part | bank 0 (fF) | bank 1 (fF) |
+|---|---|---|
+| straps over the plate, 2,497 µm² | 209.8 | 209.8 |
+| strap edges, fringe onto the plate | 99.2 | 96.9 |
+| strap sidewalls to other banks' straps | 47.4 | 60.9 |
+| strap sidewalls to the dummy ring | 9.5 | 1.5 |
+| met5 stubs, over the dummy ring and the other paths' bars | 62.3 | 64.2 |
+| collector bar | 17.5 | 22.8 |
+| switch drain, to rf, its gate, vss and the next switch | 8.9 | 8.8 |
+| sum | 454.5 | 464.9 |
+
+rf carries 30.6 fF. Of this, 18.5 fF is the sidewall between the source and drain columns of the switches on met1 and li, 7.2 fF the other coupling to the drains (the met2 straps over the columns and their fringe), 3.3 fF the coupling to the gates and 1.5 fF to vss. runs/wiring/compare.txt holds the estimate against `signoff extract` at the hand sizing and at a sizing with 8 fingers and 8 units of 24 µm × 24 µm a path. Every bank lies within 0.02 % and rf within 0.5 % of the extraction, at both sizings.
+
+| sizing | rf, estimate / extracted (fF) | banks, estimate (fF) | banks, extracted (fF) |
+|---|---|---|---|
+| hand | 30.55 / 30.69 | 454.53, 464.90, 462.78, 452.70 | 454.50, 464.85, 462.73, 452.66 |
+| 8 fingers, 8 units of 24 µm | 40.01 / 40.20 | 535.73, 547.36, 544.74, 533.51 | 535.69, 547.32, 544.69, 533.47 |
+
+The estimate covers the core alone. It leaves out the generator's shapes below the switches and the poly gates' own fringe outside the diffusion, which is where rf's last 0.14 fF goes. A sizing that brings the generator's lines nearer rf would need those shapes too.
+
 ### LO generator
 
 The generator is drawn by the tool in rows of its own devices (rhisp/rows.tcl), with no kit cell. A row has an NMOS band and a PMOS band with a gap of routing between them, the vss rail and its p+ taps beyond the NMOS band and the vdd rail and its n+ taps beyond the PMOS band. A cell is a run of islands, and an island is a strip of diffusion whose columns alternate between contacts and gates, 0.34 µm apart, with one device width in each band. A gate column either carries one poly across the gap, for an inverter pair, or ends two polys on their own contacts, for the two clocks of a transmission gate. Every net that joins more than one column has its own met1 track in the gap, and li stubs from the contacts reach up or down to it. A pin leaves its track on met2, up or down out of the row, and the rows meet through met1 channels. The compiler refuses a cell whose stubs, polys, tracks or pins would meet, and tests/rows.test holds each of those rules just inside and just past its limit.
@@ -247,7 +284,7 @@ The gate voltage at which the switch reaches 1 % of its on conductance is 1.00 V
 
 `rhisp predict sky130` reads the devices file and the sizing file and writes `views/sky130/npath4.prediction.tcl`, the figures that the response bench should read at each corner. The response bench's post script compares its own figures with that file for the corner it runs at and prints the differences, which the three predicted rows hold to 1.5 dB, 1.5 dB and 15 %.
 
-The model is the circuit of the core taken as linear and periodically time-varying. Over one LO period every switch has a conductance and a capacitance that follow its gate voltage, read from the characterised tables, and the period is cut into segments at every edge, with each 50 ps edge cut into 12 pieces. Within a segment the circuit is linear with constant elements, so a tone at f gives a state X(t)·e^(j2πft) whose periodic part maps exactly from the start of the segment to its end through the matrix exponential. Requiring X to repeat after one period gives the steady state, and the mean of rf's X over the period is the node's response at f. Charges are the states, so charge is kept where a switch's channel appears or vanishes. Half of each switch's capacitance sits on rf and half on its bank. The model adds wiring capacitance of 31 fF at rf and 460 fF at each bank, taken from the extraction of the present layout (see Parts to come). It then reads its own response the way the bench does: the gain at f_LO, the peak within ±20 MHz, the −3 dB points about the peak and the two sides at ±40 MHz.
+The model is the circuit of the core taken as linear and periodically time-varying. Over one LO period every switch has a conductance and a capacitance that follow its gate voltage, read from the characterised tables, and the period is cut into segments at every edge, with each 50 ps edge cut into 12 pieces. Within a segment the circuit is linear with constant elements, so a tone at f gives a state X(t)·e^(j2πft) whose periodic part maps exactly from the start of the segment to its end through the matrix exponential. Requiring X to repeat after one period gives the steady state, and the mean of rf's X over the period is the node's response at f. Charges are the states, so charge is kept where a switch's channel appears or vanishes. Half of each switch's capacitance sits on rf and half on its bank. The model adds the wiring of the floorplan's estimate (see Wiring estimate under Layout): 30.5 fF at rf and 458.7 fF at each bank for the hand sizing, the mean of the four banks, all of it taken as if to ground. It then reads its own response the way the bench does: the gain at f_LO, the peak within ±20 MHz, the −3 dB points about the peak and the two sides at ±40 MHz.
 
 A second calculation checks the model. `rhisp/stepping.tcl` integrates the same circuit with ideal switches in time, with every tone at once, and takes the bench's DFT of the result. The two agree within 0.005 dB at every bench tone for exact quarters, for a 40 ps gap, for overlapping phases, with capacitance on rf and with one bank 5 % short (tests/model.test). With ideal switches the model gives 1.819 dB against the hand 1.820 dB (the 1.82 dB harmonic loss with 1 Ω switches), and a bandwidth 0.27 % below 1/(π·4·(R_s + R_sw)·C). The response bench in ngspice on a behavioural core, whose switches follow the characterised conductance table at tt, reads the same loss, bandwidth and rejection as the model within 0.001 dB, 0.02 % and 0.002 dB (runs/prediction/behavioural.txt).
 
@@ -257,7 +294,7 @@ A second calculation checks the model. `rhisp/stepping.tcl` integrates the same 
 | ss_hot | 1.642 | 14.97 | 12.01 / 12.19 | 0.03 | 1.4 | 0.05 |
 | ff_cold | 1.811 | 19.88 | 11.29 / 12.59 | 0.06 | 1.7 | 0.08 |
 
-The differences are against the extracted core in `signoff run signoff/npath4_sky130.toml`, driven by the bench's former phases, so all three predicted rows hold with wide margin. Against the schematic, which lacks the wiring and the source and drain areas, the loss differs by 0.28 dB at every corner (runs/prediction/compare.txt). The model reads the −40 MHz side 0.14 to 0.20 dB low.
+The differences are against the extracted core in `signoff run signoff/npath4_sky130.toml`, driven by the bench's former phases, so all three predicted rows hold with wide margin. The predictions in the table took 31 fF and 460 fF of wiring from the extraction. With the estimate's 30.5 fF and 458.7 fF the loss falls by 0.002 dB, the bandwidth by 0.002 MHz and the rejection by at most 0.0014 dB at every corner. Against the schematic, which lacks the wiring and the source and drain areas, the loss differs by 0.28 dB at every corner (runs/prediction/compare.txt). The model reads the −40 MHz side 0.14 to 0.20 dB low.
 
 The model still takes those bench phases (`edge` and `gap` in rhisp/bench.tcl), while the bench now runs the generator's. On the whole-block schematic the differences are 0.03 to 0.36 dB of loss, 1.0 to 6.3 % of bandwidth and 0.17 to 0.91 dB of rejection, still inside the rows.
 
@@ -378,6 +415,6 @@ The switch gates take about half of the hand sum, and the wiring adds more than 
 
 The bench's fit keeps its own free width rather than the model's shape held at the model's width, so a bank error shows in the bandwidth rows. Its tests keep a circuit whose banks are 20 % smaller than the others', and it is tested on the time-stepping model (tests/stepping.test).
 
-The model takes its wiring capacitance from the extraction of the core, and it drives the switches with the bench's former phases (40 ps at half the supply), not with the generator's. Its predictions stay within 0.93 dB, 0.24 dB and 3.0 % of the whole block, inside the prediction rows. The plan asks for the layout plan's own wiring estimate, so that the sizing search can predict a layout before it is drawn. That estimate comes with the sizing search and stands in the pending list until then, and the search must also take the generator's gap from the extracted block rather than the schematic.
+The model drives the switches with the bench's former phases (40 ps at half the supply), not with the generator's. Its predictions stay within 0.93 dB, 0.24 dB and 3.0 % of the whole block, inside the prediction rows. The sizing search must take the generator's gap from the extracted block rather than the schematic, and it can take the wiring from the floorplan's estimate.
 
 The widths of the phases alternate by about 40 ps at tt on the extracted block, and the cause is not found yet (see Dead time). The datasheet must state the clock duty that the figures hold for (design review case 25).
