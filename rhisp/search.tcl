@@ -221,11 +221,22 @@ proc ::rhisp::search::windows {rows margins} {
 # delay model gives it and the wiring that the floorplan estimates
 proc ::rhisp::search::circuit {kit sizing devices corner anchor {pieces ""}} {
     set phases [::rhisp::timing::phases $sizing $devices $corner $anchor]
-    set circuit [::rhisp::prediction::circuit $sizing [dict get $devices $corner] $phases]
+    set circuit [::rhisp::prediction::circuit $sizing [dict get $devices $corner] $phases [wiring $sizing]]
     if {$pieces ne ""} {
         dict set circuit edge_steps $pieces
     }
     return [list $circuit $phases]
+}
+
+# The floorplan's wiring, once for each floorplan: the drivers' widths do
+# not move the core
+proc ::rhisp::search::wiring {sizing} {
+    variable wirings
+    set key [dict remove $sizing drive2_wn drive2_wp]
+    if {![info exists wirings] || ![dict exists $wirings $key]} {
+        dict set wirings $key [::rhisp::prediction::wiring $sizing]
+    }
+    return [dict get $wirings $key]
 }
 
 # LO power of a candidate at a corner, in mW: the hand estimate scaled by
