@@ -415,13 +415,19 @@ from ours.
        power-up is left only through rounding. i and ib agreed within 1 µV
        until 1.43 ns.
      - can fail start-up in a reordered netlist
-     - None in the circuit, since noise settles the pair in silicon. The
-       measurement fails a run in which any gate does not rise and fall in
-       every period of the window, so a divider that stays balanced fails
-       the bench rather than passing it.
-     - The phase bench at every corner and sample, whose start column
-       shows the regular sequence by 2.1 ns at the latest on the extracted
-       block (runs/lo_layout/phases.txt).
+     - None in the circuit, since noise settles the pair in silicon. Both
+       benches now start with the supply up and the master latch's node x
+       held at 0 V through the operating point (.ic), and the layout labels
+       x so that the extracted block keeps the node. The phase bench
+       refuses a run whose x is not at a rail at t = 0, and one in which
+       any gate does not rise and fall in every period of the window.
+     - runs/startup/start.txt: on the extracted block at tt, ss_hot and
+       ff_cold, x at 0 V and at the supply both give lo0 to lo3 in turn
+       from the first clock edge (0.44 to 0.82 ns), with the same gaps
+       (9.8 ps least, at ff_cold) and widths within 0.1 ps. The start at
+       0 V has lo0 rise first, the start at the supply lo2.
+       tests/phases.test holds the .ic in both benches and refuses a
+       start level that is missing, garbled or off the rails.
 
 The review also found that the power (0.35 to 0.54 mW, 0.67 mW with 20 fF on
 every LO line), 11 mV of supply droop through 10 Ω, and the divider's speed

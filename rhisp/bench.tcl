@@ -15,6 +15,8 @@ namespace eval ::rhisp::bench {
         step       10e-12
         rejection  40e6
         gate_periods 5
+        start_node xlo.xmaster.x
+        start_level 0
     }
 
     # Tone offsets from f_LO in MHz, on the 4 MHz grid of the window.  A tone
@@ -59,6 +61,30 @@ proc ::rhisp::bench::gap_period {} {
     return [expr {floor(0.9 * $stop / $period) * $period}]
 }
 
+# The divider has no reset and powers up balanced.  Both benches hold the
+# master's node x at a rail through the operating point, so that the start
+# does not rest on ngspice's rounding.
+proc ::rhisp::bench::start {{level ""}} {
+    if {$level eq ""} {
+        set level [setting start_level]
+    }
+    if {$level ni {0 vdd}} {
+        error "the divider's start level must be 0 or vdd, not '$level'" {} {RHISP INPUT}
+    }
+    set volts [expr {$level eq "vdd" ? "{vdd}" : "0"}]
+    set words [expr {$level eq "vdd" ? "at the supply" : "at 0 V"}]
+    return [list \
+        "* the master latch's node x starts $words, so that the divider does not start balanced" \
+        ".ic v(xdut.[setting start_node])=$volts"]
+}
+
+# xdut.xlo.xmaster.x as the extracted netlist spells it, xdut.xlo_xmaster_x:
+# every instance level below xdut is joined to the next by an underscore
+proc ::rhisp::bench::flat {text} {
+    while {[regsub -all {(\mxdut\.x\w*)\.} $text {\1_} text]} {}
+    return $text
+}
+
 proc ::rhisp::bench::emit {kit sizing source {offsets ""}} {
     set facts [::rhisp::kits::get $kit]
     set paths [dict get $sizing paths]
@@ -90,6 +116,7 @@ proc ::rhisp::bench::emit {kit sizing source {offsets ""}} {
         [spice [setting edge]] [dict get $sizing rf_dc] [spice [setting amplitude]]]
     lappend out ""
     lappend out "xdut rf clk vdd 0 npath4"
+    lappend out {*}[start]
     lappend out ""
     lappend out "* supply, and the clock at 2 f_LO with 50 % duty"
     lappend out "vsupply vdd 0 {vdd}"
@@ -174,15 +201,12 @@ proc ::rhisp::bench::emit {kit sizing source {offsets ""}} {
     return [join $out \n]\n
 }
 
-# Phase bench of the whole block: a supply ramp from 0 V with no initial
-# condition, the clock at 2 f_LO from after the ramp, rf held at its DC
-# level, and the measuring window after start-up.  The run goes on for
-# half a period past the window, so that every edge in the window has its
-# partner on the next gate.
+# Phase bench of the whole block: the supply and the clock from t = 0, the
+# divider's start state set, rf held at its DC level, and the measuring
+# window after start-up.  The run goes on for half a period past the
+# window, so that every edge in the window has its partner on the next gate.
 namespace eval ::rhisp::bench {
     variable phase_settings {
-        ramp        1e-9
-        clock_start 1.5e-9
         stop        20e-9
         window      10e-9
         tail        1.25e-9
@@ -195,7 +219,7 @@ proc ::rhisp::bench::phase_setting {name} {
     return [dict get $phase_settings $name]
 }
 
-proc ::rhisp::bench::emit_phases {kit sizing source} {
+proc ::rhisp::bench::emit_phases {kit sizing source {level ""}} {
     set facts [::rhisp::kits::get $kit]
     set paths [dict get $sizing paths]
     set f_lo [setting f_lo]
@@ -215,15 +239,14 @@ proc ::rhisp::bench::emit_phases {kit sizing source} {
 
     set out [list]
     lappend out "* npath4 phases on [dict get $facts pdk]: written by rhisp bench from $source, do not edit"
-    lappend out [format ".param f_lo=%s edge=%s ramp=%s rf_dc=%s" [spice $f_lo] [spice [setting edge]] \
-        [spice [phase_setting ramp]] [dict get $sizing rf_dc]]
+    lappend out [format ".param f_lo=%s edge=%s rf_dc=%s" [spice $f_lo] [spice [setting edge]] \
+        [dict get $sizing rf_dc]]
     lappend out ""
-    lappend out "* supply ramp from 0 V; no node has an initial condition"
-    lappend out "vsupply vdd 0 pwl(0 0 {ramp} {vdd})"
-    lappend out "* clock at 2 f_LO, 50 % duty, from after the ramp"
-    lappend out [format "vclk clk 0 pulse(0 {vdd} %s {edge} {edge} {1/(4*f_lo) - edge} {1/(2*f_lo)})" \
-        [spice [phase_setting clock_start]]]
+    lappend out "* supply, and the clock at 2 f_LO with 50 % duty"
+    lappend out "vsupply vdd 0 {vdd}"
+    lappend out "vclk clk 0 pulse(0 {vdd} 0 {edge} {edge} {1/(4*f_lo) - edge} {1/(2*f_lo)})"
     lappend out "xdut rf clk vdd 0 npath4"
+    lappend out {*}[start $level]
     lappend out ""
     lappend out "* rf held at its DC level; the banks reach it through their switches"
     lappend out "vrf rf 0 {rf_dc}"
@@ -235,6 +258,8 @@ proc ::rhisp::bench::emit_phases {kit sizing source} {
     lappend out "tran [spice [phase_setting step]] [spice [expr {$stop + [phase_setting tail]}]]"
     lappend out "echo \"period [format %g $period]\" > phases.dat"
     lappend out "echo \"window [format %g $start] [format %g $stop]\" >> phases.dat"
+    lappend out "let start_level = v(xdut.[setting start_node])\[0\]"
+    lappend out "echo \"start \$&start_level\" >> phases.dat"
     lappend out "wrdata phases.wave [join [lmap gate $lo {format v(xdut.%s) $gate}]] v(vdd) i(vsupply)"
     lappend out ".endc"
     lappend out ".end"

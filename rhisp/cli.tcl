@@ -42,6 +42,9 @@ options:
   --work DIR     run folders of the phase bench (default build/phases/KIT)
   --netlist FILE netlist of the block for the phase bench, such as the
                  extracted layout (default the schematic from the sizing)
+  --start-level LEVEL
+                 level of the master latch's node x when the phase bench
+                 starts, 0 or vdd (default 0)
   --help         this text
 
 kits: }
@@ -97,6 +100,7 @@ proc ::rhisp::cli::run {root arguments} {
             --sample-corner "" \
             --work [file join $root build phases $views] \
             --netlist "" \
+            --start-level [::rhisp::bench::setting start_level] \
             --jobs 4]
     } else {
         set options [dict create \
@@ -166,6 +170,9 @@ proc ::rhisp::cli::run {root arguments} {
         if {![string is entier -strict $samples] || $samples < 0 || $samples > 300} {
             error "--samples must be a whole number from 0 to 300, not '$samples'" {} {RHISP USAGE}
         }
+        if {[dict get $options --start-level] ni {0 vdd}} {
+            error "--start-level must be 0 or vdd, not '[dict get $options --start-level]'" {} {RHISP USAGE}
+        }
         set corners [::rhisp::limits::corners [dict get $options --limits]]
         set devices [::rhisp::devices::read [dict get $options --devices]]
         set sampled [dict get $options --sample-corner]
@@ -176,7 +183,7 @@ proc ::rhisp::cli::run {root arguments} {
             set sampled [dict get [lindex $corners 0] name]
         }
         set results [::rhisp::generator::run $kit $sizing $source $corners $samples $sampled $devices \
-            $jobs [dict get $options --work] [dict get $options --netlist]]
+            $jobs [dict get $options --work] [dict get $options --netlist] [dict get $options --start-level]]
         puts -nonewline [::rhisp::generator::table $results]
         set overlaps [::rhisp::generator::overlaps $results]
         if {[llength $overlaps]} {

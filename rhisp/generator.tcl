@@ -36,15 +36,25 @@ proc ::rhisp::generator::deck {kit corner seed cells bench} {
     return [join $out \n]\n
 }
 
+# Whether a netlist of the block keeps the generator as a subcircuit of its
+# own, as the schematic does, rather than flat as extracted
+proc ::rhisp::generator::hierarchical {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return [regexp -nocase -line {^\s*\.subckt\s+npath4_lo\s} $text]
+}
+
 # Every run, simulated and measured, with the bench written afresh from the
-# sizing.  The block is the given netlist, such as the extracted layout, or
-# else the schematic written from the sizing.  A run that cannot be read
-# fails the lot.
-proc ::rhisp::generator::run {kit sizing source corners samples sampled devices jobs work netlist} {
+# sizing and the divider started with the master's node x at level.  The
+# block is the given netlist, such as the extracted layout, or else the
+# schematic written from the sizing.  A run that cannot be read fails the lot.
+proc ::rhisp::generator::run {kit sizing source corners samples sampled devices jobs work netlist {level ""}} {
     set runs [runs $corners $samples $sampled]
     if {$netlist ne "" && ![file isfile $netlist]} {
         error "$netlist: no such netlist of the block" {} {RHISP INPUT}
     }
+    set bench [::rhisp::bench::emit_phases $kit $sizing $source $level]
     file delete -force $work
     file mkdir [file join $work cells]
     if {$netlist eq ""} {
@@ -54,8 +64,10 @@ proc ::rhisp::generator::run {kit sizing source corners samples sampled devices 
         close $channel
     } else {
         set cells [list $netlist]
+        if {![hierarchical $netlist]} {
+            set bench [::rhisp::bench::flat $bench]
+        }
     }
-    set bench [::rhisp::bench::emit_phases $kit $sizing $source]
 
     set folders [list]
     foreach entry $runs {

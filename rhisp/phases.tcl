@@ -4,6 +4,10 @@ namespace eval ::rhisp::phases {
     # Largest miss of the window from a whole number of periods, as a
     # fraction of a period, to allow for the rounding of the echoed times
     variable whole 1e-4
+
+    # The divider's start node must sit this close to a rail at t = 0, as a
+    # fraction of the supply.  A start left to rounding sits near mid-rail.
+    variable rail 0.1
 }
 
 proc ::rhisp::phases::fail {path message} {
@@ -55,11 +59,12 @@ proc ::rhisp::phases::threshold {devices corner} {
     error "corner $corner: 1 % of the $label conductance at the supply ($target S/um) is not inside its table" {} {RHISP INPUT}
 }
 
-# Run folder -> dict of the period, the window and the columns
+# Run folder -> dict of the period, the window, the start level and the columns
 proc ::rhisp::phases::read {folder} {
     variable whole
+    variable rail
 
-    # period and window
+    # period, window and start level
     set path [file join $folder phases.dat]
     if {![file isfile $path]} {
         fail $path "no such file (the deck did not finish)"
@@ -70,7 +75,7 @@ proc ::rhisp::phases::read {folder} {
         incr number
         set words [regexp -all -inline {\S+} $line]
         set key [lindex $words 0]
-        if {!([llength $words] == 2 && $key eq "period") && !([llength $words] == 3 && $key eq "window")} {
+        if {!([llength $words] == 2 && $key in {period start}) && !([llength $words] == 3 && $key eq "window")} {
             fail $path "line $number is not understood: '$line'"
         }
         if {[dict exists $settings $key]} {
@@ -78,7 +83,7 @@ proc ::rhisp::phases::read {folder} {
         }
         dict set settings $key [lmap word [lrange $words 1 end] {number $path "line $number" $word}]
     }
-    foreach key {period window} {
+    foreach key {period window start} {
         if {![dict exists $settings $key]} {
             fail $path "no $key line"
         }
@@ -143,8 +148,18 @@ proc ::rhisp::phases::read {folder} {
     if {[llength $times] < 2 || $start < [lindex $times 0] || $stop > [lindex $times end]} {
         fail $path "the window [format %g $start] to [format %g $stop] s does not lie inside the data's [llength $times] samples"
     }
+
+    # start state
+    set level [dict get $settings start]
+    set supply [lindex $columns end-1 0]
+    if {$supply <= 0.0} {
+        fail $path "the supply starts at [format %.3f $supply] V, where no initial condition can set the divider's state"
+    }
+    if {min(abs($level), abs($supply - $level)) > $rail * $supply} {
+        fail [file join $folder phases.dat] "the divider's start node sits at [format %.3f $level] V at t = 0, on neither rail of [format %.3f $supply] V, so its initial condition did not hold"
+    }
     return [dict create path $path period $period start $start stop $stop periods [expr {round($periods)}] \
-        time $times lo [lrange $columns 1 end-2] vdd [lindex $columns end-1] current [lindex $columns end]]
+        start_v $level time $times lo [lrange $columns 1 end-2] vdd [lindex $columns end-1] current [lindex $columns end]]
 }
 
 # Rising and falling times of a column through level, between samples

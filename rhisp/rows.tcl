@@ -197,6 +197,7 @@ proc ::rhisp::rows::cell {profile spec} {
 
     # Tracks, one m1 run a net from its first terminal to its last
     set runs [dict create]
+    set tracks [dict create]
     dict for {net level} $levels {
         if {![dict exists $terminals $net]} {
             fail "net $net has a track but no terminal"
@@ -207,6 +208,7 @@ proc ::rhisp::rows::cell {profile spec} {
         set x1 [expr {[lindex $xs end] + $track_end}]
         lappend rects [list m1 $x0 [expr {$y - $track_half}] $x1 [expr {$y + $track_half}]]
         dict lappend runs $level [list $x0 $x1 $net]
+        dict set tracks $net [list $x0 $x1 $y]
     }
     dict for {level spans} $runs {
         set spans [lsort -integer -index 0 $spans]
@@ -218,7 +220,7 @@ proc ::rhisp::rows::cell {profile spec} {
             }
         }
     }
-    return [list $rects $pins $width]
+    return [list $rects $pins $width $tracks]
 }
 
 # A contact column: contacts where a band has a net, li to the rail for vss
@@ -581,10 +583,16 @@ proc ::rhisp::rows::generator {sizing gates ring} {
         slave latch {d i db ib cka ckb ckf ckb ckba ck ckbf ck q q qb qb}
         clock clock {clk clk ck ck ckb ckb}
     } {
-        lassign $cells($cell) rects cell_pins
+        lassign $cells($cell) rects cell_pins - tracks
         lassign [extent $rects] left right
         set dx [expr {$x - $left}]
         set placed [place $rects $dx $bottom_b]
+        if {$name eq "master"} {
+            lassign [dict get $tracks x] track_x0 - track_y
+            set start_name [string map {. _} [::rhisp::bench::setting start_node]]
+            set start_label [list $start_name m1 [expr {$dx + $track_x0}] [expr {$bottom_b + $track_y - $track_half}] \
+                [expr {$dx + $track_x0 + 2 * $via_half}] [expr {$bottom_b + $track_y + $track_half}]]
+        }
         lappend groups "$name [expr {$cell eq "latch" ? "latch" : "splitter"}]" $placed
         lappend drawn_b {*}$placed
         foreach pin $cell_pins {
@@ -682,11 +690,14 @@ proc ::rhisp::rows::generator {sizing gates ring} {
     lappend rects [list via2 [expr {$x0 - 20}] 200 [expr {$x1 + 20}] 500]
     lappend groups "vss" $rects
 
-    # Labels of the LO lines, which the benches probe, and the ports
+    # Labels and ports.  The benches probe the LO lines and set the start
+    # state on the master's node x, so both keep a name in the extracted
+    # netlist, where x takes the flat spelling of xlo.xmaster.x.
     set labels [list]
     foreach gate $gates path [::rhisp::numeric::range $paths] {
         lappend labels [list lo$path m2 [expr {$gate - $via_half}] 0 [expr {$gate + $via_half}] 200]
     }
+    lappend labels $start_label
     set ports [dict create \
         clk [list m2 [expr {$clk_x - $via_half}] $bottom [expr {$clk_x + $via_half}] [expr {$bottom + 400}]] \
         vdd [list m1 0 [expr {$top_b - $rail}] 400 $top_b]]

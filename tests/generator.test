@@ -58,7 +58,7 @@ case generator.bench_first_line {
 case generator.bench_window {
     list [regexp -line -inline {^echo "window .*} $bench_text] [regexp -line -inline {^tran .*} $bench_text]
 } {{{echo "window 1e-08 2e-08" >> phases.dat}} {{tran 1p 21.25n}}}
-case generator.bench_no_initial_condition {regexp -nocase {\.ic|uic|\.nodeset} $bench_text} 0
+case generator.bench_initial_condition {regexp -all -nocase {\.ic|uic|\.nodeset} $bench_text} 1
 case generator.out_empty {lrange [rhisp predict sky130 --out ""] 0 1} {2 1}
 case generator.bench_unknown {lrange [rhisp bench sky130 --name blocker --out -] 0 1} {2 1}
 
@@ -178,6 +178,13 @@ case generator.ff_cold_gap {
     regexp -line {^ff_cold\s+(\S+)\s+(\S+)\s+(\S+)} $output -> threshold start gap
     expr {$gap > 5.0 && $gap < 20.0 && $start < 5.0}
 } 1
+# x at 0 V leaves lo3 high at t = 0 on the extracted block, as on the
+# schematic; with the label on the other storage node it would be lo1
+case generator.ff_cold_start {
+    set data [::rhisp::phases::read [file join [scratch] phases_ok ff_cold]]
+    list [format %.2f [dict get $data start_v]] \
+        [lmap values [dict get $data lo] {expr {[lindex $values 0] > 1.0}}]
+} {0.00 {0 0 0 1}}
 case generator.netlist_missing {
     lrange [rhisp phases sky130 --samples 0 --limits $ff_limits --netlist [file join [scratch] none.spice] \
         --work [file join [scratch] phases_none]] 0 1

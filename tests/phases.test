@@ -1,13 +1,14 @@
 # LO phase bench: the waveform reader, the switch threshold, the figures and one ngspice run
 
-# Synthetic benches.  The supply ramps to 1.8 V over the first nanosecond and
-# the gates toggle from the second period on, with 36 ps edges placed so that
+# Synthetic benches.  The supply stands at 1.8 V from t = 0, the divider's
+# start node reads start (0 V unless changed), and the gates toggle from the
+# second period on, with 36 ps edges placed so that
 # they cross level (1.0 V unless changed) at the times asked for.  At the
 # 0.9 V half supply every pulse is then 4 ps wider than at 1.0 V.  Gaps are
 # in ps, by transition.
 set phases_defaults {
     gates 4 period 2.5e-9 gaps {40 40 40 40} changes {} late {} dead {} extra {}
-    level 1.0 window {1e-8 2e-8} end 2.2e-8
+    level 1.0 window {1e-8 2e-8} end 2.2e-8 start 0
 }
 
 # Gap of a transition in one period, from changes ("transition period" -> ps) or gaps
@@ -78,10 +79,10 @@ proc phases_bench {name args} {
     set folder [file join [scratch] phases $name]
     file delete -force $folder
     file mkdir $folder
-    spit [file join $folder phases.dat] [format "period %.10g\nwindow %.10g %.10g\n" $period {*}$window]
+    spit [file join $folder phases.dat] [format "period %.10g\nwindow %.10g %.10g\nstart %s\n" $period {*}$window $start]
 
     # uneven steps, every corner, and one time point twice
-    set supply [list 0.0 0.0 1e-9 1.8]
+    set supply [list 0.0 1.8]
     set triangle [list]
     for {set index 0} {$index * $period < $end} {incr index} {
         lappend triangle [expr {($index + 0.3) * $period}] 0.0 [expr {($index + 0.8) * $period}] 1.0
@@ -295,8 +296,12 @@ foreach {name pattern file body} {
     no_dat          "*/phases.dat: no such file*"                     - -
     no_wave         "*/phases.wave: no such file*"                    - -
     dat_garbled     "*/phases.dat: line 1: '2.5e-O9' is not a number" phases.dat {list "period 2.5e-O9" {*}[lrange $lines 1 end]}
-    dat_unknown     "*/phases.dat: line 3 is not understood: 'tstop 2.2e-08'" phases.dat {lappend lines "tstop 2.2e-08"}
-    dat_second      "*/phases.dat: line 3: a second window"            phases.dat {lappend lines [lindex $lines 1]}
+    dat_unknown     "*/phases.dat: line 4 is not understood: 'tstop 2.2e-08'" phases.dat {lappend lines "tstop 2.2e-08"}
+    dat_second      "*/phases.dat: line 4: a second window"            phases.dat {lappend lines [lindex $lines 1]}
+    dat_no_start    "*/phases.dat: no start line"                     phases.dat {lrange $lines 0 1}
+    dat_start_empty "*/phases.dat: line 3 is not understood: 'start '" phases.dat {lreplace $lines 2 2 "start "}
+    dat_start_garbled "*/phases.dat: line 3: '0.0.1' is not a number" phases.dat {lreplace $lines 2 2 "start 0.0.1"}
+    dat_second_start "*/phases.dat: line 4: a second start"           phases.dat {lappend lines "start 1.8"}
     dat_no_window   "*/phases.dat: no window line"                    phases.dat {lrange $lines 0 0}
     dat_short       "*/phases.dat: line 2 is not understood: 'window 1e-08'" phases.dat {list [lindex $lines 0] "window 1e-08"}
     wave_empty      "*/phases.wave: the first column is '', not time" phases.wave {list}
@@ -321,6 +326,31 @@ foreach {name pattern file body} {
         phases_fails {phases_figures $folder} $pattern
     } $phases_refused
 }
+
+# The divider's start node must sit within 10 % of the supply from a rail
+# at t = 0.  Near mid-rail, where a balanced divider sits, the run is refused,
+# and so is a supply that starts at 0 V, where no initial condition holds.
+foreach {name start expected} {
+    low          0       0
+    high         1.8     1.8
+    near_high    1.63    1.63
+    near_low     0.17    0.17
+    below_high   1.61    fails
+    above_low    0.19    fails
+    mid_rail     0.831   fails
+} {
+    case phases.start.$name {
+        if {[catch {::rhisp::phases::read [phases_bench start_$name start $start]} data]} {
+            expr {[string match "*/phases.dat: the divider's start node sits at * V at t = 0, on neither rail of 1.800 V*" $data] ? "fails" : $data}
+        } else {
+            format %g [dict get $data start_v]
+        }
+    } $expected
+}
+case phases.start.supply_from_zero {
+    set folder [phases_edit [phases_bench start_ramp] phases.wave {lset lines 1 [lreplace [lindex $lines 1] end-1 end-1 0.0]}]
+    phases_fails {::rhisp::phases::read $folder} "*/phases.wave: the supply starts at 0.000 V, where no initial condition can set the divider's state"
+} $phases_refused
 
 # The window must hold a whole number of periods, to 1e-4 of a period, and
 # at least two
@@ -382,33 +412,90 @@ case phases.fail.twice {
 } $phases_refused
 
 # Through ngspice: PWL gates with a 30 ps gap from lo0 to lo1, and the supply
-# into 1 kohm, so 3.24 mW.  The control block writes what the bench writes.
+# into 1 kohm, so 3.24 mW.  The gates sit inside a hierarchy that holds a
+# node xlo.xmaster.x, and the start lines come from the phase bench itself.
 set options [dict merge $phases_defaults {gaps {60 30 60 60}}]
-set deck [list "* phase bench readback: PWL gates inside the block, and a resistive supply"]
-lappend deck ".subckt gates"
-foreach gate {0 1 2 3} {
-    lappend deck "vlo$gate lo$gate 0 pwl("
-    foreach {time value} [phases_gate $options $gate] {
-        lappend deck [format "+ %.10g %.10g" $time $value]
+set sizing [::rhisp::sizing::read [file join $root views sky130 npath4.sizing.tcl]]
+
+# A deck whose latch names its node node and starts it at level, and its folder
+proc phases_readback {name node level} {
+    global options sizing
+    set start_lines [lsearch -all -inline -regexp [split [::rhisp::bench::emit_phases sky130 $sizing test $level] \n] \
+        {^(\.ic|let start|echo "start)}]
+    set deck [list "* phase bench readback: PWL gates inside the block, and a resistive supply"]
+    lappend deck ".param vdd=1.8" ".subckt latch" "rkeep $node 0 1meg" ".ends latch" \
+        ".subckt divider" "xmaster latch" ".ends divider"
+    lappend deck ".subckt gates" "xlo divider"
+    foreach gate {0 1 2 3} {
+        lappend deck "vlo$gate lo$gate 0 pwl("
+        foreach {time value} [phases_gate $options $gate] {
+            lappend deck [format "+ %.10g %.10g" $time $value]
+        }
+        lappend deck "+ )"
     }
-    lappend deck "+ )"
+    lappend deck ".ends gates" "xdut gates" [lindex $start_lines 0]
+    lappend deck "vsupply vdd 0 {vdd}" "rload vdd 0 1k" \
+        ".control" "set num_threads=1" "tran 10p 22n" \
+        {echo "period 2.5e-09" > phases.dat} {echo "window 1.0e-08 2.0e-08" >> phases.dat} \
+        {*}[lrange $start_lines 1 end] "set wr_singlescale" "set wr_vecnames" \
+        "wrdata phases.wave v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(vdd) i(vsupply)" ".endc" ".end"
+    set folder [file join [scratch] phases $name]
+    file delete -force $folder
+    file mkdir $folder
+    spit [file join $folder .spiceinit] "set ngbehavior=hsa\n"
+    spit [file join $folder run.sp] [join $deck \n]\n
+    lassign [run sh -c {cd "$1" && exec ngspice -b run.sp </dev/null >run.log 2>&1} sh $folder] status
+    return [list $status $folder]
 }
-lappend deck ".ends gates" "xdut gates"
-lappend deck "vsupply vdd 0 pwl(0 0 1n 1.8)" "rload vdd 0 1k" \
-    ".control" "set num_threads=1" "tran 10p 22n" \
-    {echo "period 2.5e-09" > phases.dat} {echo "window 1.0e-08 2.0e-08" >> phases.dat} \
-    "set wr_singlescale" "set wr_vecnames" \
-    "wrdata phases.wave v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(vdd) i(vsupply)" ".endc" ".end"
-set folder [file join [scratch] phases ngspice]
-file delete -force $folder
-file mkdir $folder
-spit [file join $folder .spiceinit] "set ngbehavior=hsa\n"
-spit [file join $folder run.sp] [join $deck \n]\n
-lassign [run sh -c {cd "$1" && exec ngspice -b run.sp </dev/null >run.log 2>&1} sh $folder] status output
+
+lassign [phases_readback ngspice x vdd] status folder
 case phases.ngspice.status {list $status [slurp [file join $folder phases.dat]]} \
-    [list 0 "period 2.5e-09\nwindow 1.0e-08 2.0e-08\n"]
+    [list 0 "period 2.5e-09\nwindow 1.0e-08 2.0e-08\nstart 1.8\n"]
 case phases.ngspice.figures {
     set figures [phases_figures $folder]
     list [near [dict get $figures gap_ps] 30.0 1.0] [dict get $figures gap_transition] \
         [near [dict get $figures lo_power_mw] 3.24 [expr {0.001 * 3.24}]]
 } {1 1 1}
+
+# A block with no node xlo.xmaster.x, as an extraction without the layout's
+# label would be.  With the node at 0 V ngspice only warns of the initial
+# condition and runs on, and the reader must refuse the run.
+lassign [phases_readback ngspice_no_node y 0] status folder
+case phases.ngspice.no_start_node {
+    list $status [phases_fails {::rhisp::phases::read $folder} "*/phases.dat: line 3 is not understood: 'start*'"]
+} [list 0 $phases_refused]
+
+# The emitted benches hold the start state: the node x of the master latch
+# at 0 V through the operating point, with the supply up from t = 0
+foreach {name text} [list \
+    response [::rhisp::bench::emit sky130 $sizing test] \
+    phases [::rhisp::bench::emit_phases sky130 $sizing test]] {
+    case phases.bench_start.$name {
+        list [regexp -all -line -inline {^\.ic .*} $text] [regexp -nocase {uic|\.nodeset} $text] \
+            [regexp -all -line -inline {^vsupply .*} $text]
+    } {{{.ic v(xdut.xlo.xmaster.x)=0}} 0 {{vsupply vdd 0 {vdd}}}}
+}
+case phases.bench_start.level_vdd {
+    regexp -all -line -inline {^\.ic .*} [::rhisp::bench::emit_phases sky130 $sizing test vdd]
+} {{.ic v(xdut.xlo.xmaster.x)={vdd}}}
+case phases.bench_start.level_refused {
+    phases_fails {::rhisp::bench::emit_phases sky130 $sizing test 1.8} "*start level must be 0 or vdd, not '1.8'"
+} $phases_refused
+case phases.bench_start.read_back {
+    regexp -all -line -inline {^let start_level = .*} [::rhisp::bench::emit_phases sky130 $sizing test]
+} {{let start_level = v(xdut.xlo.xmaster.x)[0]}}
+
+# The extracted netlist is flat, so the node takes the spelling of its
+# layout label there, and only names below an instance change
+case phases.flat.names {
+    ::rhisp::bench::flat ".ic v(xdut.xlo.xmaster.x)=0\nwrdata v(xdut.lo0) v(vdd) v(xdut.xlo.ck)"
+} ".ic v(xdut.xlo_xmaster_x)=0\nwrdata v(xdut.lo0) v(vdd) v(xdut.xlo_ck)"
+case phases.flat.label {
+    regexp -all -line {^name xlo_xmaster_x m1 } [slurp [file join $root layout sky130 npath4.tcl]]
+} 1
+case phases.flat.hierarchical {
+    set flat [file join [scratch] flat.spice]
+    spit $flat ".subckt npath4 rf clk vdd vss\nX0 a b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15\n.ends npath4\n"
+    list [::rhisp::generator::hierarchical [file join $root cells sky130 npath4.spice]] \
+        [::rhisp::generator::hierarchical $flat]
+} {1 0}

@@ -13,6 +13,7 @@ case tool.no_command {refused frobnicate frobnicate sky130} {2 1 1}
 case tool.no_kit_given {refused kit netlist} {2 1 1}
 case tool.missing_sizing {refused no_such netlist sky130 --sizing [file join [scratch] no_such.tcl] --out -} {1 1 1}
 case tool.option_without_value {refused --out netlist sky130 --out} {2 1 1}
+case tool.start_level {refused start-level phases sky130 --start-level high} {2 1 1}
 
 set out [file join [scratch] out.spice]
 foreach {name key value word} {

@@ -2,6 +2,8 @@
 .param f_lo=400meg edge=50p rf_dc=0.3 amplitude=5m
 
 xdut rf clk vdd 0 npath4
+* the master latch's node x starts at 0 V, so that the divider does not start balanced
+.ic v(xdut.xlo.xmaster.x)=0
 
 * supply, and the clock at 2 f_LO with 50 % duty
 vsupply vdd 0 {vdd}

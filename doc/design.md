@@ -21,7 +21,7 @@ This document covers the core (switches and banks), the 25 % phase generator `np
 | npath4_switch | bank gate rf body | one switch, one instance a finger |
 | npath4_unit | top bottom | one MIM unit |
 
-The gates keep the names lo0 to lo3 in the top cell, and the layout labels them there, so that the benches can probe them as v(xdut.lo0) to v(xdut.lo3).
+The gates keep the names lo0 to lo3 in the top cell, and the layout labels them there, so that the benches can probe them as v(xdut.lo0) to v(xdut.lo3). The layout also labels the master latch's node x, on which the benches set the divider's start state (see Start-up).
 
 The sizing below was done by hand. The tool now characterises the kit's devices and predicts the bench's figures from them (see Characterisation and Model and prediction), but it does not search for a sizing yet, so the hand sizing stands until the sizing search replaces it.
 
@@ -169,7 +169,7 @@ The first tone's source carries rf's DC level both as its dc value and as the si
 
 When the paths differ, a tone at f_LO + d leaves an image at f_LO − d. No offset in the set therefore has its negative in the set, except the two rejection tones, which share one run as the plan asks.
 
-The block starts from the DC operating point with vdd at the corner's supply, and the clock runs from t = 0. The divider settles into its sequence in the first periods, and the banks then charge to rf's level through the switches. 150 ns is about 7 time constants of the banks at ss_hot, and it still settles: at ss_hot a 300 ns settle moves no tone by more than 0.004 dB and the loss by 0.001 dB, and rf's mean over the window sits at 0.3000 V at every corner (runs/response/step.txt).
+The block starts from the DC operating point with vdd at the corner's supply and the master latch's node x held at 0 V (see Start-up), and the clock runs from t = 0. The divider runs its sequence from the first clock edge, and the banks then charge to rf's level through the switches. 150 ns is about 7 time constants of the banks at ss_hot, and it still settles: at ss_hot a 300 ns settle moves no tone by more than 0.004 dB and the loss by 0.001 dB, and rf's mean over the window sits at 0.3000 V at every corner (runs/response/step.txt).
 
 The switch gates are inner nets of the block. The deck measures the four gaps at half the supply in one LO period from 360 ns, and writes the four gates over the last five LO periods (387.5 to 400 ns) into gates.wave. Given a corner (SIGNOFF_CORNER under signoff), `rhisp measure` takes that corner's switch threshold from views/sky130/devices.tcl as the phase bench does (see Dead time), and prints the least gap through it over the first four of those periods. Each gap runs from a gate's fall to the next gate's first rise after the first gate rose. The 75 % phases that OR gates make therefore read as an overlap of half a period less the gap, and the run still prints every figure.
 
@@ -340,11 +340,22 @@ Once the phases do not overlap, the loss row holds with about 1 dB to spare, so 
 
 ### Start-up
 
-The phase bench ramps vdd from 0 V in 1 ns with no initial condition on any node and starts the clock at 1.5 ns. The divider has no reset, and at power-up its two sides are alike, so ngspice holds the storage pairs near mid-rail until rounding tips them. On the extracted block the regular sequence of phases then starts between 1.15 and 2.10 ns at every corner and sample (the start column of runs/lo_layout/phases.txt), well before the window from 10 ns. A start before the clock means that a gate rose during the ramp and the first clock edges carried the sequence on from it. The measurement fails any run in which a gate does not rise and fall once in every period of the window, so a divider that stays balanced fails the bench. In silicon, noise settles the pair at once, and which side wins only renames the paths. The bench still relies on ngspice's rounding and gives the divider no deliberate asymmetry (design review case 27).
+The divider has no reset, and at power-up its two sides are alike. Left to itself, ngspice holds the storage pairs near mid-rail until rounding tips them, so the start would rest on the order of the netlist (design review case 27). Both benches therefore set the start state. The supply and the clock run from t = 0, and `.ic v(xdut.xlo.xmaster.x)=0` holds the master latch's node x at 0 V while ngspice solves the operating point. The transient then starts from that point with x released, since the benches do not use `uic`. The phase bench used to ramp vdd from 0 V, and we dropped the ramp, because with the supply at 0 V in the operating point a node held at 0 V is no asymmetry at all.
+
+The clock is low at t = 0, so the slave is open and follows the master. x at 0 V gives i = q = 0 and ib = qb = 1, so lo3 is high, and the first rising clock edge flips the master and starts lo0. x at the supply gives the opposite state, with lo1 high and lo2 first. `rhisp phases --start-level vdd` runs the phase bench that way. runs/startup/start.tcl runs both starts on the extracted block at the three corners (runs/startup/start.txt):
+
+| node x at t = 0 | gate high at t = 0 | first gate to rise | regular sequence from, tt / ss_hot / ff_cold (ns) | least gap, tt / ss_hot / ff_cold (ps) |
+|---|---|---|---|---|
+| 0 V, as the benches | lo3 | lo0 | 0.58 / 0.82 / 0.44 | 18.8 / 34.9 / 9.8 |
+| the supply | lo1 | lo2 | 0.58 / 0.82 / 0.44 | 18.8 / 35.0 / 9.8 |
+
+Both starts give lo0, lo1, lo2 and lo3 in turn from the first clock edge, each gate above the threshold for 557 to 628 ps of its 625 ps quarter. They are the same sequence half an LO period apart, and every gate keeps its own width and gaps within 0.1 ps, so the start state renames no path. With x at 0 V the 30 samples at tt and the 30 at ff_cold also run the regular sequence from 0.43 to 0.82 ns, with the gaps they had before within 0.1 ps (runs/lo_layout/phases.txt). In silicon, noise settles the pair at once and either side can win, which the two starts cover. The response bench at tt on the extracted block, started with x at 0 V, reads the loss, bandwidth and rejection of runs/whole_block/figures.txt within 0.001 dB and 0.003 MHz. Its gaps, which it reads over the last few periods only, move by up to 0.4 ps (12.2 against 12.5 ps at half the supply).
+
+The extracted netlist is flat, and the sign-off names only the nets that it can match to the schematic one for one. The divider's two sides are alike, so x would come out with a made-up name. The layout therefore labels x as xlo_xmaster_x, which is how the extraction spells the schematic's xlo.xmaster.x. `signoff sim` rewrites the response bench's node to that spelling, and `rhisp phases` does the same when its netlist holds no npath4_lo subcircuit. Note that ngspice only warns of an initial condition on a node that does not exist, and then runs on with a balanced divider. The phase bench therefore writes the level of x at t = 0 into phases.dat, and `rhisp phases` refuses a run in which it lies more than 10 % of the supply from both rails. The sign-off fails the response bench on the same warning.
 
 ### Phase bench
 
-`benches/sky130/phases.sp`, written by `rhisp bench sky130 --name phases`, instantiates the whole block as `xdut rf clk vdd 0 npath4`, holds rf at 0.3 V so that the banks settle there through their switches, and runs 21.25 ns at a 1 ps step, about 12 s on one thread. `rhisp phases` includes the block's netlist in each deck: the schematic written from the sizing, or with `--netlist` another one. CI builds the layout, extracts it with `signoff extract signoff/npath4_sky130.toml npath4` and runs the bench on build/extracted/npath4.spice, because on the schematic the gap at ff_cold is too short to be a check (1.3 ps against 9.8 ps). The deck writes the four gates v(xdut.lo0) to v(xdut.lo3), vdd and the supply current with `wrdata`, and `rhisp phases` reads them (rhisp/phases.tcl), prints a row for each run and leaves the run's figures as `name = value` lines in its folder (figures.txt).
+`benches/sky130/phases.sp`, written by `rhisp bench sky130 --name phases`, instantiates the whole block as `xdut rf clk vdd 0 npath4`, starts it as the response bench does (see Start-up), holds rf at 0.3 V so that the banks settle there through their switches, and runs 21.25 ns at a 1 ps step, about 12 s on one thread. `rhisp phases` includes the block's netlist in each deck: the schematic written from the sizing, or with `--netlist` another one. CI builds the layout, extracts it with `signoff extract signoff/npath4_sky130.toml npath4` and runs the bench on build/extracted/npath4.spice, because on the schematic the gap at ff_cold is too short to be a check (1.3 ps against 9.8 ps). The deck writes the four gates v(xdut.lo0) to v(xdut.lo3), vdd and the supply current with `wrdata`, and `rhisp phases` reads them (rhisp/phases.tcl), prints a row for each run and leaves the run's figures as `name = value` lines in its folder (figures.txt).
 
 | figure | meaning |
 |---|---|
