@@ -456,7 +456,7 @@ proc ::rhisp::search::run {kit setup devices limits_path} {
             lappend front $again
         }
     }
-    return [dict create chosen [lindex $best 0] best $best trade [trade $front] \
+    return [dict create chosen [lindex $best 0] best $best trade [trade [concat $best $front]] \
         judged [llength $candidates] kept [llength $kept] refused $refused windows $windows]
 }
 

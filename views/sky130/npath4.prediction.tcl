@@ -1,29 +1,29 @@
 # npath4 prediction on sky130A: written by rhisp predict from views/sky130/npath4.sizing.tcl and views/sky130/devices.tcl and views/sky130/npath4.search.tcl, do not edit
 # the model's figures for the response bench at each corner, and its gain in dB at each tone (offset in MHz)
 set tt {
-    loss_db           1.8753
-    bw_mhz            17.5500
-    peak_offset_pct   -0.0433
-    rejection_db      12.0220
-    rejection_p40_db  12.0220
-    rejection_m40_db  12.9972
-    gains             {-40 -14.8725 -32 -13.2754 -24 -11.1500 -16 -8.2656 -8 -4.4731 4 -2.7498 12 -6.3587 20 -9.3952 28 -11.6012 40 -13.8973}
+    loss_db           1.9580
+    bw_mhz            17.7545
+    peak_offset_pct   -0.0519
+    rejection_db      12.0145
+    rejection_p40_db  12.0145
+    rejection_m40_db  13.0970
+    gains             {-40 -15.0550 -32 -13.3940 -24 -11.2126 -16 -8.2893 -8 -4.4973 4 -2.8244 12 -6.3868 20 -9.4138 28 -11.6340 40 -13.9725}
 }
 set ss_hot {
-    loss_db           1.5098
-    bw_mhz            14.6161
-    peak_offset_pct   -0.0404
-    rejection_db      11.6827
-    rejection_p40_db  11.6827
-    rejection_m40_db  11.7014
-    gains             {-40 -13.2112 -32 -12.3107 -24 -10.8919 -16 -8.5752 -8 -4.8145 4 -2.7502 12 -7.0248 20 -9.9269 28 -11.6911 40 -13.1925}
+    loss_db           1.6128
+    bw_mhz            14.8517
+    peak_offset_pct   -0.0464
+    rejection_db      11.9083
+    rejection_p40_db  11.9083
+    rejection_m40_db  12.0233
+    gains             {-40 -13.6361 -32 -12.6392 -24 -11.1050 -16 -8.6704 -8 -4.8456 4 -2.8237 12 -7.0570 20 -10.0227 28 -11.8828 40 -13.5211}
 }
 set ff_cold {
-    loss_db           2.0899
-    bw_mhz            20.5792
-    peak_offset_pct   -0.0447
-    rejection_db      11.1469
-    rejection_p40_db  11.1469
-    rejection_m40_db  12.7805
-    gains             {-40 -14.8704 -32 -12.9333 -24 -10.5640 -16 -7.6104 -8 -4.1356 4 -2.7369 12 -5.7180 20 -8.5446 28 -10.7580 40 -13.2368}
+    loss_db           2.1533
+    bw_mhz            20.7526
+    peak_offset_pct   -0.0542
+    rejection_db      11.0960
+    rejection_p40_db  11.0960
+    rejection_m40_db  12.7759
+    gains             {-40 -14.9292 -32 -12.9666 -24 -10.5785 -16 -7.6164 -8 -4.1568 4 -2.7999 12 -5.7512 20 -8.5599 28 -10.7675 40 -13.2493}
 }

@@ -1,21 +1,15 @@
-# npath4 on sky130A: hand sizing from doc/design.md, provisional until the sizing search exists
+# npath4 on sky130A: written by rhisp size sky130 from views/sky130/npath4.search.tcl, views/sky130/devices.tcl, signoff/npath4_sky130.limits.toml, do not edit
+# worst-case rejection 11.10 dB at ff_cold, area 38415 um2, binding row bandwidth ss_hot
 set kit            sky130A
 set paths          4
 set switch_device  nfet_01v8
 set switch_l       0.15
-set finger_w       5.0
-set fingers        6
+set finger_w       6.0
+set fingers        5
 set unit_w         20.0
 set unit_l         20.0
 set units_per_path 10
 set rf_dc          0.3
-
-# LO generator: clock splitter, divider latches, AND gates and switch drivers.
-# Widths are whole devices in um, drawn as fingers no wider than lo_finger_w.
-# clock drives ck and ckb; delay is the first inverter on the way to ck, and
-# match the always-on pass gate that stands in for it on the way to ckb.
-# The last driver's PMOS is no wider than its NMOS, so that a switch turns on
-# later than its neighbour turns off: that delay difference is the dead time.
 set lo_l           0.15
 set lo_finger_w    2.5
 set clock_wn       1.25
@@ -36,5 +30,5 @@ set and_wn         0.84
 set and_wp         1.68
 set drive1_wn      0.84
 set drive1_wp      1.68
-set drive2_wn      5.0
-set drive2_wp      5.0
+set drive2_wn      6.0
+set drive2_wp      6.0
