@@ -350,8 +350,8 @@ proc ::rhisp::search::width {result} {
 }
 
 # Order of the kept candidates: those within keep dB of the best worst-case
-# rejection first, least area first, then the rest by rejection; ties go to
-# the narrower switch
+# rejection first, least area first, then the rest by rejection; at equal
+# area the better rejection goes first, then the narrower switch
 proc ::rhisp::search::order {kept keep} {
     if {[llength $kept] == 0} {
         return {}
@@ -372,11 +372,13 @@ proc ::rhisp::search::order {kept keep} {
 }
 
 proc ::rhisp::search::by_area {a b} {
-    foreach key {area_um2} {
-        set difference [expr {[dict get $a $key] - [dict get $b $key]}]
-        if {abs($difference) > 1e-6} {
-            return [expr {$difference < 0 ? -1 : 1}]
-        }
+    set difference [expr {[dict get $a area_um2] - [dict get $b area_um2]}]
+    if {abs($difference) > 1e-6} {
+        return [expr {$difference < 0 ? -1 : 1}]
+    }
+    set difference [expr {[dict get $b rejection_db] - [dict get $a rejection_db]}]
+    if {abs($difference) > 1e-9} {
+        return [expr {$difference < 0 ? -1 : 1}]
     }
     return [by_width $a $b]
 }

@@ -6,7 +6,7 @@ set limits_path [file join $root signoff npath4_sky130.limits.toml]
 set devices [::rhisp::devices::read [file join $root views sky130 devices.tcl]]
 set setup [::rhisp::search::read $search_path]
 set anchor [dict get $setup anchor]
-set hand [::rhisp::sizing::read [file join $root views sky130 npath4.sizing.tcl]]
+set hand [::rhisp::sizing::read [file join $root runs sizing hand.sizing.tcl]]
 
 # search file with TEXT mapped, written to scratch
 proc search_with {map} {
@@ -241,3 +241,5 @@ proc size_refused {map} {
 }
 case search.size_lo_power {size_refused {"max = 4\nunit = \"mW\"\nabout" "max = 0.5\nunit = \"mW\"\nabout"}} {1 {lo_power 1} 0}
 case search.size_area {size_refused {"max = 40000" "max = 20000"}} {1 {area 1} 0}
+case search.order_equal_area_ab {sizes [::rhisp::search::order [list [kept 11.25 38000 6] [kept 11.3 38000 6]] 0.1]} {{11.3 38000} {11.25 38000}}
+case search.order_equal_area_ba {sizes [::rhisp::search::order [list [kept 11.3 38000 6] [kept 11.25 38000 6]] 0.1]} {{11.3 38000} {11.25 38000}}

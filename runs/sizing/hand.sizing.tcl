@@ -1,4 +1,4 @@
-# npath4 on sky130A: hand sizing from doc/design.md, provisional until the sizing search exists
+# npath4 on sky130A: the hand sizing of doc/design.md, which the search replaced; the anchor of views/sky130/npath4.search.tcl
 set kit            sky130A
 set paths          4
 set switch_device  nfet_01v8
