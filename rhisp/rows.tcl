@@ -550,6 +550,16 @@ proc ::rhisp::rows::generator {sizing gates ring} {
     set and_x [list]
     lassign $cells(driver) rects cell_pins
     set lo_x [lindex [lsearch -index 0 -inline $cell_pins lo] 1]
+
+    # neighbouring drivers sit one switch pitch apart, and their diffusions
+    # must keep the diffusion spacing
+    lassign [extent [lsearch -all -inline -regexp -index 0 $rects {^(n|p)(diff|dc)$}]] diff_left diff_right
+    foreach gate [lrange $gates 0 end-1] next [lrange $gates 1 end] {
+        set space [expr {$next - $gate - ($diff_right - $diff_left)}]
+        if {$space < [dict get $::rhisp::rows::rules tap_space]} {
+            fail "the drivers' diffusions come $space nm apart at the switch pitch, less than [dict get $::rhisp::rows::rules tap_space] nm"
+        }
+    }
     set driver_and_x [lindex [lsearch -index 0 -inline $cell_pins and] 1]
     foreach gate $gates path [::rhisp::numeric::range $paths] {
         set dx [expr {$gate - $lo_x}]
@@ -575,8 +585,14 @@ proc ::rhisp::rows::generator {sizing gates ring} {
             lappend pins [list [dict get $wiring $net] [expr {$dx - $px}] $side b]
         }
     }
-    lassign [extent $drawn_a] - right_a
+    lassign [extent $drawn_a] left_a right_a
     lassign [extent $drawn_b] - right_b
+
+    # The rails and wells start at x = 0, so a driver left of it would have
+    # its PMOS outside the well, which the extraction reads as a tap
+    if {$left_a < 0} {
+        fail "the first driver reaches [expr {-$left_a}] nm left of the generator's rails; the switch row is too narrow for row A"
+    }
     set x [expr {max($right_a, $right_b) + 1000}]
     foreach {name cell wiring} {
         master latch {d qb db q cka ck ckf ck ckba ckb ckbf ckb q i qb ib}

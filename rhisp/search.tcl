@@ -101,7 +101,7 @@ proc ::rhisp::search::read {path} {
         if {$corner eq "sizing"} {
             continue
         }
-        foreach key {gap_half_ps gap_threshold_ps spread_ps lo_power_mw} {
+        foreach key {gap_half_ps gap_threshold_ps phase_gap_ps spread_ps lo_power_mw} {
             if {![dict exists $figures $key] || ![::rhisp::numeric::number? [dict get $figures $key]]} {
                 fail $path "the anchor's corner $corner needs '$key' as a number"
             }
@@ -271,11 +271,12 @@ proc ::rhisp::search::judge {kit sizing devices corners windows anchor {pieces 4
         return $result
     }
 
-    # gap less the samples' spread, settling and power at every corner
+    # phase bench's gap less the samples' spread, settling and power at
+    # every corner
     set quarter [expr {0.25 / [::rhisp::bench::setting f_lo]}]
     foreach name $names {
         set phases [::rhisp::timing::phases $sizing $devices $name $anchor]
-        set gap [expr {1e12 * [dict get $phases gap_threshold]}]
+        set gap [expr {1e12 * [dict get $phases phase_gap]}]
         dict set result figures $name gap_ps $gap
         lappend note [list gap $name [expr {$gap - [dict get $anchor $name spread_ps]}]]
         set slowest [expr {max([dict get $phases tau_rise], [dict get $phases tau_fall])}]

@@ -108,8 +108,10 @@ proc ::rhisp::timing::scale {sizing devices anchor} {
 }
 
 # Phases of a sizing at a corner, moved from the anchor's measured gaps:
-# dict of gap_half and gap_threshold (s), edge (s, the linear ramp with the
-# same 20-80 % time as the mean of the two edges) and the scaled taus
+# dict of gap_half and gap_threshold (s) of the response bench, phase_gap
+# (s) of the phase bench where the anchor has it, edge (s, the linear ramp
+# with the same 20-80 % time as the mean of the two edges) and the scaled
+# taus
 proc ::rhisp::timing::phases {sizing devices corner anchor} {
     set factor [scale $sizing $devices $anchor]
     if {![dict exists $anchor $corner]} {
@@ -129,6 +131,10 @@ proc ::rhisp::timing::phases {sizing devices corner anchor} {
     set threshold [expr {1e-12 * [dict get $measured gap_threshold_ps] + [term $taus $theta] - [term $anchor_taus $theta]}]
     lassign $taus rise fall
     set edge [expr {log(4.0) / 0.6 * ($rise + $fall) / 2.0}]
-    return [dict create gap_half $half gap_threshold $threshold edge $edge theta $theta \
+    set bench ""
+    if {[dict exists $measured phase_gap_ps]} {
+        set bench [expr {1e-12 * [dict get $measured phase_gap_ps] + [term $taus $theta] - [term $anchor_taus $theta]}]
+    }
+    return [dict create gap_half $half gap_threshold $threshold phase_gap $bench edge $edge theta $theta \
         tau_rise $rise tau_fall $fall scale $factor]
 }

@@ -214,7 +214,7 @@ case rows.ports {
 } {m2 m1 1}
 
 case rows.unequal_fingers {
-    error_of {::rhisp::rows::generator [dict replace $sizing drive2_wp 6.0] $gates {125 535}}
+    error_of {::rhisp::rows::generator [dict replace $sizing drive2_wn 5.0 drive2_wp 6.0] $gates {125 535}}
 } "drive2 has 2 nmos and 3 pmos fingers, and the layout draws equal counts"
 case rows.single_finger {
     error_of {::rhisp::rows::generator [dict replace $sizing nand_wp 2.6] $gates {125 535}}
@@ -224,3 +224,38 @@ case rows.single_finger {
 case rows.extent_both_orders {
     list [::rhisp::rows::extent {{m1 5 0 9 1} {li 0 0 3 1}}] [::rhisp::rows::extent {{li 0 0 3 1} {m1 5 0 9 1}}]
 } {{0 9} {0 9}}
+
+# a switch row of 4 fingers of 6 um is too narrow for row A, whose first
+# driver would reach left of the rails; 5 fingers are drawn
+proc rows_fingers {fingers} {
+    global sizing_text
+    set text [regsub -line {^set fingers .*$} $sizing_text "set fingers $fingers"]
+    set text [regsub -line {^set finger_w .*$} $text "set finger_w 6.0"]
+    set text [regsub -line {^set drive2_wn .*$} $text "set drive2_wn 5.0"]
+    set text [regsub -line {^set drive2_wp .*$} $text "set drive2_wp 5.0"]
+    set path [file join [scratch] rows_fingers_$fingers.tcl]
+    spit $path $text
+    set message ""
+    catch {::rhisp::layout::emit sky130 [::rhisp::sizing::read $path] test} message
+    string match "*left of the generator's rails*" $message
+}
+case rows.narrow_switch_row {rows_fingers 4} 1
+case rows.switch_row_wide_enough {rows_fingers 5} 0
+
+# drivers one switch pitch apart keep the diffusion spacing: 3 fingers of
+# the 6.0/6.0 last driver under switches of 5 fingers of 6.0 um are refused,
+# 2 fingers of 5.0/5.0 under the same switches are drawn
+proc rows_drivers {drive} {
+    global sizing_text
+    set text [regsub -line {^set fingers .*$} $sizing_text "set fingers 5"]
+    set text [regsub -line {^set finger_w .*$} $text "set finger_w 6.0"]
+    set text [regsub -line {^set drive2_wn .*$} $text "set drive2_wn $drive"]
+    set text [regsub -line {^set drive2_wp .*$} $text "set drive2_wp $drive"]
+    set path [file join [scratch] rows_drivers_$drive.tcl]
+    spit $path $text
+    set message ""
+    catch {::rhisp::layout::emit sky130 [::rhisp::sizing::read $path] test} message
+    string match "*diffusions come * nm apart at the switch pitch*" $message
+}
+case rows.drivers_collide {rows_drivers 6.0} 1
+case rows.drivers_apart {rows_drivers 5.0} 0

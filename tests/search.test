@@ -178,7 +178,7 @@ case search.area_committed {format %.1f [::rhisp::search::area sky130 $hand]} 38
 case search.extent_empty {catch {::rhisp::layout::extent "drc off\n"}} 1
 
 # rhisp size on small grids
-set one [search_grid 6 5.0 20.0 10 5.0 5.0]
+set one [search_grid 6 6.0 20.0 10 4.0 4.0]
 case search.size_one {
     set out [file join [scratch] size_one.tcl]
     lassign [rhisp size sky130 --search $one --out $out] status

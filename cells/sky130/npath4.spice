@@ -7,6 +7,7 @@ XM1 bank gate rf body sky130_fd_pr__nfet_01v8 L=0.15 W=6.0
 XM2 bank gate rf body sky130_fd_pr__nfet_01v8 L=0.15 W=6.0
 XM3 bank gate rf body sky130_fd_pr__nfet_01v8 L=0.15 W=6.0
 XM4 bank gate rf body sky130_fd_pr__nfet_01v8 L=0.15 W=6.0
+XM5 bank gate rf body sky130_fd_pr__nfet_01v8 L=0.15 W=6.0
 .ends npath4_switch
 
 * unit capacitor: top plate first
@@ -133,10 +134,8 @@ XP0 out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.680
 .subckt npath4_lo_drive2 in out vdd vss
 XN0 out in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.000
 XN1 out in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.000
-XN2 out in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.000
 XP0 out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.000
 XP1 out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.000
-XP2 out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.000
 .ends npath4_lo_drive2
 
 * latch, transparent while ck is high: pass gates into the storage pair,

@@ -44,7 +44,8 @@ set count 1000
 
 # loss: the model within 0.05 dB of the extraction and 0.08 dB of 30-sample
 # spread; bandwidth: 1.2 % and 1.4 %; gap: 1 ps left once the samples'
-# spread is taken off; LO power: the estimate scaled to the anchor
+# spread is taken off the phase bench's gap; LO power: the estimate scaled
+# to the anchor
 set margins {
     loss_db        0.2
     bandwidth_pct  3.0
@@ -59,15 +60,17 @@ set margins {
 set keep 0.1
 set recheck 5
 
-# extracted block at the hand sizing, sign-off run of f94b9a3 (whole-block
-# figures of the response bench): gaps between neighbouring phases at half
-# supply and at the switch threshold, and the LO power.  spread is what the
-# 30 samples took off the least gap at the threshold: 12.2 ps at tt in the
-# response bench, 7.1 ps at ff_cold in the phase bench on the extracted
-# block; ss_hot, which has no samples, takes the tt figure.
+# extracted block at the hand sizing: gaps between neighbouring phases at
+# half supply and at the switch threshold and the LO power, from the
+# response bench of the sign-off run of f94b9a3; the phase bench's least gap
+# at the threshold, from runs/lo_layout/phases.txt.  spread is what 30 samples
+# took off the phase bench's least gap: 12.5 ps at tt at the hand sizing, and
+# at ff_cold 7.1 ps at the hand sizing and 10.7 ps at 5 fingers of 6.0 um with
+# a 6.0/6.0 um last driver (runs/sizing/gaps.txt), the larger taken.  ss_hot,
+# which has no samples, takes the tt figure.
 set anchor {
     sizing  {fingers 6 finger_w 5.0 drive2_wn 5.0 drive2_wp 5.0}
-    tt      {gap_half_ps 12.5 gap_threshold_ps 20.344 spread_ps 12.2 lo_power_mw 0.7767}
-    ss_hot  {gap_half_ps 21.8 gap_threshold_ps 36.767 spread_ps 12.2 lo_power_mw 0.6329}
-    ff_cold {gap_half_ps 9.3 gap_threshold_ps 11.509 spread_ps 7.1 lo_power_mw 0.9420}
+    tt      {gap_half_ps 12.5 gap_threshold_ps 20.344 phase_gap_ps 18.8 spread_ps 12.5 lo_power_mw 0.7767}
+    ss_hot  {gap_half_ps 21.8 gap_threshold_ps 36.767 phase_gap_ps 34.9 spread_ps 12.5 lo_power_mw 0.6329}
+    ff_cold {gap_half_ps 9.3 gap_threshold_ps 11.509 phase_gap_ps 9.8 spread_ps 10.7 lo_power_mw 0.9420}
 }

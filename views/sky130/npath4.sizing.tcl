@@ -1,11 +1,11 @@
 # npath4 on sky130A: written by rhisp size sky130 from views/sky130/npath4.search.tcl, views/sky130/devices.tcl, signoff/npath4_sky130.limits.toml, do not edit
-# worst-case rejection 11.10 dB at ff_cold, area 38415 um2, binding row bandwidth ss_hot
+# worst-case rejection 11.17 dB at ff_cold, area 38690 um2, binding row bandwidth ss_hot
 set kit            sky130A
 set paths          4
 set switch_device  nfet_01v8
 set switch_l       0.15
 set finger_w       6.0
-set fingers        5
+set fingers        6
 set unit_w         20.0
 set unit_l         20.0
 set units_per_path 10
@@ -30,5 +30,5 @@ set and_wn         0.84
 set and_wp         1.68
 set drive1_wn      0.84
 set drive1_wp      1.68
-set drive2_wn      6.0
-set drive2_wp      6.0
+set drive2_wn      4.0
+set drive2_wp      4.0
