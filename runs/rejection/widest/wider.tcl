@@ -1,0 +1,75 @@
+# npath4 on sky130A, rejection attempt (b): search.tcl with its grid widened up to the LO power row
+set kit            sky130A
+set paths          4
+set switch_device  nfet_01v8
+set switch_l       0.15
+set rf_dc          0.3
+
+# the switch finger that characterisation draws; the model scales its
+# figures per um to the other finger widths
+set characterised_finger_w 5.0
+
+# LO generator before the last driver stage, as laid out
+set lo_l           0.15
+set lo_finger_w    2.5
+set clock_wn       1.25
+set clock_wp       2.5
+set delay_wn       0.84
+set delay_wp       1.68
+set match_wn       0.84
+set match_wp       0.84
+set pass_wn        0.84
+set pass_wp        0.84
+set keep_wn        0.42
+set keep_wp        0.42
+set latch_wn       0.84
+set latch_wp       1.68
+set nand_wn        0.84
+set nand_wp        1.68
+set and_wn         0.84
+set and_wp         1.68
+set drive1_wn      1.25
+set drive1_wp      2.5
+
+# searched, in um; units are square and their count even
+# switches from 54 to 186 um, smaller units and drivers up to 40 um; only
+# equal finger counts in the last driver can be drawn
+set grid {
+    fingers        {9 10 12 15 20 25 30 31}
+    finger_w       {6.0}
+    unit           {16.0 18.0 19.0 20.0}
+    units_per_path {10}
+    drive2_wn      {7.5 10.0 15.0 20.0 30.0 40.0}
+    drive2_wp      {7.5 10.0 15.0 20.0 30.0 40.0}
+}
+set count 1000
+
+# loss: the model within 0.05 dB of the extraction and 0.08 dB of 30-sample
+# spread; bandwidth: 1.2 % and 1.4 %; gap: 1 ps left once the samples'
+# spread is taken off; LO power: the estimate scaled to the anchor
+set margins {
+    loss_db        0.2
+    bandwidth_pct  3.0
+    peak_pct       0.5
+    gap_ps         1.0
+    lo_power_pct   10.0
+    area_um2       0.0
+}
+
+# candidates within keep dB of the best rejection go by area; the best
+# recheck of them are judged again at full resolution
+set keep 0.1
+set recheck 5
+
+# extracted block at the hand sizing, sign-off run of f94b9a3 (whole-block
+# figures of the response bench): gaps between neighbouring phases at half
+# supply and at the switch threshold, and the LO power.  spread is what the
+# 30 samples took off the least gap at the threshold: 12.2 ps at tt in the
+# response bench, 7.1 ps at ff_cold in the phase bench on the extracted
+# block; ss_hot, which has no samples, takes the tt figure.
+set anchor {
+    sizing  {fingers 6 finger_w 5.0 drive2_wn 5.0 drive2_wp 5.0}
+    tt      {gap_half_ps 12.5 gap_threshold_ps 20.344 spread_ps 12.2 lo_power_mw 0.7767}
+    ss_hot  {gap_half_ps 21.8 gap_threshold_ps 36.767 spread_ps 12.2 lo_power_mw 0.6329}
+    ff_cold {gap_half_ps 9.3 gap_threshold_ps 11.509 spread_ps 7.1 lo_power_mw 0.9420}
+}
