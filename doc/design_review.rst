@@ -529,3 +529,163 @@ from a review.
        switch finger's deck alone.
      - runs/crossings/README.md. Not covered in CI.
 
+
+Review of the sizing search
+---------------------------
+
+The sizing search and the wiring estimate went to a review given only the
+specification, the plan and a short plan of the two. The review worked its
+cases with the kit's ngspice models, Magic and an LPTV stand-in of its own.
+The review ran while the first version of the search was being written, so
+its findings were taken into that version before the block was sized with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 34
+     - The search puts every candidate on the ss_hot bandwidth floor, and a
+       3 % margin set at the hand sizing does not cover the model's error
+       elsewhere. The review put a candidate predicted at 14.42 MHz at about
+       13.8 MHz after extraction, through a bank estimate 150 fF short, the
+       kit's high-capacitance wiring rules and coupling taken to ground.
+     - can break the bandwidth row at ss_hot
+     - The wiring estimate follows Magic's own rules (finding 36), which
+       removes the largest term. The sign-off extracts once with the
+       nominal rules and simulates every corner on that netlist, and the
+       model does the same (finding 35). The screen's bias is removed by the
+       full-resolution recheck (finding 39). The margin stays at 3 %.
+     - The chosen block's ss_hot bandwidth against its prediction, in
+       runs/sizing/README.md. In CI only the predicted_bandwidth row (15 %).
+   * - 35
+     - The kit's extraction rules have high and low capacitance variants,
+       and with them a bank carries about 1.9 times its nominal wiring at
+       ss_hot, which would take about 3 % off the ss_hot bandwidth.
+     - would break the bandwidth row at ss_hot on silicon, not in the
+       sign-off
+     - None in the search. The sign-off's extraction uses the nominal rules
+       at every corner, and the model follows the sign-off.
+     - Open as project:corner_wiring in the pending list.
+   * - 36
+     - The planned bank estimate leaves out a strap over its own path's
+       units and the sidewall between straps, and misses Magic by 30 to
+       33 % at every floorplan.
+     - costs bandwidth margin
+     - The estimate is built on the layout's own shapes with Magic's rules:
+       every strap over the plate, sidewall and fringe with Magic's halo.
+     - runs/wiring/compare.txt: every bank within 0.02 % and rf within
+       0.5 % of the extraction at the hand sizing and at 8 fingers with
+       8 units of 24 µm. tests/wiring.test.
+   * - 37
+     - The delay model of the last stage holds the earlier stages fixed and
+       misses the gap's change by up to 35 ps for a 60 µm switch with an
+       8/8 µm driver, and a 3 µm PMOS on a 60 µm switch never lets the gate
+       settle.
+     - can break the loss row through overlap
+     - The model's time constants are scaled to fit the anchor's measured
+       gaps. A settling row asks that each gate reaches 98 % of the supply
+       before its phase ends. The grid keeps to 16 to 48 µm switches and
+       4 to 6 µm drivers.
+     - runs/sizing/gaps.txt holds the model against the phase bench at
+       seven sizings: within 1.5 ps of the extracted block at ff_cold for
+       four of five, but overstating the change at ss_hot by 2.2 to 8.2 ps.
+       tests/search.test (timing cases).
+   * - 38
+     - The measured gaps put the switch threshold above mid-rail at every
+       corner, which the plan's remark on ff_cold contradicts, and no
+       dead-time tap from the previous gate exists to match the plan.
+     - none on the rows
+     - The threshold is the characterised one (1 % of the on conductance,
+       rf at 0.3 V), the same as the response bench's, and the dead time
+       comes from the last driver's skew (see Dead time in the design
+       document). The plan's remark predates rf at 0.3 V (second review).
+     - tests/search.test: timing.anchor_tt and timing.anchor_ff_cold give
+       the anchor's gaps back.
+   * - 39
+     - The 4-piece screen overstates the ss_hot bandwidth by 0.5 to 1.2 %
+       and the rejection by about the 0.1 dB window, and the plan does not
+       say what happens when a finalist fails the recheck.
+     - can choose a candidate under the bandwidth margin
+     - Every finalist and every point of the trade table is judged again at
+       full resolution, and a finalist that fails is passed over. Figures
+       are printed from the full model only.
+     - tests/search.test: search.recheck_passes_over, search.recheck_none.
+   * - 40
+     - The anchor, the margins and the wiring come from the hand-sized
+       layout, and the plan does not say whether they are measured again
+       once the block follows the search.
+     - can make the choice drift
+     - The anchor is frozen in the search file with the run that made it.
+       CI rebuilds the sizing from the committed device figures and
+       compares it exactly. The chosen block's own figures are recorded
+       beside it.
+     - The rebuilt check of signoff run; runs/sizing/README.md.
+   * - 41
+     - The grid has no bank type, so the all-MIM rival is the block itself
+       and area_saving cannot be measured.
+     - stretch row only
+     - None yet. The bank is MIM only.
+     - Open as project:area_bench in the pending list.
+   * - 42
+     - The planned grid of 6,825 candidates would take about an hour, and
+       the plan gives no bound and no error when every candidate is
+       refused.
+     - CI time
+     - The grid holds 810 candidates under a bound of 1,000 that fails
+       loudly, and a search with no survivor names the rows that refused
+       the candidates and writes nothing. A search takes about 3 to 5 min
+       of one core.
+     - tests/search.test: search.count_exceeded, search.size_bandwidth_window,
+       search.size_lo_power, search.size_area.
+   * - 43
+     - The area is read from the script's rectangles, proven against Magic
+       at the hand sizing only.
+     - can break the area row
+     - Held against Magic at five sizings.
+     - runs/sizing/area.txt: equal to Magic's box as drawn at every
+       sizing.
+   * - 44
+     - The gap row of 8 ps does not equal its stated sum (7.1 + 1 ps), and
+       takes the spread from ff_cold only.
+     - narrows the search
+     - The row takes each corner's own spread off the phase bench's gap and
+       keeps 1 ps.
+     - tests/search.test: search.gap_inside, search.gap_past.
+
+Findings from the sized block
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 45
+     - The search's first choice, 5 fingers of 6.0 µm with a 6.0/6.0 µm
+       last driver, overlapped in 4 of 30 ff_cold samples of the phase
+       bench (worst −4.8 ps), because the samples took 10.7 ps off its gap
+       where they took 7.1 ps at the hand sizing, and because its anchor
+       was the response bench's 11.5 ps where the phase bench reads 9.8 ps.
+     - breaks the phase bench's gate in CI
+     - The gap row now starts from the phase bench's own gap and takes the
+       larger of the two measured spreads.
+     - runs/sizing/gaps.txt; the phase bench of CI on the chosen block.
+   * - 46
+     - Every layout with 4 switch fingers failed LVS: the first driver sat
+       left of the generator's rails, its PMOS outside the well, read as a
+       tap. The first choice also failed DRC, because three-finger drivers
+       at a 3.69 µm switch pitch came 120 nm apart.
+     - breaks LVS and DRC
+     - The layout refuses both, so the search counts them as layout
+       refusals.
+     - tests/rows.test: rows.narrow_switch_row, rows.drivers_collide and
+       their drawn neighbours.

@@ -1,7 +1,7 @@
 # Characterisation: corners, model header, result lines, devices file, and two small ngspice runs
 
 set cases [file join $root tests cases]
-set sizing [::rhisp::sizing::read [file join $root views sky130 npath4.sizing.tcl]]
+set sizing [::rhisp::search::characterised [::rhisp::search::read [file join $root views sky130 npath4.search.tcl]]]
 set signoff_corners [::rhisp::limits::corners [file join $root signoff npath4_sky130.limits.toml]]
 set tt [lindex $signoff_corners 0]
 

@@ -20,10 +20,12 @@ case generator.devices_only {
 case generator.fingers {
     regexp {\.subckt npath4_lo_drive2 in out vdd vss\n(.*?)\.ends} $lo_text -> body
     lmap line [split [string trim $body] \n] {lindex $line 7}
-} {W=2.500 W=2.500 W=2.500 W=2.500}
+} {W=2.000 W=2.000 W=2.000 W=2.000}
 # 5 um in 2.4 um fingers: three on the 5 nm grid, the first 5 nm wider
 case generator.finger_uneven {
-    lassign [rhisp netlist sky130 --sizing [sizing_with lo_finger_w 2.4] --out -] status - output
+    set path [file join [scratch] generator_uneven.tcl]
+    spit $path [regsub -line {^set lo_finger_w .*$} [slurp [file join $root runs sizing hand.sizing.tcl]] {set lo_finger_w 2.4}]
+    lassign [rhisp netlist sky130 --sizing $path --out -] status - output
     regexp {\.subckt npath4_lo_drive2 in out vdd vss\n(.*?)\.ends} $output -> body
     list $status [lmap line [lsearch -all -inline [split [string trim $body] \n] XN*] {lindex $line 7}]
 } {0 {W=1.670 W=1.665 W=1.665}}

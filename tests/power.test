@@ -125,14 +125,15 @@ case power.refused.unknown_kit {
     power_refused {::rhisp::power::estimate [power_sizing kit nokit] [power_devices] tt 100e6} nokit
 } $power_refusal
 
-# The committed views: the switch gates are exactly 6 x 5 um of nfet gate
+# The committed views: the switch gates are exactly the sizing's fingers of nfet gate
 set power_sizing_committed [::rhisp::sizing::read [file join $root views sky130 npath4.sizing.tcl]]
 set power_devices_committed [::rhisp::devices::read [file join $root views sky130 devices.tcl]]
 set power_committed [::rhisp::power::estimate $power_sizing_committed $power_devices_committed tt \
     [::rhisp::bench::setting f_lo]]
 case power.committed.switch_gate {
     lassign [lindex [dict get $power_committed rows] end] group frequency capacitance
-    list $group [power_relative $capacitance [expr {4 * 30.0 * [dict get $power_devices_committed tt nfet_01v8 c_gate_w]}]]
+    set width [expr {[dict get $power_sizing_committed fingers] * [dict get $power_sizing_committed finger_w]}]
+    list $group [power_relative $capacitance [expr {4 * $width * [dict get $power_devices_committed tt nfet_01v8 c_gate_w]}]]
 } {switch_gate 1}
 
 # The one-corner limits file is the tt corner of the sign-off's

@@ -42,10 +42,10 @@ set grid {
 }
 set count 1000
 
-# loss: the model within 0.05 dB of the extraction and 0.08 dB of 30-sample
-# spread; bandwidth: 1.2 % and 1.4 %; gap: 1 ps left once the samples'
-# spread is taken off the phase bench's gap; LO power: the estimate scaled
-# to the anchor
+# loss: the model within 0.04 dB of the extraction and 0.08 dB of 30-sample
+# spread; bandwidth: 1.2 % and 1.4 % (runs/sizing/hand_prediction.txt);
+# gap: 1 ps left once the samples' spread is taken off the phase bench's
+# gap; LO power: the estimate scaled to the anchor
 set margins {
     loss_db        0.2
     bandwidth_pct  3.0

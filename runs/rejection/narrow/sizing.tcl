@@ -1,0 +1,34 @@
+# npath4 on sky130A: written by rhisp size sky130 from runs/rejection/narrow/search.tcl, views/sky130/devices.tcl, signoff/npath4_sky130.limits.toml, do not edit
+# worst-case rejection 11.19 dB at ff_cold, area 38415 um2, binding row bandwidth ss_hot
+set kit            sky130A
+set paths          4
+set switch_device  nfet_01v8
+set switch_l       0.15
+set finger_w       6.0
+set fingers        5
+set unit_w         20.0
+set unit_l         20.0
+set units_per_path 10
+set rf_dc          0.3
+set lo_l           0.15
+set lo_finger_w    2.5
+set clock_wn       1.25
+set clock_wp       2.5
+set delay_wn       0.84
+set delay_wp       1.68
+set match_wn       0.84
+set match_wp       0.84
+set pass_wn        0.84
+set pass_wp        0.84
+set keep_wn        0.42
+set keep_wp        0.42
+set latch_wn       0.84
+set latch_wp       1.68
+set nand_wn        0.84
+set nand_wp        1.68
+set and_wn         0.84
+set and_wp         1.68
+set drive1_wn      0.84
+set drive1_wp      1.68
+set drive2_wn      4.0
+set drive2_wp      4.0

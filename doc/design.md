@@ -23,7 +23,7 @@ This document covers the core (switches and banks), the 25 % phase generator `np
 
 The gates keep the names lo0 to lo3 in the top cell, and the layout labels them there, so that the benches can probe them as v(xdut.lo0) to v(xdut.lo3). The layout also labels the master latch's node x, on which the benches set the divider's start state (see Start-up).
 
-The sizing below was done by hand. The tool now characterises the kit's devices and predicts the bench's figures from them (see Characterisation and Model and prediction), but it does not search for a sizing yet, so the hand sizing stands until the sizing search replaces it.
+The block follows the sizing that `rhisp size sky130` chose (see Sizing search): a switch of 6 fingers of 6.0 µm, banks of 10 units of 20 µm × 20 µm and a last driver of 4.0/4.0 µm. The hand sizing below came first. It is the search's anchor, and the figures of the later sections that name runs of the hand-sized block were measured on it.
 
 ## How the core works
 
@@ -74,9 +74,48 @@ From the relations above, with R_s = 500 Ω and ideal phases.
 
 The bandwidth lies inside the 14 to 28 MHz window at every corner. The loss leaves more than 1.2 dB for the rf node capacitance and the phase edges, which the transient will show. The rejection bound is 10·log10(1 + (2Δf/BW)²) at Δf = 40 MHz, so the 20 dB rejection rows are out of reach at any bank size that keeps the bandwidth above 14 MHz.
 
+## Sizing search
+
+`rhisp size sky130` reads the corners and rows of the specification, the device figures and views/sky130/npath4.search.tcl, which holds what the search keeps fixed (switch type and length, rf level, the generator's stages before the last), the grid, the margins and the anchor. The grid covers the switch's fingers (4 to 8) and finger width (4, 5 and 6 µm), the unit capacitor (18, 20 and 22 µm square) and units per path (8, 10 and 12), and the last driver's NMOS and PMOS (4, 5 and 6 µm, the PMOS never the wider). That is 810 candidates, under the file's bound of 1,000. The search takes 3 to 5 min of one core.
+
+Each candidate is judged cheapest first and refused at its first failing row:
+
+| step | figure | refused when |
+|---|---|---|
+| gap | the phase bench's least gap at the switch threshold, from the delay model, less the spread that 30 samples take off it | under 1 ps at any corner |
+| settling | time left in the phase once the gate has risen to 98 % | negative at any corner |
+| LO power | the hand power estimate, scaled by the anchor's measured over its estimated power | over 4 mW less 10 % |
+| layout | the layout script that `rhisp layout` would write | the layout refuses to draw it |
+| area | the box of the script's shapes, equal to Magic's (runs/sizing/area.txt) | over 40,000 µm² |
+| model | loss, bandwidth and peak of the LPTV model at every corner, with the delay model's phases and the floorplan's wiring | loss over 2.8 dB, bandwidth outside 14.42 to 27.16 MHz, peak outside ±0.5 % |
+
+The delay model takes the last driver as an RC into the switch gate, with its resistance per µm from the characterised FO4 inverter and its load from the switch's gate, its own drains and the LO line. A switch turns off on its driver's NMOS and the next turns on on its PMOS, so at a level θ of the supply the gap grows by τ_r·ln(1/(1−θ)) and shrinks by τ_f·ln(1/θ). The model moves the anchor's measured gaps by the change of these two terms, with the time constants scaled by 0.65 to fit the anchor's measured difference between the gap at the threshold and at half supply. Against the phase bench at seven sizings it comes within 1.5 ps of the extracted block's change at ff_cold for four of five, and overstates the change at ss_hot by 2 to 8 ps (runs/sizing/gaps.txt). The same model gives the LPTV model its gap at half supply and a linear edge, which brings the prediction at the hand sizing within 0.04 dB of the extracted loss and 1.2 % of its bandwidth at every corner (runs/sizing/hand_prediction.txt), where the bench's former phases missed the loss by 0.11 to 0.24 dB.
+
+The margins come from the model against the extracted hand-sized block (runs/sizing/hand_prediction.txt) and from the spread of its 30 samples at tt: 0.04 dB of model error and 0.08 dB of spread for the loss, 1.2 % and 1.4 % for the bandwidth. The 0.2 dB and 3 % leave room for the model's error at sizings away from the anchor. The gap's spread is 12.5 ps at tt and 10.7 ps at ff_cold, the larger of what the samples took at the hand sizing and at the search's first choice. ss_hot has no samples and takes the tt figure.
+
+Rejection cannot reach its row (see Rejection), so it is the objective. Among the candidates that hold every other row the search takes the largest worst-case rejection over the corners, and among those within 0.1 dB of it the least area, then the better rejection, then the narrower switch. The screen runs the model with 4 pieces an edge, and the best 5 and the trade table are judged again with 12 pieces, passing over any that fail. The trade table prints the least area for each worst-case rejection, from the best candidate down to the least-area one that holds the other rows:
+
+| switch | bank | last driver | area (µm²) | worst rejection, model (dB) | binding row |
+|---|---|---|---|---|---|
+| 7 × 5.0 µm | 10 × 20 µm | 4.0/4.0 | 38,965 | 11.17 | bandwidth at ss_hot |
+| 6 × 6.0 µm (chosen) | 10 × 20 µm | 4.0/4.0 | 38,690 | 11.17 | bandwidth at ss_hot |
+| 6 × 5.0 µm | 12 × 18 µm | 5.0/4.0 | 37,398 | 11.01 | bandwidth at ss_hot |
+| 5 × 6.0 µm | 12 × 18 µm | 4.0/4.0 | 37,004 | 10.98 | bandwidth at ss_hot |
+| 5 × 6.0 µm | 10 × 18 µm | 4.0/4.0 | 32,048 | 9.64 | bandwidth at ff_cold |
+
+So the last 1.5 dB of rejection costs about 6,600 µm², and the bank is held by the ss_hot bandwidth and the area together. runs/sizing/README.md puts the chosen block beside the hand sizing, each from its sign-off run. The chosen block holds every reachable row in 271 µm² less, with its worst rejection 0.08 dB better.
+
+The search's first choice (5 × 6.0 µm with a 6.0/6.0 µm driver) taught us three things (design review cases 45 and 46). Its drivers came 120 nm apart at the narrower switch pitch and failed DRC, every 4-finger layout put its first driver outside the generator's well and failed LVS, and 4 of its 30 ff_cold samples overlapped in the phase bench. The layout now refuses the first two, and the gap row starts from the phase bench's own gap with the larger spread.
+
+### Rejection
+
+The rejection rows cannot be met. With the bandwidth at 14 MHz or more, a first-order response gives at most 10·log10(1 + (80/14)²) = 15.3 dB at f_LO ± 40 MHz, and the measured bandwidths allow 13.5 dB at tt, 15.0 dB at ss_hot and 12.2 dB at ff_cold. An RC network behind a switch cannot fall faster than a single capacitor, because the impedance of any RC one-port falls no faster than 1/f, so no bank makes the response steeper. A 20 dB row at this width needs a response of second order at rf. The three attempts of runs/rejection/README.md reach 11.17 dB (the search's own choice, whose bank is held by the ss_hot bandwidth and the area), 11.15 dB (the widest switch, 54 µm, where the loss and area rows end the width) and 10.94 dB (a two-section RC bank) at their worst corners.
+
 ## Layout
 
 The layout is a Magic script that `rhisp layout` writes from the sizing file. Magic draws it in batch into build/sky130/npath4.gds. The banks fill the block's upper right, the switches sit in its lower left corner, and the LO generator lies below the switches, so that no clock line crosses a bank.
+
+The regions below are those of the hand-sized block. The chosen sizing moves them by the switch pitch only.
 
 | region | x (µm) | y (µm) | holds |
 |---|---|---|---|
@@ -89,7 +128,8 @@ The layout is a Magic script that `rhisp layout` writes from the sizing file. Ma
 
 | figure | value | from |
 |---|---|---|
-| bounding box | 270.3 µm × 144.1 µm = 38,961 µm² | `signoff run signoff/npath4_sky130.toml`, area row |
+| bounding box, chosen sizing | 38,690 µm² | `signoff run signoff/npath4_sky130.toml` at c85b123, area row |
+| bounding box, hand sizing | 270.3 µm × 144.1 µm = 38,961 µm² | the sign-off run of f94b9a3, area row; the rows below are of the same run |
 | wiring capacitance of the block | 1,761 fF | the same run, pex check |
 | wiring capacitance at rf | 30.7 fF, of which 26 fF couples to the banks | the same run's extracted netlist |
 | wiring of each LO line | 4.91 to 4.99 fF | the same |
@@ -296,7 +336,7 @@ A second calculation checks the model. `rhisp/stepping.tcl` integrates the same 
 
 The differences are against the extracted core in `signoff run signoff/npath4_sky130.toml`, driven by the bench's former phases, so all three predicted rows hold with wide margin. The predictions in the table took 31 fF and 460 fF of wiring from the extraction. With the estimate's 30.5 fF and 458.7 fF the loss falls by 0.002 dB, the bandwidth by 0.002 MHz and the rejection by at most 0.0014 dB at every corner. Against the schematic, which lacks the wiring and the source and drain areas, the loss differs by 0.28 dB at every corner (runs/prediction/compare.txt). The model reads the −40 MHz side 0.14 to 0.20 dB low.
 
-The model still takes those bench phases (`edge` and `gap` in rhisp/bench.tcl), while the bench now runs the generator's. On the whole-block schematic the differences are 0.03 to 0.36 dB of loss, 1.0 to 6.3 % of bandwidth and 0.17 to 0.91 dB of rejection, still inside the rows.
+The model now takes the generator's phases from the delay model of the sizing search (see Sizing search): the anchor's measured gap at half supply, moved by the sizing's last driver, and a linear edge of the same 20 to 80 % time. At the chosen sizing it misses the extracted block by at most 0.15 dB of loss (ss_hot), 1.3 % of bandwidth and 0.26 dB of rejection (runs/sizing/README.md).
 
 `rhisp predict` also prints the passive-mixer relations (4-1) to (4-3) of "Advances in Integrated Circuit Design and Implementation for New Generation of Wireless Transceivers", section IV.2, beside the model. The core has no baseband resistor, so Z(f_LO) and the blocker attenuation of (4-3) are unbounded. With the bank's impedance for Z_IN(Δω) in (4-2) and the 500 Ω source in front, the relations give no loss, the same rejection on both sides (14.7 dB at tt) and 14.2 MHz of bandwidth at tt. The model gives 1.74 dB, 12.0 and 12.8 dB, and 17.3 MHz, because the relations leave out the harmonic loss and the source's share of the width and assume a current drive.
 
@@ -425,7 +465,5 @@ The switch gates take about half of the hand sum, and the wiring adds more than 
 ## Parts to come
 
 The bench's fit keeps its own free width rather than the model's shape held at the model's width, so a bank error shows in the bandwidth rows. Its tests keep a circuit whose banks are 20 % smaller than the others', and it is tested on the time-stepping model (tests/stepping.test).
-
-The model drives the switches with the bench's former phases (40 ps at half the supply), not with the generator's. Its predictions stay within 0.93 dB, 0.24 dB and 3.0 % of the whole block, inside the prediction rows. The sizing search must take the generator's gap from the extracted block rather than the schematic, and it can take the wiring from the floorplan's estimate.
 
 The widths of the phases alternate by about 40 ps at tt on the extracted block, and the cause is not found yet (see Dead time). The datasheet must state the clock duty that the figures hold for (design review case 25).

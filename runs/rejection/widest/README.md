@@ -1,12 +1,12 @@
 # Rejection attempt (b): the widest switch
 
-In this attempt each path's switch is made as wide as the LO power row and the gap between phases allow, and the LO drivers are scaled to match. A lower R_sw was meant to lower the far-out floor of the response and so lift the rejection at f_LO ± 40 MHz toward the 20 dB rows. The sizing search could only place a 54 µm switch, and the extracted block reaches 11.15 dB at ff_cold, its worst corner. That is 0.06 dB above the worst corner of the present 30 µm block and 8.85 dB short of the row.
+In this attempt each path's switch is made as wide as the LO power row and the gap between phases allow, and the LO drivers are scaled to match. A lower R_sw was meant to lower the far-out floor of the response and so lift the rejection at f_LO ± 40 MHz toward the 20 dB rows. The sizing search could only place a 54 µm switch, and the extracted block reaches 11.15 dB at ff_cold, its worst corner. That is 0.06 dB above the worst corner of the hand-sized 30 µm block and 8.85 dB short of the row.
 
 ## Sizing
 
-`bin/rhisp size sky130 --search runs/rejection/widest/search.tcl --out runs/rejection/widest/sizing.tcl` chose the sizing in sizing.tcl, and size.txt holds its table. The search file fixes the first driver at 1.25/2.5 µm and searches the switches from 54 µm up. Below 54 µm, the main search file already holds the present choice.
+`bin/rhisp size sky130 --search runs/rejection/widest/search.tcl --out runs/rejection/widest/sizing.tcl` chose the sizing in sizing.tcl, and size.txt holds its table. The search file fixes the first driver at 1.25/2.5 µm and searches the switches from 54 µm up. Below 54 µm, the main search file already holds the block's choice.
 
-| setting | present sizing | attempt (b) |
+| setting | search's choice when the attempt was made | attempt (b) |
 |---|---|---|
 | switch, per path | 5 × 6.0 µm = 30 µm | 9 × 6.0 µm = 54 µm |
 | bank, per path | 10 units of 20 µm × 20 µm | 10 units of 20 µm × 20 µm |
@@ -15,7 +15,7 @@ In this attempt each path's switch is made as wide as the LO power row and the g
 | area of the layout | 38,415 µm² | 39,791 µm² |
 | predicted rejection, worst corner | 11.10 dB at ff_cold | 10.81 dB at ff_cold |
 
-The search therefore expected the attempt to lose 0.29 dB against the present sizing before it was built.
+The search therefore expected the attempt to lose 0.29 dB against that choice before it was built. The block has since been sized again (6 × 6.0 µm with a 4.0/4.0 µm driver, runs/sizing/README.md), and its model figure of 11.17 dB is higher still.
 
 ## What limits the width
 
