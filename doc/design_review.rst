@@ -579,8 +579,8 @@ its findings were taken into that version before the block was sized with it.
      - The estimate is built on the layout's own shapes with Magic's rules:
        every strap over the plate, sidewall and fringe with Magic's halo.
      - runs/wiring/compare.txt: every bank within 0.02 % and rf within
-       0.5 % of the extraction at the hand sizing and at 8 fingers with
-       8 units of 24 µm. tests/wiring.test.
+       0.52 % of the extraction at the hand sizing, the chosen sizing and
+       8 fingers with 8 units of 24 µm. tests/wiring.test.
    * - 37
      - The delay model of the last stage holds the earlier stages fixed and
        misses the gap's change by up to 35 ps for a 60 µm switch with an

@@ -1,6 +1,6 @@
 # Wiring estimate of rf and the banks from the floorplan
 
-set wiring_sizing [::rhisp::sizing::read [file join $root views sky130 npath4.sizing.tcl]]
+set wiring_sizing [::rhisp::sizing::read [file join $root runs sizing hand.sizing.tcl]]
 set wiring_estimate [::rhisp::wiring::estimate sky130 $wiring_sizing]
 
 proc wiring_piece {estimate piece kind net other layer onto} {
@@ -12,7 +12,7 @@ proc wiring_piece {estimate piece kind net other layer onto} {
     return 0.0
 }
 
-# Extracted wiring in fF of the committed layout, from runs/wiring/compare.txt
+# Extracted wiring in fF of the hand-sized layout, from runs/wiring/compare.txt
 # (signoff extract signoff/npath4_sky130.toml npath4, couplings counted on
 # both nets).  Held to 2 %, well inside the 20 % that the plan allows.
 foreach {net extracted} {rf 30.69 bank0 454.50 bank1 464.85 bank2 462.73 bank3 452.66} {

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
-# The wiring estimate against Magic's extraction at the hand sizing and at wide.sizing.tcl; writes compare.txt beside this script
+# The wiring estimate against Magic's extraction at the hand sizing, the chosen sizing and wide.sizing.tcl; writes compare.txt beside this script
 #
-# tclsh runs/wiring/compare.tcl   (the variant is built under build/wiring/wide)
+# tclsh runs/wiring/compare.tcl   (each sizing is built under build/wiring/NAME)
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
@@ -83,39 +83,36 @@ proc part {sums net others} {
     return $sum
 }
 
-# Hand sizing: the committed script, built and extracted as CI does it
-exec make -B gds >@stdout
-exec signoff extract signoff/npath4_sky130.toml npath4 >@stdout
+# Each sizing: its own script, run by Magic in its folder, where the
+# script's build/sky130/npath4.gds lands, and a copy of the configuration
+# that points at that GDS and at the sizing's netlist
 set work [file join build wiring]
-file mkdir [file join $work hand]
-file copy -force build/extracted/npath4.spice [file join $work hand npath4.spice]
-
-# Variant: its own script, run by Magic in its folder, where the script's
-# build/sky130/npath4.gds lands, and a copy of the configuration that points
-# at that GDS and at the variant's netlist
-set wide [file join $work wide]
-file delete -force $wide
-file mkdir $wide
-set variant runs/wiring/wide.sizing.tcl
-exec bin/rhisp layout sky130 --sizing $variant --out [file join $wide npath4.tcl]
-exec bin/rhisp netlist sky130 --sizing $variant --out [file join $wide npath4.spice]
-exec sh -c {cd "$1" && magic -dnull -noconsole -rcfile "$2" npath4.tcl </dev/null >magic.log 2>&1} sh \
-    $wide [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-set config [slurp signoff/npath4_sky130.toml]
-set config [string range $config 0 [string first "\n\[\[bench\]\]" $config]]
-foreach {key value} [list layout [file join $wide build sky130 {{cell}.gds}] schematic [file join $wide {{cell}.spice}]] {
-    if {![regsub -line "^$key = .*\$" $config "$key = \"$value\"" config]} {
-        error "the configuration has no $key"
+set points [list hand runs/sizing/hand.sizing.tcl chosen views/sky130/npath4.sizing.tcl wide runs/wiring/wide.sizing.tcl]
+set netlists [dict create]
+foreach {name variant} $points {
+    set folder [file join $work $name]
+    file delete -force $folder
+    file mkdir $folder
+    exec bin/rhisp layout sky130 --sizing $variant --out [file join $folder npath4.tcl]
+    exec bin/rhisp netlist sky130 --sizing $variant --out [file join $folder npath4.spice]
+    exec sh -c {cd "$1" && magic -dnull -noconsole -rcfile "$2" npath4.tcl </dev/null >magic.log 2>&1} sh \
+        $folder [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set config [slurp signoff/npath4_sky130.toml]
+    set config [string range $config 0 [string first "\n\[\[bench\]\]" $config]]
+    foreach {key value} [list layout [file join $folder build sky130 {{cell}.gds}] schematic [file join $folder {{cell}.spice}]] {
+        if {![regsub -line "^$key = .*\$" $config "$key = \"$value\"" config]} {
+            error "the configuration has no $key"
+        }
     }
+    spit [file join $folder npath4_$name.toml] $config
+    exec signoff extract [file join $folder npath4_$name.toml] npath4 >@stdout
+    file copy -force build/extracted/npath4.spice [file join $folder npath4_extracted.spice]
+    dict set netlists $name [file join $folder npath4_extracted.spice]
 }
-spit [file join $wide npath4_wide.toml] $config
-exec signoff extract [file join $wide npath4_wide.toml] npath4 >@stdout
-file copy -force build/extracted/npath4.spice [file join $wide npath4_extracted.spice]
 
 set lines [list "# written by runs/wiring/compare.tcl: rhisp/wiring.tcl against signoff extract, wiring in fF, couplings counted on both nets" ""]
-foreach {name sizing_path netlist} [list \
-        hand views/sky130/npath4.sizing.tcl [file join $work hand npath4.spice] \
-        wide $variant [file join $wide npath4_extracted.spice]] {
+foreach {name sizing_path} $points {
+    set netlist [dict get $netlists $name]
     set sizing [::rhisp::sizing::read $sizing_path]
     set estimate [::rhisp::wiring::estimate sky130 $sizing]
     set sides [list [estimated $estimate] [extracted $netlist]]
@@ -136,6 +133,6 @@ foreach {name sizing_path netlist} [list \
 }
 lappend lines "the estimate's pieces at the hand sizing:"
 lappend lines {*}[split [string trimright [::rhisp::wiring::table [::rhisp::wiring::estimate sky130 \
-    [::rhisp::sizing::read views/sky130/npath4.sizing.tcl]]]] \n]
+    [::rhisp::sizing::read runs/sizing/hand.sizing.tcl]]]] \n]
 spit [file join $here compare.txt] [join $lines \n]\n
 puts [join [lrange $lines 0 17] \n]

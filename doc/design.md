@@ -182,7 +182,7 @@ Where the wiring of a bank lies at the hand sizing, for an outer bank and an inn
 | switch drain, to rf, its gate, vss and the next switch | 8.9 | 8.8 |
 | sum | 454.5 | 464.9 |
 
-rf carries 30.6 fF. Of this, 18.5 fF is the sidewall between the source and drain columns of the switches on met1 and li, 7.2 fF the other coupling to the drains (the met2 straps over the columns and their fringe), 3.3 fF the coupling to the gates and 1.5 fF to vss. runs/wiring/compare.txt holds the estimate against `signoff extract` at the hand sizing and at a sizing with 8 fingers and 8 units of 24 µm × 24 µm a path. Every bank lies within 0.02 % and rf within 0.5 % of the extraction, at both sizings.
+rf carries 30.6 fF. Of this, 18.5 fF is the sidewall between the source and drain columns of the switches on met1 and li, 7.2 fF the other coupling to the drains (the met2 straps over the columns and their fringe), 3.3 fF the coupling to the gates and 1.5 fF to vss. runs/wiring/compare.txt holds the estimate against `signoff extract` at the hand sizing, at the chosen sizing and at a sizing with 8 fingers and 8 units of 24 µm × 24 µm a path. Every bank lies within 0.02 % and rf within 0.52 % of the extraction, at all three.
 
 | sizing | rf, estimate / extracted (fF) | banks, estimate (fF) | banks, extracted (fF) |
 |---|---|---|---|
