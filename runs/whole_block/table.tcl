@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
-# Figures of the whole block from the last signoff run's response folders, the corners and the spread over the samples; writes figures.txt beside this script
+# Figures of the whole block from the last signoff run's response folders, the corners and the spread over the samples; writes figures.txt beside this script, or OUT
 #
-# make signoff-sky130 && tclsh runs/whole_block/table.tcl
+# make signoff-sky130 && tclsh runs/whole_block/table.tcl [OUT]
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
@@ -26,6 +26,7 @@ proc figures {path names} {
 }
 
 set layout "%-16s %8s %8s %8s %9s %9s %8s %8s %9s %8s"
+set out [expr {$argc ? [file normalize [lindex $argv 0]] : [file join $here figures.txt]}]
 set lines [list "# written by runs/whole_block/table.tcl from build/signoff/npath4_sky130/spec/response/*/post.log"]
 lappend lines [format $layout run loss bw peak rej+40 rej-40 power gap_half gap_thresh fit_err]
 lappend lines [format $layout "" dB MHz % dB dB mW ps ps dB]
@@ -53,7 +54,7 @@ foreach folder $samples {
 lappend lines [format $layout "30 samples, least" {*}$least]
 lappend lines [format $layout "greatest" {*}$greatest]
 
-set channel [open [file join $here figures.txt] w]
+set channel [open $out w]
 puts $channel [join $lines \n]
 close $channel
 puts [join $lines \n]

@@ -1,6 +1,6 @@
 # Sizing search
 
-`rhisp size sky130` chose the sizing that the block now follows (views/sky130/npath4.sizing.tcl): a switch of 6 fingers of 6.0 µm, banks of 10 units of 20 µm × 20 µm and a last driver of 4.0/4.0 µm. hand.sizing.tcl is the hand sizing it replaced, which is also the anchor of the search file. Beside each other, from the sign-off run of each (`make signoff-sky130`; the hand sizing's run of f94b9a3 in runs/whole_block/figures.txt, the chosen one's run of c85b123 in chosen.txt, written by table.tcl):
+`rhisp size sky130` chose the sizing that the block now follows (views/sky130/npath4.sizing.tcl): a switch of 6 fingers of 6.0 µm, banks of 10 units of 20 µm × 20 µm and a last driver of 4.0/4.0 µm. hand.sizing.tcl is the hand sizing it replaced, which is also the anchor of the search file. Beside each other, from the sign-off run of each (`make signoff-sky130`; the hand sizing's run of f94b9a3 in runs/whole_block/figures.txt, the chosen one's run of c85b123 in chosen.txt, written by `tclsh runs/whole_block/table.tcl runs/sizing/chosen.txt`):
 
 | figure | corner | hand | chosen |
 |---|---|---|---|

@@ -84,7 +84,7 @@ The widest drawable switch that holds every reachable row, 54 µm with 10 units 
 
 ## Running it
 
-    bin/rhisp size sky130 --search runs/rejection/widest/wider.tcl --out /tmp/wider.sizing.tcl > runs/rejection/widest/wider.txt   (about 1 min)
+    bin/rhisp size sky130 --search runs/rejection/widest/wider.tcl --out build/wider.sizing.tcl > runs/rejection/widest/wider.txt   (about 1 min)
     tclsh runs/rejection/widest/refusals.tcl runs/rejection/widest/wider.tcl > runs/rejection/widest/refusals.txt                  (about 1 min)
     tclsh runs/rejection/widest/split.tcl > runs/rejection/widest/split.txt                                                         (about 1 min)
 
