@@ -190,8 +190,8 @@ proc ::rhisp::search::inside {value window} {
     return [list [expr {$slack >= 0.0}] $slack]
 }
 
-# The rows a candidate is judged by, with their margins:
-# list of {name figure window}
+# The rows a candidate is judged by, with their margins: dict of row name
+# and window
 proc ::rhisp::search::windows {rows margins} {
     set windows [dict create]
     foreach row $rows {
@@ -260,7 +260,6 @@ proc ::rhisp::search::area {kit sizing} {
 proc ::rhisp::search::judge {kit sizing devices corners windows anchor {pieces 4}} {
     variable model_rows
     set result [dict create sizing $sizing refused "" figures [dict create] binding "" slack ""]
-    set rejection_row ""
     set names [lmap corner $corners {dict get $corner name}]
 
     set note [list]
@@ -315,8 +314,13 @@ proc ::rhisp::search::judge {kit sizing devices corners windows anchor {pieces 4
     set worst ""
     foreach name $names {
         lassign [circuit $kit $sizing $devices $name $anchor $pieces] circuit
-        set model [::rhisp::model::prepare $circuit]
-        set figures [::rhisp::model::quick_figures $model [::rhisp::bench::setting rejection]]
+        try {
+            set model [::rhisp::model::prepare $circuit]
+            set figures [::rhisp::model::quick_figures $model [::rhisp::bench::setting rejection]]
+        } trap {RHISP INPUT} message {
+            dict set result refused [list model $name $message]
+            return $result
+        }
         dict set result figures $name [dict merge [dict get $result figures $name] $figures]
         foreach {row figure} $model_rows {
             set value [dict get $figures $figure]

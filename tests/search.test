@@ -243,3 +243,13 @@ case search.size_lo_power {size_refused {"max = 4\nunit = \"mW\"\nabout" "max = 
 case search.size_area {size_refused {"max = 40000" "max = 20000"}} {1 {area 1} 0}
 case search.order_equal_area_ab {sizes [::rhisp::search::order [list [kept 11.25 38000 6] [kept 11.3 38000 6]] 0.1]} {{11.3 38000} {11.25 38000}}
 case search.order_equal_area_ba {sizes [::rhisp::search::order [list [kept 11.3 38000 6] [kept 11.25 38000 6]] 0.1]} {{11.3 38000} {11.25 38000}}
+
+# a candidate whose phases leave no time at the full supply is refused by
+# the model, not an error of the search
+case search.model_refusal {
+    set windows_all [::rhisp::search::windows [::rhisp::limits::rows $limits_path] [dict get $setup margins]]
+    set open_windows [dict map {row window} $windows_all {list -1e12 1e12}]
+    set result [::rhisp::search::judge sky130 [dict replace $hand fingers 60 finger_w 6.0 drive2_wn 0.42 drive2_wp 0.42] \
+        $devices [::rhisp::limits::corners $limits_path] $open_windows $anchor]
+    lindex [dict get $result refused] 0
+} model
