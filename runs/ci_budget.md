@@ -49,3 +49,15 @@ The same job on commit 5935b2d, on the same two cores, exited 0 in 1,372 s (spec
 
 A response run on the extracted block takes about 33 s of a core, and a phase-bench run about 15 s. The sky130A part now takes 23 minutes of the hour on two cores, and about 45 core-minutes. The ihp-sg13g2 port will add as much again if its runs cost the same, which would bring the job to about 45 minutes and leave little room for the blocker bench. The phase bench is the first place to look: its 63 runs cost almost as much as the 33 response runs.
 
+
+## With the sizing search
+
+`bash .ci/run` on a clean clone of commit c93ab3e beside shared/, with an empty HOME and CI=true, held to two cores with `taskset -c 6,7`, exited 0 in 1,875 s. The machine ran other work on its other cores meanwhile. The sign-off steps come from that run's log.
+
+| step | wall time |
+|---|---|
+| `signoff run`: spec, 33 response runs on the extracted block | 610 s |
+| `signoff run`: faults, six entries with their rebuilds and 15 response runs | 304 s |
+| `rhisp size sky130` in the fresh views, 810 candidates on one core | about 200 to 280 s (timed on its own, 3 to 5 min) |
+
+The search, the two quarter_switch faults and the slightly longer response runs of the wider switch add about 9 minutes, so the sky130A part now takes 31 minutes of the hour on two cores. The ihp-sg13g2 port cannot add as much again. Before it lands, the phase bench's 63 runs (about 8 minutes here) and the search's screen, which evaluates the model at every corner of about 300 candidates, are the places to save time.
