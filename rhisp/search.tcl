@@ -256,9 +256,14 @@ proc ::rhisp::search::area {kit sizing} {
 }
 
 # Judge one candidate: dict of its figures, the refusal (row corner value)
-# or "", and the least slack with the row that sets it
-proc ::rhisp::search::judge {kit sizing devices corners windows anchor {pieces 4}} {
+# or "", and the least slack with the row that sets it.  pieces is the
+# pieces an edge of the model: quick for the screen's, "" for full
+# resolution
+proc ::rhisp::search::judge {kit sizing devices corners windows anchor {pieces quick}} {
     variable model_rows
+    if {$pieces eq "quick"} {
+        set pieces [dict get $::rhisp::model::settings quick_edge_steps]
+    }
     set result [dict create sizing $sizing refused "" figures [dict create] binding "" slack ""]
     set names [lmap corner $corners {dict get $corner name}]
 
