@@ -2,9 +2,13 @@
 
 namespace eval ::rhisp::kits {
     # A kit's header is the model header that the sign-off writes for a
-    # corner, under the PDK's models folder; rescap names the rescap files
-    # after the res and cap levels of the corner, and drain is the vector of
-    # the channel current of a transistor instance.
+    # corner, under the PDK's models folder.  levels maps each corner level
+    # (res, cap and hbt, nom where the corner gives none) to the word of the
+    # kit's files: <res> is the corner's own word and <level_res> the
+    # mapped one.  spiceinit holds the lines of the .spiceinit that every
+    # deck gets beside it, mismatch the regsub pairs that turn a header line
+    # into a mismatch sample's, and drain is the vector of the channel
+    # current of a transistor instance.
     #
     # extraction holds the parasitic figures of Magic's extract section in
     # libs.tech/magic/<pdk>.tech, nominal variants (),(orig),(si): area and
@@ -28,7 +32,9 @@ namespace eval ::rhisp::kits {
             labels     {nfet nfet_01v8 pfet pfet_01v8 mim mim_m3_1}
             magicrc    libs.tech/magic/sky130A.magicrc
             models     libs.tech/combined
-            rescap     {nom typical high high low low}
+            levels     {res {nom typical high high low low} cap {nom typical high high low low}}
+            spiceinit  {set ngbehavior=hsa}
+            mismatch   {{MC_MM_SWITCH=0} {MC_MM_SWITCH=1}}
             drain      {@m.<instance>.m<device>[id]}
             header {
                 .param MC_MM_SWITCH=0
@@ -47,8 +53,8 @@ namespace eval ::rhisp::kits {
                 .include <models>/continuous/models_capacitors.spice
                 .include <models>/corners/<process>.spice
                 .include <models>/corners/<process>/specialized_cells.spice
-                .include <models>/rescap/res_<rescap_res>__cap_<rescap_cap>.spice
-                .include <models>/rescap/res_<rescap_res>__cap_<rescap_cap>__lin.spice
+                .include <models>/rescap/res_<level_res>__cap_<level_cap>.spice
+                .include <models>/rescap/res_<level_res>__cap_<level_cap>__lin.spice
             }
             extraction {
                 layers            {{poly diff} li m1 m2 m3 m4 m5}
@@ -73,6 +79,36 @@ namespace eval ::rhisp::kits {
                     m4 {poly 38.11 diff 37.57 li 39.71 m1 42.56 m2 46.38 m3 70.52 m5 46.98}
                     m5 {poly 39.91 diff 39.52 li 41.15 m1 43.19 m2 45.59 m3 54.15 m4 82.82}
                 }
+            }
+        }
+
+        sg13g2 {
+            pdk        ihp-sg13g2
+            views      sg13g2
+            switch     sg13_lv_nmos
+            nfet       sg13_lv_nmos
+            mim        cap_cmim
+            pfet       sg13_lv_pmos
+            labels     {nfet sg13_lv_nmos pfet sg13_lv_pmos mim cap_cmim}
+            magicrc    libs.tech/magic/ihp-sg13g2.magicrc
+            models     libs.tech/ngspice/models
+            levels     {res {nom typ wcs wcs bcs bcs} cap {nom typ wcs wcs bcs bcs} hbt {nom typ wcs wcs bcs bcs}}
+            spiceinit {
+                osdi <pdk>/libs.tech/ngspice/osdi/mosvar.osdi
+                osdi <pdk>/libs.tech/ngspice/osdi/psp103.osdi
+                osdi <pdk>/libs.tech/ngspice/osdi/psp103_nqs.osdi
+                osdi <pdk>/libs.tech/ngspice/osdi/r3_cmc.osdi
+            }
+            mismatch   {{^(\.lib \S+/corner(MOSlv|MOShv|RES|CAP|HBT)\.lib \S+)$} {\1_mismatch}}
+            drain      {@n.<instance>.n<device>[ids]}
+            header {
+                .lib <models>/cornerMOSlv.lib mos_<process>
+                .lib <models>/cornerMOShv.lib mos_<process>
+                .lib <models>/cornerRES.lib res_<level_res>
+                .lib <models>/cornerCAP.lib cap_<level_cap>
+                .lib <models>/cornerHBT.lib hbt_<level_hbt>
+                .lib <models>/cornerDIO.lib dio_<process>
+                .include <models>/sg13g2_bondpad.lib
             }
         }
     }

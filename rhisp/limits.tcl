@@ -9,6 +9,7 @@ namespace eval ::rhisp::limits {
         temp     number  1
         res      word    0
         cap      word    0
+        hbt      word    0
     }
 
     # key  kind  required

@@ -14,27 +14,32 @@ proc ::rhisp::ngspice::header {kit corner {seed ""}} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         error "PDK_ROOT must name the process kits" {} {RHISP INPUT}
     }
-    set models [file join $::env(PDK_ROOT) [::rhisp::kits::get $kit pdk] [::rhisp::kits::get $kit models]]
-    set rescap [::rhisp::kits::get $kit rescap]
-    foreach key {res cap} {
-        if {![dict exists $rescap [dict get $corner $key]]} {
-            error "corner $name: $key '[dict get $corner $key]' is none of [join [dict keys $rescap] {, }]" {} {RHISP INPUT}
+    set pdk [file join $::env(PDK_ROOT) [::rhisp::kits::get $kit pdk]]
+    set models [file join $pdk [::rhisp::kits::get $kit models]]
+    set map [list <models> $models <process> [dict get $corner process]]
+    dict for {key words} [::rhisp::kits::get $kit levels] {
+        set level [expr {[dict exists $corner $key] ? [dict get $corner $key] : "nom"}]
+        if {![dict exists $words $level]} {
+            error "corner $name: $key '$level' is none of [join [dict keys $words] {, }]" {} {RHISP INPUT}
         }
+        lappend map <$key> $level <level_$key> [dict get $words $level]
     }
-    set map [list <models> $models <process> [dict get $corner process] \
-        <res> [dict get $corner res] <cap> [dict get $corner cap] \
-        <rescap_res> [dict get $rescap [dict get $corner res]] \
-        <rescap_cap> [dict get $rescap [dict get $corner cap]]]
     set lines [list]
     foreach line [split [string trim [::rhisp::kits::get $kit header]] \n] {
         set line [string map $map [string trim $line]]
-        if {[regexp {^\.include\s+(\S+)$} $line -> path] && ![file isfile $path]} {
+        if {[regexp {^\.(include|lib)\s+(\S+)} $line -> - path] && ![file isfile $path]} {
             error "corner $name: no model file $path" {} {RHISP INPUT}
         }
         lappend lines $line
     }
     if {$seed ne ""} {
-        set lines [lmap line $lines {string map {MC_MM_SWITCH=0 MC_MM_SWITCH=1} $line}]
+        set rules [::rhisp::kits::get $kit mismatch]
+        set lines [lmap line $lines {
+            foreach {pattern replacement} $rules {
+                regsub $pattern $line $replacement line
+            }
+            set line
+        }]
         lappend lines ".option seed=$seed"
     } else {
         lappend lines ".option seed=1"
@@ -93,12 +98,15 @@ proc ::rhisp::ngspice::finished {channel folder jobs} {
     set done 1
 }
 
-# Write a deck into a fresh folder of its own
-proc ::rhisp::ngspice::prepare {folder text} {
+# Write a deck into a fresh folder of its own, with the kit's .spiceinit
+proc ::rhisp::ngspice::prepare {folder text {kit sky130}} {
     file delete -force $folder
     file mkdir $folder
+    set pdk [file join $::env(PDK_ROOT) [::rhisp::kits::get $kit pdk]]
     set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set ngbehavior=hsa"
+    foreach line [split [string trim [::rhisp::kits::get $kit spiceinit]] \n] {
+        puts $channel [string map [list <pdk> $pdk] [string trim $line]]
+    }
     close $channel
     set channel [open [file join $folder run.sp] w]
     puts -nonewline $channel $text

@@ -28,7 +28,7 @@ case characterise.limits.mixed {
 } {{name tt process tt vdd 1.8 temp 27 res nom cap nom} {name ss_hot process ss vdd 1.62 temp 125 res high cap high}}
 foreach {name word} {
     missing_vdd   vdd
-    unknown_key   hbt
+    unknown_key   bjt
     vdd_word      high
     temp_garbled  2.7.0
     no_corner     corner
@@ -38,6 +38,11 @@ foreach {name word} {
         characterise_failure $word {::rhisp::limits::corners [file join $cases limits_$name.toml]}
     } {{RHISP INPUT} 1}
 }
+case characterise.limits.hbt {
+    lmap corner [::rhisp::limits::corners [file join $root signoff npath4_sg13g2.limits.toml]] {
+        list [dict get $corner name] [expr {[dict exists $corner hbt] ? [dict get $corner hbt] : "-"}]
+    }
+} {{tt -} {ss_hot wcs} {ff_cold bcs}}
 case characterise.limits.no_file {
     characterise_failure nosuch {::rhisp::limits::corners [file join $cases nosuch.toml]}
 } {{RHISP INPUT} 1}

@@ -3,4 +3,4 @@ name = "tt"
 process = "tt"
 vdd = 1.8
 temp = 27
-hbt = "typ"
+bjt = "typ"
