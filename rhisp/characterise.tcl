@@ -53,8 +53,8 @@ proc ::rhisp::characterise::gate_points {vdd} {
 
 # Area and perimeter of one source or drain of a finger of width w, as the
 # layout draws them: a diffusion shared with the next finger counts half
-proc ::rhisp::characterise::diffusion {w placement} {
-    set rules $::rhisp::layout::rules
+proc ::rhisp::characterise::diffusion {w placement {kit sky130}} {
+    set rules [::rhisp::layout::rules_of $kit]
     if {$placement eq "shared"} {
         set length [expr {([dict get $rules contact] + 2 * [dict get $rules contact_to_gate]) / 1000.0}]
         set area [expr {$w * $length / 2.0}]

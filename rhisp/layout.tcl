@@ -47,6 +47,17 @@ namespace eval ::rhisp::layout {
     }
 }
 
+# A kit's layout rules in nm.  On ihp-sg13g2 only the diffusion of a
+# switch finger is given so far, for the characterisation's areas.
+proc ::rhisp::layout::rules_of {kit} {
+    variable rules
+    switch -- $kit {
+        sky130 {return $rules}
+        sg13g2 {return {contact 160 contact_to_gate 110 diff_end 70}}
+    }
+    error "no layout rules for kit '$kit'" {} {RHISP INPUT}
+}
+
 # nm from a sizing value in um, which must lie on the 5 nm grid
 proc ::rhisp::layout::nm {name value} {
     set length [expr {round($value * 1000.0)}]

@@ -4,12 +4,16 @@
 # data and never evaluated, so it can hold comments but no substitutions.
 
 namespace eval ::rhisp::sizing {
+    # Where the switch gates are driven from: the block's own generator, or
+    # the bench for the core alone, which then has no generator keys
+    variable drives {generator bench}
+
     # key  kind  low  high
     variable fields {
         kit            word    {}    {}
         paths          int     4     4
         switch_device  word    {}    {}
-        switch_l       real    0.15  2.0
+        switch_l       real    0.13  2.0
         finger_w       real    0.42  100.0
         fingers        int     1     64
         unit_w         real    2.0   30.0
@@ -88,16 +92,36 @@ proc ::rhisp::sizing::read {path} {
     return [check $path [commands $path sizing]]
 }
 
-# A sizing dict that must hold every key, each of its kind and inside its
-# range; path names it in the errors
+# The sizing's drive: lo, generator where it is not set
+proc ::rhisp::sizing::drive {sizing} {
+    return [expr {[dict exists $sizing lo] ? [dict get $sizing lo] : "generator"}]
+}
+
+# Keys of the generator, from lo_l on
+proc ::rhisp::sizing::generator_keys {} {
+    variable fields
+    set keys [lmap {key kind low high} $fields {set key}]
+    return [lrange $keys [lsearch $keys lo_l] end]
+}
+
+# A sizing dict that must hold every key of its drive, each of its kind
+# and inside its range; path names it in the errors
 proc ::rhisp::sizing::check {path sizing} {
     variable fields
+    variable drives
+    set drive [drive $sizing]
+    if {$drive ni $drives} {
+        fail $path "'lo' must be one of [join $drives {, }], not '$drive'"
+    }
     set names [list]
     foreach {key kind low high} $fields {
         lappend names $key
     }
+    if {$drive eq "bench"} {
+        set names [lrange $names 0 [expr {[lsearch $names lo_l] - 1}]]
+    }
     dict for {key value} $sizing {
-        if {$key ni $names} {
+        if {$key ni $names && $key ne "lo"} {
             fail $path "unknown setting '$key'"
         }
     }
@@ -108,6 +132,9 @@ proc ::rhisp::sizing::check {path sizing} {
     }
 
     foreach {key kind low high} $fields {
+        if {$key ni $names} {
+            continue
+        }
         set value [dict get $sizing $key]
         switch -- $kind {
             word {
