@@ -30,6 +30,7 @@ namespace eval ::rhisp::kits {
             mim        sky130_fd_pr__cap_mim_m3_1
             pfet       sky130_fd_pr__pfet_01v8
             labels     {nfet nfet_01v8 pfet pfet_01v8 mim mim_m3_1}
+            unit       ""
             magicrc    libs.tech/magic/sky130A.magicrc
             models     libs.tech/combined
             levels     {res {nom typical high high low low} cap {nom typical high high low low}}
@@ -90,6 +91,7 @@ namespace eval ::rhisp::kits {
             mim        cap_cmim
             pfet       sg13_lv_pmos
             labels     {nfet sg13_lv_nmos pfet sg13_lv_pmos mim cap_cmim}
+            unit       u
             magicrc    libs.tech/magic/ihp-sg13g2.magicrc
             models     libs.tech/ngspice/models
             levels     {res {nom typ wcs wcs bcs bcs} cap {nom typ wcs wcs bcs bcs} hbt {nom typ wcs wcs bcs bcs}}

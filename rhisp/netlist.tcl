@@ -17,6 +17,10 @@ proc ::rhisp::netlist::emit {kit sizing source} {
     set out [list]
     lappend out "* npath4 on [dict get $facts pdk]: written by rhisp netlist from $source, do not edit"
     lappend out ""
+    if {[::rhisp::sizing::drive $sizing] eq "bench"} {
+        lappend out {*}[core $facts $sizing npath4]
+        return [join $out \n]\n
+    }
     lappend out {*}[core $facts $sizing]
     lappend out ""
     lappend out {*}[generator $facts $sizing]
@@ -29,28 +33,30 @@ proc ::rhisp::netlist::emit {kit sizing source} {
     return [join $out \n]\n
 }
 
-# Switch, unit capacitor and the core npath4_core
-proc ::rhisp::netlist::core {facts sizing} {
+# Switch, unit capacitor and the core, npath4_core in the block or npath4
+# where the bench drives the gates
+proc ::rhisp::netlist::core {facts sizing {name npath4_core}} {
     set paths [dict get $sizing paths]
     set rows [::rhisp::floorplan::grid $paths [dict get $sizing units_per_path]]
     set counts [::rhisp::floorplan::counts $rows]
+    set unit [dict get $facts unit]
 
     set out [list]
     lappend out "* switch: one instance a finger"
     lappend out ".subckt npath4_switch bank gate rf body"
     for {set finger 0} {$finger < [dict get $sizing fingers]} {incr finger} {
-        lappend out [format "XM%d bank gate rf body %s L=%s W=%s" $finger [dict get $facts nfet] \
-            [dict get $sizing switch_l] [dict get $sizing finger_w]]
+        lappend out [format "XM%d bank gate rf body %s L=%s%s W=%s%s" $finger [dict get $facts nfet] \
+            [dict get $sizing switch_l] $unit [dict get $sizing finger_w] $unit]
     }
     lappend out ".ends npath4_switch"
     lappend out ""
     lappend out "* unit capacitor: top plate first"
     lappend out ".subckt npath4_unit top bottom"
-    lappend out [format "XC1 top bottom %s W=%s L=%s" [dict get $facts mim] \
-        [dict get $sizing unit_w] [dict get $sizing unit_l]]
+    lappend out [format "XC1 top bottom %s W=%s%s L=%s%s" [dict get $facts mim] \
+        [dict get $sizing unit_w] $unit [dict get $sizing unit_l] $unit]
     lappend out ".ends npath4_unit"
     lappend out ""
-    lappend out ".subckt npath4_core rf [join [gates $sizing]] vss"
+    lappend out ".subckt $name rf [join [gates $sizing]] vss"
     lappend out "* switches"
     for {set path 0} {$path < $paths} {incr path} {
         lappend out "Xswitch$path bank$path lo$path rf vss npath4_switch"
@@ -65,7 +71,7 @@ proc ::rhisp::netlist::core {facts sizing} {
     for {set unit 0} {$unit < [dict get $counts dummy]} {incr unit} {
         lappend out "Xdummy$unit vss vss npath4_unit"
     }
-    lappend out ".ends npath4_core"
+    lappend out ".ends $name"
     return $out
 }
 
