@@ -4,6 +4,7 @@ KIT     ?= sky130
 KITS    := sky130
 RHISP   := bin/rhisp
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGICRC_SG13G2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all views gen gds test check signoff-% response-% phases-% clean
 
@@ -51,6 +52,12 @@ build/sky130/npath4.gds: layout/sky130/npath4.tcl
 	mkdir -p build/sky130
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/sky130/magic.log 2>&1 \
 		|| { tail -n 20 build/sky130/magic.log; exit 1; }
+	test -s $@
+
+build/sg13g2/npath4.gds: layout/sg13g2/npath4.tcl
+	mkdir -p build/sg13g2
+	magic -dnull -noconsole -rcfile $(MAGICRC_SG13G2) $< </dev/null >build/sg13g2/magic.log 2>&1 \
+		|| { tail -n 20 build/sg13g2/magic.log; exit 1; }
 	test -s $@
 
 signoff-%: build/%/npath4.gds $(addprefix build/%/gen/,$(GEN))

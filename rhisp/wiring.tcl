@@ -148,8 +148,8 @@ proc ::rhisp::wiring::local {side edge rect} {
 
 # The core as rects {piece net layer x0 y0 x1 y1} in nm, on the layers that
 # carry wiring capacitance.  Contacts and vias lie inside the metal they join.
-proc ::rhisp::wiring::shapes {sizing layers} {
-    set plan [::rhisp::layout::plan $sizing]
+proc ::rhisp::wiring::shapes {kit sizing layers} {
+    set plan [::rhisp::layout::plan $kit $sizing]
     dict with plan {}
     set shapes [list]
 
@@ -177,7 +177,7 @@ proc ::rhisp::wiring::shapes {sizing layers} {
     # Switches, whose source straps lie inside the rf line
     foreach path [::rhisp::numeric::range $paths] x $switch_x {
         set nets [dict create rf rf bank bank$path gate lo$path]
-        set drawing [lindex [::rhisp::layout::draw_switch $x $switch_y $fingers $gate_l $finger_w 0] 0]
+        set drawing [lindex [::rhisp::layout::draw_switch $kit $x $switch_y $fingers $gate_l $finger_w 0] 0]
         foreach shape $drawing {
             lassign $shape role layer
             if {$layer ni $layers || ($role eq "rf" && $layer eq "m2")} {
@@ -437,7 +437,7 @@ proc ::rhisp::wiring::pieces {rows nets} {
 # onto area length capacitance}.  A coupling counts on both of its nets.
 proc ::rhisp::wiring::estimate {kit sizing} {
     set figures [figures $kit]
-    set shapes [shapes $sizing [dict keys [planes $figures]]]
+    set shapes [shapes $kit $sizing [dict keys [planes $figures]]]
     set nets [list rf]
     foreach path [::rhisp::numeric::range [dict get $sizing paths]] {
         lappend nets bank$path
