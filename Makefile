@@ -1,13 +1,17 @@
 # Rhisp: netlists, layouts and sign-off
 
 KIT     ?= sky130
-KITS    := sky130
+KITS    := sky130 sg13g2
 RHISP   := bin/rhisp
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGICRC_sky130 := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGICRC_sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all views gen gds test check signoff-% response-% phases-% clean
 
-all: signoff-$(KIT) response-$(KIT) phases-$(KIT)
+# kits whose block has its LO generator, and so a phase bench
+GENERATOR_KITS := sky130
+
+all: signoff-$(KIT) response-$(KIT) $(if $(filter $(KIT),$(GENERATOR_KITS)),phases-$(KIT))
 
 # rewrite the committed views: device figures, sizing, prediction, netlists, layout script and benches
 views:
@@ -17,11 +21,12 @@ views:
 	$(RHISP) netlist $(KIT)
 	$(RHISP) layout $(KIT)
 	$(RHISP) bench $(KIT)
-	$(RHISP) bench $(KIT) --name phases
+	$(if $(filter $(KIT),$(GENERATOR_KITS)),$(RHISP) bench $(KIT) --name phases)
 
 # fresh copies for the sign-off's comparison with the committed ones
-GEN = devices.tcl npath4.sizing.tcl npath4.prediction.tcl npath4.spice npath4.tcl response.sp phases.sp
-gen: $(addprefix build/$(KIT)/gen/,$(GEN))
+GEN_sky130 = devices.tcl npath4.sizing.tcl npath4.prediction.tcl npath4.spice npath4.tcl response.sp phases.sp
+GEN_sg13g2 = devices.tcl npath4.sizing.tcl npath4.prediction.tcl npath4.spice npath4.tcl response.sp
+gen: $(addprefix build/$(KIT)/gen/,$(GEN_$(KIT)))
 
 build/%/gen/devices.tcl: views/%/npath4.search.tcl signoff/npath4_%.limits.toml rhisp/*.tcl
 	$(RHISP) characterise $* --out $@
@@ -47,13 +52,14 @@ build/%/gen/response.sp: views/%/npath4.sizing.tcl rhisp/*.tcl
 # the layout, from the committed script; a fault's patch to the script rebuilds only this
 gds: build/$(KIT)/npath4.gds
 
-build/sky130/npath4.gds: layout/sky130/npath4.tcl
-	mkdir -p build/sky130
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/sky130/magic.log 2>&1 \
-		|| { tail -n 20 build/sky130/magic.log; exit 1; }
+build/%/npath4.gds: layout/%/npath4.tcl
+	mkdir -p build/$*
+	magic -dnull -noconsole -rcfile $(MAGICRC_$*) $< </dev/null >build/$*/magic.log 2>&1 \
+		|| { tail -n 20 build/$*/magic.log; exit 1; }
 	test -s $@
 
-signoff-%: build/%/npath4.gds $(addprefix build/%/gen/,$(GEN))
+.SECONDEXPANSION:
+signoff-%: build/%/npath4.gds $$(addprefix build/$$*/gen/,$$(GEN_$$*))
 	signoff run signoff/npath4_$*.toml
 
 # the response bench at the typical corner, with all that it prints; rows
@@ -76,6 +82,8 @@ test:
 check: test
 	status=0; for kit in $(KITS); do \
 		$(MAKE) --no-print-directory signoff-$$kit || status=1; \
+	done; \
+	for kit in $(GENERATOR_KITS); do \
 		$(MAKE) --no-print-directory phases-$$kit || status=1; \
 	done; exit $$status
 

@@ -94,7 +94,10 @@ proc ::rhisp::bench::emit {kit sizing source {offsets ""}} {
     set stop [expr {$settle + [setting window]}]
     set step [setting step]
     set tones [tones $offsets]
-    set gates [lmap path [::rhisp::numeric::range $paths] {format v(xdut.lo%d) $path}]
+    set core [expr {[::rhisp::sizing::drive $sizing] eq "bench"}]
+    set gates [lmap path [::rhisp::numeric::range $paths] {
+        format [expr {$core ? "v(lo%d)" : "v(xdut.lo%d)"}] $path
+    }]
 
     # The window must hold whole periods of f_LO and of every tone, and the
     # gate record whole steps
@@ -112,15 +115,29 @@ proc ::rhisp::bench::emit {kit sizing source {offsets ""}} {
 
     set out [list]
     lappend out "* npath4 response on [dict get $facts pdk]: written by rhisp bench from $source, do not edit"
-    lappend out [format ".param f_lo=%s edge=%s rf_dc=%s amplitude=%s" [spice $f_lo] \
-        [spice [setting edge]] [dict get $sizing rf_dc] [spice [setting amplitude]]]
-    lappend out ""
-    lappend out "xdut rf clk vdd 0 npath4"
-    lappend out {*}[start]
-    lappend out ""
-    lappend out "* supply, and the clock at 2 f_LO with 50 % duty"
-    lappend out "vsupply vdd 0 {vdd}"
-    lappend out "vclk clk 0 pulse(0 {vdd} 0 {edge} {edge} {1/(4*f_lo) - edge} {1/(2*f_lo)})"
+    if {$core} {
+        lappend out [format ".param f_lo=%s edge=%s gap=%s rf_dc=%s amplitude=%s" [spice $f_lo] \
+            [spice [setting edge]] [spice [setting gap]] [dict get $sizing rf_dc] [spice [setting amplitude]]]
+        lappend out ".param paths=$paths period={1/f_lo} low={(paths - 1)*period/paths + gap - edge}"
+        lappend out ""
+        lappend out "xdut rf [join [::rhisp::netlist::gates $sizing]] 0 npath4"
+        lappend out ""
+        lappend out "* phases, all high at t = 0 so that the banks start at rf's DC level"
+        for {set path 0} {$path < $paths} {incr path} {
+            lappend out [format "vlo%d lo%d 0 pulse({vdd} 0 {%d*period/paths - gap/2 - edge/2} {edge} {edge} {low} {period})" \
+                $path $path [expr {$path + 1}]]
+        }
+    } else {
+        lappend out [format ".param f_lo=%s edge=%s rf_dc=%s amplitude=%s" [spice $f_lo] \
+            [spice [setting edge]] [dict get $sizing rf_dc] [spice [setting amplitude]]]
+        lappend out ""
+        lappend out "xdut rf clk vdd 0 npath4"
+        lappend out {*}[start]
+        lappend out ""
+        lappend out "* supply, and the clock at 2 f_LO with 50 % duty"
+        lappend out "vsupply vdd 0 {vdd}"
+        lappend out "vclk clk 0 pulse(0 {vdd} 0 {edge} {edge} {1/(4*f_lo) - edge} {1/(2*f_lo)})"
+    }
     lappend out ""
     lappend out "* [setting source] ohm source at rf's DC level, with [llength $tones] tones"
     lappend out "* The first tone carries the DC level as the sine's offset too, because a"
@@ -141,21 +158,25 @@ proc ::rhisp::bench::emit {kit sizing source {offsets ""}} {
     lappend out "set wr_vecnames"
     lappend out "tran [spice $step] [spice $stop] [spice $settle]"
     lappend out "echo \"window [format %g $settle] [format %g $stop] [format %g $step]\" > response.dat"
-    lappend out ""
-    lappend out "* LO power over the window, positive when drawn from vdd"
-    lappend out "let drawn = -v(vdd)*i(vsupply)"
-    lappend out "meas tran drawn_power avg drawn from=[spice $settle] to=[spice $stop]"
-    lappend out "echo \"power \$&drawn_power\" >> response.dat"
+    if {!$core} {
+        lappend out ""
+        lappend out "* LO power over the window, positive when drawn from vdd"
+        lappend out "let drawn = -v(vdd)*i(vsupply)"
+        lappend out "meas tran drawn_power avg drawn from=[spice $settle] to=[spice $stop]"
+        lappend out "echo \"power \$&drawn_power\" >> response.dat"
+    }
     lappend out ""
     lappend out "* gap from each phase's fall to the next phase's rise, at half the supply"
-    lappend out "let half = vecmax(v(vdd))/2"
+    lappend out [expr {$core ? "let half = vecmax(v(lo0))/2" : "let half = vecmax(v(vdd))/2"}]
     set start [spice [gap_period]]
     for {set path 1} {$path <= $paths} {incr path} {
         set previous [expr {$path - 1}]
         set next [expr {$path % $paths}]
-        lappend out "meas tran start$previous when v(xdut.lo$previous)=\$&half rise=1 td=$start"
-        lappend out "meas tran fall$previous when v(xdut.lo$previous)=\$&half fall=1 td=\$&start$previous"
-        lappend out "meas tran rise$next when v(xdut.lo$next)=\$&half rise=1 td=\$&start$previous"
+        set from [lindex $gates $previous]
+        set to [lindex $gates $next]
+        lappend out "meas tran start$previous when $from=\$&half rise=1 td=$start"
+        lappend out "meas tran fall$previous when $from=\$&half fall=1 td=\$&start$previous"
+        lappend out "meas tran rise$next when $to=\$&half rise=1 td=\$&start$previous"
         lappend out "let gap$next = rise$next - fall$previous"
     }
     foreach path [::rhisp::numeric::range $paths] {

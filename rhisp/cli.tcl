@@ -9,8 +9,8 @@ commands:
   layout KIT    write the Magic Tcl layout script of npath4 (default layout/KIT/npath4.tcl)
   bench KIT     write the response bench of npath4, or its phase bench with
                 --name phases (default benches/KIT/NAME.sp)
-  measure KIT   print the response figures and the LO power from the bench's
-                tone table (default $SIGNOFF_DIR/response.dat), and for the
+  measure KIT   print the response figures, and the LO power where the
+                block has its generator, from the bench's tone table (default $SIGNOFF_DIR/response.dat), and for the
                 corner (default $SIGNOFF_CORNER) the least gap at the switch
                 threshold and the differences from the prediction
   characterise KIT
@@ -85,6 +85,7 @@ proc ::rhisp::cli::run {root arguments} {
     if {$command eq "measure"} {
         set options [dict create \
             --data [expr {[info exists ::env(SIGNOFF_DIR)] ? [file join $::env(SIGNOFF_DIR) response.dat] : ""}] \
+            --sizing [file join $root views $views npath4.sizing.tcl] \
             --prediction [file join $root views $views npath4.prediction.tcl] \
             --devices [file join $root views $views devices.tcl] \
             --corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : ""}]]
@@ -143,7 +144,9 @@ proc ::rhisp::cli::run {root arguments} {
         if {$data eq ""} {
             error "measure needs --data or SIGNOFF_DIR" {} {RHISP USAGE}
         }
-        set figures [::rhisp::response::figures [::rhisp::response::read $data]]
+        set drive [::rhisp::sizing::drive [::rhisp::sizing::read [dict get $options --sizing]]]
+        set from [expr {$drive eq "bench" ? "core" : "bench"}]
+        set figures [::rhisp::response::figures [::rhisp::response::read $data "" $from]]
         set corner [dict get $options --corner]
         if {$corner ni {"" none}} {
             set devices [::rhisp::devices::read [dict get $options --devices]]

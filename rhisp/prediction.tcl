@@ -33,7 +33,8 @@ proc ::rhisp::prediction::circuit {sizing devices {phases ""} {wiring ""}} {
         lappend capacitance $voltage [expr {$value * $width}]
     }
 
-    set mim [dict get $devices mim_m3_1]
+    set kit [::rhisp::kits::of_pdk [dict get $sizing kit]]
+    set mim [dict get $devices [dict get [::rhisp::kits::get $kit labels] mim]]
     set unit_w [dict get $sizing unit_w]
     set unit_l [dict get $sizing unit_l]
     set unit [expr {[dict get $mim c_area] * $unit_w * $unit_l
@@ -62,7 +63,10 @@ proc ::rhisp::prediction::run {sizing devices anchor} {
     set rejection [::rhisp::bench::setting rejection]
     set f_lo [::rhisp::bench::setting f_lo]
     foreach corner [dict keys $devices] {
-        set phases [::rhisp::timing::phases $sizing $devices $corner $anchor]
+        set phases ""
+        if {[::rhisp::sizing::drive $sizing] eq "generator"} {
+            set phases [::rhisp::timing::phases $sizing $devices $corner $anchor]
+        }
         set circuit [circuit $sizing [dict get $devices $corner] $phases $wiring]
         set model [::rhisp::model::prepare $circuit]
         set figures [::rhisp::model::figures $model $rejection]

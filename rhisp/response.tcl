@@ -103,8 +103,9 @@ proc ::rhisp::response::read {path {offsets ""} {from bench}} {
     }
 
     # The window must be the bench's and whole
-    if {$from ni {bench model}} {
-        error "a tone table comes from the bench or the model, not '$from'"
+    # A core driven by the bench's own phases draws no LO power of its own
+    if {$from ni {bench core model}} {
+        error "a tone table comes from the bench, the core's bench or the model, not '$from'"
     }
     set supplied [expr {$from eq "bench"}]
     if {$window eq ""} {
@@ -112,7 +113,7 @@ proc ::rhisp::response::read {path {offsets ""} {from bench}} {
     }
     set bench [list [::rhisp::bench::setting settle] \
         [expr {[::rhisp::bench::setting settle] + [::rhisp::bench::setting window]}] \
-        [expr {$supplied ? [::rhisp::bench::setting step] : [lindex $window 2]}]]
+        [expr {$from ne "model" ? [::rhisp::bench::setting step] : [lindex $window 2]}]]
     foreach value $window want $bench {
         if {abs($value - $want) > 1e-6 * $want} {
             fail $path "window [join $window] is not the bench's [join $bench]"

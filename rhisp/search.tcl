@@ -7,11 +7,14 @@
 # worst-case rejection, and within a small step of it the least area.
 
 namespace eval ::rhisp::search {
-    # grid keys, in the order the candidates are counted
+    # grid keys, in the order the candidates are counted; a core that the
+    # bench drives has no last driver
     variable searched {fingers finger_w unit units_per_path drive2_wn drive2_wp}
+    variable core_searched {fingers finger_w unit units_per_path}
 
-    # margin keys of a search file
+    # margin keys of a search file, with and without the generator
     variable margin_keys {loss_db bandwidth_pct peak_pct gap_ps lo_power_pct area_um2}
+    variable core_margin_keys {loss_db bandwidth_pct peak_pct area_um2}
 
     # figures of the response rows that the model judges
     variable model_rows {loss loss_db bandwidth bw_mhz peak peak_offset_pct}
@@ -21,10 +24,21 @@ proc ::rhisp::search::fail {path message} {
     error "$path: $message" {} {RHISP INPUT}
 }
 
-# Search file -> dict fixed grid margins anchor count keep recheck
-proc ::rhisp::search::read {path} {
+# Grid and margin keys of a search: {searched margin_keys}
+proc ::rhisp::search::keys {drive} {
     variable searched
     variable margin_keys
+    variable core_searched
+    variable core_margin_keys
+    if {$drive eq "bench"} {
+        return [list $core_searched $core_margin_keys]
+    }
+    return [list $searched $margin_keys]
+}
+
+# Search file -> dict fixed grid margins anchor count keep recheck; a core
+# that the bench drives has no anchor
+proc ::rhisp::search::read {path} {
     set entries [::rhisp::sizing::commands $path search]
     set setup [dict create fixed [dict create]]
     foreach {key value} $entries {
@@ -43,7 +57,18 @@ proc ::rhisp::search::read {path} {
             }
         }
     }
-    foreach key {grid margins anchor count keep recheck characterised_finger_w} {
+    set drive [::rhisp::sizing::drive [dict get $setup fixed]]
+    if {$drive ni $::rhisp::sizing::drives} {
+        fail $path "'lo' must be one of [join $::rhisp::sizing::drives {, }], not '$drive'"
+    }
+    lassign [keys $drive] searched margin_keys
+    set needed {grid margins count keep recheck characterised_finger_w}
+    if {$drive eq "generator"} {
+        lappend needed anchor
+    } elseif {[dict exists $setup anchor]} {
+        fail $path "a core that the bench drives has no anchor"
+    }
+    foreach key $needed {
         if {![dict exists $setup $key]} {
             fail $path "'$key' is not set"
         }
@@ -93,6 +118,10 @@ proc ::rhisp::search::read {path} {
     }
 
     # anchor
+    if {$drive eq "bench"} {
+        dict set setup anchor [dict create]
+        return $setup
+    }
     set anchor [dict get $setup anchor]
     if {![dict exists $anchor sizing]} {
         fail $path "the anchor has no sizing"
@@ -118,9 +147,10 @@ proc ::rhisp::search::characterised {setup} {
 
 # Candidates of the grid, each a sizing
 proc ::rhisp::search::candidates {setup} {
-    variable searched
     set grid [dict get $setup grid]
     set base [dict get $setup fixed]
+    set generator [expr {[::rhisp::sizing::drive $base] eq "generator"}]
+    lassign [keys [::rhisp::sizing::drive $base]] searched
     set sizings [list [dict create]]
     foreach key $searched {
         set next [list]
@@ -136,7 +166,7 @@ proc ::rhisp::search::candidates {setup} {
         set unit [dict get $sizing unit]
         set sizing [dict remove $sizing unit]
         # the last driver's PMOS is never wider than its NMOS
-        if {[dict get $sizing drive2_wp] > [dict get $sizing drive2_wn]} {
+        if {$generator && [dict get $sizing drive2_wp] > [dict get $sizing drive2_wn]} {
             continue
         }
         lappend result [dict merge $base $sizing [dict create unit_w $unit unit_l $unit]]
@@ -191,8 +221,10 @@ proc ::rhisp::search::inside {value window} {
 }
 
 # The rows a candidate is judged by, with their margins: dict of row name
-# and window
-proc ::rhisp::search::windows {rows margins} {
+# and window.  Without the generator the LO power, the gap and the
+# settling are not the core's.
+proc ::rhisp::search::windows {rows margins {drive generator}} {
+    set generator [expr {$drive eq "generator"}]
     set windows [dict create]
     foreach row $rows {
         if {[dict exists $row samples] || [dict exists $row stretch]} {
@@ -203,24 +235,35 @@ proc ::rhisp::search::windows {rows margins} {
             loss {dict set windows loss [window $row [dict get $margins loss_db] absolute]}
             bandwidth {dict set windows bandwidth [window $row [dict get $margins bandwidth_pct] relative]}
             peak {dict set windows peak [window $row [dict get $margins peak_pct] absolute]}
-            lo_power {dict set windows lo_power [window $row [dict get $margins lo_power_pct] relative]}
+            lo_power {
+                if {$generator} {
+                    dict set windows lo_power [window $row [dict get $margins lo_power_pct] relative]
+                }
+            }
             area {dict set windows area [window $row [dict get $margins area_um2] absolute]}
         }
     }
-    foreach name {loss bandwidth peak lo_power area} {
+    set needed [expr {$generator ? {loss bandwidth peak lo_power area} : {loss bandwidth peak area}}]
+    foreach name $needed {
         if {![dict exists $windows $name]} {
             error "the specification has no '$name' row for the search" {} {RHISP INPUT}
         }
     }
-    dict set windows gap [list [dict get $margins gap_ps] ""]
-    dict set windows settling [list 0.0 ""]
+    if {$generator} {
+        dict set windows gap [list [dict get $margins gap_ps] ""]
+        dict set windows settling [list 0.0 ""]
+    }
     return $windows
 }
 
 # The model's circuit for a candidate at a corner, with the phases that the
-# delay model gives it and the wiring that the floorplan estimates
+# delay model gives it, or the bench's for a core, and the wiring that the
+# floorplan estimates
 proc ::rhisp::search::circuit {kit sizing devices corner anchor {pieces ""}} {
-    set phases [::rhisp::timing::phases $sizing $devices $corner $anchor]
+    set phases ""
+    if {[::rhisp::sizing::drive $sizing] eq "generator"} {
+        set phases [::rhisp::timing::phases $sizing $devices $corner $anchor]
+    }
     set circuit [::rhisp::prediction::circuit $sizing [dict get $devices $corner] $phases [wiring $sizing]]
     if {$pieces ne ""} {
         dict set circuit edge_steps $pieces
@@ -278,7 +321,12 @@ proc ::rhisp::search::judge {kit sizing devices corners windows anchor {pieces q
     # phase bench's gap less the samples' spread, settling and power at
     # every corner
     set quarter [expr {0.25 / [::rhisp::bench::setting f_lo]}]
-    foreach name $names {
+    if {[::rhisp::sizing::drive $sizing] eq "bench"} {
+        set generator_corners {}
+    } else {
+        set generator_corners $names
+    }
+    foreach name $generator_corners {
         set phases [::rhisp::timing::phases $sizing $devices $name $anchor]
         set gap [expr {1e12 * [dict get $phases phase_gap]}]
         dict set result figures $name gap_ps $gap
@@ -429,14 +477,15 @@ proc ::rhisp::search::trade {kept} {
 proc ::rhisp::search::run {kit setup devices limits_path} {
     set corners [::rhisp::limits::corners $limits_path]
     set rows [::rhisp::limits::rows $limits_path]
-    set windows [windows $rows [dict get $setup margins]]
+    set drive [::rhisp::sizing::drive [dict get $setup fixed]]
+    set windows [windows $rows [dict get $setup margins] $drive]
     set anchor [dict get $setup anchor]
     foreach corner $corners {
         set name [dict get $corner name]
         if {![dict exists $devices $name]} {
             error "the devices hold no corner '$name'" {} {RHISP INPUT}
         }
-        if {![dict exists $anchor $name]} {
+        if {$drive eq "generator" && ![dict exists $anchor $name]} {
             error "the anchor has no corner '$name'" {} {RHISP INPUT}
         }
     }
@@ -517,9 +566,13 @@ proc ::rhisp::search::table {search} {
 
 proc ::rhisp::search::line {result} {
     set sizing [dict get $result sizing]
+    set driver -
+    if {[dict exists $sizing drive2_wn]} {
+        set driver "[dict get $sizing drive2_wn]/[dict get $sizing drive2_wp]"
+    }
     return [format "%-7s %-8s %-6s %-6s %-12s %10.0f %9.2f %-8s  %s" \
         [dict get $sizing fingers] [dict get $sizing finger_w] [dict get $sizing unit_w] \
-        [dict get $sizing units_per_path] "[dict get $sizing drive2_wn]/[dict get $sizing drive2_wp]" \
+        [dict get $sizing units_per_path] $driver \
         [dict get $result area_um2] [dict get $result rejection_db] [dict get $result rejection_corner] \
         [dict get $result binding]]
 }
@@ -533,7 +586,12 @@ proc ::rhisp::search::emit {kit search sources} {
     lappend out [format "# worst-case rejection %.2f dB at %s, area %.0f um2, binding row %s" \
         [dict get $chosen rejection_db] [dict get $chosen rejection_corner] [dict get $chosen area_um2] [dict get $chosen binding]]
     foreach {key kind low high} $::rhisp::sizing::fields {
-        lappend out [format "set %-14s %s" $key [dict get $sizing $key]]
+        if {[dict exists $sizing $key]} {
+            lappend out [format "set %-14s %s" $key [dict get $sizing $key]]
+        }
+        if {$key eq "paths" && [dict exists $sizing lo]} {
+            lappend out [format "set %-14s %s" lo [dict get $sizing lo]]
+        }
     }
     return [join $out \n]\n
 }

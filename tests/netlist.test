@@ -59,3 +59,13 @@ case netlist.bank_sizes {
     }
     lsort -unique [dict values $counts]
 } 10
+
+# the core alone on ihp-sg13g2, lengths in metres
+set core_netlist [::rhisp::netlist::emit sg13g2 [::rhisp::sizing::read [file join $root runs sg13g2_core hand.sizing.tcl]] hand]
+case netlist.core_alone.ports {regexp -all -line {^\.subckt npath4 rf lo0 lo1 lo2 lo3 vss$} $core_netlist} 1
+case netlist.core_alone.no_generator {regexp {npath4_lo|npath4_core|Xlo } $core_netlist} 0
+case netlist.core_alone.units {
+    list [regexp -all -line {^XM\d bank gate rf body sg13_lv_nmos L=0.13u W=5.0u$} $core_netlist] \
+        [regexp -all -line {^XC1 top bottom cap_cmim W=20.0u L=20.0u$} $core_netlist]
+} {6 1}
+case netlist.core_alone.banks {regexp -all -line {^Xbank\d_\d+ bank\d vss npath4_unit$} $core_netlist} 40

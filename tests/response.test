@@ -486,3 +486,40 @@ case response.deck.missing_vector {
     catch {::ideal::run $work missing_vector npath4_ideal.spice $parameters "" {"linearize v(rf) v(src)" "linearize v(rf_gone) v(src)"}} message
     string match "*response.dat: *" $message
 } 1
+
+# the core's own bench drives the gates and has no supply, so no power line
+case response.power.core_table {
+    set path [file join [scratch] core_power.dat]
+    spit $path [regsub {power [^\n]*\n} [slurp [tone_table core_power $pole]] ""]
+    dict exists [::rhisp::response::figures [::rhisp::response::read $path "" core]] lo_power_mw
+} 0
+case response.power.core_table_with_power {
+    catch {::rhisp::response::read [tone_table core_with_power $pole] "" core} message
+    string match "*a power line in a table without an LO generator" $message
+} 1
+case response.power.core_step {
+    set path [file join [scratch] core_step.dat]
+    set text [regsub {power [^\n]*\n} [slurp [tone_table core_step $pole]] ""]
+    spit $path [regsub {^(window \S+ \S+) \S+} $text {\1 5e-12}]
+    catch {::rhisp::response::read $path "" core} message
+    string match "*is not the bench's*" $message
+} 1
+case response.read.unknown_source {
+    catch {::rhisp::response::read [tone_table unknown_source $pole] "" generator} message
+    string match "*not 'generator'" $message
+} 1
+
+# the core's bench on ihp-sg13g2: its own phases, no supply and no start state
+set core_sizing [::rhisp::sizing::read [file join $root runs sg13g2_core hand.sizing.tcl]]
+set core_bench [::rhisp::bench::emit sg13g2 $core_sizing runs/sg13g2_core/hand.sizing.tcl]
+case response.core_bench.dut {regexp -line {^xdut rf lo0 lo1 lo2 lo3 0 npath4$} $core_bench} 1
+case response.core_bench.phases {regexp -all -line {^vlo[0-3] lo[0-3] 0 pulse\(\{vdd\} 0 } $core_bench} 4
+case response.core_bench.no_supply {regexp {vsupply|vclk|\.ic|power} $core_bench} 0
+case response.core_bench.gates {regexp -line {^wrdata gates.wave lo0 lo1 lo2 lo3$} $core_bench} 1
+case response.core_bench.gap_probe {regexp -line {^meas tran fall0 when v\(lo0\)=} $core_bench} 1
+
+# the bench's phases at half the supply: lo_k falls at (k+1) T/4 - gap/2 and
+# lo_k+1 rises at (k+1) T/4 + gap/2, each edge 50 ps
+case response.core_bench.timing {
+    regexp -line {^\.param paths=4 period=\{1/f_lo\} low=\{\(paths - 1\)\*period/paths \+ gap - edge\}$} $core_bench
+} 1

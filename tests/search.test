@@ -253,3 +253,46 @@ case search.model_refusal {
         $devices [::rhisp::limits::corners $limits_path] $open_windows $anchor]
     lindex [dict get $result refused] 0
 } model
+
+# a core that the bench drives: no last driver, no anchor, no LO rows
+set core_search_path [file join $root views sg13g2 npath4.search.tcl]
+set core_search_text [slurp $core_search_path]
+set core_setup [::rhisp::search::read $core_search_path]
+proc core_search_refused {map word} {
+    global core_search_text
+    set path [file join [scratch] core_search_[incr ::search_count].tcl]
+    spit $path [string map $map $core_search_text]
+    set caught [catch {::rhisp::search::read $path} message]
+    list $caught [string match *$word* $message]
+}
+case search.core.count {llength [::rhisp::search::candidates $core_setup]} 252
+case search.core.no_driver {
+    lsort -unique [lmap sizing [::rhisp::search::candidates $core_setup] {dict exists $sizing drive2_wn}]
+} 0
+case search.core.candidate_reads {
+    ::rhisp::sizing::check candidate [lindex [::rhisp::search::candidates $core_setup] 0]
+    list ok
+} ok
+case search.core.anchor_refused {core_search_refused {{set keep 0.1} {set anchor {sizing {fingers 6}}
+set keep 0.1}} {no anchor}} {1 1}
+case search.core.driver_grid_refused {core_search_refused {{units_per_path {8 10 12}} {units_per_path {8 10 12}
+    drive2_wn {4.0}}} drive2_wn} {1 1}
+case search.core.gap_margin_refused {core_search_refused {{area_um2       5000.0} {area_um2       5000.0
+    gap_ps 1.0}} gap_ps} {1 1}
+case search.core.missing_margin {core_search_refused {{peak_pct       0.5} {}} peak_pct} {1 1}
+case search.core.windows {
+    lsort [dict keys [::rhisp::search::windows [::rhisp::limits::rows [file join $root signoff npath4_sg13g2.limits.toml]] \
+        [dict get $core_setup margins] bench]]
+} {area bandwidth loss peak}
+case search.core.area_margin {
+    lindex [dict get [::rhisp::search::windows [::rhisp::limits::rows [file join $root signoff npath4_sg13g2.limits.toml]] \
+        [dict get $core_setup margins] bench] area] 1
+} 35000.0
+case search.core.emit {
+    set sizing [lindex [::rhisp::search::candidates $core_setup] 0]
+    set text [::rhisp::search::emit sg13g2 [dict create chosen [dict create sizing $sizing rejection_db 10.0 \
+        rejection_corner tt area_um2 30000.0 binding loss]] [list a b]]
+    set written [file join [scratch] core_sizing_emitted.tcl]
+    spit $written $text
+    list [regexp -line {^set lo +bench$} $text] [dict get [::rhisp::sizing::read $written] lo]
+} {1 bench}

@@ -64,3 +64,25 @@ foreach {key kind low high} $::rhisp::sizing::fields {
         } 0
     }
 }
+
+# a core that the bench drives: no generator keys, and none allowed
+set core_text [slurp [file join $root runs sg13g2_core hand.sizing.tcl]]
+proc core_sizing {name text} {
+    set path [file join [scratch] core_$name.tcl]
+    spit $path $text
+    return $path
+}
+case tool.core.reads {lindex [rhisp netlist sg13g2 --sizing [core_sizing plain $core_text] --out -] 0} 0
+case tool.core.generator_key {
+    refused drive2_wn netlist sg13g2 --sizing [core_sizing extra "$core_text\nset drive2_wn 4.0\n"] --out -
+} {1 1 1}
+case tool.core.unknown_drive {
+    refused clock netlist sg13g2 --sizing [core_sizing drive [string map {{lo             bench} {lo             clock}} $core_text]] --out -
+} {1 1 1}
+case tool.core.missing_key {
+    refused units_per_path netlist sg13g2 --sizing [core_sizing missing [regsub -line {^set units_per_path.*$} $core_text ""]] --out -
+} {1 1 1}
+case tool.core.generator_needs_keys {
+    refused lo_l netlist sky130 --sizing [core_sizing generator [string map {{lo             bench} {lo             generator}} $core_text]] --out -
+} {1 1 1}
+case tool.core.wrong_kit {refused ihp-sg13g2 netlist sky130 --sizing [core_sizing plain $core_text] --out -} {1 1 1}
