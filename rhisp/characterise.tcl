@@ -10,9 +10,6 @@ namespace eval ::rhisp::characterise {
         ramp           1e-9
         ramp_stop      2e-9
         ramp_step      1e-12
-        wn             1.0
-        wp             2.0
-        inverter_l     0.15
         fanout         4
         period         2.5e-9
         periods        3
@@ -22,8 +19,20 @@ namespace eval ::rhisp::characterise {
         terminal_tolerance 1e-3
     }
 
-    # W L of the three MIM sizes that the fit is solved from, then the one it is checked at
-    variable mim_sizes {2 2 10 10 10 2 20 20}
+    # FO4 inverter of each kit, in um
+    variable inverters {
+        sky130 {wn 1.0 wp 2.0 l 0.15}
+        sg13g2 {wn 1.0 wp 2.0 l 0.13}
+    }
+
+    # W L of the three MIM sizes that the fit is solved from, then the one it
+    # is checked at.  On ihp-sg13g2 every size must keep the least width of
+    # 1.14 um and the area of 1.30 to 5625 um2 that the SG13G2 Layout Rules
+    # (section 6.11 MIM, rules MIM.a, MIM.f and MIM.g) allow a MIM device.
+    variable mim_sizes {
+        sky130 {2 2 10 10 10 2 20 20}
+        sg13g2 {2 2 10 10 10 2 20 20}
+    }
 
     variable kinds {nfet pfet inverter mim}
 }
@@ -31,6 +40,39 @@ namespace eval ::rhisp::characterise {
 proc ::rhisp::characterise::setting {name} {
     variable settings
     return [dict get $settings $name]
+}
+
+proc ::rhisp::characterise::inverter_size {kit key} {
+    variable inverters
+    if {![dict exists $inverters $kit]} {
+        error "no FO4 inverter for kit '$kit'" {} {RHISP INPUT}
+    }
+    return [dict get $inverters $kit $key]
+}
+
+proc ::rhisp::characterise::mim_sizes {kit} {
+    variable mim_sizes
+    if {![dict exists $mim_sizes $kit]} {
+        error "no MIM sizes for kit '$kit'" {} {RHISP INPUT}
+    }
+    return [dict get $mim_sizes $kit]
+}
+
+# Suffixes of a length and an area in um and um2: none where the kit's models
+# take um, u and p where they take metres
+proc ::rhisp::characterise::units {kit} {
+    set unit [::rhisp::kits::get $kit unit]
+    switch -- $unit {
+        "" {return {"" ""}}
+        u {return {u p}}
+    }
+    error "kit '$kit': no area unit for length unit '$unit'" {} {RHISP INPUT}
+}
+
+# W and L of a device in the kit's units
+proc ::rhisp::characterise::size {kit w l} {
+    set unit [lindex [units $kit] 0]
+    return "l=$l$unit w=$w$unit"
 }
 
 proc ::rhisp::characterise::label {kit kind} {
@@ -64,16 +106,21 @@ proc ::rhisp::characterise::diffusion {w placement {kit sky130}} {
         set area [expr {$w * $length}]
         set perimeter [expr {2.0 * ($w + $length)}]
     }
-    return [format "ad=%.6g as=%.6g pd=%.6g ps=%.6g" $area $area $perimeter $perimeter]
+    lassign [units $kit] unit area_unit
+    return [format "ad=%.6g%s as=%.6g%s pd=%.6g%s ps=%.6g%s" \
+        $area $area_unit $area $area_unit $perimeter $unit $perimeter $unit]
 }
 
 proc ::rhisp::characterise::deck {kind kit corner sizing} {
     set label [label $kit $kind]
     set name [dict get $corner name]
     set out [list]
-    lappend out [format "* %s at %s (%s, %s V, %s C, res %s, cap %s): written by rhisp characterise %s, do not edit" \
-        $label $name [dict get $corner process] [dict get $corner vdd] [dict get $corner temp] \
-        [dict get $corner res] [dict get $corner cap] $kit]
+    set levels "res [dict get $corner res], cap [dict get $corner cap]"
+    if {[dict exists $corner hbt]} {
+        append levels ", hbt [dict get $corner hbt]"
+    }
+    lappend out [format "* %s at %s (%s, %s V, %s C, %s): written by rhisp characterise %s, do not edit" \
+        $label $name [dict get $corner process] [dict get $corner vdd] [dict get $corner temp] $levels $kit]
     lappend out {*}[::rhisp::ngspice::header $kit $corner]
     lappend out ""
     lappend out {*}[${kind}_deck $kit $corner $sizing]
@@ -88,7 +135,8 @@ proc ::rhisp::characterise::finger_deck {kind kit corner sizing} {
     set probe [setting probe]
     set f_ac [setting f_ac]
     set model [::rhisp::kits::get $kit $kind]
-    set size "l=[dict get $sizing switch_l] w=[dict get $sizing finger_w] [diffusion [dict get $sizing finger_w] shared]"
+    set w [dict get $sizing finger_w]
+    set size "[size $kit $w [dict get $sizing switch_l]] [diffusion $w shared $kit]"
     if {$kind eq "nfet"} {
         set body 0
         set off 0
@@ -168,9 +216,9 @@ proc ::rhisp::characterise::pfet_deck {kit corner sizing} {
 # FO4 inverter, its input from a like inverter with the same load
 proc ::rhisp::characterise::inverter_deck {kit corner sizing} {
     set vdd [dict get $corner vdd]
-    set wn [setting wn]
-    set wp [setting wp]
-    set l [setting inverter_l]
+    set wn [inverter_size $kit wn]
+    set wp [inverter_size $kit wp]
+    set l [inverter_size $kit l]
     set period [setting period]
     set edge [setting edge]
     set from [expr {([setting periods] - 1) * $period}]
@@ -182,8 +230,8 @@ proc ::rhisp::characterise::inverter_deck {kit corner sizing} {
 
     set out [list]
     lappend out ".subckt inverter in out vdd vss"
-    lappend out "xn out in vss vss [::rhisp::kits::get $kit nfet] l=$l w=$wn [diffusion $wn end]"
-    lappend out "xp out in vdd vdd [::rhisp::kits::get $kit pfet] l=$l w=$wp [diffusion $wp end]"
+    lappend out "xn out in vss vss [::rhisp::kits::get $kit nfet] [size $kit $wn $l] [diffusion $wn end $kit]"
+    lappend out "xp out in vdd vdd [::rhisp::kits::get $kit pfet] [size $kit $wp $l] [diffusion $wp end $kit]"
     lappend out ".ends inverter"
     lappend out ""
     lappend out "* the stage under test has a supply of its own"
@@ -219,14 +267,14 @@ proc ::rhisp::characterise::inverter_deck {kit corner sizing} {
 }
 
 proc ::rhisp::characterise::mim_deck {kit corner sizing} {
-    variable mim_sizes
     set f_ac [setting f_ac]
     set model [::rhisp::kits::get $kit mim]
+    set unit [lindex [units $kit] 0]
     set out [list]
     set index 0
-    foreach {w l} $mim_sizes {
+    foreach {w l} [mim_sizes $kit] {
         lappend out "vtop$index top$index 0 dc 0 ac 1"
-        lappend out "xmim$index top$index 0 $model w=$w l=$l"
+        lappend out "xmim$index top$index 0 $model w=$w$unit l=$l$unit"
         incr index
     }
     lappend out ""
@@ -234,7 +282,7 @@ proc ::rhisp::characterise::mim_deck {kit corner sizing} {
     lappend out "set num_threads=1"
     lappend out "ac lin 1 [::rhisp::bench::spice $f_ac] [::rhisp::bench::spice $f_ac]"
     set index 0
-    foreach {w l} $mim_sizes {
+    foreach {w l} [mim_sizes $kit] {
         lappend out "let capacitance = -imag(i(vtop$index)) / (2 * pi * [format %g $f_ac])"
         lappend out "echo \"capacitance $w $l \$&capacitance\" >> results.txt"
         incr index
@@ -246,8 +294,7 @@ proc ::rhisp::characterise::mim_deck {kit corner sizing} {
 # Result lines
 
 # The lines that a deck must write, each a list of words where ? stands for a number
-proc ::rhisp::characterise::expected {kind corner} {
-    variable mim_sizes
+proc ::rhisp::characterise::expected {kit kind corner} {
     switch -- $kind {
         nfet - pfet {
             set gates [gate_points [dict get $corner vdd]]
@@ -260,7 +307,7 @@ proc ::rhisp::characterise::expected {kind corner} {
         }
         mim {
             set lines [list]
-            foreach {w l} $mim_sizes {
+            foreach {w l} [mim_sizes $kit] {
                 lappend lines [list capacitance $w $l ?]
             }
         }
@@ -317,9 +364,8 @@ proc ::rhisp::characterise::positive {deck name value} {
 }
 
 # Figures of a deck from its results file
-proc ::rhisp::characterise::figures {kind deck path corner sizing} {
-    variable mim_sizes
-    set values [read_results $deck $path [expected $kind $corner]]
+proc ::rhisp::characterise::figures {kit kind deck path corner sizing} {
+    set values [read_results $deck $path [expected $kit $kind $corner]]
     switch -- $kind {
         nfet - pfet {
             set w [dict get $sizing finger_w]
@@ -356,20 +402,22 @@ proc ::rhisp::characterise::figures {kind deck path corner sizing} {
                 positive $deck $name $value
             }
             lassign $values fall rise edge_fall edge_rise energy
-            return [dict create wn [setting wn] wp [setting wp] l [setting inverter_l] \
+            set wn [inverter_size $kit wn]
+            return [dict create wn $wn wp [inverter_size $kit wp] l [inverter_size $kit l] \
                 delay_fo4 [expr {($fall + $rise) / 2.0}] \
                 edge_fo4 [expr {($edge_fall + $edge_rise) / 2.0}] \
-                energy_w [expr {$energy / [setting wn]}]]
+                energy_w [expr {$energy / $wn}]]
         }
         mim {
+            set sizes [mim_sizes $kit]
             set rows [list]
             set right [list]
-            foreach {w l} [lrange $mim_sizes 0 5] value [lrange $values 0 2] {
+            foreach {w l} [lrange $sizes 0 5] value [lrange $values 0 2] {
                 lappend rows [list [expr {$w * $l}] [expr {2.0 * ($w + $l)}] 1.0]
                 lappend right [positive $deck "the capacitance of $w x $l" $value]
             }
             lassign [cramer $rows $right] area perimeter fixed
-            lassign [lrange $mim_sizes 6 7] w l
+            lassign [lrange $sizes 6 7] w l
             set check [positive $deck "the capacitance of $w x $l" [lindex $values 3]]
             set fit [expr {$area * $w * $l + $perimeter * 2.0 * ($w + $l) + $fixed}]
             if {abs($fit / $check - 1.0) > [setting mim_tolerance]} {
@@ -408,7 +456,7 @@ proc ::rhisp::characterise::emit {kit sizing source limits_path limits_source jo
     foreach kind [list inverter {*}[lsearch -all -inline -not $kinds inverter]] {
         foreach corner $corners {
             set folder [file join $work [dict get $corner name] [label $kit $kind]]
-            ::rhisp::ngspice::prepare $folder [deck $kind $kit $corner $sizing]
+            ::rhisp::ngspice::prepare $folder [deck $kind $kit $corner $sizing] $kit
             lappend folders $folder
         }
     }
@@ -429,7 +477,7 @@ proc ::rhisp::characterise::emit {kit sizing source limits_path limits_source jo
         set results [dict create]
         foreach kind $kinds {
             set label [label $kit $kind]
-            dict set results $kind [figures $kind $name/$label \
+            dict set results $kind [figures $kit $kind $name/$label \
                 [file join $work $name $label results.txt] $corner $sizing]
         }
         lappend out ""
@@ -547,15 +595,16 @@ proc ::rhisp::devices::number {path where value {key ""}} {
     return $value
 }
 
-# A dict from a value of the file, comment lines dropped
-proc ::rhisp::devices::table {path where text keys} {
+# A dict from a value of the file, comment lines dropped; every key must be
+# there, an optional one may be
+proc ::rhisp::devices::table {path where text keys {optional {}}} {
     set text [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}] \n]
     if {![string is list $text] || [llength $text] % 2} {
         fail $path "$where is not a list of names and values"
     }
     set table [dict create]
     foreach {key value} $text {
-        if {$key ni $keys} {
+        if {$key ni $keys && $key ni $optional} {
             fail $path "$where has an unknown entry '$key'"
         }
         if {[dict exists $table $key]} {
@@ -675,9 +724,9 @@ proc ::rhisp::devices::read {path} {
             fail $path "corner '$name' is not set"
         }
         set keys [list process vdd temp res cap {*}[lmap kind {nfet pfet mim} {dict get $labels $kind}] inverter]
-        set corner [table $path $name [dict get $settings $name] $keys]
-        foreach key {process res cap} {
-            if {![regexp {^[A-Za-z0-9_][A-Za-z0-9_.-]*$} [dict get $corner $key]]} {
+        set corner [table $path $name [dict get $settings $name] $keys hbt]
+        foreach key {process res cap hbt} {
+            if {[dict exists $corner $key] && ![regexp {^[A-Za-z0-9_][A-Za-z0-9_.-]*$} [dict get $corner $key]]} {
                 fail $path "$name.$key must be a name, not '[dict get $corner $key]'"
             }
         }

@@ -234,7 +234,7 @@ proc ::rhisp::cli::run {root arguments} {
     } elseif {$command eq "characterise"} {
         set limits [dict get $options --limits]
         set text [::rhisp::characterise::emit $kit $sizing $source $limits [relative $root $limits] \
-            $jobs [file join $root build characterise]]
+            $jobs [file join $root build characterise $kit]]
     } elseif {$command eq "predict"} {
         set devices_path [dict get $options --devices]
         set devices [::rhisp::devices::read $devices_path]

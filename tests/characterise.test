@@ -101,7 +101,7 @@ proc characterise_figures {kind path {corner ""}} {
     if {$corner eq ""} {
         set corner $tt
     }
-    ::rhisp::characterise::figures $kind tt/$kind $path $corner $sizing
+    ::rhisp::characterise::figures sky130 $kind tt/$kind $path $corner $sizing
 }
 
 case characterise.results.nfet {
@@ -310,7 +310,7 @@ foreach {key range} $::rhisp::devices::ranges {
 case characterise.committed {
     set characterised [::rhisp::search::characterised [::rhisp::search::read [file join $root views sky130 npath4.search.tcl]]]
     set fresh [::rhisp::characterise::emit sky130 $characterised views/sky130/npath4.search.tcl \
-        [file join $root signoff npath4_sky130.limits.toml] signoff/npath4_sky130.limits.toml 4 \
+        [file join $root signoff npath4_sky130.limits.toml] signoff/npath4_sky130.limits.toml 3 \
         [file join [scratch] characterise_full]]
     expr {$fresh eq $devices_text}
 } 1
@@ -390,7 +390,7 @@ set folders [dict create \
 ::rhisp::ngspice::prepare [dict get $folders mim] [::rhisp::characterise::deck mim sky130 $tt $sizing]
 ::rhisp::ngspice::prepare [dict get $folders impedance] $impedance
 ::rhisp::ngspice::prepare [dict get $folders units] $units
-::rhisp::ngspice::simulate [dict values $folders] 4
+::rhisp::ngspice::simulate [dict values $folders] 3
 
 case characterise.real.nfet_ac {
     set nfet [characterise_figures nfet [file join [dict get $folders nfet] results.txt]]
@@ -408,3 +408,255 @@ case characterise.real.mim_units {
         characterise_near [expr {[dict get $mim c_area] * $w * $l + [dict get $mim c_perimeter] * 2 * ($w + $l) + [dict get $mim c_fixed]}] $value 0.001
     }
 } {1 1}
+
+# ihp-sg13g2
+
+set sg13g2_limits [file join $root signoff npath4_sg13g2.limits.toml]
+set sg13g2_corners [::rhisp::limits::corners $sg13g2_limits]
+set sg13g2_tt [lindex $sg13g2_corners 0]
+set sg13g2_sizing [::rhisp::search::characterised [::rhisp::search::read [file join $root views sg13g2 npath4.search.tcl]]]
+set sg13g2_models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+set sg13g2_devices_path [file join $root views sg13g2 devices.tcl]
+set sg13g2_devices_text [slurp $sg13g2_devices_path]
+
+# Model header against the lines that the sign-off writes
+
+foreach {name mos level} {tt tt typ ss_hot ss wcs ff_cold ff bcs} {
+    case characterise.sg13g2.header.$name {
+        set corner [lindex $sg13g2_corners [lsearch [lmap corner $sg13g2_corners {dict get $corner name}] $name]]
+        set want [list]
+        foreach line [list \
+            ".lib <m>/cornerMOSlv.lib mos_$mos" ".lib <m>/cornerMOShv.lib mos_$mos" \
+            ".lib <m>/cornerRES.lib res_$level" ".lib <m>/cornerCAP.lib cap_$level" \
+            ".lib <m>/cornerHBT.lib hbt_$level" ".lib <m>/cornerDIO.lib dio_$mos" \
+            ".include <m>/sg13g2_bondpad.lib" ".option seed=1" \
+            ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"] {
+            lappend want [string map [list <m> $sg13g2_models] $line]
+        }
+        expr {[::rhisp::ngspice::header sg13g2 $corner] eq $want}
+    } 1
+}
+case characterise.sg13g2.header.sample {
+    set want [list]
+    foreach line {
+        {.lib <m>/cornerMOSlv.lib mos_tt_mismatch} {.lib <m>/cornerMOShv.lib mos_tt_mismatch}
+        {.lib <m>/cornerRES.lib res_typ_mismatch} {.lib <m>/cornerCAP.lib cap_typ_mismatch}
+        {.lib <m>/cornerHBT.lib hbt_typ_mismatch} {.lib <m>/cornerDIO.lib dio_tt}
+        {.include <m>/sg13g2_bondpad.lib} {.option seed=7} {.temp 27} {.param vdd=1.2}
+    } {
+        lappend want [string map [list <m> $sg13g2_models] $line]
+    }
+    expr {[::rhisp::ngspice::header sg13g2 $sg13g2_tt 7] eq $want}
+} 1
+
+# every section that a header names is a section of its file
+case characterise.sg13g2.header.sections {
+    set missing [list]
+    foreach header [list {*}[lmap corner $sg13g2_corners {::rhisp::ngspice::header sg13g2 $corner}] \
+        [::rhisp::ngspice::header sg13g2 [lindex $sg13g2_corners 1] 3]] {
+        foreach line $header {
+            if {[regexp {^\.lib (\S+) (\S+)$} $line -> path section]
+                && ![regexp -nocase -line "^\\.lib\\s+$section\\s*$" [slurp $path]]} {
+                lappend missing $section
+            }
+        }
+    }
+    set missing
+} {}
+case characterise.sg13g2.header.unknown_hbt {
+    characterise_failure hbt {::rhisp::ngspice::header sg13g2 [dict replace $sg13g2_tt hbt high]}
+} {{RHISP INPUT} 1}
+case characterise.sg13g2.header.nokit {
+    characterise_failure nokit {::rhisp::ngspice::header nokit $sg13g2_tt}
+} {{RHISP USAGE} 1}
+
+# Decks in the kit's units.  A shared diffusion is contact plus two
+# contact-to-gate spaces long, 0.16 + 2 x 0.11 = 0.38 um, half of it to each
+# finger; an end one adds the 0.07 um diffusion end to one space, 0.34 um.
+
+proc characterise_deck_lines {kind kit corner sizing pattern} {
+    lsearch -all -inline -glob [split [::rhisp::characterise::deck $kind $kit $corner $sizing] \n] $pattern
+}
+
+case characterise.sg13g2.units.finger {
+    characterise_deck_lines nfet sg13g2 $sg13g2_tt $sg13g2_sizing {xfinger *}
+} {{xfinger drain gate source body sg13_lv_nmos l=0.13u w=5.0u ad=0.95p as=0.95p pd=5.38u ps=5.38u}}
+case characterise.sg13g2.units.inverter {
+    characterise_deck_lines inverter sg13g2 $sg13g2_tt $sg13g2_sizing {x[np] *}
+} {{xn out in vss vss sg13_lv_nmos l=0.13u w=1.0u ad=0.34p as=0.34p pd=2.68u ps=2.68u} {xp out in vdd vdd sg13_lv_pmos l=0.13u w=2.0u ad=0.68p as=0.68p pd=4.68u ps=4.68u}}
+case characterise.sg13g2.units.mim {
+    characterise_deck_lines mim sg13g2 $sg13g2_tt $sg13g2_sizing {xmim*}
+} {{xmim0 top0 0 cap_cmim w=2u l=2u} {xmim1 top1 0 cap_cmim w=10u l=10u} {xmim2 top2 0 cap_cmim w=10u l=2u} {xmim3 top3 0 cap_cmim w=20u l=20u}}
+
+# every size word of every deck: metres on ihp-sg13g2, bare um on sky130A
+proc characterise_size_words {kit corner sizing} {
+    set words [dict create bare 0 metres 0 other 0]
+    foreach kind {nfet pfet inverter mim} {
+        foreach line [characterise_deck_lines $kind $kit $corner $sizing x*] {
+            foreach word $line {
+                if {![regexp {^(l|w|ad|as|pd|ps)=(.*)$} $word -> key value]} {
+                    continue
+                }
+                set suffix [expr {$key in {ad as} ? "p" : "u"}]
+                if {[::rhisp::numeric::number? $value]} {
+                    dict incr words bare
+                } elseif {[string index $value end] eq $suffix && [::rhisp::numeric::number? [string range $value 0 end-1]]} {
+                    dict incr words metres
+                } else {
+                    dict incr words other
+                }
+            }
+        }
+    }
+    return $words
+}
+case characterise.sg13g2.units.every_word {
+    characterise_size_words sg13g2 $sg13g2_tt $sg13g2_sizing
+} {bare 0 metres 80 other 0}
+case characterise.sky130.units.every_word {
+    characterise_size_words sky130 $tt $sizing
+} {bare 80 metres 0 other 0}
+case characterise.sg13g2.units.spiceinit {
+    set folder [file join [scratch] characterise_sg13g2_spiceinit]
+    ::rhisp::ngspice::prepare $folder [::rhisp::characterise::deck mim sg13g2 $sg13g2_tt $sg13g2_sizing] sg13g2
+    set lines [split [string trim [slurp [file join $folder .spiceinit]]] \n]
+    list [llength $lines] [lmap line $lines {file isfile [lindex $line 1]}] [lsearch -all -inline -glob $lines *psp103.osdi]
+} [list 4 {1 1 1 1} [list "osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi psp103.osdi]"]]
+case characterise.sg13g2.deck_title {
+    lindex [split [::rhisp::characterise::deck nfet sg13g2 [lindex $sg13g2_corners 1] $sg13g2_sizing] \n] 0
+} {* sg13_lv_nmos at ss_hot (ss, 1.08 V, 125 C, res wcs, cap wcs, hbt wcs): written by rhisp characterise sg13g2, do not edit}
+# the sizes of the MIM fit against SG13G2 Layout Rules, section 6.11 MIM:
+# width at least 1.14 um (MIM.a), area from 1.30 to 5625 um2 (MIM.f, MIM.g)
+case characterise.sg13g2.mim_sizes_allowed {
+    lmap {w l} [::rhisp::characterise::mim_sizes sg13g2] {
+        expr {min($w, $l) >= 1.14 && $w * $l >= 1.30 && $w * $l <= 5625.0}
+    }
+} {1 1 1 1}
+foreach {name script} {
+    deck      {::rhisp::characterise::deck nfet nokit $sg13g2_tt $sg13g2_sizing}
+    units     {::rhisp::characterise::units nokit}
+    inverter  {::rhisp::characterise::inverter_size nokit wn}
+    mim_sizes {::rhisp::characterise::mim_sizes nokit}
+    diffusion {::rhisp::characterise::diffusion 5.0 shared nokit}
+} {
+    case characterise.sg13g2.nokit.$name {characterise_failure nokit $script} \
+        [expr {$name in {deck units} ? {{RHISP USAGE} 1} : {{RHISP INPUT} 1}}]
+}
+
+# a results file of the 1.8 V sweep is not the 1.2 V one
+case characterise.sg13g2.results.wrong_sweep {
+    characterise_failure {conductance 1.2} {
+        ::rhisp::characterise::figures sg13g2 nfet tt/sg13_lv_nmos [file join $cases characterise_nfet.txt] $sg13g2_tt $sg13g2_sizing
+    }
+} {{RHISP RUN} 1}
+
+# The sizing that characterisation draws from the search file
+
+case characterise.sg13g2.search {
+    lmap key {kit switch_device switch_l rf_dc finger_w} {dict get $sg13g2_sizing $key}
+} {ihp-sg13g2 sg13_lv_nmos 0.13 0.2 5.0}
+
+# The devices file
+
+case characterise.sg13g2.devices.committed {
+    set devices [characterise_devices $sg13g2_devices_path]
+    list [dict keys $devices] [dict keys [dict get $devices tt]] [dict get $devices ss_hot hbt]
+} {{tt ss_hot ff_cold} {process vdd temp res cap sg13_lv_nmos sg13_lv_pmos inverter cap_cmim} wcs}
+case characterise.sg13g2.devices.first_line {
+    lindex [split $sg13g2_devices_text \n] 0
+} "# written by rhisp characterise sg13g2 from the kit's models with ngspice, do not edit"
+case characterise.sg13g2.devices.garbled_hbt {
+    characterise_failure w+cs {characterise_devices [characterise_devices_with ss_hot "" hbt w+cs $sg13g2_devices_text]}
+} {{RHISP INPUT} 1}
+case characterise.sg13g2.devices.unknown_level {
+    characterise_failure dio {characterise_devices [characterise_devices_with ss_hot "" hbt "wcs dio ss" $sg13g2_devices_text]}
+} {{RHISP INPUT} 1}
+
+# the switch threshold, 1 % of the on conductance, at every corner
+case characterise.sg13g2.threshold {
+    set devices [characterise_devices $sg13g2_devices_path]
+    lmap corner {tt ss_hot ff_cold} {format %.2f [::rhisp::phases::threshold $devices $corner]}
+} {0.61 0.58 0.61}
+
+# The SG13G2 Process Specification (Rev. 1.2), section 2.12 MIM Capacitor,
+# gives a specific area capacitance CMIMA of 1.35, 1.5 and 1.65 fF/um2 (min,
+# target, max) and a perimeter capacitance CMIMP of 40 aF/um.  The fit's area
+# term must read the target at tt and the ends at the capacitance corners,
+# and its perimeter term the CMIMP, each within 2 %.
+foreach {corner area} {tt 1.5e-15 ss_hot 1.65e-15 ff_cold 1.35e-15} {
+    case characterise.sg13g2.mim_density.$corner {
+        set mim [dict get [characterise_devices $sg13g2_devices_path] $corner cap_cmim]
+        list [characterise_near [dict get $mim c_area] $area 0.02] [characterise_near [dict get $mim c_perimeter] 40e-18 0.02]
+    } {1 1}
+}
+
+# the committed file is what the models give on this machine, byte for byte
+case characterise.sg13g2.committed {
+    set fresh [::rhisp::characterise::emit sg13g2 $sg13g2_sizing views/sg13g2/npath4.search.tcl \
+        $sg13g2_limits signoff/npath4_sg13g2.limits.toml 3 [file join [scratch] characterise_sg13g2]]
+    expr {$fresh eq $sg13g2_devices_text}
+} 1
+
+# Hand readings of the tt finger in a plain deck of its own: R = 1 mV / I at
+# the supply and at 0.6 V near the threshold, C_gate as the AC gate
+# capacitance from 0 V to the supply integrated over the supply, and
+# C_junction as the charge of a 10 mV step at the source of an off finger
+set hand_folder [file join [scratch] characterise_sg13g2_hand]
+set hand_finger "sg13_lv_nmos l=0.13u w=5u ad=0.95p as=0.95p pd=5.38u ps=5.38u"
+set hand_levels {0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2}
+::rhisp::ngspice::prepare $hand_folder "* hand readings of an sg13_lv_nmos finger at tt
+.lib [file join $sg13g2_models cornerMOSlv.lib] mos_tt
+.temp 27
+vd_mid d_mid 0 0.201
+vs_mid s_mid 0 0.2
+vg_mid g_mid 0 0.6
+xmid d_mid g_mid s_mid 0 $hand_finger
+vd_on d_on 0 0.201
+vs_on s_on 0 0.2
+vg_on g_on 0 1.2
+xon d_on g_on s_on 0 $hand_finger
+vside side 0 0.2
+vgate gate 0 dc 0 ac 1
+xgate side gate side 0 $hand_finger
+vstep step 0 pwl(0 0.195 1n 0.195 2n 0.205 4n 0.205)
+vd_off d_off 0 0.2
+xoff d_off 0 step 0 $hand_finger
+.control
+set num_threads=1
+op
+let r_mid = 1m / i(vs_mid)
+let r_on = 1m / i(vs_on)
+echo \"resistance 0.6 \$&r_mid\" >> results.txt
+echo \"resistance 1.2 \$&r_on\" >> results.txt
+foreach level $hand_levels
+  alter vgate dc = \$level
+  ac lin 1 10meg 10meg
+  let c = -imag(i(vgate)) / (2 * pi * 10e6)
+  echo \"gate \$level \$&c\" >> results.txt
+end
+tran 1p 4n
+meas tran charge integ i(vstep) from=0 to=4n
+let c = -charge / 10m
+echo \"junction \$&c\" >> results.txt
+.endc
+.end
+" sg13g2
+::rhisp::ngspice::simulate [list $hand_folder] 1
+set hand [::rhisp::characterise::read_results hand [file join $hand_folder results.txt] \
+    [list {resistance 0.6 ?} {resistance 1.2 ?} {*}[lmap level $hand_levels {list gate $level ?}] {junction ?}]]
+set hand_tt [dict get [characterise_devices $sg13g2_devices_path] tt sg13_lv_nmos]
+
+case characterise.sg13g2.hand.ron_w {
+    characterise_near [dict get $hand_tt ron_w] [expr {[lindex $hand 1] * 5.0}] 0.01
+} 1
+case characterise.sg13g2.hand.conductance_mid {
+    characterise_near [dict get [dict create {*}[dict get $hand_tt conductance_w]] 0.600] [expr {1.0 / ([lindex $hand 0] * 5.0)}] 0.01
+} 1
+case characterise.sg13g2.hand.c_gate_w {
+    set gates [lrange $hand 2 end-1]
+    set integral [expr {0.1 * ([::tcl::mathop::+ {*}$gates] - ([lindex $gates 0] + [lindex $gates end]) / 2.0)}]
+    characterise_near [dict get $hand_tt c_gate_w] [expr {$integral / 1.2 / 5.0}] 0.02
+} 1
+case characterise.sg13g2.hand.c_junction_w {
+    characterise_near [dict get $hand_tt c_junction_w] [expr {[lindex $hand end] / 5.0}] 0.01
+} 1

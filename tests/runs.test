@@ -61,3 +61,25 @@ case runs.ron.no_kit {
     set env(PDK_ROOT) $saved
     set result
 } 1
+
+# ihp-sg13g2 switch against rf's DC level: the committed table, and each
+# corner at 0.2 V against the characterised R_on W of the same finger
+set env(RON_WORK) [file join [scratch] ron_sg13g2]
+lassign [run tclsh [file join $root runs sg13g2_core ron.tcl]] status output
+case runs.sg13g2_ron.status {set status} 0
+case runs.sg13g2_ron.committed {
+    expr {[string trim $output] eq [string trim [slurp [file join $root runs sg13g2_core ron.txt]]]}
+} 1
+case runs.sg13g2_ron.against_devices {
+    set devices [::rhisp::devices::read [file join $root views sg13g2 devices.tcl]]
+    lmap corner {tt ss_hot ff_cold} column {1 2 3} {
+        expr {abs([figure $output 0.2 $column] * 30.0 / [dict get $devices $corner sg13_lv_nmos ron_w] - 1.0) < 0.01}
+    }
+} {1 1 1}
+case runs.sg13g2_ron.no_kit {
+    set saved $env(PDK_ROOT)
+    set env(PDK_ROOT) [file join [scratch] nokit]
+    lassign [run tclsh [file join $root runs sg13g2_core ron.tcl]] result message
+    set env(PDK_ROOT) $saved
+    list $result [string match *nokit* $message]
+} {1 1}
