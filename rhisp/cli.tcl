@@ -27,6 +27,12 @@ commands:
   phases KIT    run the phase bench of npath4 at every corner and at
                 mismatch samples, and print its gaps, widths, duty error
                 and power; exit 1 if a gap is not positive
+  drc KIT       run Magic's DRC with all of the kit's rules on the layout
+                (default build/KIT/npath4.gds) and print the errors by rule;
+                exit 1 unless Magic counts none
+  lvs KIT       run the kit's KLayout LVS deck on the layout against the
+                netlist (default cells/KIT/npath4.spice); exit 1 unless the
+                deck reports a match
 
 options:
   --sizing FILE  sizing file (default views/KIT/npath4.sizing.tcl)
@@ -47,12 +53,19 @@ options:
   --samples N    mismatch samples of the phase bench (default 30)
   --sample-corner NAMES
                  corners of the samples (default the first of the limits)
-  --work DIR     run folders of the phase bench (default build/phases/KIT)
+  --work DIR     run folders of the phase bench (default build/phases/KIT),
+                 or the run folder of drc and lvs (default build/KIT/drc and
+                 build/KIT/lvs)
   --netlist FILE netlist of the block for the phase bench, such as the
-                 extracted layout (default the schematic from the sizing)
+                 extracted layout (default the schematic from the sizing),
+                 or the netlist that lvs compares with
   --start-level LEVEL
                  level of the master latch's node x when the phase bench
                  starts, 0 or vdd (default 0)
+  --gds FILE     layout to check
+  --top NAME     cell to check (default npath4)
+  --timeout SECONDS
+                 a check still running after this fails (default 900)
   --help         this text
 
 kits: }
@@ -75,14 +88,24 @@ proc ::rhisp::cli::main {root arguments} {
 
 proc ::rhisp::cli::run {root arguments} {
     set arguments [lassign $arguments command kit]
-    if {$command ni {netlist layout bench measure characterise size predict phases}} {
+    if {$command ni {netlist layout bench measure characterise size predict phases drc lvs}} {
         error "unknown command '$command' (try rhisp --help)" {} {RHISP USAGE}
     }
     if {$kit eq ""} {
         error "$command needs a kit (try rhisp --help)" {} {RHISP USAGE}
     }
     set views [::rhisp::kits::get $kit views]
-    if {$command eq "measure"} {
+    if {$command in {drc lvs}} {
+        ::rhisp::checks::fact $kit style
+        set options [dict create \
+            --gds [file join $root build $views npath4.gds] \
+            --top npath4 \
+            --work [file join $root build $views $command] \
+            --timeout $::rhisp::checks::timeout]
+        if {$command eq "lvs"} {
+            dict set options --netlist [file join $root cells $views npath4.spice]
+        }
+    } elseif {$command eq "measure"} {
         set options [dict create \
             --data [expr {[info exists ::env(SIGNOFF_DIR)] ? [file join $::env(SIGNOFF_DIR) response.dat] : ""}] \
             --sizing [file join $root views $views npath4.sizing.tcl] \
@@ -137,6 +160,25 @@ proc ::rhisp::cli::run {root arguments} {
     }
     if {$command in {characterise size predict} && [dict get $options --out] eq ""} {
         error "--out needs a file, or - for standard output" {} {RHISP USAGE}
+    }
+
+    if {$command eq "drc"} {
+        set result [::rhisp::checks::drc $kit [dict get $options --gds] [dict get $options --top] \
+            [dict get $options --work] [dict get $options --timeout]]
+        puts -nonewline [::rhisp::checks::drc_text $result]
+        if {[dict get $result status] ne "pass"} {
+            error "Magic's DRC of [dict get $options --top] does not pass" {} {RHISP CHECK}
+        }
+        return
+    } elseif {$command eq "lvs"} {
+        set netlist [dict get $options --netlist]
+        set result [::rhisp::checks::lvs $kit [dict get $options --gds] $netlist [dict get $options --top] \
+            [dict get $options --work] [dict get $options --timeout] [relative $root $netlist]]
+        puts -nonewline [::rhisp::checks::lvs_text $result]
+        if {[dict get $result status] ne "pass"} {
+            error "the LVS of [dict get $options --top] does not pass" {} {RHISP CHECK}
+        }
+        return
     }
 
     if {$command eq "measure"} {
