@@ -6,7 +6,7 @@ RHISP   := bin/rhisp
 MAGICRC_sky130 := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGICRC_sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all views gen gds test check signoff-% response-% phases-% clean
+.PHONY: all views gen gds test check signoff-% response-% phases-% own-checks-sg13g2 clean
 
 # kits whose block has its LO generator, and so a phase bench
 GENERATOR_KITS := sky130
@@ -75,6 +75,15 @@ response-%: build/%/npath4.gds
 phases-%: build/%/npath4.gds
 	signoff extract signoff/npath4_$*.toml npath4
 	$(RHISP) phases $* --sample-corner "tt ff_cold" --netlist build/extracted/npath4.spice
+
+# the layout checks that the sign-off leaves out on ihp-sg13g2: Magic's DRC
+# with all of the kit's rules, and the kit's KLayout LVS deck against the
+# committed netlist; both run, and either one failing fails the target
+own-checks-sg13g2: build/sg13g2/npath4.gds cells/sg13g2/npath4.spice
+	status=0; \
+	$(RHISP) drc sg13g2 || status=1; \
+	$(RHISP) lvs sg13g2 || status=1; \
+	exit $$status
 
 test:
 	tclsh tests/run.tcl
