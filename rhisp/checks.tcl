@@ -82,8 +82,10 @@ proc ::rhisp::checks::execute {folder log seconds command} {
         switch [lindex $code 0] {
             CHILDSTATUS {
                 set status [lindex $code 2]
-                if {$status == 124 || $status == 137} {
+                if {$status == 124} {
                     return timeout
+                } elseif {$status == 137} {
+                    return killed
                 } elseif {$status > 128} {
                     return "crash signal [expr {$status - 128}]"
                 }
@@ -101,8 +103,9 @@ proc ::rhisp::checks::execute {folder log seconds command} {
 }
 
 proc ::rhisp::checks::outcome {status} {
-    if {$status eq "timeout"} {
-        return "timed out"
+    set words {timeout "timed out" killed "was killed (signal 9, or past the time-out)"}
+    if {[dict exists $words $status]} {
+        return [dict get $words $status]
     }
     return $status
 }
@@ -570,9 +573,10 @@ proc ::rhisp::checks::lvs_read {log report top} {
 }
 
 # The comparison section of an LVS database: for each circuit its layout
-# and netlist names, its status (1 is a match) and the count of devices and
-# nets that are in the layout alone, in the netlist alone, or in both but
-# unequal
+# and netlist names, its status and the count of devices and nets that are
+# in the layout alone, in the netlist alone, or in both but unequal.  Only
+# status 1 is a match.  Note that KLayout marks a device whose terminals
+# pair up but whose sizes differ with W, a match with a warning.
 proc ::rhisp::checks::lvs_circuits {database} {
     set start [string first "\nZ(\n" $database]
     if {$start < 0} {
@@ -588,7 +592,7 @@ proc ::rhisp::checks::lvs_circuits {database} {
             set current [list $layout $netlist $status [dict create D {0 0 0} N {0 0 0}]]
         } elseif {$current ne "" && [regexp {^\s+([DN])\((\S+) (\S+) (\S+)\)$} $line -> kind left right status]} {
             set counts [lindex $current 3]
-            set index [expr {$right eq "()" ? 0 : $left eq "()" ? 1 : $status ni {1 W} ? 2 : -1}]
+            set index [expr {$right eq "()" ? 0 : $left eq "()" ? 1 : $status ne "1" ? 2 : -1}]
             if {$index >= 0} {
                 set list [dict get $counts $kind]
                 lset list $index [expr {[lindex $list $index] + 1}]

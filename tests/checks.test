@@ -260,6 +260,10 @@ case checks.lvs.narrow {
     checks_run "the netlists do not match" lvs sg13g2 --gds $pair_gds \
         --netlist [file join $checks_cases pair_narrow.spice] --top pair --work [checks_folder lvs_narrow]
 } {1 1}
+case checks.lvs.unit_wide {
+    checks_run "devices: 0 in the layout alone, 0 in the netlist alone, 1 unequal" lvs sg13g2 --gds $pair_gds \
+        --netlist [file join $checks_cases pair_unit_wide.spice] --top pair --work [checks_folder lvs_unit_wide]
+} {1 1}
 case checks.lvs.no_gds {
     checks_run "no GDS at" lvs sg13g2 --gds [file join [scratch] checks no_such.gds] --netlist $pair_netlist --top pair
 } {1 1}
