@@ -480,10 +480,10 @@ proc characterise_deck_lines {kind kit corner sizing pattern} {
 
 case characterise.sg13g2.units.finger {
     characterise_deck_lines nfet sg13g2 $sg13g2_tt $sg13g2_sizing {xfinger *}
-} {{xfinger drain gate source body sg13_lv_nmos l=0.13u w=5.0u ad=0.95p as=0.95p pd=5.38u ps=5.38u}}
+} {{xfinger drain gate source body sg13_lv_nmos l=0.13u w=5.0u ad=1p as=1p pd=5.4u ps=5.4u}}
 case characterise.sg13g2.units.inverter {
     characterise_deck_lines inverter sg13g2 $sg13g2_tt $sg13g2_sizing {x[np] *}
-} {{xn out in vss vss sg13_lv_nmos l=0.13u w=1.0u ad=0.34p as=0.34p pd=2.68u ps=2.68u} {xp out in vdd vdd sg13_lv_pmos l=0.13u w=2.0u ad=0.68p as=0.68p pd=4.68u ps=4.68u}}
+} {{xn out in vss vss sg13_lv_nmos l=0.13u w=1.0u ad=0.36p as=0.36p pd=2.72u ps=2.72u} {xp out in vdd vdd sg13_lv_pmos l=0.13u w=2.0u ad=0.72p as=0.72p pd=4.72u ps=4.72u}}
 case characterise.sg13g2.units.mim {
     characterise_deck_lines mim sg13g2 $sg13g2_tt $sg13g2_sizing {xmim*}
 } {{xmim0 top0 0 cap_cmim w=2u l=2u} {xmim1 top1 0 cap_cmim w=10u l=10u} {xmim2 top2 0 cap_cmim w=10u l=2u} {xmim3 top3 0 cap_cmim w=20u l=20u}}
@@ -602,7 +602,7 @@ case characterise.sg13g2.committed {
 # capacitance from 0 V to the supply integrated over the supply, and
 # C_junction as the charge of a 10 mV step at the source of an off finger
 set hand_folder [file join [scratch] characterise_sg13g2_hand]
-set hand_finger "sg13_lv_nmos l=0.13u w=5u ad=0.95p as=0.95p pd=5.38u ps=5.38u"
+set hand_finger "sg13_lv_nmos l=0.13u w=5u ad=1p as=1p pd=5.4u ps=5.4u"
 set hand_levels {0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2}
 ::rhisp::ngspice::prepare $hand_folder "* hand readings of an sg13_lv_nmos finger at tt
 .lib [file join $sg13g2_models cornerMOSlv.lib] mos_tt
