@@ -355,6 +355,37 @@ proc ::rhisp::checks::deck_netlist {kit text top source} {
         error "$source has no subcircuit $top" {} {RHISP INPUT}
     }
 
+    # KLayout extracts no device whose terminals are all on one net, so
+    # the layout of a dummy has none.  A subcircuit of kit devices whose
+    # terminals are all pins holds only such devices when every pin is on
+    # one net, and its call is left out to match.
+    set shorted [list]
+    set current ""
+    foreach entry $lines {
+        set words [regexp -all -inline {\S+} [lindex $entry 1]]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set current [string tolower [lindex $words 1]]
+            set pins [lrange $words 2 end]
+            set leaf 1
+        } elseif {$first eq ".ends" && $current ne ""} {
+            if {$leaf} {
+                lappend shorted $current
+            }
+            set current ""
+        } elseif {$current ne "" && [llength $words] && ![string match {\**} $first]} {
+            lassign [call_parts $words] nets model
+            if {![string match x* $first] || ![dict exists $devices $model]} {
+                set leaf 0
+            }
+            foreach net $nets {
+                if {$net ni $pins} {
+                    set leaf 0
+                }
+            }
+        }
+    }
+
     set out [list "* $top for the KLayout LVS deck: written by rhisp lvs from $source"]
     set inside ""
     foreach entry $lines {
@@ -387,7 +418,12 @@ proc ::rhisp::checks::deck_netlist {kit text top source} {
                 if {$inside eq ""} {
                     error "$source line $number: a call outside a subcircuit" {} {RHISP INPUT}
                 }
-                lappend out [deck_call $devices $subcircuits $words "$source line $number"]
+                set call [deck_call $devices $subcircuits $words "$source line $number"]
+                lassign [call_parts $words] nets model
+                if {[string tolower $model] in $shorted && [llength [lsort -unique $nets]] == 1} {
+                    set call "* left out, every pin on [lindex $nets 0]: [join $words { }]"
+                }
+                lappend out $call
             }
             default {
                 error "$source line $number cannot be read: $line" {} {RHISP INPUT}
@@ -400,13 +436,17 @@ proc ::rhisp::checks::deck_netlist {kit text top source} {
     return [join $out \n]\n
 }
 
-proc ::rhisp::checks::deck_call {devices subcircuits words where} {
-    set name [lindex $words 0]
+# nets, model and parameters of a call
+proc ::rhisp::checks::call_parts {words} {
     set first [lsearch -glob [lrange $words 1 end] *=*]
     set positional [expr {$first < 0 ? [lrange $words 1 end] : [lrange $words 1 $first]}]
     set parameters [expr {$first < 0 ? {} : [lrange $words $first+1 end]}]
-    set model [lindex $positional end]
-    set nets [lrange $positional 0 end-1]
+    return [list [lrange $positional 0 end-1] [lindex $positional end] $parameters]
+}
+
+proc ::rhisp::checks::deck_call {devices subcircuits words where} {
+    set name [lindex $words 0]
+    lassign [call_parts $words] nets model parameters
     if {[llength $nets] == 0} {
         error "$where: $name calls no model" {} {RHISP INPUT}
     }

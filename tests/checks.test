@@ -213,8 +213,15 @@ case checks.deck_netlist.block {
     set deck [::rhisp::checks::deck_netlist sg13g2 $text npath4 npath4.spice]
     list [regexp -all -line {^MM\d+ bank gate rf body sg13_lv_nmos } $deck] \
         [regexp -all -line {^CC1 top bottom cap_cmim W=20.0u L=20.0u$} $deck] \
-        [regexp -all -line {^X\S+ .* npath4_(switch|unit)$} $deck]
-} {6 1 76}
+        [regexp -all -line {^X\S+ .* npath4_(switch|unit)$} $deck] \
+        [regexp -all -line {^\* left out, every pin on vss: Xdummy\d+ vss vss npath4_unit$} $deck]
+} {6 1 44 32}
+
+# a subcircuit with a net of its own is kept even with every pin on one net
+case checks.deck_netlist.kept_on_one_net {
+    set text [string map {".subckt pair" ".subckt chain a b\nXC1 a mid cap_cmim W=5.0u L=5.0u\nXC2 mid b cap_cmim W=5.0u L=5.0u\n.ends chain\n.subckt pair" ".ends pair" "Xchain vss vss chain\n.ends pair"} [slurp $pair_netlist]]
+    regexp -all -line {^Xchain vss vss chain$} [::rhisp::checks::deck_netlist sg13g2 $text pair pair.spice]
+} 1
 
 proc deck_refused {words changes} {
     global pair_netlist
@@ -327,3 +334,62 @@ case checks.lvs_text.counts {
     set result [::rhisp::checks::lvs_read [file join $checks_cases lvs_mismatch.log] [file join $checks_cases lvs_mismatch.lvsdb] npath4]
     lrange [split [::rhisp::checks::lvs_text $result] \n] 3 5
 } {{  npath4 devices: 1 in the layout alone, 0 in the netlist alone, 0 unequal} {  npath4 nets: 0 in the layout alone, 0 in the netlist alone, 1 unequal} {  error: Net bank0 is not matching any net from reference netlist}}
+
+# The block: the committed layout script drawn by the Makefile's GDS rule in
+# a copy of the project, patched or not, against the netlist of the sizing
+# that the script names
+set block_sizing [lindex [regexp -inline -line {^# npath4 on ihp-sg13g2: written by rhisp layout from (\S+),} \
+    [slurp [file join $root layout sg13g2 npath4.tcl]]] 1]
+set block_netlist [file join [checks_folder block_netlist] npath4.spice]
+rhisp netlist sg13g2 --sizing [file join $root $block_sizing] --out $block_netlist
+
+proc checks_block {name {patch ""}} {
+    global root
+    set folder [checks_folder block_$name]
+    file mkdir [file join $folder layout sg13g2]
+    file copy [file join $root Makefile] $folder
+    file copy [file join $root layout sg13g2 npath4.tcl] [file join $folder layout sg13g2]
+    if {$patch ne ""} {
+        lassign [run patch -p1 -d $folder -i [file join $root tests faults $patch]] status output
+        if {$status != 0} {
+            error "$patch does not apply: $output"
+        }
+    }
+    lassign [run make -s -C $folder build/sg13g2/npath4.gds] status output
+    if {$status != 0} {
+        error "the GDS rule failed: $output"
+    }
+    return [file join $folder build sg13g2 npath4.gds]
+}
+
+set block_gds [checks_block clean]
+case checks.block.drc_clean {
+    lindex [rhisp drc sg13g2 --gds $block_gds --work [checks_folder block_drc_clean]] 0
+} 0
+case checks.block.lvs_clean {
+    lindex [rhisp lvs sg13g2 --gds $block_gds --netlist $block_netlist --work [checks_folder block_lvs_clean]] 0
+} 0
+case checks.block.spacing {
+    set gds [checks_block spacing sg13g2_spacing.patch]
+    checks_run "Metal1 spacing < 0.18 (M1.b)" drc sg13g2 --gds $gds --work [checks_folder block_drc_spacing]
+} {1 1}
+case checks.block.missing_unit {
+    set gds [checks_block missing_unit sg13g2_missing_unit.patch]
+    checks_run "devices: 0 in the layout alone, 0 in the netlist alone, 1 unequal" lvs sg13g2 --gds $gds \
+        --netlist $block_netlist --work [checks_folder block_lvs_missing_unit]
+} {1 1}
+
+# each committed patch is what its generator writes from the committed script
+foreach fault {sg13g2_spacing sg13g2_missing_unit} {
+    case checks.block.$fault.current {
+        set folder [checks_folder generate_$fault]
+        file mkdir [file join $folder tests faults] [file join $folder layout sg13g2]
+        file copy [file join $root tests faults $fault.tcl] [file join $folder tests faults]
+        file copy [file join $root layout sg13g2 npath4.tcl] [file join $folder layout sg13g2]
+        lassign [run tclsh [file join $folder tests faults $fault.tcl]] status output
+        list $status [expr {[slurp [file join $folder tests faults $fault.patch]] eq [slurp [file join $root tests faults $fault.patch]]}]
+    } {0 1}
+    case checks.block.$fault.first_line {
+        string match "Deliberate test bug: *" [lindex [split [slurp [file join $root tests faults $fault.patch]] \n] 0]
+    } 1
+}
