@@ -34,11 +34,15 @@ XM0 bank gate rf body sg13_lv_nmos L=0.13u W=5.0u   ->   MM0 bank gate rf body s
 XC1 top bottom cap_cmim W=20.0u L=20.0u           ->   CC1 top bottom cap_cmim W=20.0u L=20.0u
 ```
 
-The conversion refuses a line it does not know (a statement other than `.subckt`, `.ends` and `.end`, an element line, a call of a model that is neither a subcircuit of the netlist nor sg13_lv_nmos, sg13_lv_pmos or cap_cmim), a device with the wrong number of terminals or without W and L, and a netlist without the top cell. The deck's own simplification joins the parallel fingers and units on both sides before the comparison, so a switch is compared as one device of the summed width and a bank as one capacitor with the count of its units. The deck compares the MOS W and L exactly and the capacitor's area, perimeter and count. On a failure `rhisp lvs` prints, for each circuit that does not match, the devices and nets that are in the layout alone, in the netlist alone, or in both but unequal, and the messages of the database.
+The conversion refuses a line it does not know (a statement other than `.subckt`, `.ends` and `.end`, an element line, a call of a model that is neither a subcircuit of the netlist nor sg13_lv_nmos, sg13_lv_pmos or cap_cmim), a device with the wrong number of terminals or without W and L, and a netlist without the top cell.
+
+KLayout extracts no device whose terminals are all on one net, so the layout's netlist has none of the 32 dummy units, whose plates are both on vss. The conversion therefore leaves out, as a comment line, every call of a subcircuit of kit devices alone that has all its pins on one net (`* left out, every pin on vss: Xdummy0 vss vss npath4_unit`). A subcircuit with a net of its own is always kept. Note that this check, as a result, does not count the dummies.
+
+The deck's own simplification joins the parallel fingers and units on both sides before the comparison, so a switch is compared as one device of the summed width (W = 30 µm for 6 fingers of 5 µm) and a bank as one capacitor with the count of its units (m = 10). A width one grid step off (0.005 µm) on the switch or on the unit fails, and so does a bank with one unit fewer. On a failure `rhisp lvs` prints, for each circuit that does not match, the devices and nets that are in the layout alone, in the netlist alone, or in both but unequal, and the messages of the database.
 
 ### Drawing MiM units for Magic
 
-Magic checks the GDS as it reads it back, and on reading it rebuilds a MiM contact (`mimcc`) from the TopVia1 cut array alone, 0.36 µm beyond the outer cuts. TopMetal1 over the MIM that lies outside that contact, and any TopMetal1 wire within 0.6 µm of the MIM, then counts as unrelated metal to rule MIM.e. This holds for the kit's own `cap_cmim` cell too. We therefore draw the contact exactly as large as its cut array fills, 1.26·n − 0.12 µm for n cuts a side (4.92 µm for a 5 µm unit, 18.78 µm for a 20 µm one), and take the top plate up through TopVia2 to TopMetal2 within the contact, with no TopMetal1 leaving the plate.
+Magic checks the GDS as it reads it back. On reading, it rebuilds the MiM contact (`mimcc`) from the TopVia1 cut array alone, 0.36 µm beyond the outer cuts, and rule MIM.e then flags TopMetal1 within 0.6 µm of any part of the MIM that the contact leaves uncovered, even TopMetal1 of the same plate. The kit's own `cap_cmim` cell fails in this way once it is written and read back. Two drawings pass. On the bank units the contact is exactly as large as its cut array, 1.26·n − 0.12 µm for n cuts (17.52 µm by 2.40 µm under each TopMetal2 strap), and the plate is taken up through TopVia2 to TopMetal2 with no TopMetal1 beyond the contact. On the dummies the contact covers the whole MIM, so the rule has nothing to flag under their TopMetal1 ring.
 
 ### Tests
 
@@ -52,10 +56,25 @@ Magic checks the GDS as it reads it back, and on reading it rebuilds a MiM conta
 | checks.drc.no_gds, no_top_cell, empty_top_cell, garbled_gds | no file, top cell npath4 absent, an empty cell, a file that is no GDS | fail |
 | checks.drc.magic_crash, magic_exit, magic_hangs, no_magic, no_pdk | a stand-in magic that dies on SIGSEGV, exits 3 or sleeps past a 1 s time-out, no magic on PATH, no PDK_ROOT | fail |
 | checks.drc_read.* | report texts in tests/cases: clean, one error, no end line, an unreadable line, a count that is a word or negative, no count, errors listed under a zero count, a count without errors, another style, another cell, a fault, a repeated line, a line after the end, no report, an empty one | only the clean one passes |
-| checks.deck_netlist.* | the pair netlist and the block's netlist, and the pair netlist with an unknown model, three terminals, no W, a W that is a word, a garbled parameter, no top cell, a `.param`, an element line, no `.ends`, a call outside a subcircuit, a leading continuation | the expected deck netlist, or refused |
+| checks.deck_netlist.* | the pair netlist, the block's netlist (its dummies left out), a call with its pins on one net of a subcircuit with a net of its own (kept), and the pair netlist with an unknown model, three terminals, no W, a W that is a word, a garbled parameter, no top cell, a `.param`, an element line, no `.ends`, a call outside a subcircuit, a leading continuation | the expected deck netlist, or refused |
 | checks.lvs.pair_clean | pair layout and netlist | pass |
 | checks.lvs.no_unit | netlist without the capacitor | fail, one device in the layout alone |
 | checks.lvs.wide, narrow | switch W of 2.005 µm and 1.995 µm | fail |
+| checks.lvs.unit_wide | unit W of 5.005 µm | fail, one device unequal |
 | checks.lvs.no_gds, no_netlist, no_python | missing inputs or tool | fail |
 | checks.lvs.deck_exit, deck_crash, deck_hangs | a stand-in deck runner that exits 3, dies on SIGSEGV or sleeps past a 1 s time-out | fail |
 | checks.lvs_read.* | log and database texts in tests/cases: match, mismatch, a log that stops early, flat mode, no strict port mode, both statements, two match statements, an error line, a mismatched or foreign circuit in the database, no comparison, a database without its header, no log, no database, an empty log | only the match passes |
+| checks.block.drc_clean, lvs_clean | the committed script drawn by the Makefile's GDS rule in a copy of the project, against the netlist of the sizing that the script names | pass |
+| checks.block.spacing | tests/faults/sg13g2_spacing.patch: a metal1 island 0.175 µm left of the guard ring | fail, M1.b listed |
+| checks.block.missing_unit | tests/faults/sg13g2_missing_unit.patch: the first unit of unit row 1 removed | fail, one device unequal (a bank of 9 units against 10) |
+| checks.block.sg13g2_*.current, first_line | each generator run again on the committed script | the committed patch, whose first line names a deliberate test bug |
+
+Each block patch is written by the generator beside it (`tclsh tests/faults/sg13g2_spacing.tcl`, `tclsh tests/faults/sg13g2_missing_unit.tcl`), so a new layout script needs only the generators run again. The spacing generator refuses a script where the island would come near any other metal1, and the unit generator one without a bank unit.
+
+### Run time
+
+| run | time |
+|---|---|
+| `rhisp drc sg13g2` on the block | about 1 s |
+| `rhisp lvs sg13g2` on the block | about 4.5 s |
+| tests/checks.test | about 40 s |
