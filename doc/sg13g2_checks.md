@@ -77,4 +77,4 @@ Each block patch is written by the generator beside it (`tclsh tests/faults/sg13
 |---|---|
 | `rhisp drc sg13g2` on the block | about 1 s |
 | `rhisp lvs sg13g2` on the block | about 4.5 s |
-| tests/checks.test | about 40 s |
+| tests/checks.test | about 35 s |
