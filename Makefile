@@ -94,7 +94,9 @@ check: test
 	done; \
 	for kit in $(GENERATOR_KITS); do \
 		$(MAKE) --no-print-directory phases-$$kit || status=1; \
-	done; exit $$status
+	done; \
+	$(MAKE) --no-print-directory own-checks-sg13g2 || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -149,3 +149,16 @@ quit -noprompt
     set log [exec sh -c {cd "$1" && shift && "$@" npath4.tcl </dev/null >magic.log 2>&1 && "$@" drc.tcl </dev/null 2>&1} sh $folder {*}$magic]
     regexp -line -inline {^errors \d+$} $log
 } {{errors 0}}
+
+# each kit's open_bank patch is what its generator writes from the committed script
+foreach kit {sky130 sg13g2} name {open_bank sg13g2_open_bank} {
+    case layout.fault_patch_generated.$name {
+        set written [file join [scratch] $name.patch]
+        run tclsh [file join $root tests faults open_bank.tcl] $kit $written
+        expr {[slurp $written] eq [slurp [file join $root tests faults $name.patch]]}
+    } 1
+}
+case layout.fault_patch_generated.nokit {lindex [run tclsh [file join $root tests faults open_bank.tcl] nokit [file join [scratch] nokit.patch]] 0} 2
+case layout.fault_patch_applies.sg13g2_open_bank {
+    lindex [run patch -p1 --dry-run -d $root -i [file join $root tests faults sg13g2_open_bank.patch]] 0
+} 0

@@ -277,7 +277,7 @@ case search.core.anchor_refused {core_search_refused {{set keep 0.1} {set anchor
 set keep 0.1}} {no anchor}} {1 1}
 case search.core.driver_grid_refused {core_search_refused {{units_per_path {8 10 12}} {units_per_path {8 10 12}
     drive2_wn {4.0}}} drive2_wn} {1 1}
-case search.core.gap_margin_refused {core_search_refused {{area_um2       5000.0} {area_um2       5000.0
+case search.core.gap_margin_refused {core_search_refused {{area_um2       4000.0} {area_um2       4000.0
     gap_ps 1.0}} gap_ps} {1 1}
 case search.core.missing_margin {core_search_refused {{peak_pct       0.5} {}} peak_pct} {1 1}
 case search.core.windows {
@@ -287,7 +287,7 @@ case search.core.windows {
 case search.core.area_margin {
     lindex [dict get [::rhisp::search::windows [::rhisp::limits::rows [file join $root signoff npath4_sg13g2.limits.toml]] \
         [dict get $core_setup margins] bench] area] 1
-} 35000.0
+} 36000.0
 case search.core.emit {
     set sizing [lindex [::rhisp::search::candidates $core_setup] 0]
     set text [::rhisp::search::emit sg13g2 [dict create chosen [dict create sizing $sizing rejection_db 10.0 \

@@ -21,14 +21,16 @@ set grid {
 }
 set count 1000
 
-# The generator still to come sits in rows under the switches, which on
-# sky130A add about 17 um of height across the whole block, so the core
-# leaves 5,000 um2 of the area row for it.
+# The LO generator still to come must share the area row with the core.
+# The core leaves it 4,000 um2, a band about 14 um high under the switches
+# across the core's width; on sky130A its rows and channels take 17.4 um.
+# The bandwidth row at ff_cold wants about 5.9 pF a path, which the array
+# holds in no less than about 35,300 um2, so a larger share is not there.
 set margins {
     loss_db        0.2
     bandwidth_pct  3.0
     peak_pct       0.5
-    area_um2       5000.0
+    area_um2       4000.0
 }
 
 set keep 0.1
