@@ -374,7 +374,10 @@ proc ::rhisp::search::judge {kit sizing devices corners windows anchor {pieces q
             dict set result refused [list model $name $message]
             return $result
         }
-        dict set result figures $name [dict merge [dict get $result figures $name] $figures]
+        if {[dict exists $result figures $name]} {
+            set figures [dict merge [dict get $result figures $name] $figures]
+        }
+        dict set result figures $name $figures
         foreach {row figure} $model_rows {
             set value [dict get $figures $figure]
             lassign [inside $value [dict get $windows $row]] pass slack
