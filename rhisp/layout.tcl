@@ -9,7 +9,9 @@ namespace eval ::rhisp::layout {
     # 0.84 um apart and 0.36 um inside the contact), and island is the
     # height of a bank unit's contact.  implant keeps the substrate that
     # Magic grows around the diffusion, when it reads the GDS back, inside
-    # the box.
+    # the box.  The source and drain of a finger (contact, contact_to_gate
+    # and diff_end) are drawn at the kit's least sizes, those that the
+    # device figures were characterised with.
     variable rules {
         sky130 {
             cap_gap          900
@@ -73,8 +75,8 @@ namespace eval ::rhisp::layout {
             stub_via_inset   0
             stub_overhang    0
             contact          160
-            contact_to_gate  120
-            diff_end         80
+            contact_to_gate  110
+            diff_end         70
             li_end           0
             m1_side          40
             gate_endcap      200
@@ -369,6 +371,16 @@ proc ::rhisp::layout::plan {kit sizing} {
         error "finger_w = [dict get $sizing finger_w] is too narrow for the source and drain straps" {} {RHISP INPUT}
     }
 
+    # A top plate contact under its strap, from the track's lower edge: a
+    # whole via array centred on the strap, or the strap less an inset
+    if {[dict exists $rules island]} {
+        set contact_y [expr {[half $strap_w] - $island / 2}]
+        set contact_l $island
+    } else {
+        set contact_y $cap_contact_y
+        set contact_l [expr {$strap_w - 2 * $cap_contact_y}]
+    }
+
     # Switch row inside the guard ring, in the lower left corner
     set finger_pitch [expr {$gate_l + 2 * $contact_to_gate + $contact}]
     set diff_x [expr {$fingers * $finger_pitch + 2 * $diff_end + $contact}]
@@ -467,13 +479,18 @@ proc ::rhisp::layout::plan {kit sizing} {
     set link_y1 [expr {$link_y0 + $link_height}]
     set link_m1 [list [expr {$ring_x1 - 100}] $link_y0 [expr {$ring_x1 + $link_pad}] $link_y1]
     set link_m2 [list [expr {$ring_x1 + 50}] $link_y0 [expr {$array_x0 - 300}] $link_y1]
+    set plate_via [list [expr {$array_x0 - 700}] [expr {$link_y0 + 100}] [expr {$array_x0 - 400}] [expr {$link_y1 - 100}]]
+    set grow [expr {$stack_inset - $pad_inset}]
+    lassign $plate_via x0 y0 x1 y1
+    set plate_pad [list [expr {$x0 - $grow}] [expr {$y0 - $grow}] [expr {$x1 + $grow}] [expr {$y1 + $grow}]]
 
     set plan [dict create]
     foreach name {paths rows row_count column_count fingers gate_l finger_w cap_w cap_l track strap_w
             finger_pitch diff_x switch_pitch ring_x0 ring_y0 ring_x1 ring_y1 switch_x switch_y middle
             pitch_x pitch_y array_x0 array_y0 array_x1 array_y1 column_x row_y plate
-            plate_x0 plate_y0 plate_x1 plate_y1 dummy_w dummy_l dummy_x dummy_y contact_w contact_x dummies track_y
-            bars strap_x0 strap_x1 stub_x1 bar_y0 bar_y1 rf_y0 rf_y1 rf_x1 sides link_y0 link_y1 link_m1 link_m2} {
+            plate_x0 plate_y0 plate_x1 plate_y1 dummy_w dummy_l dummy_x dummy_y contact_w contact_x contact_y contact_l dummies track_y
+            bars strap_x0 strap_x1 stub_x1 bar_y0 bar_y1 rf_y0 rf_y1 rf_x1 sides link_y0 link_y1 link_m1 link_m2
+            plate_via plate_pad} {
         dict set plan $name [set $name]
     }
     return $plan
@@ -549,8 +566,8 @@ proc ::rhisp::layout::emit {kit sizing source} {
                 set tracks [expr {$unit eq "dummy" ? [::rhisp::numeric::range $paths] : $unit}]
                 foreach path $tracks {
                     set strap_y0 [lindex $track_y $row $path]
-                    lappend out [rect $mim_contact [expr {$x + $contact_x}] [expr {$strap_y0 + $cap_contact_y}] \
-                        [expr {$x + $contact_x + $contact_w}] [expr {$strap_y0 + $strap_w - $cap_contact_y}]]
+                    lappend out [rect $mim_contact [expr {$x + $contact_x}] [expr {$strap_y0 + $contact_y}] \
+                        [expr {$x + $contact_x + $contact_w}] [expr {$strap_y0 + $contact_y + $contact_l}]]
                 }
             } elseif {$unit eq "dummy"} {
                 lappend out [rect $mim_contact [expr {$x + $dummy_x}] [expr {$y + $dummy_y}] \
@@ -558,8 +575,8 @@ proc ::rhisp::layout::emit {kit sizing source} {
             } else {
                 set strap_y0 [lindex $track_y $row $unit]
                 set strap_y1 [expr {$strap_y0 + $strap_w}]
-                set contact_y0 [expr {$strap_y0 + [half $strap_w] - $island / 2}]
-                set contact_y1 [expr {$contact_y0 + $island}]
+                set contact_y0 [expr {$strap_y0 + $contact_y}]
+                set contact_y1 [expr {$contact_y0 + $contact_l}]
                 set contact_x0 [expr {$x + $contact_x}]
                 set contact_x1 [expr {$contact_x0 + $contact_w}]
                 lappend out [rect $mim $x $y [expr {$x + $cap_w}] [expr {$y + $cap_l}]]
@@ -647,12 +664,8 @@ proc ::rhisp::layout::emit {kit sizing source} {
     lappend out [rect [layer $kit via1] [expr {$ring_x1 + 120}] [expr {$link_y0 + 100}] \
         [expr {$ring_x1 + 120 + $via1}] [expr {$link_y1 - 100}]]
     lappend out [rect [layer $kit metal2] {*}$link_m2]
-    set via [list [expr {$array_x0 - 700}] [expr {$link_y0 + 100}] [expr {$array_x0 - 400}] [expr {$link_y1 - 100}]]
-    set grow [expr {$stack_inset - $pad_inset}]
-    lassign $via x0 y0 x1 y1
-    set pad [list [expr {$x0 - $grow}] [expr {$y0 - $grow}] [expr {$x1 + $grow}] [expr {$y1 + $grow}]]
     foreach layer [layer $kit plate_link] {
-        lappend out [rect $layer {*}[expr {[string match via* $layer] ? $via : $pad}]]
+        lappend out [rect $layer {*}[expr {[string match via* $layer] ? $plate_via : $plate_pad}]]
     }
 
     if {$drive eq "generator"} {

@@ -134,18 +134,8 @@ case layout.sg13g2.magic_drc {
     set folder [file join [scratch] sg13g2_magic]
     file mkdir $folder
     file copy -force $sg13g2_fresh [file join $folder npath4.tcl]
-    spit [file join $folder drc.tcl] {
-gds read build/sg13g2/npath4.gds
-load npath4
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-puts "errors [drc list count total]"
-drc count total
-quit -noprompt
-}
-    set magic [list magic -dnull -noconsole -rcfile [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]]
-    set log [exec sh -c {cd "$1" && shift && "$@" npath4.tcl </dev/null >magic.log 2>&1 && "$@" drc.tcl </dev/null 2>&1} sh $folder {*}$magic]
-    regexp -line -inline {^errors \d+$} $log
-} {{errors 0}}
+    set magicrc [file join $env(PDK_ROOT) ihp-sg13g2 [::rhisp::kits::get sg13g2 magicrc]]
+    exec sh -c {cd "$1" && magic -dnull -noconsole -rcfile "$2" npath4.tcl </dev/null >magic.log 2>&1} sh $folder $magicrc
+    set result [::rhisp::checks::drc sg13g2 [file join $folder build sg13g2 npath4.gds] npath4 [file join $folder drc]]
+    list [dict get $result status] [dict get $result count]
+} {pass 0}

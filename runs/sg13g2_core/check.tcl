@@ -5,8 +5,8 @@
 #
 # Each sizing is the hand sizing with the grid's keys replaced, laid out and
 # checked in its own folder under build/sg13g2_core: Magic draws the script,
-# Magic's full DRC runs on the GDS read back, and `signoff run --only drc,lvs`
-# judges it against `rhisp netlist`.  Needs magic, signoff, PDK_ROOT and
+# `rhisp drc` runs Magic's full DRC on the GDS read back, and `signoff run
+# --only drc,lvs` judges it against `rhisp netlist`.  Needs magic, signoff, PDK_ROOT and
 # PYTHON_EXE with the klayout module.
 
 set here [file dirname [file normalize [info script]]]
@@ -44,19 +44,13 @@ proc variant {path fingers finger_w unit count} {
 
 set magic [list magic -dnull -noconsole -rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]]
 
-# Magic's box of the GDS read back, in um, and its full rules there, as
-# the count of errors
-set drc_script {
+# Magic's box of the GDS read back, in um
+set readback_script {
 gds read build/sg13g2/npath4.gds
 load npath4
 select top cell
 units microns
 puts "box [lmap value [box values] {format %.3f $value}]"
-drc style drc(full)
-drc check
-drc catchup
-puts "errors [drc list count total]"
-drc count total
 quit -noprompt
 }
 
@@ -96,7 +90,7 @@ parasitics = "c"
 # refusal or Magic's DRC count, the sign-off's drc and lvs, the script's
 # extent, KLayout's box of the GDS, Magic's box as drawn and as read back
 proc one {name fingers finger_w unit count} {
-    global root magic drawn_script drc_script klayout config
+    global root magic drawn_script readback_script klayout config
     set folder [file join build sg13g2_core $name]
     file delete -force $folder
     file mkdir $folder
@@ -114,15 +108,12 @@ proc one {name fingers finger_w unit count} {
     exec {*}$magic npath4.tcl </dev/null >magic.log 2>@1
     spit drawn.tcl $drawn_script
     regexp -line {^box (.*)$} [exec {*}$magic drawn.tcl </dev/null 2>@1] -> drawn_box
-    spit drc.tcl $drc_script
-    set log [exec {*}$magic drc.tcl </dev/null 2>@1]
-    spit drc.log $log
-    if {![regexp -line {^errors (\d+)$} $log -> errors]} {
-        set errors "unread"
-    }
-    if {![regexp -line {^box (.*)$} $log -> magic_box]} {
+    spit readback.tcl $readback_script
+    if {![regexp -line {^box (.*)$} [exec {*}$magic readback.tcl </dev/null 2>@1] -> magic_box]} {
         set magic_box {}
     }
+    set drc [::rhisp::checks::drc sg13g2 build/sg13g2/npath4.gds npath4 drc]
+    set errors [expr {[dict get $drc count] eq "" ? "unread" : [dict get $drc count]}]
     regexp -line {^box (.*)$} [exec $::env(PYTHON_EXE) -c $klayout build/sg13g2/npath4.gds] -> box
     cd $root
 

@@ -17,7 +17,7 @@
 | guard ring to the plate | met2, via2 | met2, via2 to via4 |
 | switch, guard ring | li and mcon between contacts and met1 | contacts straight to Metal1 |
 
-rf carries the switches' sources and one short Metal2 line, as on sky130A.
+rf carries the switches' sources and one short Metal2 line, as on sky130A. The source and drain of a finger are drawn at the kit's least sizes (contacts of 0.16 µm, 0.11 µm from the gate and 0.07 µm inside the diffusion), which are those that the device figures were characterised with.
 
 The straps cannot lie on TopMetal1 as they do on met4 on sky130A. Magic's full rules (MIM.e, "MiM cap spacing to unrelated metal6") flag every metal6 tile within 0.6 µm of a bare mimcap, even one that abuts the unit's own mimcc, so TopMetal1 appears over a unit only as its contact. The straps therefore run on TopMetal2 across the row and drop onto each own unit's contact.
 
@@ -41,10 +41,12 @@ No sizing of views/sg13g2/npath4.search.tcl's grid reaches a limit.
 
 ## Checks
 
-Each sizing is drawn by the script in Magic, its GDS is read back into Magic for the full rules (`drc style drc(full)`, `drc check`, `drc catchup`, `drc count total`), and `signoff run --only drc,lvs` judges it with the kit's KLayout decks and netgen against `rhisp netlist sg13g2`. The box is that of the GDS, which is the sign-off's area figure. The script's extent (`::rhisp::layout::extent`) equals it, and Magic's box as drawn and as read back, at every sizing.
+Each sizing is drawn by the script in Magic, `rhisp drc` reads its GDS back into Magic for the full rules (`drc style drc(full)`, `drc check`, `drc catchup`, `drc listall count total`), and `signoff run --only drc,lvs` judges it with the kit's KLayout decks and netgen against `rhisp netlist sg13g2`. The box is that of the GDS, which is the sign-off's area figure. The script's extent (`::rhisp::layout::extent`) equals it, and Magic's box as drawn and as read back, at every sizing.
 
     tclsh runs/sg13g2_core/check.tcl        # the sizings below, writes check.txt
     tclsh runs/sg13g2_core/check.tcl grid   # all 252 of the search grid, writes grid.txt
+
+`rhisp lvs sg13g2`, the kit's KLayout LVS deck, finds one difference at the hand sizing: the deck drops the 32 shorted dummies from the layout but keeps them in the netlist. With the dummy lines left out of the netlist it matches.
 
 For the hand sizing alone:
 
@@ -59,12 +61,12 @@ From check.txt:
 
 | sizing | switch | bank | Magic DRC | drc, lvs | box (µm) | area (µm²) |
 |---|---|---|---|---|---|---|
-| hand | 6 × 5.0 µm | 10 × 20 µm | 0 | pass | 276.910 × 129.600 | 35,887.5 |
-| smallest | 4 × 4.0 µm | 8 × 16 µm | 0 | pass | 190.670 × 105.600 | 20,134.8 |
-| largest | 10 × 6.0 µm | 12 × 22 µm | 0 | pass | 355.390 × 141.600 | 50,323.2 |
-| narrow switch | 4 × 6.0 µm | 12 × 18 µm | 0 | pass | 286.670 × 117.600 | 33,712.4 |
-| wide switch | 10 × 4.0 µm | 8 × 20 µm | 0 | pass | 243.390 × 129.600 | 31,543.3 |
-| strap limit | 6 × 5.0 µm | 10 × 15.8 µm | 0 | pass | 226.510 × 104.400 | 23,647.6 |
-| drain via limit | 6 × 3.475 µm | 10 × 20 µm | 0 | pass | 276.910 × 129.600 | 35,887.5 |
+| hand | 6 × 5.0 µm | 10 × 20 µm | 0 | pass | 276.350 × 129.600 | 35,815.0 |
+| smallest | 4 × 4.0 µm | 8 × 16 µm | 0 | pass | 190.270 × 105.600 | 20,092.5 |
+| largest | 10 × 6.0 µm | 12 × 22 µm | 0 | pass | 354.510 × 141.600 | 50,198.6 |
+| narrow switch | 4 × 6.0 µm | 12 × 18 µm | 0 | pass | 286.270 × 117.600 | 33,665.4 |
+| wide switch | 10 × 4.0 µm | 8 × 20 µm | 0 | pass | 242.510 × 129.600 | 31,429.3 |
+| strap limit | 6 × 5.0 µm | 10 × 15.8 µm | 0 | pass | 225.950 × 104.400 | 23,589.2 |
+| drain via limit | 6 × 3.475 µm | 10 × 20 µm | 0 | pass | 276.350 × 129.600 | 35,815.0 |
 
-grid.txt holds every sizing of the search grid (fingers 4 to 10, finger_w 4.0, 5.0 and 6.0 µm, units of 16 to 22 µm, 8, 10 or 12 units a path). All 252 are drawn, with no error in Magic's rules, drc and lvs passing and the extent equal to the boxes. The run took 11 minutes with 7 sizings side by side on 8 cores.
+grid.txt holds every sizing of the search grid (fingers 4 to 10, finger_w 4.0, 5.0 and 6.0 µm, units of 16 to 22 µm, 8, 10 or 12 units a path). All 252 are drawn, with no error in Magic's rules, drc and lvs passing and the extent equal to the boxes. The run took 11 minutes with 6 sizings side by side on 8 cores.
