@@ -28,13 +28,33 @@ proc ::rhisp::wiring::figures {kit} {
         }
     }
     set planes [planes $figures]
+    set shields [shields $figures]
+    foreach layer $shields {
+        if {![dict exists $planes $layer]} {
+            fail "kit $kit: the shield $layer is no layer of the extraction"
+        }
+    }
+    set contacts [contacts $figures]
+    dict for {contact facts} $contacts {
+        foreach key {metal onto} {
+            if {![dict exists $facts $key] || ![dict exists $planes [dict get $facts $key]]} {
+                fail "kit $kit: the contact $contact has no layer as its $key"
+            }
+        }
+        if {![dict exists $planes $contact] || [dict get $planes $contact] != [dict get $planes [dict get $facts metal]]} {
+            fail "kit $kit: the contact $contact is not on the plane of its metal"
+        }
+    }
     set wanted [list halo fringe_multiplier]
     dict for {layer plane} $planes {
-        if {$plane == 0} {
+        if {$plane == 0 || $layer in $shields || [dict exists $contacts $layer]} {
             continue
         }
         lappend wanted [list area $layer] [list perimeter $layer] [list sidewall $layer]
         dict for {other other_plane} $planes {
+            if {$other in $shields || [dict exists $contacts $other]} {
+                continue
+            }
             if {$other_plane != $plane} {
                 lappend wanted [list sideoverlap $layer $other]
             }
@@ -52,9 +72,25 @@ proc ::rhisp::wiring::figures {kit} {
         if {[llength $values] != $count} {
             fail "kit $kit: extraction figure [join $path { }] is '$values'"
         }
-        foreach value $values {
-            if {![string is double -strict $value] || $value < 0} {
+        foreach value $values index [::rhisp::numeric::range $count] {
+            if {![string is double -strict $value] || ($value < 0 && $index == 0)} {
                 fail "kit $kit: extraction figure [join $path { }] is '$values'"
+            }
+        }
+    }
+
+    # A contact takes its metal's figures, as the upper layer and the lower
+    dict for {contact facts} $contacts {
+        set metal [dict get $facts metal]
+        foreach key {area perimeter sidewall} {
+            dict set figures $key $contact [dict get $figures $key $metal]
+        }
+        foreach key {overlap sideoverlap} {
+            dict set figures $key $contact [dict get $figures $key $metal]
+            dict for {layer row} [dict get $figures $key] {
+                if {[dict exists $row $metal]} {
+                    dict set figures $key $layer $contact [dict get $row $metal]
+                }
             }
         }
     }
@@ -72,6 +108,19 @@ proc ::rhisp::wiring::planes {figures} {
         }
     }
     return $planes
+}
+
+# Layers that only shield, such as a MIM between two metals
+proc ::rhisp::wiring::shields {figures} {
+    return [expr {[dict exists $figures shields] ? [dict get $figures shields] : {}}]
+}
+
+# Contacts that Magic charges apart from their metal: a MIM's top plate
+# contact, whose edges fringe onto the plate's metal (onto) through the MIM
+# and keep their whole fringe to the substrate, and under which a shape
+# above loses its area's substrate figure once more
+proc ::rhisp::wiring::contacts {figures} {
+    return [expr {[dict exists $figures contacts] ? [dict get $figures contacts] : {}}]
 }
 
 # Share of an edge's fringe that lands between near and far (um) from it.
@@ -147,31 +196,84 @@ proc ::rhisp::wiring::local {side edge rect} {
 }
 
 # The core as rects {piece net layer x0 y0 x1 y1} in nm, on the layers that
-# carry wiring capacitance.  Contacts and vias lie inside the metal they join.
+# carry wiring capacitance.  Contacts and vias lie inside the metal they
+# join and are left out, but for the top plate contacts of a MIM whose
+# straps lie above its top metal: those are that metal.
 proc ::rhisp::wiring::shapes {kit sizing layers} {
     set plan [::rhisp::layout::plan $kit $sizing]
     dict with plan {}
+    set on [dict create]
+    foreach role {plate ring strap stub bar local metal1 metal2 diffusion diffusion_contact mim_contact
+            strap_via plate_link} {
+        dict set on $role [::rhisp::layout::layer $kit $role]
+    }
+    set contact [dict get $on mim_contact]
     set shapes [list]
 
-    # Plate and dummy ring, whose columns stop at its rows
-    lappend shapes [list plate vss m3 {*}$plate]
+    # Where the straps lie above the top plates' metal, a bank unit's
+    # contact and a dummy's whole contact are that metal, of the contact's
+    # own kind where the extraction tells it apart
+    set above [expr {[dict get $on strap_via] ne ""}]
+    set kind [expr {$contact in $layers ? $contact : [dict get $on ring]}]
+    set units [list]
+    foreach row [::rhisp::numeric::range $row_count] y $row_y {
+        foreach unit [lindex $rows $row] x $column_x {
+            if {$unit eq "dummy"} {
+                lappend units [list dummy vss [expr {$x + $dummy_x}] [expr {$y + $dummy_y}] \
+                    [expr {$x + $dummy_x + $dummy_w}] [expr {$y + $dummy_y + $dummy_l}]]
+            } else {
+                set y0 [expr {[lindex $track_y $row $unit] + $contact_y}]
+                lappend units [list $unit bank$unit $x $y [expr {$x + $cap_w}] [expr {$y + $cap_l}] \
+                    [list [expr {$x + $contact_x}] $y0 [expr {$x + $contact_x + $contact_w}] [expr {$y0 + $contact_l}]]]
+            }
+        }
+    }
+    set holes [expr {$above ? [lmap unit [lsearch -all -inline -index 0 $units dummy] {lrange $unit 2 5}] : {}}]
+
+    # Plate and dummy ring, whose columns stop at its rows, less the
+    # dummies' contacts
+    set ring [dict get $on ring]
+    lappend shapes [list plate vss [dict get $on plate] {*}$plate]
     lassign $dummies top bottom left right
-    lappend shapes [list dummies vss m4 {*}$top] [list dummies vss m4 {*}$bottom]
+    set ring_rects [list $top $bottom]
     foreach column [list $left $right] {
-        lappend shapes [list dummies vss m4 [lindex $column 0] [lindex $bottom 3] [lindex $column 2] [lindex $top 1]]
+        lappend ring_rects [list [lindex $column 0] [lindex $bottom 3] [lindex $column 2] [lindex $top 1]]
+    }
+    foreach rect $ring_rects {
+        foreach piece [remainder $rect $holes] {
+            lappend shapes [list dummies vss $ring {*}$piece]
+        }
     }
 
-    # Straps, stubs and collector bars
+    # The MIMs where the extraction knows them as a shield, and the contacts
+    foreach unit $units {
+        lassign $unit path net
+        if {"mim" in $layers} {
+            lappend shapes [list mim $net mim {*}[lrange $unit 2 5]]
+        }
+        if {$above} {
+            set rect [expr {$path eq "dummy" ? [lrange $unit 2 5] : [lindex $unit 6]}]
+            lappend shapes [list [expr {$path eq "dummy" ? "dummies" : "contacts"}] $net $kind {*}$rect]
+        }
+    }
+
+    # Straps, stubs and collector bars; a strap on the stub's own metal runs
+    # on to its bar
     foreach row [lrange [::rhisp::numeric::range $row_count] 1 end-1] {
         foreach path [::rhisp::numeric::range $paths] bar $bars {
             set y0 [lindex $track_y $row $path]
             set y1 [expr {$y0 + $strap_w}]
-            lappend shapes [list straps bank$path m4 $strap_x0 $y0 $strap_x1 $y1]
-            lappend shapes [list stubs bank$path m5 [lindex $bar 0] $y0 $stub_x1 $y1]
+            set strap [dict get $on strap]
+            if {[dict get $on stub] eq $strap} {
+                lappend shapes [list straps bank$path $strap [lindex $bar 0] $y0 $strap_x1 $y1]
+            } else {
+                lappend shapes [list straps bank$path $strap $strap_x0 $y0 $strap_x1 $y1]
+                lappend shapes [list stubs bank$path [dict get $on stub] [lindex $bar 0] $y0 $stub_x1 $y1]
+            }
         }
     }
     foreach path [::rhisp::numeric::range $paths] bar $bars {
-        lappend shapes [list bars bank$path m4 [lindex $bar 0] $bar_y0 [lindex $bar 1] $bar_y1]
+        lappend shapes [list bars bank$path [dict get $on bar] [lindex $bar 0] $bar_y0 [lindex $bar 1] $bar_y1]
     }
 
     # Switches, whose source straps lie inside the rf line
@@ -180,34 +282,90 @@ proc ::rhisp::wiring::shapes {kit sizing layers} {
         set drawing [lindex [::rhisp::layout::draw_switch $kit $x $switch_y $fingers $gate_l $finger_w 0] 0]
         foreach shape $drawing {
             lassign $shape role layer
-            if {$layer ni $layers || ($role eq "rf" && $layer eq "m2")} {
+            if {$layer ni $layers || ($role eq "rf" && $layer eq [dict get $on metal2])} {
                 continue
             }
             set piece [dict get {rf source bank drain gate gate} $role]
             lappend shapes [list $piece [dict get $nets $role] {*}[lrange $shape 1 end]]
         }
-        lappend shapes {*}[diffusion $drawing $nets]
+        lappend shapes {*}[diffusion $drawing $nets [dict get $on diffusion] [dict get $on diffusion_contact]]
     }
-    lappend shapes [list rf_line rf m2 0 $rf_y0 $rf_x1 $rf_y1]
+    lappend shapes [list rf_line rf [dict get $on metal2] 0 $rf_y0 $rf_x1 $rf_y1]
 
     # Guard ring, its sides cut apart at the corners, and its tie to the plate
     lassign $sides ring_bottom ring_top ring_left ring_right
-    foreach layer {li m1} {
+    foreach role {local metal1} {
+        set layer [dict get $on $role]
+        if {$layer eq ""} {
+            continue
+        }
         lappend shapes [list guard_ring vss $layer {*}$ring_bottom] [list guard_ring vss $layer {*}$ring_top]
         foreach side [list $ring_left $ring_right] {
             lappend shapes [list guard_ring vss $layer [lindex $side 0] [lindex $ring_bottom 3] \
                 [lindex $side 2] [lindex $ring_top 1]]
         }
     }
-    lappend shapes [list guard_ring vss m1 $ring_x1 {*}[lrange $link_m1 1 end]]
-    lappend shapes [list guard_ring vss m2 {*}$link_m2]
+    lappend shapes [list guard_ring vss [dict get $on metal1] $ring_x1 {*}[lrange $link_m1 1 end]]
+    lappend shapes [list guard_ring vss [dict get $on metal2] {*}$link_m2]
+    foreach layer [dict get $on plate_link] {
+        if {![string match via* $layer]} {
+            lappend shapes [list guard_ring vss $layer {*}$plate_pad]
+        }
+    }
     return $shapes
+}
+
+# A rect less the holes in it, as rects that cover the rest once: the
+# cells between the holes' edges, joined along x
+proc ::rhisp::wiring::remainder {rect holes} {
+    lassign $rect x0 y0 x1 y1
+    set inside [list]
+    set xs [list $x0 $x1]
+    set ys [list $y0 $y1]
+    foreach hole $holes {
+        lassign $hole hx0 hy0 hx1 hy1
+        if {$hx1 <= $x0 || $hx0 >= $x1 || $hy1 <= $y0 || $hy0 >= $y1} {
+            continue
+        }
+        lappend inside $hole
+        lappend xs [expr {max($hx0, $x0)}] [expr {min($hx1, $x1)}]
+        lappend ys [expr {max($hy0, $y0)}] [expr {min($hy1, $y1)}]
+    }
+    if {[llength $inside] == 0} {
+        return [list $rect]
+    }
+    set xs [lsort -integer -unique $xs]
+    set ys [lsort -integer -unique $ys]
+    set rects [list]
+    foreach cy0 [lrange $ys 0 end-1] cy1 [lrange $ys 1 end] {
+        set start ""
+        foreach cx0 [lrange $xs 0 end-1] cx1 [lrange $xs 1 end] {
+            set free 1
+            foreach hole $inside {
+                lassign $hole hx0 hy0 hx1 hy1
+                if {$hx0 <= $cx0 && $cx1 <= $hx1 && $hy0 <= $cy0 && $cy1 <= $hy1} {
+                    set free 0
+                    break
+                }
+            }
+            if {$free && $start eq ""} {
+                set start $cx0
+            } elseif {!$free && $start ne ""} {
+                lappend rects [list $start $cy0 $cx0 $cy1]
+                set start ""
+            }
+        }
+        if {$start ne ""} {
+            lappend rects [list $start $cy0 $x1 $cy1]
+        }
+    }
+    return $rects
 }
 
 # A switch's diffusion cut at its gates, each stretch on the net of the
 # contact column that it carries
-proc ::rhisp::wiring::diffusion {drawing nets} {
-    set area [lsearch -inline -index 1 $drawing ndiff]
+proc ::rhisp::wiring::diffusion {drawing nets diffusion contact} {
+    set area [lsearch -inline -index 1 $drawing $diffusion]
     lassign [lrange $area 2 end] x0 y0 x1 y1
     set cuts [list $x0]
     foreach shape [lsort -integer -index 2 [lsearch -all -inline -index 1 $drawing poly]] {
@@ -219,7 +377,7 @@ proc ::rhisp::wiring::diffusion {drawing nets} {
     lappend cuts $x1
     set shapes [list]
     foreach {left right} $cuts {
-        foreach shape [lsearch -all -inline -index 1 $drawing li] {
+        foreach shape [lsearch -all -inline -index 1 $drawing $contact] {
             lassign $shape role - cx0 - cx1
             if {$role ne "gate" && $cx0 >= $left && $cx1 <= $right} {
                 set piece [dict get {rf source bank drain} $role]
@@ -234,10 +392,11 @@ proc ::rhisp::wiring::diffusion {drawing nets} {
 # {piece kind net other layer onto area length aF}, area in um2 and length in um
 proc ::rhisp::wiring::extract {figures shapes} {
     set planes [planes $figures]
+    set shields [shields $figures]
     set levels [lmap shape $shapes {dict get $planes [lindex $shape 2]}]
     set rows [list]
-    foreach level $levels index [::rhisp::numeric::range [llength $shapes]] {
-        if {$level == 0} {
+    foreach level $levels shape $shapes index [::rhisp::numeric::range [llength $shapes]] {
+        if {$level == 0 || [lindex $shape 2] in $shields} {
             continue
         }
         lappend rows {*}[area_rows $figures $planes $shapes $levels $index]
@@ -254,6 +413,8 @@ proc ::rhisp::wiring::area_rows {figures planes shapes levels index} {
     set rect [lrange [lindex $shapes $index] 3 end]
     lassign $rect ax0 ay0 ax1 ay1
     set level [lindex $levels $index]
+    set uncharged [shields $figures]
+    set contacts [contacts $figures]
     set rows [list]
     set shields [list]
     for {set below [expr {$level - 1}]} {$below >= 0} {incr below -1} {
@@ -269,9 +430,13 @@ proc ::rhisp::wiring::area_rows {figures planes shapes levels index} {
                 continue
             }
             set free [expr {(($x1 - $x0) * ($y1 - $y0) - [area_of [covered $shields $clip]]) / 1e6}]
-            if {$free > 0 && $other_net ne $net} {
+            if {$free > 0 && $other_net ne $net && $other_layer ni $uncharged} {
                 lappend rows [list $piece area $net $other_net $layer $other_layer $free 0.0 \
                     [expr {[overlap $figures $planes $layer $other_layer] * $free}]]
+            }
+            if {$free > 0 && [dict exists $contacts $other_layer]} {
+                lappend rows [list $piece area $net vss $layer substrate [expr {-$free}] 0.0 \
+                    [expr {-[dict get $figures area $layer] * $free}]]
             }
             lappend found $clip
         }
@@ -291,10 +456,17 @@ proc ::rhisp::wiring::area_rows {figures planes shapes levels index} {
 proc ::rhisp::wiring::edge_rows {figures planes shapes levels index side} {
     set halo [expr {round([dict get $figures halo] * 1000)}]
     set multiplier [dict get $figures fringe_multiplier]
+    set uncharged [shields $figures]
     lassign [lindex $shapes $index] piece net layer
+    set contacts [contacts $figures]
+    set through [expr {[dict exists $contacts $layer] ? [dict get $contacts $layer onto] : ""}]
     set edge [lrange [lindex $shapes $index] 3 end]
     set level [lindex $levels $index]
     lassign [dict get $figures sidewall $layer] sidewall offset
+    if {[dict exists $figures offset_step]} {
+        set step [expr {round([dict get $figures offset_step] * 1000)}]
+        set offset [expr {int(int(0.5 + $offset * 1000.0) / double($step)) * $step / 1000.0}]
+    }
     set perimeter [dict get $figures perimeter $layer]
     set to_substrate [expr {$multiplier * [dict get $figures area $layer]}]
     lassign $edge ex0 ey0 ex1 ey1
@@ -363,7 +535,8 @@ proc ::rhisp::wiring::edge_rows {figures planes shapes levels index side} {
             }
             set clip [list [expr {max($a, $u0)}] [expr {max(0, $v0)}] [expr {min($b, $u1)}] [expr {min($depth, $v1)}]]
             lassign $clip c0 near c1 far
-            set scale [expr {$multiplier * [overlap $figures $planes $layer $other_layer]}]
+            set charged [expr {$other_layer ni $uncharged}]
+            set scale [expr {$charged ? $multiplier * [overlap $figures $planes $layer $other_layer] : 0.0}]
             set coupled [expr {[share $scale [expr {$near / 1000.0}] [expr {$far / 1000.0}]] * ($c1 - $c0) / 1000.0}]
             set shielded [expr {[share $to_substrate [expr {$near / 1000.0}] [expr {$far / 1000.0}]] * ($c1 - $c0) / 1000.0}]
             set low [expr {min($level, $other_level)}]
@@ -375,16 +548,19 @@ proc ::rhisp::wiring::edge_rows {figures planes shapes levels index side} {
                     lappend shields [lrange $shield 3 end]
                 }
             }
+            set unshielded [expr {$other_layer eq $through}]
             foreach cell [covered $shields $clip] {
                 lassign $cell w0 wn w1 wf
-                set coupled [expr {$coupled - [share $scale [expr {$wn / 1000.0}] [expr {$wf / 1000.0}]] * ($w1 - $w0) / 1000.0}]
+                if {!$unshielded} {
+                    set coupled [expr {$coupled - [share $scale [expr {$wn / 1000.0}] [expr {$wf / 1000.0}]] * ($w1 - $w0) / 1000.0}]
+                }
                 set shielded [expr {$shielded - [share $to_substrate [expr {$wn / 1000.0}] [expr {$wf / 1000.0}]] * ($w1 - $w0) / 1000.0}]
             }
-            if {$other_net ne $net && $coupled > 0} {
+            if {$charged && $other_net ne $net && $coupled > 0} {
                 lappend rows [list $piece fringe $net $other_net $layer $other_layer 0.0 [expr {($c1 - $c0) / 1000.0}] \
                     [expr {[dict get $figures sideoverlap $layer $other_layer] * $coupled}]]
             }
-            if {$other_level < $level} {
+            if {$charged && $other_level < $level} {
                 set removed [expr {$removed + $perimeter * $shielded}]
             }
         }

@@ -77,23 +77,25 @@ foreach {name path value} {
     } {1 INPUT 1}
 }
 
-# The kit's figures are those of Magic's tech file, nominal variants
-case wiring.kit_matches_tech {
-    set names {allpolynonres poly allactivenonfet diff allactive diff allli li
-        allm1 m1 allm2 m2 allm3 m3 allm4 m4 allm5 m5}
-    set text [slurp [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.tech]]
+# The figures of a tech file's extract section, in the nominal variants
+# block, under the names that the kit's extraction gives its layers.  A list
+# of types counts as its first.
+proc tech_figures {path block names} {
+    set text [slurp $path]
     regexp {\nextract\n.*?\nend\n} $text section
     set tech [dict create]
-    set block ""
+    set current ""
     foreach line [split $section \n] {
         set words [regexp -all -inline {\S+} [regsub {#.*} $line ""]]
         lassign $words key a - c - e
         if {$key eq "variants"} {
-            set block $a
+            set current $a
         } elseif {$key eq "sidehalo"} {
             dict set tech halo $a
         }
-        if {$block ne "(),(orig),(si)" || ![dict exists $names $a]} {
+        set a [lindex [split $a ,] 0]
+        set c [lindex [split $c ,] 0]
+        if {$current ne $block || ![dict exists $names $a]} {
             continue
         }
         set layer [dict get $names $a]
@@ -108,7 +110,14 @@ case wiring.kit_matches_tech {
             }
         }
     }
-    set figures [::rhisp::wiring::figures sky130]
+    return $tech
+}
+
+# The kit's figures that differ from the tech file's; a contact's are its
+# metal's and are not compared
+proc tech_differences {kit tech} {
+    set figures [dict get [::rhisp::kits::get $kit] extraction]
+    set contacts [expr {[dict exists $figures contacts] ? [dict keys [dict get $figures contacts]] : {}}]
     set differ [list]
     if {[dict get $figures halo] != [dict get $tech halo]} {
         lappend differ halo
@@ -131,8 +140,100 @@ case wiring.kit_matches_tech {
             }
         }
     }
-    set differ
+    return $differ
+}
+
+# The kit's figures are those of Magic's tech file, nominal variants
+case wiring.kit_matches_tech {
+    set names {allpolynonres poly allactivenonfet diff allactive diff allli li
+        allm1 m1 allm2 m2 allm3 m3 allm4 m4 allm5 m5}
+    tech_differences sky130 [tech_figures [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.tech] \
+        "(),(orig),(si)" $names]
 } {}
+set sg13g2_tech [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2-extract.tech]
+case wiring.sg13g2_kit_matches_tech {
+    set names {allpoly poly alldifflvnonfet diff allm1 m1 allm2 m2 allm3 m3 allm4 m4 allm5 m5 allm6 m6 allm7 m7}
+    tech_differences sg13g2 [tech_figures $sg13g2_tech "()" $names]
+} {}
+
+# The section's own lines behind the top plate contact: its fringe onto
+# Metal5 names mimcc/m6, the MIM's plane lies between Metal5 and TopMetal1,
+# and the tech file includes the section
+case wiring.sg13g2_contact_in_tech {
+    set text [slurp $sg13g2_tech]
+    list [regexp -line {^\s*defaultsideoverlap\s+allm6,mimcc/m6\s+metal6\s+allm5\s+metal5\s+65\.859\s*$} $text] \
+        [regexp {planeorder metal5\s+8\s+planeorder cap1\s+9\s+planeorder metal6\s+10} [regsub -all {\s+} $text " "]] \
+        [regexp -line {^include ihp-sg13g2-extract$} [slurp [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.tech]]]
+} {1 1 1}
+
+# ihp-sg13g2: the hand sizing against its extraction in fF, from
+# runs/wiring/compare_sg13g2.txt (signoff extract of the hand-sized core)
+set sg13g2_sizing [::rhisp::sizing::read [file join $root runs sg13g2_core hand.sizing.tcl]]
+set sg13g2_estimate [::rhisp::wiring::estimate sg13g2 $sg13g2_sizing]
+foreach {net extracted} {rf 24.26 bank0 191.86 bank1 197.00 bank2 194.79 bank3 191.39} {
+    case wiring.sg13g2_extracted.$net {
+        set estimated [expr {$net eq "rf" ? [dict get $sg13g2_estimate rf] \
+            : [lindex [dict get $sg13g2_estimate banks] [string range $net 4 end]]}]
+        near [expr {$estimated * 1e15}] $extracted [expr {($net eq "rf" ? 0.01 : 0.002) * $extracted}]
+    } 1
+}
+case wiring.sg13g2_more_units {
+    set more [::rhisp::wiring::estimate sg13g2 [dict replace $sg13g2_sizing units_per_path 12]]
+    expr {[dict get $more bank] > 1.1 * [dict get $sg13g2_estimate bank]}
+} 1
+case wiring.sg13g2_wider_switch {
+    set wider [::rhisp::wiring::estimate sg13g2 [dict replace $sg13g2_sizing fingers 8]]
+    expr {[dict get $wider rf] > 1.2 * [dict get $sg13g2_estimate rf]}
+} 1
+
+# How Magic charges a MIM, its top plate contact and a sidewall offset, each
+# case's estimate held to Magic's figures in runs/wiring/magic_cases.txt
+set magic_cases [dict create]
+set current ""
+foreach line [split [slurp [file join $root runs wiring magic_cases.txt]] \n] {
+    if {[regexp {^(\w+): } $line -> current]} {
+        continue
+    }
+    if {[regexp {^  (\S+) +magic +(\S+) } $line -> pair value]} {
+        dict set magic_cases "$current $pair" $value
+    }
+}
+lassign [run tclsh [file join $root runs wiring magic_cases.tcl] estimate] status output
+case wiring.magic_cases_status {set status} 0
+foreach line [split [string trim $output] \n] {
+    lassign $line name pair value
+    case wiring.magic_case.$name.$pair {
+        expr {[dict exists $magic_cases "$name $pair"] && [near $value [dict get $magic_cases "$name $pair"] \
+            [expr {max(2e-4, 1e-4 * $value)}]]}
+    } 1
+}
+
+# The rest of a rect with holes in it covers it once, without the holes
+case wiring.remainder {
+    set pieces [::rhisp::wiring::remainder {0 0 100 60} {{10 10 30 50} {50 -10 70 20} {200 0 300 10}}]
+    set area 0
+    foreach piece $pieces {
+        lassign $piece x0 y0 x1 y1
+        incr area [expr {($x1 - $x0) * ($y1 - $y0)}]
+    }
+    list $area [llength [::rhisp::wiring::covered $pieces {10 10 30 50}]]
+} {4800 0}
+
+# A contact must lie on its metal's plane, and a shield must be a layer
+foreach {name path value} {
+    contact_off_plane {contacts} {mimcc {metal m5 onto m5}}
+    contact_no_onto   {contacts} {mimcc {metal m6}}
+    unknown_shield    {shields}  {cap}
+} {
+    case wiring.sg13g2_kit_$name {
+        set facts [::rhisp::kits::get sg13g2]
+        dict set facts extraction {*}$path $value
+        dict set ::rhisp::kits::table broken $facts
+        set refused [catch {::rhisp::wiring::estimate broken $sg13g2_sizing} message options]
+        dict unset ::rhisp::kits::table broken
+        list $refused [lindex [dict get $options -errorcode] 1] [string match "kit broken: *" $message]
+    } {1 INPUT 1}
+}
 
 # The prediction takes its wiring from the estimate
 case wiring.prediction {

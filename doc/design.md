@@ -189,6 +189,8 @@ rf carries 30.6 fF. Of this, 18.5 fF is the sidewall between the source and drai
 | hand | 30.55 / 30.69 | 454.53, 464.90, 462.78, 452.70 | 454.50, 464.85, 462.73, 452.66 |
 | 8 fingers, 8 units of 24 µm | 40.01 / 40.20 | 535.73, 547.36, 544.74, 533.51 | 535.69, 547.32, 544.69, 533.47 |
 
+On ihp-sg13g2 the same estimate takes the kit's layers and its figures from ihp-sg13g2-extract.tech. Magic puts the MIM on a plane of its own between Metal5 and TopMetal1, where it only shields, so a TopMetal2 strap couples to the plate only in the gaps between units. Each top plate contact is charged as TopMetal1 with two exceptions, which small cases show (runs/wiring/magic_cases.txt): its edges fringe onto the plate through the MIM, and a strap over it loses that area's substrate figure once more. At the hand sizing and two more, every bank lies within 0.04 % and rf within 0.24 % of `signoff extract` (runs/wiring/compare_sg13g2.txt).
+
 The estimate covers the core alone. It leaves out the generator's shapes below the switches and the poly gates' own fringe outside the diffusion, which is where rf's last 0.14 fF goes. A sizing that brings the generator's lines nearer rf would need those shapes too.
 
 ### LO generator
