@@ -9,9 +9,7 @@ namespace eval ::rhisp::layout {
     # 0.84 um apart and 0.36 um inside the contact), and island is the
     # height of a bank unit's contact.  implant keeps the substrate that
     # Magic grows around the diffusion, when it reads the GDS back, inside
-    # the box.  The source and drain of a finger (contact, contact_to_gate
-    # and diff_end) are drawn at the kit's least sizes, those that the
-    # device figures were characterised with.
+    # the box.
     variable rules {
         sky130 {
             cap_gap          900
@@ -75,8 +73,8 @@ namespace eval ::rhisp::layout {
             stub_via_inset   0
             stub_overhang    0
             contact          160
-            contact_to_gate  110
-            diff_end         70
+            contact_to_gate  120
+            diff_end         80
             li_end           0
             m1_side          40
             gate_endcap      200

@@ -170,7 +170,7 @@ case wiring.sg13g2_contact_in_tech {
 # runs/wiring/compare_sg13g2.txt (signoff extract of the hand-sized core)
 set sg13g2_sizing [::rhisp::sizing::read [file join $root runs sg13g2_core hand.sizing.tcl]]
 set sg13g2_estimate [::rhisp::wiring::estimate sg13g2 $sg13g2_sizing]
-foreach {net extracted} {rf 24.26 bank0 191.86 bank1 197.00 bank2 194.79 bank3 191.39} {
+foreach {net extracted} {rf 23.25 bank0 192.01 bank1 197.15 bank2 194.87 bank3 191.43} {
     case wiring.sg13g2_extracted.$net {
         set estimated [expr {$net eq "rf" ? [dict get $sg13g2_estimate rf] \
             : [lindex [dict get $sg13g2_estimate banks] [string range $net 4 end]]}]

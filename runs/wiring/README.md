@@ -30,23 +30,23 @@ The split by the other net agrees as closely (compare.txt). rf falls short by 0.
 
 | sizing | net | estimate (fF) | extracted (fF) | difference |
 |---|---|---|---|---|
-| hand | rf | 24.20 | 24.26 | −0.22 % |
-| hand | bank0 | 191.92 | 191.86 | +0.03 % |
-| hand | bank1 | 197.06 | 197.00 | +0.03 % |
-| hand | bank2 | 194.85 | 194.79 | +0.03 % |
-| hand | bank3 | 191.45 | 191.39 | +0.03 % |
-| narrow | rf | 13.80 | 13.84 | −0.24 % |
-| narrow | bank0 | 128.87 | 128.84 | +0.03 % |
-| narrow | bank1 | 132.66 | 132.63 | +0.03 % |
-| narrow | bank2 | 130.95 | 130.92 | +0.03 % |
-| narrow | bank3 | 128.54 | 128.51 | +0.03 % |
-| wide | rf | 46.05 | 46.15 | −0.21 % |
-| wide | bank0 | 254.75 | 254.65 | +0.04 % |
-| wide | bank1 | 260.39 | 260.28 | +0.04 % |
-| wide | bank2 | 257.16 | 257.06 | +0.04 % |
-| wide | bank3 | 252.99 | 252.89 | +0.04 % |
+| hand | rf | 23.19 | 23.25 | −0.24 % |
+| hand | bank0 | 192.07 | 192.01 | +0.03 % |
+| hand | bank1 | 197.21 | 197.15 | +0.03 % |
+| hand | bank2 | 194.93 | 194.87 | +0.03 % |
+| hand | bank3 | 191.49 | 191.43 | +0.03 % |
+| narrow | rf | 13.28 | 13.32 | −0.26 % |
+| narrow | bank0 | 129.01 | 128.98 | +0.03 % |
+| narrow | bank1 | 132.80 | 132.76 | +0.03 % |
+| narrow | bank2 | 131.04 | 131.01 | +0.03 % |
+| narrow | bank3 | 128.60 | 128.56 | +0.03 % |
+| wide | rf | 43.97 | 44.07 | −0.23 % |
+| wide | bank0 | 254.90 | 254.80 | +0.04 % |
+| wide | bank1 | 260.53 | 260.42 | +0.04 % |
+| wide | bank2 | 257.20 | 257.10 | +0.04 % |
+| wide | bank3 | 252.95 | 252.85 | +0.04 % |
 
-The couplings between banks and from rf to the banks agree to 0.01 fF. rf falls short by 0.04 to 0.12 fF of coupling to the gates, as on sky130A. Each bank's coupling to vss is 0.07 to 0.14 fF high and to its gate 0.02 to 0.04 fF low.
+The couplings between banks and from rf to the banks agree to 0.01 fF. rf falls short by 0.04 to 0.13 fF of coupling to the gates, as on sky130A. Each bank's coupling to vss is 0.04 to 0.14 fF high and to its gate 0.02 to 0.04 fF low.
 
 `tclsh runs/wiring/magic_cases.tcl` draws six small cases, writes each to GDS, reads it back and extracts it as the sign-off does, and puts Magic's figures beside the estimate's in magic_cases.txt. They show the three ways in which Magic charges the ihp-sg13g2 stack apart from the plain rules, which the estimate follows:
 
