@@ -46,7 +46,7 @@ Each sizing is drawn by the script in Magic, `rhisp drc` reads its GDS back into
     tclsh runs/sg13g2_core/check.tcl        # the sizings below, writes check.txt
     tclsh runs/sg13g2_core/check.tcl grid   # all 252 of the search grid, writes grid.txt
 
-`rhisp lvs sg13g2`, the kit's KLayout LVS deck, finds one difference at the hand sizing: the deck drops the 32 shorted dummies from the layout but keeps them in the netlist. With the dummy lines left out of the netlist it matches.
+The own checks of doc/sg13g2_checks.md pass on the hand sizing too: `bin/rhisp drc sg13g2` finds no error and `bin/rhisp lvs sg13g2 --netlist build/sg13g2/npath4.spice` matches.
 
 For the hand sizing alone:
 
