@@ -152,3 +152,16 @@ case layout.fault_patch_generated.nokit {lindex [run tclsh [file join $root test
 case layout.fault_patch_applies.sg13g2_open_bank {
     lindex [run patch -p1 --dry-run -d $root -i [file join $root tests faults sg13g2_open_bank.patch]] 0
 } 0
+
+# each kit's quarter_switch patch is what its generator writes from the committed views
+foreach kit {sky130 sg13g2} name {quarter_switch sg13g2_quarter_switch} {
+    case layout.fault_patch_generated.$name {
+        set written [file join [scratch] $name.patch]
+        run tclsh [file join $root tests faults quarter_switch.tcl] $kit $written
+        expr {[slurp $written] eq [slurp [file join $root tests faults $name.patch]]}
+    } 1
+    case layout.fault_patch_applies.$name {
+        lindex [run patch -p1 --dry-run -d $root -i [file join $root tests faults $name.patch]] 0
+    } 0
+}
+case layout.quarter_switch_nokit {lindex [run tclsh [file join $root tests faults quarter_switch.tcl] nokit [file join [scratch] q.patch]] 0} 2
