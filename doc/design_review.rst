@@ -689,3 +689,57 @@ Findings from the sized block
        refusals.
      - tests/rows.test: rows.narrow_switch_row, rows.drivers_collide and
        their drawn neighbours.
+
+
+Findings of the ihp-sg13g2 core
+-------------------------------
+
+The port of the core to ihp-sg13g2 follows the plan's architecture and had
+no review of its own. These cases came up while it was characterised, drawn
+and checked, and stand here with what covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 47
+     - Magic reads a MIM contact back from the GDS as its TopVia1 array
+       grown by 0.36 µm. A contact drawn larger, or TopMetal1 of the plate
+       beyond it, then sits within 0.6 µm of a bare MIM and fails MIM.e in
+       Magic's full rules. The kit's own cap_cmim cell fails so once
+       written and read back.
+     - breaks the project's Magic DRC
+     - Every contact is a whole via array, the straps run on TopMetal2,
+       and a dummy's MIM is its contact alone.
+     - tests/layout.test: layout.sg13g2.units; the Magic DRC of
+       `make own-checks-sg13g2` on the block; runs/sg13g2_core/grid.txt
+       (all 252 sizings of the grid, run outside CI).
+   * - 48
+     - KLayout extracts no device whose terminals are all on one net, so
+       the kit's LVS deck sees none of the 32 dummy units and cannot
+       match a netlist that holds them.
+     - the KLayout LVS check cannot run on the block
+     - The check's netlist leaves out, as a comment line, each call of a
+       subcircuit of kit devices with every pin on one net. The KLayout
+       check therefore does not count the dummies; netgen's LVS in the
+       sign-off does.
+     - tests/checks.test: checks.deck_netlist.block and the case that
+       keeps a subcircuit with a net of its own.
+   * - 49
+     - The switch threshold, 1 % of the on conductance, lies at 0.61,
+       0.58 and 0.61 V, near mid-rail of the 1.2, 1.08 and 1.32 V
+       supplies. Phases that cross at half the supply overlap at the
+       switches at ff_cold, where sky130A's threshold above mid-rail gave
+       a gap for free.
+     - overlap of two paths, loss
+     - The response bench drives the core with 40 ps from each fall to
+       the next rise at half the supply, which leaves 36.4 ps at the
+       threshold at ff_cold. The generator on this kit must make its own
+       gap at the threshold; it is still to be built.
+     - tests/characterise.test: characterise.sg13g2.threshold; the gap
+       at the threshold printed by the response bench in the sign-off.

@@ -296,3 +296,41 @@ case search.core.emit {
     spit $written $text
     list [regexp -line {^set lo +bench$} $text] [dict get [::rhisp::sizing::read $written] lo]
 } {1 bench}
+
+# a core judged whole: the model's figures at every corner start the
+# candidate's figures, since no gap or power row comes before them
+set core_limits_path [file join $root signoff npath4_sg13g2.limits.toml]
+set core_devices [::rhisp::devices::read [file join $root views sg13g2 devices.tcl]]
+set core_sizing [::rhisp::sizing::read [file join $root views sg13g2 npath4.sizing.tcl]]
+proc core_judge {sizing} {
+    global core_limits_path core_devices core_setup
+    set windows [::rhisp::search::windows [::rhisp::limits::rows $core_limits_path] [dict get $core_setup margins] bench]
+    ::rhisp::search::judge sg13g2 $sizing $core_devices [::rhisp::limits::corners $core_limits_path] $windows ""
+}
+case search.core.judge_chosen {
+    set result [core_judge $core_sizing]
+    list [dict get $result refused] [format %.0f [dict get $result area_um2]] [dict get $result rejection_corner] \
+        [lsort [dict keys [dict get $result figures]]] [dict exists $result figures tt gap_ps]
+} {{} 35338 ff_cold {ff_cold ss_hot tt} 0}
+# banks of 5.55 pF: inside the bandwidth row at tt, past it at ff_cold
+case search.core.judge_small_bank {
+    lrange [dict get [core_judge [dict replace $core_sizing unit_w 17.5 unit_l 17.5 units_per_path 12]] refused] 0 1
+} {bandwidth ff_cold}
+case search.core.judge_smaller_bank {
+    lrange [dict get [core_judge [dict replace $core_sizing unit_w 16.0 unit_l 16.0 units_per_path 8]] refused] 0 1
+} {bandwidth tt}
+case search.core.judge_large_bank {
+    lindex [dict get [core_judge [dict replace $core_sizing units_per_path 12]] refused] 0
+} area
+
+# hand formula of the bandwidth, 1/(pi N (R_s + R_sw) C), against the model
+# for the chosen core's bank at tt, with the bench's phases
+case search.core.bank_hand_formula {
+    set circuit [lindex [::rhisp::search::circuit sg13g2 $core_sizing $core_devices tt ""] 0]
+    set model [::rhisp::model::prepare $circuit]
+    set bandwidth [expr {1e6 * [dict get [::rhisp::model::quick_figures $model 40e6] bw_mhz]}]
+    set r_sw [expr {1.0 / [::rhisp::model::interpolate [dict get $circuit conductance] [dict get $circuit vdd]]}]
+    set bank [lindex [dict get $circuit banks] 0]
+    set hand_bank [expr {1.0 / (acos(-1.0) * 4 * (500.0 + $r_sw) * $bandwidth)}]
+    list [near [expr {$hand_bank / $bank}] 1.0 0.05] [near $bank [expr {10 * 603.2e-15 + 189.3e-15}] 0.01]
+} {1 1}

@@ -1,8 +1,8 @@
-# npath4 on sky130A
+# npath4
 
 npath4 is a 4-path filter that shunts a 500 Ω node. Four NMOS switches connect the node `rf` to four capacitor banks, one at a time, each for a quarter of the LO period. Seen from the node, the banks hold the window averages of the signal at f_LO, so the node keeps the in-band signal and the banks short everything else. The result is a band-pass response centred on f_LO = 400 MHz whose width is set by the source resistance and the bank capacitance, not by any inductor.
 
-This document covers the core (switches and banks), the 25 % phase generator `npath4_lo` that drives the switch gates from a clock at 2·f_LO, the layout of the whole block, and the response bench that measures it. The whole block is laid out and signed off on its extracted netlist.
+This document covers the block on sky130A first: the core (switches and banks), the 25 % phase generator `npath4_lo` that drives the switch gates from a clock at 2·f_LO, the layout of the whole block, and the response bench that measures it. The whole block is laid out and signed off on its extracted netlist. The core alone is also sized, laid out and signed off on ihp-sg13g2, with its gates driven by the bench (see The core on ihp-sg13g2).
 
 | port | direction | function |
 |---|---|---|
@@ -464,8 +464,120 @@ The generator draws 0.633 to 0.942 mW over the corners and at most 0.942 mW over
 
 The switch gates take about half of the hand sum, and the wiring adds more than half again, mostly the divider outputs, ck and ckb, whose tracks run the length of the generator. The extracted block draws 1.36 times the hand sum with wiring, about what the schematic drew against the hand sum alone (1.25 in runs/lo_generator/split.txt), because the per-µm gate capacitance is characterised on a switch finger with its channel at 0.3 V, which reads a small inverter's input low, and because crowbar current is left out. A test holds the schematic's phase bench to 0.9 to 1.6 times the hand sum without wiring, so a factor of 2 either way fails, and another runs the response bench's control script on a case whose vdd feeds 1.8 kΩ and holds the reading to 1.8 mW within 0.1 %.
 
+## The core on ihp-sg13g2
+
+On ihp-sg13g2 the core stands alone so far: switches, banks and dummy ring, with the switch gates as ports that the response bench drives with its own phases. The generator and the whole block follow (see Parts to come). `rhisp netlist sg13g2` writes `cells/sg13g2/npath4.spice`, whose top cell is the core under the block's name:
+
+| port | direction | function |
+|---|---|---|
+| rf | inout | the filtered node, DC-coupled at 0.2 V |
+| lo0 to lo3 | input | the four switch gates, 25 % phases from 0 V to the corner's supply |
+| vss | supply | ground, bottom plate of every bank and body of every NMOS |
+
+The kit's supply is 1.2 V (1.08 V at ss_hot, 1.32 V at ff_cold), against 1.8 V on sky130A. Three choices follow from it:
+
+- **rf at 0.2 V, NMOS switches.** With its source at 0.2 V the PMOS conducts at most 1e8 to 4e9 Ω·µm, so the switch is again sg13_lv_nmos, at the kit's least length of 0.13 µm. The lower rf sits, the more overdrive the switch has. ss_hot decides, having the least supply and the highest threshold (table below, from runs/sg13g2_core/ron.tcl). At 0.2 V its R_sw is a tenth of R_s, the share that set rf at 0.3 V on sky130A. Above 0.2 V the ss_hot resistance climbs steeply (46 % more at 0.3 V, 2.5 times at 0.4 V). Below it little is gained, and the node has less room to swing under its level before the source of an off switch falls below ground.
+- **Banks of 6 pF, not 8 pF.** The kit's MIM holds 1.5 fF/µm², three quarters of sky130A's 2 fF/µm², so the 8 pF of sky130A would fill the area row with the core alone. The bank is set by the bandwidth row at ff_cold and by the area row, and the search picks it (below).
+- **Room for the generator.** The search takes 4,000 µm² off the area row for the generator still to be drawn. That is a band about 14 µm high under the switches across the core's width; on sky130A the generator's rows and channels take 17.4 µm.
+
+R_on of a 30 µm switch (6 fingers of 5 µm, gate at the corner's supply) against rf's DC level, from runs/sg13g2_core/ron.txt:
+
+| rf DC level (V) | tt (Ω) | ss_hot (Ω) | ff_cold (Ω) |
+|---|---|---|---|
+| 0.0 | 20.7 | 30.9 | 16.7 |
+| 0.1 | 24.2 | 37.9 | 18.6 |
+| 0.2 | 29.5 | 49.8 | 21.4 |
+| 0.3 | 38.8 | 72.7 | 25.7 |
+| 0.4 | 56.8 | 127.0 | 33.0 |
+
+### Characterisation on ihp-sg13g2
+
+`rhisp characterise sg13g2` runs the decks of sky130A (see Characterisation) and writes `views/sg13g2/devices.tcl`. The corners are the specification's: tt at 1.2 V and 27 °C, ss_hot at 1.08 V and 125 °C with the worst-case MOS, resistor, capacitor and HBT sections, and ff_cold at 1.32 V and −40 °C with the best-case ones. Every deck carries the sign-off's model header for its corner and gets the kit's `.spiceinit` beside it, which loads the PSP transistor, varactor and resistor models as OSDI libraries. The IHP models take metres, so the decks give lengths with a `u` suffix and diffusion areas with `p`. The diffusions follow the layout's rules: 0.40 µm long where two fingers share one, 0.36 µm at an end, so a shared one of a 5 µm finger is `ad=1p pd=5.4u`. The switch finger is 5 µm at L = 0.13 µm with its source at 0.2 V. The FO4 inverter keeps sky130A's 1 µm NMOS and 2 µm PMOS at L = 0.13 µm, where its two output edges come within 5 % of each other at tt.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| R_on·W (Ω·µm) | 886 | 1494 | 641 |
+| R_on of a 20 µm switch (Ω), the chosen 4 × 5 µm | 44.3 | 74.7 | 32.0 |
+| C at source and drain tied (fF/µm), off / on | 1.61 / 2.44 | 1.64 / 2.39 | 1.61 / 2.51 |
+| C_junction (fF/µm) | 0.81 | 0.82 | 0.80 |
+| C_gate (fF/µm) | 1.56 | 1.45 | 1.67 |
+| switch threshold (V), gate at 1 % of the on conductance | 0.61 | 0.58 | 0.61 |
+| FO4 inverter delay / 20–80 % edge (ps) | 76.8 / 83.0 | 119.2 / 126.8 | 52.0 / 58.0 |
+| inverter energy (fJ per cycle and µm of NMOS) | 40.1 | 31.1 | 50.8 |
+| cap_cmim area term (fF/µm²) | 1.500 | 1.651 | 1.350 |
+| cap_cmim unit, 20 µm × 20 µm (fF) | 603 | 663 | 543 |
+
+The figures are those of views/sg13g2/devices.tcl as written by `bin/rhisp characterise sg13g2` at commit 1007e22, rounded. The capacitor's perimeter term is 40 aF/µm at every corner and its fixed term below 0.1 aF, so a unit is the area term times its area plus 3.2 fF. The area terms and the perimeter term are the CMIMA and CMIMP of the SG13G2 Process Specification (Rev. 1.2), section 2.12 MIM Capacitor, and the corners spread them by ±10 %. The tests hold the tt finger's R_on·W, its conductance at a 0.6 V gate, C_gate and C_junction against a plain deck of their own within 1 or 2 %, and the capacitor's terms against the process specification. The FO4 figures have no such check yet on this kit.
+
+The switch threshold lies near mid-rail, not above it as on sky130A: 0.04 V above half the supply at ss_hot, 0.01 V above at tt and 0.05 V below at ff_cold. Phases that cross at half the supply would overlap at the switches at ff_cold, so the generator on this kit must make its gap at the threshold itself. The bench's own phases leave 40 ps from each fall to the next rise at half the supply, and 36.4 to 43.5 ps at the threshold.
+
+### Sizing
+
+`rhisp size sg13g2` reads views/sg13g2/npath4.search.tcl, which sets `lo bench`: no generator keys, and the model takes the bench's phases. The search then has no gap, settling or LO power step, and judges the layout, the area and the model's loss, bandwidth and peak. The grid holds fingers 4 to 10 of 4.0, 5.0 and 6.0 µm, square units of 16 to 22 µm and 8, 10 or 12 units a path, 252 candidates, all of which the layout draws without a DRC or LVS error (runs/sg13g2_core/grid.txt). The margins are those of sky130A (0.2 dB of loss, 3 % of bandwidth, 0.5 % of peak) and the generator's 4,000 µm². The search takes 2.5 min of one core.
+
+| switch | bank | area (µm²) | worst rejection, model (dB) | binding row |
+|---|---|---|---|---|
+| 5 × 4.0 µm | 10 × 20 µm | 35,613 | 9.19 | area |
+| 4 × 5.0 µm (chosen) | 10 × 20 µm | 35,338 | 9.19 | area |
+| 4 × 4.0 µm | 12 × 18 µm | 33,712 | 9.02 | bandwidth at ff_cold |
+
+Of the 252 candidates, 90 are refused by the area row and 145 of the rest by the model's bandwidth, and 17 hold every row (`rhisp size sg13g2` at commit dab0413, which writes the committed sizing unchanged). The worst rejection is at ff_cold for every one of them. The trade table above prints the least area for each worst-case rejection, as on sky130A.
+
+The chosen core has 4 fingers of 5.0 µm and 10 units of 20 µm a path, 6.03 pF at tt, in 35,338 µm². Area is the binding row. The bandwidth row at ff_cold wants about 5.9 pF a path, and an array of that holds no less than about 35,300 µm², so with the generator's share no larger bank is left. The switch barely matters here: with 4 fingers of 4.0, 5.0 or 6.0 µm the box is the same, because the bank array sets the width, and the worst rejection moves by 0.03 dB (9.16 to 9.19 dB), so the better rejection picks 5.0 µm. At 0.2 V the switch is under a sixth of the source's resistance at every corner, and a wider one mostly adds capacitance on rf.
+
+### Layout on ihp-sg13g2
+
+`rhisp layout sg13g2` draws the core with the plan of sky130A (see Core under Layout): the switches in a row above the banks, the units interleaved in common centroid, a ring of dummy units, and the switch gates taken down to the block's lower edge as ports. The layers follow the kit's stack:
+
+| part | sky130A | ihp-sg13g2 |
+|---|---|---|
+| bottom plate, one sheet on vss | met3 | Metal5 |
+| top plate contact of a bank unit | mimcc to met4 | mimcc to TopMetal1 under its own strap only, with TopVia2 up to the strap |
+| dummy unit | contacted under every track | contacted whole |
+| dummy ring, tied to the plate | met4, via3 | TopMetal1, TopVia1 |
+| straps, four a unit row | met4 | TopMetal2 |
+| crossing of the dummy ring | met5 stub, via4 at both ends | the strap itself, above the ring |
+| collector bars | met4 | TopMetal1, TopVia2 from the strap |
+| drain stack | met2 to met3, via3 to the bar | met2 to Metal5, TopVia1 to the bar |
+| switch and guard ring contacts | li and mcon to met1 | contacts straight to Metal1 |
+
+The straps cannot lie on TopMetal1 as on met4. Magic's MIM.e rule flags any TopMetal1 within 0.6 µm of a MIM that its contact leaves bare, even TopMetal1 of the same plate, so TopMetal1 appears over a unit only as its contact, and the straps run on TopMetal2. Magic rebuilds a contact from its TopVia1 array when it reads the GDS back, 0.36 µm beyond the outer cuts, so every contact is drawn as exactly such an array (1.26·n − 0.12 µm for n cuts). A dummy's MIM is its contact alone, the largest array inside its 20 µm unit (18.78 µm), so that no part of it is bare. KLayout's MIM.e flags TopMetal1 that runs on past a MIM's corner, so the dummy ring is one sheet whose hole follows the dummies' inner edges.
+
+The layout refuses, as an input error, a unit under 15.8 µm (four 2.1 µm straps), a finger under 3.475 µm (its drain via), fewer than 4 fingers (a 2.0 µm bar for the TopVia2) and a unit under 4.0 µm wide. runs/sg13g2_core/layout.md holds the sizings drawn and checked. The wiring estimate of the floorplan (see Wiring estimate) takes the kit's extraction figures; it puts 16.0 fF on rf and 189.3 fF on a bank at the chosen sizing, within 0.26 % and 0.04 % of `signoff extract` at three sizings (runs/wiring/compare_sg13g2.txt).
+
+### Checks of our own
+
+On this kit `signoff run` judges the layout with KLayout's DRC deck and netgen's LVS. The specification asks for Magic's DRC and KLayout's LVS too, so `make check` runs them as the project's own checks (`make own-checks-sg13g2`) on the GDS that the Makefile builds from the committed script.
+
+| command | runs | passes when |
+|---|---|---|
+| `bin/rhisp drc sg13g2` | Magic in batch with the kit's magicrc, the GDS read back, DRC style `drc(full)` on the whole top cell, every error listed with its rule into a report that ends with `end` | the report is whole, counts zero errors and lists none |
+| `bin/rhisp lvs sg13g2` | the kit's `run_lvs.py` (deck `sg13g2.lvs`) in deep mode, strict port mode, against the committed netlist | the log of a complete run has the deck's match statement once and no mismatch or error, and the LVS database marks every circuit matched |
+
+A run still going after `--timeout` (900 s) is stopped and fails, and so does a missing GDS, netlist, tool or kit, a crash, and a report or log line that the reader cannot parse. The deck reads devices only from element lines, so `rhisp lvs` first writes the netlist in that form (`XM0 … sg13_lv_nmos` becomes `MM0 …`, `XC1 … cap_cmim` becomes `CC1 …`) and refuses a line that it does not know. KLayout extracts no device whose terminals are all on one net, so the deck's netlist leaves out, as a comment, the 32 dummy units whose plates are both on vss. This check does not count the dummies; netgen's LVS in the sign-off does. The deck joins parallel fingers and units, so a switch is compared as one device of the summed width and a bank as one capacitor with its count of units. A width one grid step off, or a bank with one unit fewer, fails.
+
+tests/checks.test holds 86 cases: a small layout of one finger and one unit (tests/cases/pair.tcl) clean and with a planted metal1 spacing error 0.175 µm from a pad (and one at the rule's 0.18 µm, which passes), the block's layout clean, with a deliberate test bug that plants a spacing error (tests/faults/sg13g2_spacing.patch) and with one that removes a bank unit (tests/faults/sg13g2_missing_unit.patch), each of which must fail, stand-in tools that crash, exit with an error or hang past the time-out, and report, log and netlist texts that are whole, cut short or garbled. Both patches are written by a generator beside them, run again by the tests on the committed script. On the block the Magic check takes about 1 s and the LVS check about 4.5 s.
+
+### Measured response on ihp-sg13g2
+
+`signoff run signoff/npath4_sg13g2.toml` extracts the core with `parasitics = "c"` and runs the response bench at the three corners and at 30 mismatch samples at tt. drc, lvs and pex pass and the area row holds at 35,338 µm². The figures below are from the run at commit dab0413 (runs/sg13g2_core/README.md, which sets them beside the sky130A core):
+
+| run | loss (dB) | bandwidth (MHz) | peak (%) | rejection +40 / −40 MHz (dB) | predicted loss / bandwidth |
+|---|---|---|---|---|---|
+| tt | 1.452 | 22.50 | +0.042 | 9.81 / 10.87 | 1.516 / 22.82 |
+| ss_hot | 1.330 | 19.75 | +0.015 | 9.84 / 10.35 | 1.383 / 20.01 |
+| ff_cold | 1.537 | 25.44 | +0.068 | 9.21 / 10.64 | 1.613 / 25.85 |
+| 30 samples at tt | 1.450 to 1.454 | 22.49 to 22.51 | +0.042 | 9.80 to 9.83 / 10.85 to 10.89 | |
+| row | at most 3 | 14 to 28 | ±1 | at least 20 | |
+
+The prediction misses by at most 0.077 dB of loss, 1.60 % of bandwidth and 0.043 dB of rejection. The rejection rows are out of reach here as on sky130A (see Rejection): with the measured bandwidths a first-order response gives at most 11.3 dB at tt, 12.4 dB at ss_hot and 10.4 dB at ff_cold, and the banks cannot grow under the area row. The LO power rows wait for the generator. Both stand in the pending list with these figures.
+
+The open_bank faults and quarter_switch are carried over from sky130A. An open bank fails lvs and the predicted rejection row (5.0 to 5.2 dB against the predicted 9.2 to 9.9 dB). It lowers the loss to 1.01 to 1.16 dB, so the loss row cannot catch it, which stays a listed miss. A quarter switch fails the predicted rejection row at tt and ss_hot (2.67 and 4.39 dB from the prediction), but its bandwidth of 17.86 to 22.61 MHz stays inside the row, because the 500 Ω source still sets most of the width with a switch of about 300 Ω at ss_hot. quarter_switch, which names the rejection row that the clean core already fails, and quarter_switch_bandwidth are listed misses.
+
 ## Parts to come
 
 The bench's fit keeps its own free width rather than the model's shape held at the model's width, so a bank error shows in the bandwidth rows. Its tests keep a circuit whose banks are 20 % smaller than the others', and it is tested on the time-stepping model (tests/stepping.test).
 
 The widths of the phases alternate by about 40 ps at tt on the extracted block, and the cause is not found yet (see Dead time). The datasheet must state the clock duty that the figures hold for (design review case 25).
+
+On ihp-sg13g2 the LO generator, the whole block (rf, clk, vdd, vss) and its LO power rows are still to come. The generator must make a positive gap at the switch threshold itself, because the threshold there lies near mid-rail (see Characterisation on ihp-sg13g2), and fit in the 4,000 µm² that the core leaves it.

@@ -46,7 +46,7 @@ Each sizing is drawn by the script in Magic, `rhisp drc` reads its GDS back into
     tclsh runs/sg13g2_core/check.tcl        # the sizings below, writes check.txt
     tclsh runs/sg13g2_core/check.tcl grid   # all 252 of the search grid, writes grid.txt
 
-The own checks of doc/sg13g2_checks.md pass on the hand sizing too: `bin/rhisp drc sg13g2` finds no error and `bin/rhisp lvs sg13g2 --netlist build/sg13g2/npath4.spice` matches.
+The project's own checks (the design document, The core on ihp-sg13g2, Checks of our own) pass on the hand sizing too: `bin/rhisp drc sg13g2` finds no error and `bin/rhisp lvs sg13g2 --netlist build/sg13g2/npath4.spice` matches.
 
 For the hand sizing alone:
 
