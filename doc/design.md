@@ -492,7 +492,7 @@ R_on of a 30 µm switch (6 fingers of 5 µm, gate at the corner's supply) agains
 
 ### Characterisation on ihp-sg13g2
 
-`rhisp characterise sg13g2` runs the decks of sky130A (see Characterisation) and writes `views/sg13g2/devices.tcl`. The corners are the specification's: tt at 1.2 V and 27 °C, ss_hot at 1.08 V and 125 °C with the worst-case MOS, resistor, capacitor and HBT sections, and ff_cold at 1.32 V and −40 °C with the best-case ones. Every deck carries the sign-off's model header for its corner and gets the kit's `.spiceinit` beside it, which loads the PSP transistor, varactor and resistor models as OSDI libraries. The IHP models take metres, so the decks give lengths with a `u` suffix and diffusion areas with `p`. The diffusions follow the layout's rules: 0.40 µm long where two fingers share one, 0.36 µm at an end, so a shared one of a 5 µm finger is `ad=1p pd=5.4u`. The switch finger is 5 µm at L = 0.13 µm with its source at 0.2 V. The FO4 inverter keeps sky130A's 1 µm NMOS and 2 µm PMOS at L = 0.13 µm, where its two output edges come within 5 % of each other at tt.
+`rhisp characterise sg13g2` runs the decks of sky130A (see Characterisation) and writes `views/sg13g2/devices.tcl`. The corners are the specification's: tt at 1.2 V and 27 °C, ss_hot at 1.08 V and 125 °C with the slow MOS and the worst-case resistor, capacitor and HBT sections, and ff_cold at 1.32 V and −40 °C with the fast MOS and the best-case ones. Every deck carries the sign-off's model header for its corner and gets the kit's `.spiceinit` beside it, which loads the PSP transistor, varactor and resistor models as OSDI libraries. The IHP models take metres, so the decks give lengths with a `u` suffix and diffusion areas with `p`. The diffusions follow the layout's rules: 0.40 µm long where two fingers share one, 0.36 µm at an end, so a shared one of a 5 µm finger is `ad=1p pd=5.4u`. The switch finger is 5 µm at L = 0.13 µm with its source at 0.2 V. The FO4 inverter keeps sky130A's 1 µm NMOS and 2 µm PMOS at L = 0.13 µm, where its two output edges come within 5 % of each other at tt.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
