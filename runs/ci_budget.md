@@ -1,4 +1,4 @@
-# CI time of npath4 on sky130A
+# CI time of npath4
 
 We timed `bash .ci/run` on a clean clone of main beside shared/, with an empty HOME and CI=true, held to two cores with `taskset -c 0,1`. Nothing had to be installed, because the machine already carried every tool. The job now holds the core, its response bench, the characterisation, the prediction and the LO generator's phase bench.
 
@@ -61,3 +61,20 @@ A response run on the extracted block takes about 33 s of a core, and a phase-be
 | `rhisp size sky130` in the fresh views, 810 candidates on one core | about 200 to 280 s (timed on its own, 3 to 5 min) |
 
 The search, the two quarter_switch faults and the slightly longer response runs of the wider switch add about 9 minutes, so the sky130A part now takes 31 minutes of the hour on two cores. The ihp-sg13g2 port cannot add as much again. Before it lands, the phase bench's 63 runs (about 8 minutes here) and the search's screen, which evaluates the model at every corner of about 300 candidates, are the places to save time.
+
+## With the ihp-sg13g2 core
+
+`bash .ci/run` on a clean clone of commit 3862242 beside shared/, with an empty HOME and CI=true, held to two cores with `taskset -c 6,7`, exited 0 in 1,999 s. The job now also sizes the ihp-sg13g2 core, rebuilds its views, runs its `signoff run` and the project's own Magic DRC and KLayout LVS on it. The sign-off steps come from that run's log.
+
+| step | wall time |
+|---|---|
+| tests (`tclsh tests/run.tcl`, 1053 cases) | not timed alone in this run |
+| sky130A `signoff run`: spec, 33 response runs on the extracted block | 528 s |
+| sky130A `signoff run`: faults, six entries | 279 s |
+| `rhisp size sg13g2` in the fresh views, 252 candidates on one core | about 145 s (timed on its own at commit dab0413) |
+| ihp-sg13g2 `signoff run`: drc | 16 s |
+| ihp-sg13g2 `signoff run`: spec, 33 response runs on the extracted core | 151 s |
+| ihp-sg13g2 `signoff run`: faults, six entries | 81 s |
+| `make own-checks-sg13g2` | not timed in this run; about 1 s and 4.5 s for its two checks when timed alone |
+
+A response run on the extracted ihp-sg13g2 core takes about 9 s of a core, since there is no generator to simulate yet. The ihp-sg13g2 part adds about 7 minutes to the job on two cores, which now takes 33 of its 60 minutes. The same job on all 8 cores of the machine (commit 24822bd) exited 0 in 1,065 s. The generator and the whole block on ihp-sg13g2 will make its response runs as long as sky130A's, about 33 s each, which at two cores would add about 9 minutes for the spec and faults and about 8 for its phase bench, near 50 minutes in all.
