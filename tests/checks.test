@@ -384,7 +384,7 @@ foreach fault {sg13g2_spacing sg13g2_missing_unit} {
     case checks.block.$fault.current {
         set folder [checks_folder generate_$fault]
         file mkdir [file join $folder tests faults] [file join $folder layout sg13g2]
-        file copy [file join $root tests faults $fault.tcl] [file join $folder tests faults]
+        file copy [file join $root tests faults $fault.tcl] [file join $root tests faults diff.tcl] [file join $folder tests faults]
         file copy [file join $root layout sg13g2 npath4.tcl] [file join $folder layout sg13g2]
         lassign [run tclsh [file join $folder tests faults $fault.tcl]] status output
         list $status [expr {[slurp [file join $folder tests faults $fault.patch]] eq [slurp [file join $root tests faults $fault.patch]]}]

@@ -12,6 +12,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 lappend auto_path [file join $root rhisp]
 package require rhisp
+source [file join $here diff.tcl]
 
 set kit [expr {$argc ? [lindex $argv 0] : "sky130"}]
 set names {sky130 quarter_switch.patch sg13g2 sg13g2_quarter_switch.patch}
@@ -101,23 +102,7 @@ if {$switches != 4} {
 set layout_text [join $lines \n]
 
 # the patch
-set work [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] quarter_switch-[pid]]
-file delete -force $work
-foreach {path text} [list $netlist $netlist_text $layout $layout_text] {
-    foreach side {a b} {
-        file mkdir [file join $work $side [file dirname $path]]
-    }
-    file copy [file join $root $path] [file join $work a $path]
-    set channel [open [file join $work b $path] w]
-    puts -nonewline $channel $text
-    close $channel
-}
-set diff ""
-foreach path [list $netlist $layout] {
-    catch {exec sh -c "cd '$work' && diff -u a/$path b/$path | sed -e '1s/\t.*//' -e '2s/\t.*//'"} output
-    append diff $output \n
-}
-file delete -force $work
+set diff [fault_diff $root quarter_switch [list $netlist $netlist_text $layout $layout_text]]
 
 if {$kit eq "sky130"} {
     set head {Deliberate test bug: quarters the width of every switch finger. In the emitted

@@ -10,6 +10,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 set layout layout/sg13g2/npath4.tcl
+source [file join $here diff.tcl]
 
 proc slurp {path} {
     set channel [open $path]
@@ -37,17 +38,7 @@ if {[llength [lsearch -all -regexp $removed {^rect mimcc }]] == 0} {
 set changed [lreplace $lines $start $end]
 
 # the patch
-set work [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] sg13g2_missing_unit-[pid]]
-file delete -force $work
-foreach copy {a b} {
-    file mkdir [file join $work $copy [file dirname $layout]]
-}
-file copy [file join $root $layout] [file join $work a $layout]
-set channel [open [file join $work b $layout] w]
-puts -nonewline $channel [join $changed \n]
-close $channel
-catch {exec sh -c "cd '$work' && diff -u a/$layout b/$layout | sed -e '1s/\t.*//' -e '2s/\t.*//'"} diff
-file delete -force $work
+set diff [fault_diff $root sg13g2_missing_unit [list $layout [join $changed \n]]]
 
 set head "Deliberate test bug: removes the first bank unit of $section from the emitted
 layout script (its MIM, top plate contact and TopVia2, [llength $removed] lines), so that
@@ -55,5 +46,5 @@ bank has one unit fewer than the netlist. Written by
 tests/faults/sg13g2_missing_unit.tcl.
 "
 set channel [open [file join $here sg13g2_missing_unit.patch] w]
-puts -nonewline $channel "$head\n$diff\n"
+puts -nonewline $channel "$head\n$diff"
 close $channel

@@ -11,6 +11,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 set layout layout/sg13g2/npath4.tcl
+source [file join $here diff.tcl]
 
 # layers that Magic draws with metal1 in them
 set metal1 {metal1 m1 ndc pdc nsc psc pc ptapc ntapc via1 v1}
@@ -88,17 +89,7 @@ foreach line $lines {
 }
 
 # the patch
-set work [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] sg13g2_spacing-[pid]]
-file delete -force $work
-foreach copy {a b} {
-    file mkdir [file join $work $copy [file dirname $layout]]
-}
-file copy [file join $root $layout] [file join $work a $layout]
-set channel [open [file join $work b $layout] w]
-puts -nonewline $channel [join $changed \n]
-close $channel
-catch {exec sh -c "cd '$work' && diff -u a/$layout b/$layout | sed -e '1s/\t.*//' -e '2s/\t.*//'"} diff
-file delete -force $work
+set diff [fault_diff $root sg13g2_spacing [list $layout [join $changed \n]]]
 
 set head "Deliberate test bug: adds a metal1 island of $side um by $side um to the emitted layout
 script, [format %.3f $gap] um left of the leftmost metal1 (the line '$target_line'),
@@ -106,5 +97,5 @@ one grid step inside the metal1 spacing of $spacing um. Written by
 tests/faults/sg13g2_spacing.tcl.
 "
 set channel [open [file join $here sg13g2_spacing.patch] w]
-puts -nonewline $channel "$head\n$diff\n"
+puts -nonewline $channel "$head\n$diff"
 close $channel
