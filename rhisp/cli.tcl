@@ -161,6 +161,9 @@ proc ::rhisp::cli::run {root arguments} {
     if {$command in {characterise size predict} && [dict get $options --out] eq ""} {
         error "--out needs a file, or - for standard output" {} {RHISP USAGE}
     }
+    if {[dict exists $options --limits]} {
+        ::rhisp::limits::operating_point [dict get $options --limits]
+    }
 
     if {$command eq "drc"} {
         set result [::rhisp::checks::drc $kit [dict get $options --gds] [dict get $options --top] \
@@ -186,24 +189,8 @@ proc ::rhisp::cli::run {root arguments} {
         if {$data eq ""} {
             error "measure needs --data or SIGNOFF_DIR" {} {RHISP USAGE}
         }
-        set drive [::rhisp::sizing::drive [::rhisp::sizing::read [dict get $options --sizing]]]
-        set from [expr {$drive eq "bench" ? "core" : "bench"}]
-        set figures [::rhisp::response::figures [::rhisp::response::read $data "" $from]]
-        set corner [dict get $options --corner]
-        if {$corner ni {"" none}} {
-            set devices [::rhisp::devices::read [dict get $options --devices]]
-            set threshold [::rhisp::phases::threshold $devices $corner]
-            set record [::rhisp::response::gates [file join [file dirname $data] gates.wave]]
-            set gap [::rhisp::response::least_gap $record $threshold]
-            dict set figures threshold_gap_ps [if {$gap eq "nan"} {list nan} {expr {1e12 * $gap}}]
-
-            set path [dict get $options --prediction]
-            set prediction [::rhisp::prediction::read $path]
-            if {![dict exists $prediction $corner]} {
-                error "$path: no prediction for corner '$corner'" {} {RHISP INPUT}
-            }
-            set figures [dict merge $figures [::rhisp::prediction::errors $figures [dict get $prediction $corner]]]
-        }
+        set figures [::rhisp::response::measure $data [dict get $options --sizing] [dict get $options --corner] \
+            [dict get $options --devices] [dict get $options --prediction]]
         puts -nonewline [::rhisp::response::report $figures]
         return
     }

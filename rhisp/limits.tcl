@@ -1,4 +1,4 @@
-# Corners and rows of a sign-off limits file
+# Corners, rows and operating point of a sign-off limits file
 
 namespace eval ::rhisp::limits {
     # key  kind  required
@@ -14,14 +14,32 @@ namespace eval ::rhisp::limits {
 
     # key  kind  required
     variable row_keys {
-        name     word    1
-        figure   word    1
-        min      number  0
-        max      number  0
-        unit     string  0
-        about    string  0
-        samples  number  0
-        stretch  boolean 0
+        name          word    1
+        figure        word    1
+        min           number  0
+        max           number  0
+        unit          string  0
+        about         string  0
+        samples       number  0
+        stretch       boolean 0
+        out_of_reach  strings 0
+    }
+
+    # key  kind  required
+    variable vars_keys {
+        f_lo_hz              number  1
+        source_ohm           number  1
+        rejection_offset_hz  number  1
+        paths                number  1
+    }
+
+    # Keys above every table, and the tables: name, form (array of tables
+    # or one table) and the variable that holds its keys
+    variable top_keys {kind kit}
+    variable tables {
+        corner  {array  corner_keys}
+        spec    {array  row_keys}
+        vars    {table  vars_keys}
     }
 }
 
@@ -29,25 +47,42 @@ proc ::rhisp::limits::fail {path message} {
     error "$path: $message" {} {RHISP INPUT}
 }
 
-# The value of a 'key = value' line: a basic string without escapes or a
-# number, with an optional comment after it
+# The value of a 'key = value' line as {form value}: a basic string
+# without escapes, a number, or true or false is a scalar, and a one-line
+# array of such strings an array; a comment may follow
 proc ::rhisp::limits::value {path number text} {
     if {[regexp {^"([^"\\]*)"\s*(#.*)?$} $text -> value]} {
-        return $value
+        return [list scalar $value]
     }
     if {[regexp {^([^\s#]+)\s*(#.*)?$} $text -> value] && ([number? $value] || $value in {true false})} {
-        return $value
+        return [list scalar $value]
     }
-    fail $path "line $number: '$text' is neither a quoted string, a number nor true or false"
+    if {[string index $text 0] eq "\["} {
+        set rest [string range $text 1 end]
+        set items [list]
+        while {[regexp {^\s*"([^"\\]*)"\s*(,?)(.*)$} $rest -> item comma rest]} {
+            lappend items $item
+            if {$comma eq ""} {
+                break
+            }
+        }
+        if {[llength $items] && [regexp {^\s*\]\s*(#.*)?$} $rest]} {
+            return [list array $items]
+        }
+    }
+    fail $path "line $number: '$text' is neither a quoted string, a number, true or false nor an array of strings"
 }
 
 proc ::rhisp::limits::number? {text} {
     regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $text
 }
 
-# Entries of every [[table]] of a limits file, as {entry line} pairs, with
-# only the keys given allowed
-proc ::rhisp::limits::entries {path table names what} {
+# Every table of a limits file, in order, as {table start fields} with the
+# top keys under the table name "".  An unknown table or key, a table in
+# the wrong form and a key set twice are refused with their line.
+proc ::rhisp::limits::parse {path} {
+    variable top_keys
+    variable tables
     if {![file isfile $path]} {
         fail $path "no such limits file"
     }
@@ -55,9 +90,12 @@ proc ::rhisp::limits::entries {path table names what} {
     set text [read $channel]
     close $channel
 
-    set entries [list]
-    set entry ""
-    set inside 0
+    set blocks [list]
+    set table ""
+    set start 0
+    set fields [dict create]
+    set names $top_keys
+    set singles [list]
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -65,35 +103,64 @@ proc ::rhisp::limits::entries {path table names what} {
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
-        if {[regexp {^\[\[\s*([^]]*?)\s*\]\]\s*(#.*)?$} $line -> name] ||
-            [regexp {^\[\s*([^]]*?)\s*\]\s*(#.*)?$} $line -> name]} {
-            if {$inside} {
-                lappend entries [list $entry $start]
+        if {[string index $line 0] eq "\["} {
+            if {[regexp {^\[\[\s*([A-Za-z0-9_.-]+)\s*\]\]\s*(#.*)?$} $line -> name]} {
+                set form array
+            } elseif {[regexp {^\[\s*([A-Za-z0-9_.-]+)\s*\]\s*(#.*)?$} $line -> name]} {
+                set form table
+            } else {
+                fail $path "line $number: '$line' is no table header"
             }
-            set inside [expr {$name eq $table && [string match {\[\[*} $line]}]
-            set entry [dict create]
+            lappend blocks [list $table $start $fields]
+            if {![dict exists $tables $name]} {
+                fail $path "line $number: unknown table '$line'"
+            }
+            lassign [dict get $tables $name] want keys
+            if {$form ne $want} {
+                fail $path "line $number: '$name' must be written [expr {$want eq "array" ? "\[\[$name\]\]" : "\[$name\]"}]"
+            }
+            if {$want eq "table"} {
+                if {$name in $singles} {
+                    fail $path "line $number: a second \[$name\] table"
+                }
+                lappend singles $name
+            }
+            variable $keys
+            set names [lmap {key kind required} [set $keys] {set key}]
+            set table $name
             set start $number
-            continue
-        }
-        if {!$inside} {
+            set fields [dict create]
             continue
         }
         if {![regexp {^([A-Za-z0-9_-]+)\s*=\s*(.*)$} $line -> key rest]} {
             fail $path "line $number is not 'key = value'"
         }
         if {$key ni $names} {
-            fail $path "line $number: unknown $what key '$key'"
+            set where [expr {$table eq "" ? "top-level" : "\[$table\]"}]
+            fail $path "line $number: unknown $where key '$key'"
         }
-        if {[dict exists $entry $key]} {
-            fail $path "line $number: '$key' is set twice in one $what"
+        if {[dict exists $fields $key]} {
+            fail $path "line $number: '$key' is set twice"
         }
-        dict set entry $key [value $path $number $rest]
+        dict set fields $key [value $path $number $rest]
     }
-    if {$inside} {
-        lappend entries [list $entry $start]
+    lappend blocks [list $table $start $fields]
+    return $blocks
+}
+
+# Fields of every [[table]] or [table] of that name, as {fields start} pairs
+proc ::rhisp::limits::entries {path table} {
+    set entries [list]
+    foreach block [parse $path] {
+        lassign $block name start fields
+        if {$name eq $table} {
+            lappend entries [list $fields $start]
+        }
     }
     if {[llength $entries] == 0} {
-        fail $path "no \[\[$table\]\] table"
+        variable tables
+        set form [expr {[lindex [dict get $tables $table] 0] eq "array" ? "\[\[$table\]\]" : "\[$table\]"}]
+        fail $path "no $form table"
     }
     return $entries
 }
@@ -112,23 +179,26 @@ proc ::rhisp::limits::checked {path entries keys what} {
                 }
                 continue
             }
-            set value [dict get $fields $key]
-            set bad 0
+            lassign [dict get $fields $key] form value
+            set bad [expr {($kind eq "strings") != ($form eq "array")}]
             switch -- $kind {
-                number {set bad [expr {![number? $value]}]}
-                word {set bad [expr {![regexp {^[A-Za-z0-9_][A-Za-z0-9_.-]*$} $value]}]}
-                boolean {set bad [expr {$value ni {true false}}]}
+                number {set bad [expr {$bad || ![number? $value]}]}
+                word {set bad [expr {$bad || ![regexp {^[A-Za-z0-9_][A-Za-z0-9_.-]*$} $value]}]}
+                boolean {set bad [expr {$bad || $value ni {true false}}]}
             }
             if {$bad} {
-                fail $path "the $what at line $start: '$key' must be a $kind, not '$value'"
+                set want [dict get {number "a number" word "a word" boolean "true or false" string "a string" strings "an array of strings"} $kind]
+                fail $path "the $what at line $start: '$key' must be $want, not '$value'"
             }
             dict set checked $key $value
         }
-        set name [dict get $checked name]
-        if {$name in $seen} {
-            fail $path "$what '$name' is given twice"
+        if {[dict exists $checked name]} {
+            set name [dict get $checked name]
+            if {$name in $seen} {
+                fail $path "$what '$name' is given twice"
+            }
+            lappend seen $name
         }
-        lappend seen $name
         lappend result $checked
     }
     return $result
@@ -136,8 +206,7 @@ proc ::rhisp::limits::checked {path entries keys what} {
 
 proc ::rhisp::limits::corners {path} {
     variable corner_keys
-    set names [lmap {key kind required} $corner_keys {set key}]
-    set corners [checked $path [entries $path corner $names corner] $corner_keys corner]
+    set corners [checked $path [entries $path corner] $corner_keys corner]
     return [lmap corner $corners {
         foreach key {res cap} {
             if {![dict exists $corner $key]} {
@@ -152,12 +221,43 @@ proc ::rhisp::limits::corners {path} {
 # is refused
 proc ::rhisp::limits::rows {path} {
     variable row_keys
-    set names [lmap {key kind required} $row_keys {set key}]
-    set rows [checked $path [entries $path spec $names row] $row_keys row]
+    set rows [checked $path [entries $path spec] $row_keys row]
     foreach row $rows {
         if {![dict exists $row min] && ![dict exists $row max]} {
             fail $path "row '[dict get $row name]' has neither min nor max"
         }
     }
     return $rows
+}
+
+# The filter's operating point from [vars]: f_lo_hz, source_ohm,
+# rejection_offset_hz and paths, each a positive number and paths whole
+proc ::rhisp::limits::vars {path} {
+    variable vars_keys
+    set vars [lindex [checked $path [entries $path vars] $vars_keys vars] 0]
+    dict for {key value} $vars {
+        if {!($value > 0)} {
+            fail $path "\[vars\] $key must be positive, not '$value'"
+        }
+    }
+    if {![string is entier -strict [dict get $vars paths]]} {
+        fail $path "\[vars\] paths must be a whole number, not '[dict get $vars paths]'"
+    }
+    return $vars
+}
+
+# The operating point of the limits file, refused unless it is the one
+# that the tool's benches and model hold: they do not read [vars] yet
+proc ::rhisp::limits::operating_point {path} {
+    set vars [vars $path]
+    foreach {key setting} {f_lo_hz f_lo source_ohm source rejection_offset_hz rejection} {
+        set held [::rhisp::bench::setting $setting]
+        if {abs([dict get $vars $key] / $held - 1.0) > 1e-9} {
+            fail $path "\[vars\] $key is [dict get $vars $key], but the tool's benches and model hold [format %g $held] only"
+        }
+    }
+    if {[dict get $vars paths] != 4} {
+        fail $path "\[vars\] paths is [dict get $vars paths], but the tool draws 4 paths only"
+    }
+    return $vars
 }

@@ -493,6 +493,32 @@ proc ::rhisp::response::first_after {times time} {
     return ""
 }
 
+# Figures of one response run from its tone table, and for a corner (not
+# "" or none) the least gap at the switch threshold from the gate record
+# beside it and, where a prediction file is given, the differences from
+# the prediction for the corner
+proc ::rhisp::response::measure {data sizing_path corner devices_path {prediction_path ""}} {
+    set drive [::rhisp::sizing::drive [::rhisp::sizing::read $sizing_path]]
+    set from [expr {$drive eq "bench" ? "core" : "bench"}]
+    set figures [figures [read $data "" $from]]
+    if {$corner in {"" none}} {
+        return $figures
+    }
+    set devices [::rhisp::devices::read $devices_path]
+    set threshold [::rhisp::phases::threshold $devices $corner]
+    set record [gates [file join [file dirname $data] gates.wave]]
+    set gap [least_gap $record $threshold]
+    dict set figures threshold_gap_ps [if {$gap eq "nan"} {list nan} {expr {1e12 * $gap}}]
+    if {$prediction_path eq ""} {
+        return $figures
+    }
+    set prediction [::rhisp::prediction::read $prediction_path]
+    if {![dict exists $prediction $corner]} {
+        error "$prediction_path: no prediction for corner '$corner'" {} {RHISP INPUT}
+    }
+    return [dict merge $figures [::rhisp::prediction::errors $figures [dict get $prediction $corner]]]
+}
+
 # Lines "name = number" for signoff
 proc ::rhisp::response::report {figures} {
     set lines [list]

@@ -23,9 +23,14 @@ case characterise.limits.signoff {
     lmap corner $signoff_corners {dict get $corner name}
 } {tt ss_hot ff_cold}
 case characterise.limits.defaults {list [dict get $tt res] [dict get $tt cap]} {nom nom}
-case characterise.limits.mixed {
-    ::rhisp::limits::corners [file join $cases limits_mixed.toml]
+case characterise.limits.quoted {
+    ::rhisp::limits::corners [file join $cases limits_quoted.toml]
 } {{name tt process tt vdd 1.8 temp 27 res nom cap nom} {name ss_hot process ss vdd 1.62 temp 125 res high cap high}}
+
+# a table or key that no step reads is refused, not skipped
+case characterise.limits.mixed {
+    characterise_failure "line 8: unknown" {::rhisp::limits::corners [file join $cases limits_mixed.toml]}
+} {{RHISP INPUT} 1}
 foreach {name word} {
     missing_vdd   vdd
     unknown_key   bjt
@@ -355,7 +360,35 @@ case characterise.run.failed {
 } {{RHISP RUN} 1}
 case characterise.run.spiceinit {
     string trim [slurp [file join $characterise_work good nfet .spiceinit]]
-} {set ngbehavior=hsa}
+} "set ngbehavior=hsa\nset ng_nomodcheck"
+
+# The init lines against the kit's own file: every line of it that is no
+# comment, in its order, with the paths written out, and ng_nomodcheck as
+# the sign-off sets it
+proc characterise_kit_init {kit} {
+    set pdk [::rhisp::kits::get $kit pdk]
+    set name [expr {$kit eq "sky130" ? "spinit" : ".spiceinit"}]
+    set lines [list]
+    foreach line [split [slurp [file join $::env(PDK_ROOT) $pdk libs.tech ngspice $name]] \n] {
+        if {[regexp {^\s*(\*|$)} $line]} continue
+        lappend lines [string map [list {$PDK_ROOT} $::env(PDK_ROOT) {$PDK} $pdk] [string trim $line]]
+    }
+    return $lines
+}
+foreach kit {sky130 sg13g2} {
+    case characterise.init.$kit.kit_lines {
+        set lines [::rhisp::ngspice::init_lines $kit]
+        list [expr {[lrange $lines 0 end-[expr {$kit eq "sg13g2"}]] eq [characterise_kit_init $kit]}] \
+            [lsearch -all $lines {set ng_nomodcheck}] [llength $lines]
+    } [expr {$kit eq "sky130" ? {1 1 2} : {1 6 7}}]
+}
+case characterise.init.no_pdk_root {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) ""
+    set result [characterise_failure PDK_ROOT {::rhisp::ngspice::init_lines sky130}]
+    set ::env(PDK_ROOT) $saved
+    set result
+} {{RHISP INPUT} 1}
 
 # Real runs at tt: the nfet deck against the AC impedance of the same finger,
 # and the MIM fit against plain AC runs of single units
@@ -519,9 +552,9 @@ case characterise.sky130.units.every_word {
 case characterise.sg13g2.units.spiceinit {
     set folder [file join [scratch] characterise_sg13g2_spiceinit]
     ::rhisp::ngspice::prepare $folder [::rhisp::characterise::deck mim sg13g2 $sg13g2_tt $sg13g2_sizing] sg13g2
-    set lines [split [string trim [slurp [file join $folder .spiceinit]]] \n]
-    list [llength $lines] [lmap line $lines {file isfile [lindex $line 1]}] [lsearch -all -inline -glob $lines *psp103.osdi]
-} [list 4 {1 1 1 1} [list "osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi psp103.osdi]"]]
+    set lines [lsearch -all -inline -glob [split [string trim [slurp [file join $folder .spiceinit]]] \n] osdi*]
+    list [llength $lines] [lmap line $lines {file isfile [string trim [lindex $line 1] ']}] [lsearch -all -inline -glob $lines *psp103.osdi*]
+} [list 4 {1 1 1 1} [list "osdi  '[file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi psp103.osdi]'"]]
 case characterise.sg13g2.deck_title {
     lindex [split [::rhisp::characterise::deck nfet sg13g2 [lindex $sg13g2_corners 1] $sg13g2_sizing] \n] 0
 } {* sg13_lv_nmos at ss_hot (ss, 1.08 V, 125 C, res wcs, cap wcs, hbt wcs): written by rhisp characterise sg13g2, do not edit}

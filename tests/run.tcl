@@ -152,13 +152,18 @@ proc gate_record {path {gaps {40 40 40 40}} {high 1} {dead {}}} {
     return $path
 }
 
-foreach file [lsort [glob -directory $here *.test]] {
+# tclsh tests/run.tcl [NAME ...] runs tests/NAME.test alone
+set files [lsort [glob -directory $here *.test]]
+if {[llength $argv]} {
+    set files [lmap name $argv {file join $here $name.test}]
+}
+foreach file $files {
     source $file
 }
 file delete -force [scratch]
 
 foreach name [dict keys $misses] {
-    if {$name ni $missed && $name ni $failed} {
+    if {[llength $argv] == 0 && $name ni $missed && $name ni $failed} {
         puts "NOTE  $name is listed in tests/misses but no case has that name"
         lappend failed $name
     }

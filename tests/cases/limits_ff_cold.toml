@@ -9,3 +9,10 @@ vdd = 1.98
 temp = -40
 res = "low"
 cap = "low"
+
+# the filter
+[vars]
+f_lo_hz = 400e6
+source_ohm = 500
+rejection_offset_hz = 40e6
+paths = 4

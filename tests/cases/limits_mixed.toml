@@ -1,4 +1,4 @@
-# corners among other tables, comments after values and a quoted number
+# corners among other tables: a spec row with a corner key, and a [bench] table
 kind = "analog"
 kit = "sky130"
 

@@ -1,0 +1,16 @@
+# no operating point
+kind = "analog"
+kit = "sky130"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[spec]]
+name = "loss"
+figure = "response.loss_db"
+max = 3
+out_of_reach = ["runs/a.txt", "runs/b c.txt" ,"runs/d.txt",]  # three records
+
