@@ -5,8 +5,9 @@ namespace eval ::rhisp::kits {
     # corner, under the PDK's models folder.  levels maps each corner level
     # (res, cap and hbt, nom where the corner gives none) to the word of the
     # kit's files: <res> is the corner's own word and <level_res> the
-    # mapped one.  spiceinit holds the lines of the .spiceinit that every
-    # deck gets beside it, mismatch the regsub pairs that turn a header line
+    # mapped one.  spiceinit names the kit's own ngspice init file, whose
+    # lines every deck gets in a .spiceinit beside it, mismatch the regsub
+    # pairs that turn a header line
     # into a mismatch sample's, and drain is the vector of the channel
     # current of a transistor instance.
     #
@@ -47,7 +48,7 @@ namespace eval ::rhisp::kits {
             magicrc    libs.tech/magic/sky130A.magicrc
             models     libs.tech/combined
             levels     {res {nom typical high high low low} cap {nom typical high high low low}}
-            spiceinit  {set ngbehavior=hsa}
+            spiceinit  libs.tech/ngspice/spinit
             mismatch   {{MC_MM_SWITCH=0} {MC_MM_SWITCH=1}}
             drain      {@m.<instance>.m<device>[id]}
             header {
@@ -109,12 +110,7 @@ namespace eval ::rhisp::kits {
             magicrc    libs.tech/magic/ihp-sg13g2.magicrc
             models     libs.tech/ngspice/models
             levels     {res {nom typ wcs wcs bcs bcs} cap {nom typ wcs wcs bcs bcs} hbt {nom typ wcs wcs bcs bcs}}
-            spiceinit {
-                osdi <pdk>/libs.tech/ngspice/osdi/mosvar.osdi
-                osdi <pdk>/libs.tech/ngspice/osdi/psp103.osdi
-                osdi <pdk>/libs.tech/ngspice/osdi/psp103_nqs.osdi
-                osdi <pdk>/libs.tech/ngspice/osdi/r3_cmc.osdi
-            }
+            spiceinit  libs.tech/ngspice/.spiceinit
             mismatch   {{^(\.lib \S+/corner(MOSlv|MOShv|RES|CAP|HBT)\.lib \S+)$} {\1_mismatch}}
             drain      {@n.<instance>.n<device>[ids]}
             header {

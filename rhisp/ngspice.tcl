@@ -98,15 +98,56 @@ proc ::rhisp::ngspice::finished {channel folder jobs} {
     set done 1
 }
 
+# Lines of the .spiceinit beside every deck: the kit's own init file with
+# its comments dropped and $PDK_ROOT and $PDK written out, and the lines
+# that the sign-off's decks add on every kit.  Without ng_nomodcheck,
+# ngspice clamps model parameters out of its range (A1 and A2 of sky130A's
+# short PMOS at ff), so the deck would simulate another device than the
+# sign-off.
+namespace eval ::rhisp::ngspice {
+    variable signoff_init {{set ng_nomodcheck}}
+}
+
+proc ::rhisp::ngspice::init_lines {kit} {
+    variable signoff_init
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT must name the process kits" {} {RHISP INPUT}
+    }
+    set pdk [::rhisp::kits::get $kit pdk]
+    set path [file join $::env(PDK_ROOT) $pdk [::rhisp::kits::get $kit spiceinit]]
+    if {![file isfile $path]} {
+        error "no ngspice init file $path in the kit" {} {RHISP INPUT}
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set map [list {$PDK_ROOT} $::env(PDK_ROOT) {$PDK} $pdk]
+    set lines [list]
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        lappend lines [string map $map $line]
+    }
+    if {[llength $lines] == 0} {
+        error "$path holds no init line" {} {RHISP INPUT}
+    }
+    foreach line $signoff_init {
+        if {$line ni $lines} {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
 # Write a deck into a fresh folder of its own, with the kit's .spiceinit
 proc ::rhisp::ngspice::prepare {folder text {kit sky130}} {
+    set init [init_lines $kit]
     file delete -force $folder
     file mkdir $folder
-    set pdk [file join $::env(PDK_ROOT) [::rhisp::kits::get $kit pdk]]
     set channel [open [file join $folder .spiceinit] w]
-    foreach line [split [string trim [::rhisp::kits::get $kit spiceinit]] \n] {
-        puts $channel [string map [list <pdk> $pdk] [string trim $line]]
-    }
+    puts $channel [join $init \n]
     close $channel
     set channel [open [file join $folder run.sp] w]
     puts -nonewline $channel $text

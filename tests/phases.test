@@ -442,7 +442,7 @@ proc phases_readback {name node level} {
     set folder [file join [scratch] phases $name]
     file delete -force $folder
     file mkdir $folder
-    spit [file join $folder .spiceinit] "set ngbehavior=hsa\n"
+    spit [file join $folder .spiceinit] [join [::rhisp::ngspice::init_lines sky130] \n]\n
     spit [file join $folder run.sp] [join $deck \n]\n
     lassign [run sh -c {cd "$1" && exec ngspice -b run.sp </dev/null >run.log 2>&1} sh $folder] status
     return [list $status $folder]

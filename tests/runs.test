@@ -34,7 +34,7 @@ case runs.ron.against_ac {
     set folder [file join [scratch] ron_ac]
     file mkdir $folder
     set deck [file join $folder run.sp]
-    spit [file join $folder .spiceinit] "set ngbehavior=hsa\n"
+    spit [file join $folder .spiceinit] [join [::rhisp::ngspice::init_lines sky130] \n]\n
     spit $deck "* npath4 switch impedance from an AC run
 .lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27

@@ -8,7 +8,7 @@ work=$(realpath -m "${CRF_WORK:-build/hand_sizing}")
 [ -s "$netlist" ] || { echo "crf.sh: no netlist $netlist (run signoff run signoff/npath4_sky130.toml first)" >&2; exit 1; }
 mkdir -p "$work"
 # ngspice in the sign-off's compatibility mode, run inside the work folder
-echo "set ngbehavior=hsa" >"$work/.spiceinit"
+printf 'set ngbehavior=hsa\nset ng_nomodcheck\n' >"$work/.spiceinit"
 
 echo "# written by runs/hand_sizing/crf.sh: rf capacitance in fF at 400 MHz, rf at 0.3 V, lo0 to lo3 at 0 V"
 for corner in tt:27 ss:125 ff:-40; do

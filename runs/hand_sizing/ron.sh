@@ -5,7 +5,7 @@ cd "$(dirname "$0")/../.."
 work=$(realpath -m "${RON_WORK:-build/hand_sizing}")
 mkdir -p "$work"
 # ngspice in the sign-off's compatibility mode, run inside the work folder
-echo "set ngbehavior=hsa" >"$work/.spiceinit"
+printf 'set ngbehavior=hsa\nset ng_nomodcheck\n' >"$work/.spiceinit"
 
 echo "# written by runs/hand_sizing/ron.sh: R_on in ohm of 6 x 5 um nfet_01v8, L = 0.15 um, gate at the corner's supply"
 printf '%-6s' "dc_v"

@@ -50,7 +50,7 @@ proc deck {folder source bench} {
     set body [string range $bench [expr {[string first \n $bench] + 1}] [expr {[string last ".endc" $bench] + 5}]]
     file mkdir $folder
     file copy -force [file join $source cells.spice] $folder
-    spit [file join $folder .spiceinit] "set ngbehavior=hsa\n"
+    spit [file join $folder .spiceinit] [join [::rhisp::ngspice::init_lines sky130] \n]\n
     spit [file join $folder run.sp] "$header\n$body\n$tail"
 }
 

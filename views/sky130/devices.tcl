@@ -603,10 +603,10 @@ set ff_cold {
     inverter {
         wn 1.0 wp 2.0 l 0.15
         # s
-        delay_fo4 5.3114e-11
-        edge_fo4 5.5029e-11
+        delay_fo4 5.2925e-11
+        edge_fo4 5.4836e-11
         # J/um
-        energy_w 7.0209e-14
+        energy_w 7.0212e-14
     }
 
     # MIM unit, C = c_area W L + c_perimeter 2 (W + L) + c_fixed

@@ -1,5 +1,5 @@
 # npath4 on sky130A: written by rhisp size sky130 from views/sky130/npath4.search.tcl, views/sky130/devices.tcl, signoff/npath4_sky130.limits.toml, do not edit
-# worst-case rejection 11.17 dB at ff_cold, area 38690 um2, binding row bandwidth ss_hot
+# worst-case rejection 11.16 dB at ff_cold, area 38690 um2, binding row bandwidth ss_hot
 set kit            sky130A
 set paths          4
 set switch_device  nfet_01v8
