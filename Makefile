@@ -6,12 +6,12 @@ RHISP   := bin/rhisp
 MAGICRC_sky130 := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGICRC_sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all views gen gds test check signoff-% response-% phases-% own-checks-sg13g2 clean
+.PHONY: all views gen gds test check signoff-% response-% phases-% corners-% own-checks-sg13g2 clean
 
 # kits whose block has its LO generator, and so a phase bench
 GENERATOR_KITS := sky130
 
-all: signoff-$(KIT) response-$(KIT) $(if $(filter $(KIT),$(GENERATOR_KITS)),phases-$(KIT))
+all: signoff-$(KIT) response-$(KIT) $(if $(filter $(KIT),$(GENERATOR_KITS)),phases-$(KIT)) corners-$(KIT)
 
 # rewrite the committed views: device figures, sizing, prediction, netlists, layout script and benches
 views:
@@ -76,6 +76,12 @@ phases-%: build/%/npath4.gds
 	signoff extract signoff/npath4_$*.toml npath4
 	$(RHISP) phases $* --sample-corner "tt ff_cold" --netlist build/extracted/npath4.spice
 
+# the response bench on the layout extracted at each corner's wiring style
+# with wiring resistance; fails unless loss, bandwidth, peak and LO power
+# hold their rows at every corner or stand as listed misses in signoff/pending
+corners-%: build/%/npath4.gds
+	$(RHISP) corners $*
+
 # the layout checks that the sign-off leaves out on ihp-sg13g2: Magic's DRC
 # with all of the kit's rules, and the kit's KLayout LVS deck against the
 # committed netlist; both run, and either one failing fails the target
@@ -94,6 +100,9 @@ check: test
 	done; \
 	for kit in $(GENERATOR_KITS); do \
 		$(MAKE) --no-print-directory phases-$$kit || status=1; \
+	done; \
+	for kit in $(KITS); do \
+		$(MAKE) --no-print-directory corners-$$kit || status=1; \
 	done; \
 	$(MAKE) --no-print-directory own-checks-sg13g2 || status=1; \
 	exit $$status

@@ -3,14 +3,17 @@
 namespace eval ::rhisp::bench {
     # Times in seconds, frequencies in hertz.  The deck no longer draws its
     # own phases, but the prediction still models the bench phases of edge
-    # and gap.
+    # and gap.  The window opens 250 ns in, because at ss_hot under the
+    # high-capacitance wiring rules a start-up residue of about 10 uV, the
+    # same at any tone amplitude, was still on the tones at 150 ns and made
+    # the fit miss them by 0.018 to 0.025 dB.
     variable settings {
         f_lo       400e6
         source     500
         amplitude  5e-3
         edge       50e-12
         gap        40e-12
-        settle     150e-9
+        settle     250e-9
         window     250e-9
         step       10e-12
         rejection  40e6

@@ -33,6 +33,11 @@ commands:
   lvs KIT       run the kit's KLayout LVS deck on the layout against the
                 netlist (default cells/KIT/npath4.spice); exit 1 unless the
                 deck reports a match
+  corners KIT   extract the layout with Magic at each corner's wiring style
+                with wiring resistance, run the response bench there and
+                judge loss, bandwidth, peak and LO power against their rows;
+                exit 1 unless each holds or is a listed miss of
+                signoff/pending that still tells the truth
 
 options:
   --sizing FILE  sizing file (default views/KIT/npath4.sizing.tcl)
@@ -54,18 +59,23 @@ options:
   --sample-corner NAMES
                  corners of the samples (default the first of the limits)
   --work DIR     run folders of the phase bench (default build/phases/KIT),
-                 or the run folder of drc and lvs (default build/KIT/drc and
-                 build/KIT/lvs)
+                 or the run folder of drc, lvs and corners (default
+                 build/KIT/drc, build/KIT/lvs and build/corners/KIT)
   --netlist FILE netlist of the block for the phase bench, such as the
                  extracted layout (default the schematic from the sizing),
-                 or the netlist that lvs compares with
+                 or the netlist that lvs and corners compare with
+  --bench FILE   response bench that corners runs (default
+                 benches/KIT/response.sp)
+  --pending FILE pending list with the corner check's listed items
+                 (default signoff/pending)
   --start-level LEVEL
                  level of the master latch's node x when the phase bench
                  starts, 0 or vdd (default 0)
   --gds FILE     layout to check
   --top NAME     cell to check (default npath4)
   --timeout SECONDS
-                 a check still running after this fails (default 900)
+                 a check or a Magic run still running after this fails
+                 (default 900)
   --help         this text
 
 kits: }
@@ -88,7 +98,7 @@ proc ::rhisp::cli::main {root arguments} {
 
 proc ::rhisp::cli::run {root arguments} {
     set arguments [lassign $arguments command kit]
-    if {$command ni {netlist layout bench measure characterise size predict phases drc lvs}} {
+    if {$command ni {netlist layout bench measure characterise size predict phases drc lvs corners}} {
         error "unknown command '$command' (try rhisp --help)" {} {RHISP USAGE}
     }
     if {$kit eq ""} {
@@ -105,6 +115,18 @@ proc ::rhisp::cli::run {root arguments} {
         if {$command eq "lvs"} {
             dict set options --netlist [file join $root cells $views npath4.spice]
         }
+    } elseif {$command eq "corners"} {
+        set options [dict create \
+            --limits [file join $root signoff npath4_$kit.limits.toml] \
+            --sizing [file join $root views $views npath4.sizing.tcl] \
+            --devices [file join $root views $views devices.tcl] \
+            --gds [file join $root build $views npath4.gds] \
+            --netlist [file join $root cells $views npath4.spice] \
+            --bench [file join $root benches $views response.sp] \
+            --pending [file join $root signoff pending] \
+            --work [file join $root build corners $views] \
+            --timeout $::rhisp::corners::timeout \
+            --jobs 3]
     } elseif {$command eq "measure"} {
         set options [dict create \
             --data [expr {[info exists ::env(SIGNOFF_DIR)] ? [file join $::env(SIGNOFF_DIR) response.dat] : ""}] \
@@ -180,6 +202,23 @@ proc ::rhisp::cli::run {root arguments} {
         puts -nonewline [::rhisp::checks::lvs_text $result]
         if {[dict get $result status] ne "pass"} {
             error "the LVS of [dict get $options --top] does not pass" {} {RHISP CHECK}
+        }
+        return
+    }
+
+    if {$command eq "corners"} {
+        set jobs [dict get $options --jobs]
+        if {![string is entier -strict $jobs] || $jobs < 1 || $jobs > 64} {
+            error "--jobs must be a whole number from 1 to 64, not '$jobs'" {} {RHISP USAGE}
+        }
+        set run [::rhisp::corners::run $kit $options]
+        lassign [::rhisp::corners::table $run] text bad
+        puts -nonewline $text
+        set channel [open [file join [dict get $options --work] figures.txt] w]
+        puts -nonewline $channel $text
+        close $channel
+        if {$bad} {
+            error "the corner wiring check does not pass" {} {RHISP CHECK}
         }
         return
     }

@@ -5,7 +5,8 @@ namespace eval ::rhisp::kits {
     # corner, under the PDK's models folder.  levels maps each corner level
     # (res, cap and hbt, nom where the corner gives none) to the word of the
     # kit's files: <res> is the corner's own word and <level_res> the
-    # mapped one.  spiceinit names the kit's own ngspice init file, whose
+    # mapped one.  wiring maps a corner's res or cap level to the letter of
+    # Magic's extract style variant (h or l, none for nominal).  spiceinit names the kit's own ngspice init file, whose
     # lines every deck gets in a .spiceinit beside it, mismatch the regsub
     # pairs that turn a header line
     # into a mismatch sample's, and drain is the vector of the channel
@@ -48,6 +49,7 @@ namespace eval ::rhisp::kits {
             magicrc    libs.tech/magic/sky130A.magicrc
             models     libs.tech/combined
             levels     {res {nom typical high high low low} cap {nom typical high high low low}}
+            wiring     {nom "" high h low l}
             spiceinit  libs.tech/ngspice/spinit
             mismatch   {{MC_MM_SWITCH=0} {MC_MM_SWITCH=1}}
             drain      {@m.<instance>.m<device>[id]}
@@ -110,6 +112,7 @@ namespace eval ::rhisp::kits {
             magicrc    libs.tech/magic/ihp-sg13g2.magicrc
             models     libs.tech/ngspice/models
             levels     {res {nom typ wcs wcs bcs bcs} cap {nom typ wcs wcs bcs bcs} hbt {nom typ wcs wcs bcs bcs}}
+            wiring     {nom "" wcs h bcs l}
             spiceinit  libs.tech/ngspice/.spiceinit
             mismatch   {{^(\.lib \S+/corner(MOSlv|MOShv|RES|CAP|HBT)\.lib \S+)$} {\1_mismatch}}
             drain      {@n.<instance>.n<device>[ids]}

@@ -137,10 +137,10 @@ foreach {name scale expected} {coherent 1.0099 ok incoherent 1.0101 fails} {
 }
 
 # the window must be the bench's to a part in a million
-foreach {name start expected} {window_inside 1.5000001e-07 ok window_outside 1.500002e-07 fails} {
+foreach {name start expected} {window_inside 2.500002e-07 ok window_outside 2.500003e-07 fails} {
     case response.$name {
         set path [file join [scratch] $name.dat]
-        spit $path [string map [list "window 1.5e-07" "window $start"] [slurp [tone_table $name $pole]]]
+        spit $path [string map [list "window 2.5e-07" "window $start"] [slurp [tone_table $name $pole]]]
         expr {[catch {measured $path}] ? "fails" : "ok"}
     } $expected
 }
@@ -255,7 +255,7 @@ foreach {name text} [list \
     stray_tone     [string map {"tone 404e6" "tone 401e6"} $good] \
     empty_gap      [regsub -line {^gap 2 .*$} $good {gap 2 }] \
     no_gap         [regsub {gap 3 [^\n]*\n} $good ""] \
-    other_window   [string map {"window 1.5e-07" "window 1e-07"} $good] \
+    other_window   [string map {"window 2.5e-07" "window 1e-07"} $good] \
     two_windows    "[lindex [split $good \n] 0]\n$good" \
     silent_node    [regsub -line {^(tone 412e6) \S+} $good {\1 0}] \
     no_level       [regsub {level [^\n]*\n} $good ""] \
@@ -363,7 +363,7 @@ case bench.clock {
 # the power is the mean over the DFT window, which holds whole LO periods
 case bench.power_window {
     regexp -line -inline {^meas tran drawn_power .*$} [slurp $fresh]
-} {{meas tran drawn_power avg drawn from=150n to=400n}}
+} {{meas tran drawn_power avg drawn from=250n to=500n}}
 case bench.power_sign {regexp -all -line {^let drawn = -v\(vdd\)\*i\(vsupply\)$} [slurp $fresh]} 1
 case bench.window_periods {
     set periods [expr {[::rhisp::bench::setting window] * [::rhisp::bench::setting f_lo]}]
@@ -479,7 +479,7 @@ set work [file join [scratch] response]
 set parameters "switch_threshold=0.18 bank_c=8p node_c=0"
 case response.deck.cut_short {
     set step [::rhisp::bench::spice [::rhisp::bench::setting step]]
-    catch {::ideal::run $work cut_short npath4_ideal.spice $parameters "" [list "tran $step 400n 150n" "tran $step 390n 150n"]} message
+    catch {::ideal::run $work cut_short npath4_ideal.spice $parameters "" [list "tran $step 500n 250n" "tran $step 490n 250n"]} message
     string match "*not $points: the run was cut short" $message
 } 1
 case response.deck.missing_vector {

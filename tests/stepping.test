@@ -116,7 +116,7 @@ foreach {name run loss width plus minus} [list \
 case stepping.table_lines {
     set lines [split [slurp [dict get $quarter path]] \n]
     list [lindex $lines 0] [lindex $lines 5] [llength [lsearch -all $lines "tone *"]]
-} {{window 1.5e-07 4e-07 5e-12} {points 50001} 10}
+} {{window 2.5e-07 5e-07 5e-12} {points 50001} 10}
 
 # Half the step moves no tone by 0.005 dB: with the node jumping at every
 # switch instant, with 2 pF on rf, whose time constant through the closed

@@ -29,24 +29,24 @@ rsource src rf 500
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 400n 150n
-echo "window 1.5e-07 4e-07 1e-11" > response.dat
+tran 10p 500n 250n
+echo "window 2.5e-07 5e-07 1e-11" > response.dat
 
 * gap from each phase's fall to the next phase's rise, at half the supply
 let half = vecmax(v(lo0))/2
-meas tran start0 when v(lo0)=$&half rise=1 td=360n
+meas tran start0 when v(lo0)=$&half rise=1 td=450n
 meas tran fall0 when v(lo0)=$&half fall=1 td=$&start0
 meas tran rise1 when v(lo1)=$&half rise=1 td=$&start0
 let gap1 = rise1 - fall0
-meas tran start1 when v(lo1)=$&half rise=1 td=360n
+meas tran start1 when v(lo1)=$&half rise=1 td=450n
 meas tran fall1 when v(lo1)=$&half fall=1 td=$&start1
 meas tran rise2 when v(lo2)=$&half rise=1 td=$&start1
 let gap2 = rise2 - fall1
-meas tran start2 when v(lo2)=$&half rise=1 td=360n
+meas tran start2 when v(lo2)=$&half rise=1 td=450n
 meas tran fall2 when v(lo2)=$&half fall=1 td=$&start2
 meas tran rise3 when v(lo3)=$&half rise=1 td=$&start2
 let gap3 = rise3 - fall2
-meas tran start3 when v(lo3)=$&half rise=1 td=360n
+meas tran start3 when v(lo3)=$&half rise=1 td=450n
 meas tran fall3 when v(lo3)=$&half fall=1 td=$&start3
 meas tran rise0 when v(lo0)=$&half rise=1 td=$&start3
 let gap0 = rise0 - fall3

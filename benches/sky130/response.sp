@@ -28,29 +28,29 @@ rsource src rf 500
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 400n 150n
-echo "window 1.5e-07 4e-07 1e-11" > response.dat
+tran 10p 500n 250n
+echo "window 2.5e-07 5e-07 1e-11" > response.dat
 
 * LO power over the window, positive when drawn from vdd
 let drawn = -v(vdd)*i(vsupply)
-meas tran drawn_power avg drawn from=150n to=400n
+meas tran drawn_power avg drawn from=250n to=500n
 echo "power $&drawn_power" >> response.dat
 
 * gap from each phase's fall to the next phase's rise, at half the supply
 let half = vecmax(v(vdd))/2
-meas tran start0 when v(xdut.lo0)=$&half rise=1 td=360n
+meas tran start0 when v(xdut.lo0)=$&half rise=1 td=450n
 meas tran fall0 when v(xdut.lo0)=$&half fall=1 td=$&start0
 meas tran rise1 when v(xdut.lo1)=$&half rise=1 td=$&start0
 let gap1 = rise1 - fall0
-meas tran start1 when v(xdut.lo1)=$&half rise=1 td=360n
+meas tran start1 when v(xdut.lo1)=$&half rise=1 td=450n
 meas tran fall1 when v(xdut.lo1)=$&half fall=1 td=$&start1
 meas tran rise2 when v(xdut.lo2)=$&half rise=1 td=$&start1
 let gap2 = rise2 - fall1
-meas tran start2 when v(xdut.lo2)=$&half rise=1 td=360n
+meas tran start2 when v(xdut.lo2)=$&half rise=1 td=450n
 meas tran fall2 when v(xdut.lo2)=$&half fall=1 td=$&start2
 meas tran rise3 when v(xdut.lo3)=$&half rise=1 td=$&start2
 let gap3 = rise3 - fall2
-meas tran start3 when v(xdut.lo3)=$&half rise=1 td=360n
+meas tran start3 when v(xdut.lo3)=$&half rise=1 td=450n
 meas tran fall3 when v(xdut.lo3)=$&half fall=1 td=$&start3
 meas tran rise0 when v(xdut.lo0)=$&half rise=1 td=$&start3
 let gap0 = rise0 - fall3

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # The block extracted with wiring capacitance only, as signed off, and with wiring resistance too: phase bench at the corners and response at ss_hot and ff_cold; writes resistance.txt beside this script
 #
-# tclsh runs/lo_layout/resistance.tcl   (after make gds; the resistive response runs take about two hours each)
+# tclsh runs/lo_layout/resistance.tcl   (after make gds; with KLU a resistive response run takes a few minutes of a core)
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
@@ -51,7 +51,9 @@ dict for {variant netlist} $netlists {
 
 # Response bench at the extreme corners, the sign-off's deck as written
 set corners [::rhisp::limits::corners signoff/npath4_sky130.limits.toml]
-set body [lrange [split [string trimright [slurp benches/sky130/response.sp] \n] \n] 1 end]
+# The flat netlists name the divider node xlo_xmaster_x, and ngspice ignores
+# an .ic on a node it does not find, so the bench's probes are renamed
+set body [lrange [split [::rhisp::bench::flat [string trimright [slurp benches/sky130/response.sp] \n]] \n] 1 end]
 set folders [list]
 set runs [list]
 dict for {variant netlist} $netlists {
@@ -61,7 +63,7 @@ dict for {variant netlist} $netlists {
             continue
         }
         set deck [list "* npath4 response at $name, $variant extraction: written by runs/lo_layout/resistance.tcl"]
-        lappend deck {*}[::rhisp::ngspice::header sky130 $corner] ".include [file normalize $netlist]" {*}$body
+        lappend deck {*}[::rhisp::ngspice::header sky130 $corner] ".options klu" ".include [file normalize $netlist]" {*}$body
         set folder [file join $work response $variant $name]
         ::rhisp::ngspice::prepare $folder [join $deck \n]\n
         lappend folders $folder
