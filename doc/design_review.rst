@@ -743,3 +743,195 @@ and checked, and stand here with what covers them.
        gap at the threshold; it is still to be built.
      - tests/characterise.test: characterise.sg13g2.threshold; the gap
        at the threshold printed by the response bench in the sign-off.
+
+
+Review of the corner wiring check
+---------------------------------
+
+The corner wiring check (`rhisp corners KIT`) went to a review given only
+the specification, the plan and the check's own plan, before it was built.
+The reviewer worked the cases with an exact switched-filter model (within
+0.001 dB of an ngspice transient), short ngspice runs and Magic extractions
+of cells of its own. A probe of the extraction on the block ran beside it.
+Cases 50 to 64 are the review's, 65 to 68 came up while building.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 50
+     - Style and resistance move the bandwidth in opposite directions. At
+       an ihp-sg13g2-like ff_cold the low style widens the band by
+       0.36 MHz and wiring resistance narrows it by 0.55 MHz, so a check
+       with only one of them misjudges a corner near 28 MHz. Nothing in
+       the plan showed that both effects reached the netlist.
+     - misjudges
+     - Both in one run, and two guards: rf and every bank must carry
+       resistors of their own, and the banks' wiring must rise from the
+       low style through nominal to the high style.
+     - tests/corners.test: corners.resistance.*, corners.ordered.* (both
+       orders, a style not applied, low above nominal).
+   * - 51
+     - Magic keeps the style it had when asked for one it does not know
+       (`ngspice(hrch)`, or the bare `ngspice`), prints a line and
+       returns nothing, so the netlist is the nominal one.
+     - lets a broken extraction pass
+     - The check reads the style back from the .ext file and fails unless
+       it is the one asked for.
+     - corners.magic.misspelt_style runs Magic on the ihp-sg13g2 core;
+       corners.ext_style.*.
+   * - 52
+     - extresist's capacitors are wrong. It keeps a net's coupling
+       capacitance only and drops the substrate part of every unlabelled
+       net (a sky130A bank read 96 fF against 456 fF), and on a MIM unit
+       it counts part of the plate twice (+36.7 fF on one unit in the
+       review's cell).
+     - breaks a row, both ways
+     - The resistors come from extresist and every capacitor from the
+       lumped extraction of the same Magic run, each split over four
+       pieces of its net in proportion to what extresist had put on them.
+       The banks then carry 454 to 466, 778 to 788 and 320 to 326 fF at
+       nominal, hrhc and lrlc, the lumped figures.
+     - corners.assemble.* (ports, totals kept, shares); the ss_hot run at
+       nominal rules with resistance against the sign-off's own rc
+       extraction in runs/corner_wiring/figures.txt.
+   * - 53
+     - The capacitance-only extraction reports 36 fF of metal4 over metal3
+       inside each MIM unit, which the unit's model may already hold. That
+       would be about 4 % counted twice, in the sign-off and the check
+       alike.
+     - costs margin at ss_hot, kind at ff_cold
+     - Not settled. The extraction of one unit ran in the review, but
+       whether the model holds that part was reasoned from the kit's
+       figures only, not run.
+     - Open, as project:mim_wiring in signoff/pending.
+   * - 54
+     - The plan of the check described the fit as weighting each equation
+       by 1/\|H\|⁴. So weighted, the fit refused 129 of 318 clean responses
+       of the review's grid, all narrower than about 16 MHz.
+     - misjudges, as described
+     - The description was wrong, not the fit: rhisp/response.tcl weights
+       each equation by \|H\|², the relative form that the review
+       proposed, which refused none of the 318 and still refuses an open
+       bank (0.057 dB). The refusals seen on the extracted block had
+       another cause (case 65).
+     - tests/response.test and tests/stepping.test fit cases;
+       runs/corner_wiring/settle.txt.
+   * - 55
+     - Other fit shapes: a seven-coefficient fit passes an open bank
+       (0.004 dB), two fewer tones refuse one only just (0.0205 dB), and a
+       2 MHz tone grid makes every run 62 % longer.
+     - none taken
+     - Kept the five-coefficient fit and the 0.02 dB limit.
+     - The open_bank faults of both configurations.
+   * - 56
+     - A refused fit gives nan, and with ss_hot bandwidth listed as a miss a
+       broken extraction there (an open bank misses by 0.71 dB) would pass
+       as listed.
+     - lets a broken extraction pass
+     - A listed miss carries its measured figure, and holds only while the
+       figure is a number that misses its row by no more than listed, with
+       1 % of the figure as slack. nan, a figure that now holds and a
+       larger miss all fail.
+     - corners.listed.* (same, better, within and past the slack, holds,
+       refused fit, not built).
+   * - 57
+     - At tt both the sign-off and the check extract at nominal rules, the
+       check with resistance. They may differ by what resistance explains;
+       a larger difference points to a broken extraction.
+     - misjudges
+     - The check judges its own rows and prints its figures; the sign-off
+       keeps the spec rows. The check's tt and ss_hot runs at nominal
+       rules were held once against the sign-off's own extraction with
+       resistance.
+     - runs/corner_wiring/figures.txt (RC nominal against RC in the
+       corner's style at tt).
+   * - 58
+     - The review counted 67 to 70 minutes on two cores with 2 to 3 minutes
+       of extraction a corner and 3.5 minutes a run.
+     - breaks the flow
+     - Measured instead: Magic extracts the block with resistance in under
+       2 s a style, and the three resistive runs of sky130A take about
+       25 core-minutes at the 250 ns settle.
+     - runs/ci_budget.md, section on the corner wiring check.
+   * - 59
+     - KLU is not shown on ihp-sg13g2, whose .spiceinit warns that it does
+       not work for every simulation.
+     - breaks the flow if KLU fails
+     - Compared once a kit on the ss_hot resistive run.
+     - runs/corner_wiring/solver.txt.
+   * - 60
+     - The ss section of sky130A's library has nominal passives, so a
+       header built from it would pair the high style with nominal MIMs
+       (16.02 against 14.51 MHz).
+     - breaks a row
+     - None needed: the tool builds its header from the continuous model
+       files with the corner's res and cap levels.
+     - corners.header.ss_hot; characterise.header.*.
+   * - 61
+     - tt gives no res or cap, and the mixed styles hrlc and lrhc exist.
+     - breaks the flow
+     - An absent level is nominal, res and cap map apart, and only an
+       unknown level or a nominal one beside another fails.
+     - corners.style.*.
+   * - 62
+     - A count of every element fails on the resistive netlist, which adds
+       resistors and renames nodes.
+     - breaks the flow
+     - The kit devices are counted by model against the schematic's,
+       dummies included, and the banks as the nets of the MIM top plates.
+     - corners.schematic.*, corners.devices.*, corners.banks.
+   * - 63
+     - The ihp-sg13g2 core has no vdd, so lo_power gives no figure there.
+     - breaks the flow
+     - Listed as not built, as in the sign-off's pending rows; a figure
+       that appears fails the item.
+     - corners.listed.not_built and not_built_measured.
+   * - 64
+     - The plan's pending keys and the 'tool:' row disagreed.
+     - breaks the flow
+     - project:corner_wiring is the 'tool:' row; the check's listed items
+       are project:corner_wiring:KIT:CORNER:ROW with a reason that starts
+       'measured VALUE' or 'not built'.
+     - corners.pending.*.
+   * - 65
+     - At ss_hot under ngspice(hrhc) the fit refused the response by
+       0.025 dB with resistance and missed by 0.0175 dB without. The miss
+       halves when the tones double and doubles when they halve, so it is
+       a residue of about 10 µV from the start-up still on the tones at
+       150 ns, not the response's shape. It sat at 0.018 dB in the
+       sign-off's own ss_hot run with resistance too.
+     - misjudges (nan on three rows)
+     - The response window opens at 250 ns instead of 150 ns, where the
+       miss is 0.0012 dB, as at 300 ns. Every response run is 25 % longer.
+     - runs/corner_wiring/settle.txt; fit_error_db in every run.
+   * - 66
+     - The tool's .spiceinit on sky130A lacked `set ng_nomodcheck`, which
+       the kit's spinit and the sign-off's decks set, so ngspice clamped
+       A1 and A2 of the short PMOS at ff in every deck the tool ran.
+     - misjudges ff_cold in the tool's own runs
+     - Every deck the tool writes gets the kit's own init file and
+       ng_nomodcheck. The ff_cold inverter figures and the ff_cold
+       prediction moved (0.001 dB, 0.003 MHz); the chosen block stayed.
+     - characterise.init.* (the lines against the kit's files).
+   * - 67
+     - The bench's `.ic v(xdut.xlo.xmaster.x)` names no node of a flat
+       netlist, and ngspice drops it with a warning, so the divider may
+       start balanced.
+     - misjudges start-up
+     - The check and runs/lo_layout/resistance.tcl rename the bench's
+       probes as the flat netlist names them.
+     - corners.deck.
+   * - 68
+     - A resistive run with ngspice's default solver took 18 to 21 minutes
+       of a core, because the supply networks join most devices and the
+       matrix fills in.
+     - breaks the flow
+     - `.options klu` in the check's decks and in both sign-off
+       configurations.
+     - runs/corner_wiring/solver.txt.

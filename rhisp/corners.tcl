@@ -321,6 +321,16 @@ proc ::rhisp::corners::count_devices {subcircuits name depth} {
     return $counts
 }
 
+# rf and every bank must carry resistors of their own, or the extraction
+# did not take the resistance that the check is for
+proc ::rhisp::corners::carries_resistance {resistors nets style} {
+    foreach name $nets {
+        if {![dict exists $resistors $name]} {
+            fail "$style: net $name carries no wiring resistance"
+        }
+    }
+}
+
 # The extraction must hold the schematic's kit devices, dummies included
 proc ::rhisp::corners::same_devices {want got style} {
     foreach model [lsort -unique [concat [dict keys $want] [dict keys $got]]] {
@@ -406,11 +416,7 @@ proc ::rhisp::corners::extract {kit gds top style folder ports schematic sizing 
             fail "$style: bank net $bank holds $count units, not $units"
         }
     }
-    foreach name [list [lindex $ports 0] {*}[dict keys $banks]] {
-        if {![dict exists $result resistors $name]} {
-            fail "$style: net $name carries no wiring resistance"
-        }
-    }
+    carries_resistance [dict get $result resistors] [list [lindex $ports 0] {*}[dict keys $banks]] $style
     set wiring [lmap bank [lsort [dict keys $banks]] {
         expr {[dict exists $result capacitance $bank] ? [dict get $result capacitance $bank] : 0.0}
     }]

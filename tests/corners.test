@@ -224,3 +224,42 @@ case corners.no_gds {
     lassign [rhisp corners sky130 --gds [file join [scratch] none.gds] --work [file join [scratch] corners_none]] status lines output
     list $status [string match "*no GDS*" $output]
 } {1 1}
+
+# guards of the extraction itself
+case corners.resistance.carried {::rhisp::corners::carries_resistance {rf 2 a_1 3} {rf a_1} x} ""
+case corners.resistance.bank_without {
+    corners_failure {::rhisp::corners::carries_resistance {rf 2 a_1 3} {rf a_1 a_2} x} "a_2 carries no"
+} {{RHISP INPUT} 1}
+
+# Magic on the ihp-sg13g2 core: a style it knows, and a misspelt one that it
+# would quietly replace by the style it had
+set corner_gds_work [file join [scratch] corners_gds]
+file mkdir [file join $corner_gds_work build sg13g2]
+set corner_gds_status [lindex [run sh -c {cd "$1" && magic -dnull -noconsole -rcfile "$2" "$3" </dev/null >magic.log 2>&1} sh \
+    $corner_gds_work [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc] \
+    [file join $root layout sg13g2 npath4.tcl]] 0]
+set corner_gds [file join $corner_gds_work build sg13g2 npath4.gds]
+case corners.magic.layout {list $corner_gds_status [file isfile $corner_gds]} {0 1}
+proc corners_extract {style} {
+    global root corner_gds corner_gds_work
+    set sizing [::rhisp::sizing::read [file join $root views sg13g2 npath4.sizing.tcl]]
+    ::rhisp::corners::extract sg13g2 $corner_gds npath4 $style [file join $corner_gds_work [string map {( _ ) ""} $style]] \
+        {rf lo0 lo1 lo2 lo3 vss} [file join $root cells sg13g2 npath4.spice] $sizing 300
+}
+case corners.magic.lrlc {
+    set result [corners_extract ngspice(lrlc)]
+    list [dict get $result style] [llength [dict get $result banks]] [expr {[dict get $result resistor_count] > 100}] \
+        [file isfile [dict get $result netlist]]
+} {ngspice(lrlc) 4 1 1}
+case corners.magic.misspelt_style {
+    corners_failure {corners_extract ngspice(hrch)} "not ngspice(hrch)"
+} {{RHISP INPUT} 1}
+
+# the ss_hot header takes the high passives with the slow devices, not the
+# nominal passives of the kit's ss section
+case corners.header.ss_hot {
+    set corner [lindex [::rhisp::limits::corners [file join $root signoff npath4_sky130.limits.toml]] 1]
+    set header [::rhisp::ngspice::header sky130 $corner]
+    list [llength [lsearch -all -glob $header *parameters_fet_ss.spice]] [llength [lsearch -all -glob $header *parameters_cap_high.spice]] \
+        [llength [lsearch -all -glob $header *res_high__cap_high.spice]] [llength [lsearch -all -glob $header *_nom*]]
+} {1 1 1 0}

@@ -229,7 +229,7 @@ Every row of the specification except area is read from one bench, `benches/sky1
 | clock | clk, 0 V to vdd at 800 MHz, 50 ps edges, 50 % duty, from t = 0 |
 | source | 500 Ω to rf, 0.3 V DC plus ten tones of 5 mV each |
 | tones | f_LO − 40, −32, −24, −16, −8, +4, +12, +20, +28 and +40 MHz |
-| transient | 400 ns in 10 ps steps; the first 150 ns settle, the last 250 ns are measured |
+| transient | 500 ns in 10 ps steps; the first 250 ns settle, the last 250 ns are measured |
 
 The 250 ns window holds 100 LO periods and puts every tone on its 4 MHz grid, so a DFT at each tone frequency reads it without leakage. The control script takes the DFT of rf and of the open-circuit source at every tone, drops the window's last sample so that it closes on whole periods, and writes a tone table (`response.dat`) into its run folder, with the gate waveforms beside it (`gates.wave`). The bench's post script, `rhisp measure`, reads both and prints the figures.
 
@@ -248,9 +248,9 @@ The first tone's source carries rf's DC level both as its dc value and as the si
 
 When the paths differ, a tone at f_LO + d leaves an image at f_LO − d. No offset in the set therefore has its negative in the set, except the two rejection tones, which share one run as the plan asks.
 
-The block starts from the DC operating point with vdd at the corner's supply and the master latch's node x held at 0 V (see Start-up), and the clock runs from t = 0. The divider runs its sequence from the first clock edge, and the banks then charge to rf's level through the switches. 150 ns is about 7 time constants of the banks at ss_hot, and it still settles: at ss_hot a 300 ns settle moves no tone by more than 0.004 dB and the loss by 0.001 dB, and rf's mean over the window sits at 0.3000 V at every corner (runs/response/step.txt).
+The block starts from the DC operating point with vdd at the corner's supply and the master latch's node x held at 0 V (see Start-up), and the clock runs from t = 0. The divider runs its sequence from the first clock edge, and the banks then charge to rf's level through the switches. The settle was 150 ns, about 7 time constants of the banks at ss_hot on the schematic, where a 300 ns settle moved no tone by more than 0.004 dB (runs/response/step.txt). On the extracted block at ss_hot under the high-capacitance wiring rules that was not enough. A residue of the start-up, about 10 µV and the same at any tone amplitude, was still on the tones, and the fit missed them by 0.0175 dB, 0.025 dB with wiring resistance, against its 0.02 dB limit. The window now opens at 250 ns, where the miss is 0.0012 dB, as at 300 ns (runs/corner_wiring/settle.txt). Every response run is a quarter longer for it.
 
-The switch gates are inner nets of the block. The deck measures the four gaps at half the supply in one LO period from 360 ns, and writes the four gates over the last five LO periods (387.5 to 400 ns) into gates.wave. Given a corner (SIGNOFF_CORNER under signoff), `rhisp measure` takes that corner's switch threshold from views/sky130/devices.tcl as the phase bench does (see Dead time), and prints the least gap through it over the first four of those periods. Each gap runs from a gate's fall to the next gate's first rise after the first gate rose. The 75 % phases that OR gates make therefore read as an overlap of half a period less the gap, and the run still prints every figure.
+The switch gates are inner nets of the block. The deck measures the four gaps at half the supply in one LO period from 450 ns, and writes the four gates over the last five LO periods (487.5 to 500 ns) into gates.wave. Given a corner (SIGNOFF_CORNER under signoff), `rhisp measure` takes that corner's switch threshold from views/sky130/devices.tcl as the phase bench does (see Dead time), and prints the least gap through it over the first four of those periods. Each gap runs from a gate's fall to the next gate's first rise after the first gate rose. The 75 % phases that OR gates make therefore read as an overlap of half a period less the gap, and the run still prints every figure.
 
 The step is 10 ps. Against runs at 2.5 ps at tt and ff_cold, 5 ps moves no tone by more than 0.005 dB and 10 ps moves them by up to 0.036 dB. At 10 ps the loss moves by up to 0.025 dB, the bandwidth by 0.6 %, the rejection by 0.054 dB and the power by 0.2 %, all at ff_cold. Against 5 ps, the ss_hot bandwidth, the thinnest margin, moves by 0.007 %. A run on the whole-block schematic takes 28 to 30 s at 10 ps against 48 to 51 s at 5 ps (runs/response/step.txt). At 5 ps the response runs of two kits would take most of the CI hour on two cores (runs/ci_budget.md).
 
