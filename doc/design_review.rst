@@ -935,3 +935,15 @@ Cases 50 to 64 are the review's, 65 to 68 came up while building.
      - `.options klu` in the check's decks and in both sign-off
        configurations.
      - runs/corner_wiring/solver.txt.
+   * - 69
+     - Magic writes the IHP transistors of an extracted netlist as the
+       schematic's, with the model's pre_layout left at 1, so the model
+       adds its own gate fringe and overlap to the extracted wiring. The
+       sign-off writes pre_layout=0. At tt on the ihp-sg13g2 core the check
+       read 0.037 dB more loss than the sign-off on the same capacitors.
+     - misjudges, by a small margin
+     - The kit entry names the parameters that an extracted device gets,
+       and the check appends them: pre_layout=0 on ihp-sg13g2.
+     - corners.assemble.extracted, corners.magic.pre_layout;
+       runs/corner_wiring/figures.txt, where the check's tt run at
+       nominal rules now reads the sign-off's rc figures.

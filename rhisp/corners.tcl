@@ -145,8 +145,9 @@ proc ::rhisp::corners::call {words} {
 # capacitance (total in F by net, to every other net).  A capacitor of
 # the lumped netlist between nets a and b is split into pieces equal parts,
 # each between a piece of a and a piece of b drawn in proportion to the
-# capacitance that extresist had left on each piece.
-proc ::rhisp::corners::assemble {resistive lumped ports} {
+# capacitance that extresist had left on each piece.  extracted maps a
+# device model to the parameters that its cards get.
+proc ::rhisp::corners::assemble {resistive lumped ports {extracted {}}} {
     variable pieces
     set header ""
     set body [list]
@@ -193,6 +194,9 @@ proc ::rhisp::corners::assemble {resistive lumped ports} {
                 lassign [call $words] nodes model
                 if {[llength $nodes] < 2} {
                     fail "$resistive: device card '$card' has too few nodes"
+                }
+                if {[dict exists $extracted $model]} {
+                    append card " [dict get $extracted $model]"
                 }
                 lappend body $card
                 dict incr devices $model
@@ -400,7 +404,8 @@ proc ::rhisp::corners::extract {kit gds top style folder ports schematic sizing 
         }
     }
 
-    set result [assemble [file join $folder resistive.spice] [file join $folder lumped.spice] $ports]
+    set result [assemble [file join $folder resistive.spice] [file join $folder lumped.spice] $ports \
+        [::rhisp::kits::get $kit extracted]]
     same_devices [schematic_devices $schematic $top] [dict get $result devices] $style
 
     set substrate [lindex $ports end]

@@ -6,10 +6,13 @@ namespace eval ::rhisp::kits {
     # (res, cap and hbt, nom where the corner gives none) to the word of the
     # kit's files: <res> is the corner's own word and <level_res> the
     # mapped one.  wiring maps a corner's res or cap level to the letter of
-    # Magic's extract style variant (h or l, none for nominal).  spiceinit names the kit's own ngspice init file, whose
-    # lines every deck gets in a .spiceinit beside it, mismatch the regsub
-    # pairs that turn a header line
-    # into a mismatch sample's, and drain is the vector of the channel
+    # Magic's extract style variant (h or l, none for nominal), and
+    # extracted gives the parameters that a device of an extracted netlist
+    # gets, as the sign-off writes them: IHP's MOS models add their own
+    # gate fringe and overlap unless pre_layout=0.  spiceinit names the
+    # kit's own ngspice init file, whose lines every deck gets in a
+    # .spiceinit beside it, mismatch the regsub pairs that turn a header
+    # line into a mismatch sample's, and drain is the vector of the channel
     # current of a transistor instance.
     #
     # extraction holds the parasitic figures of Magic's extract section in
@@ -50,6 +53,7 @@ namespace eval ::rhisp::kits {
             models     libs.tech/combined
             levels     {res {nom typical high high low low} cap {nom typical high high low low}}
             wiring     {nom "" high h low l}
+            extracted  {}
             spiceinit  libs.tech/ngspice/spinit
             mismatch   {{MC_MM_SWITCH=0} {MC_MM_SWITCH=1}}
             drain      {@m.<instance>.m<device>[id]}
@@ -113,6 +117,7 @@ namespace eval ::rhisp::kits {
             models     libs.tech/ngspice/models
             levels     {res {nom typ wcs wcs bcs bcs} cap {nom typ wcs wcs bcs bcs} hbt {nom typ wcs wcs bcs bcs}}
             wiring     {nom "" wcs h bcs l}
+            extracted  {sg13_lv_nmos pre_layout=0 sg13_lv_pmos pre_layout=0}
             spiceinit  libs.tech/ngspice/.spiceinit
             mismatch   {{^(\.lib \S+/corner(MOSlv|MOShv|RES|CAP|HBT)\.lib \S+)$} {\1_mismatch}}
             drain      {@n.<instance>.n<device>[ids]}

@@ -263,3 +263,14 @@ case corners.header.ss_hot {
     list [llength [lsearch -all -glob $header *parameters_fet_ss.spice]] [llength [lsearch -all -glob $header *parameters_cap_high.spice]] \
         [llength [lsearch -all -glob $header *res_high__cap_high.spice]] [llength [lsearch -all -glob $header *_nom*]]
 } {1 1 1 0}
+
+# devices of an extracted netlist get the parameters that the kit asks for
+case corners.assemble.extracted {
+    set text [dict get [::rhisp::corners::assemble [file join $corner_cases resistive.spice] \
+        [file join $corner_cases lumped.spice] {rf clk vdd vss} {sky130_fd_pr__nfet_01v8 pre_layout=0}] text]
+    list [regexp -all -line {nfet_01v8 .* pre_layout=0$} $text] [regexp -all -line {cap_mim_m3_1 .* pre_layout=0$} $text]
+} {1 0}
+case corners.magic.pre_layout {
+    set text [slurp [file join $corner_gds_work ngspice_lrlc npath4.spice]]
+    list [regexp -all -line {sg13_lv_nmos .* pre_layout=0$} $text] [regexp -all -line {sg13_lv_nmos} $text]
+} {16 16}

@@ -66,7 +66,7 @@ foreach kit {sky130 sg13g2} {
         set style [::rhisp::corners::style $kit $corner]
         set lumped [file join build corners $views [string map {( _ ) ""} $style] lumped.spice]
         set netlist [file join $work ${kit}_[dict get $corner name].spice]
-        spit $netlist [dict get [::rhisp::corners::assemble $lumped $lumped $ports] text]
+        spit $netlist [dict get [::rhisp::corners::assemble $lumped $lumped $ports [::rhisp::kits::get $kit extracted]] text]
         set folder [file join $work $kit [dict get $corner name]]
         ::rhisp::ngspice::prepare $folder [::rhisp::corners::deck $kit $corner benches/$views/response.sp $netlist] $kit
         lappend folders $folder
@@ -102,7 +102,13 @@ lappend lines [format $layout kit corner extraction loss bw peak rej power gap f
 lappend lines [format $layout "" "" "" dB MHz % dB mW ps dB s ""]
 foreach row $rows {
     lassign $row kit corner extraction loss bw peak rejection power gap fit seconds source
-    set shown [lmap value [list $loss $bw $peak $rejection $power] {expr {$value eq "-" ? "-" : [format %.3f $value]}}]
+    set shown [lmap value [list $loss $bw $peak $rejection $power] {
+        if {$value eq "-"} {
+            set value
+        } else {
+            format %.3f $value
+        }
+    }]
     lappend lines [format $layout $kit $corner $extraction {*}$shown [format %.1f $gap] [format %.4f $fit] $seconds $source]
 }
 spit [file join $here figures.txt] [join $lines \n]\n
