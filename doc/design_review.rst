@@ -503,11 +503,13 @@ from a review.
        plan's review expected.
      - none on the rows, but the fault open_bank_loss is caught for
        another reason than the one it names
-     - The pending row of open_bank_loss is removed, because the sign-off
-       now counts the fault as caught. The catch rests on the fit refusing
-       a response it cannot follow, not on the loss passing 3 dB, and it
-       can turn back into a miss if the open-bank response comes within
-       the fit's 0.02 dB.
+     - The catch rested on the fit refusing the response, not on the loss
+       passing 3 dB, and it turned back into a miss once the response
+       window opened at 250 ns (case 65): the settled open-bank response
+       fits within 0.007 dB and reads 1.56, 1.31 and 1.70 dB at tt, ss_hot
+       and ff_cold. open_bank_loss is a listed miss in signoff/pending
+       again, as the plan's review expected, and open_bank_lvs and
+       open_bank_prediction catch the same patch.
      - The faults check of signoff run signoff/npath4_sky130.toml.
    * - 32
      - On the extracted block the widths of the phases alternate between
@@ -909,6 +911,9 @@ Cases 50 to 64 are the review's, 65 to 68 came up while building.
      - misjudges (nan on three rows)
      - The response window opens at 250 ns instead of 150 ns, where the
        miss is 0.0012 dB, as at 300 ns. Every response run is 25 % longer.
+       Two faults had been caught through such refusals. open_bank_loss is
+       a listed miss again (case 31), and quarter_switch_bandwidth is now
+       caught on its ss_hot bandwidth, 12.96 MHz.
      - runs/corner_wiring/settle.txt; fit_error_db in every run.
    * - 66
      - The tool's .spiceinit on sky130A lacked `set ng_nomodcheck`, which

@@ -123,9 +123,9 @@ case corners.ordered.low_above_nominal {corners_styles ngspice(lrlc) 460e-15 ngs
 # deck: the probes as the flat netlist names them, KLU, the corner's models
 case corners.deck {
     set corner [lindex [::rhisp::limits::corners [file join $root signoff npath4_sky130.limits.toml]] 1]
-    set text [::rhisp::corners::deck sky130 $corner [file join $root benches sky130 response.sp] /x/ngspice_hrhc/npath4.spice]
+    set text [::rhisp::corners::deck sky130 $corner [file join $root benches sky130 response.sp] extracted/ngspice_hrhc/npath4.spice]
     list [regexp -line {^\.ic v\(xdut\.xlo_xmaster_x\)=0$} $text] [regexp -line {^\.options klu$} $text] \
-        [regexp -line {^\.temp 125$} $text] [regexp -line {^\.include /x/ngspice_hrhc/npath4.spice$} $text] \
+        [regexp -line {^\.temp 125$} $text] [regexp -line {^\.include /.*/extracted/ngspice_hrhc/npath4\.spice$} $text] \
         [regexp -all -line {^\* npath4 response } $text] [regexp {xdut\.xlo\.} $text]
 } {1 1 1 1 1 0}
 case corners.deck.no_bench {

@@ -71,7 +71,14 @@ foreach kit {sky130 sg13g2} {
         ::rhisp::ngspice::prepare $folder [::rhisp::corners::deck $kit $corner benches/$views/response.sp $netlist] $kit
         lappend folders $folder
     }
-    ::rhisp::ngspice::simulate $folders 3
+
+    # the check's nominal extraction with resistance at ss_hot too, to hold
+    # against the sign-off's own at nominal rules
+    set ss_hot [lsearch -inline -index 1 $corners ss_hot]
+    set nominal_rc [file join $work $kit ss_hot_nominal_rc]
+    ::rhisp::ngspice::prepare $nominal_rc [::rhisp::corners::deck $kit $ss_hot benches/$views/response.sp \
+        [file join build corners $views ngspice_ npath4.spice]] $kit
+    ::rhisp::ngspice::simulate [list {*}$folders $nominal_rc] 4
 
     foreach corner $corners folder $folders {
         set name [dict get $corner name]
@@ -81,6 +88,9 @@ foreach kit {sky130 sg13g2} {
             "C, $style"         $folder "runs/corner_wiring/table.tcl" \
             "RC, nominal"       [file join build signoff npath4_${kit}_rc.sim.response spec response $name] "signoff sim, parasitics rc" \
             "RC, $style"        [file join build corners $views run $name] "rhisp corners $kit"]
+        if {$name eq "ss_hot"} {
+            lappend runs "RC, ngspice()" $nominal_rc "the check's tt extraction at ss_hot"
+        }
         foreach {extraction run source} $runs {
             if {[file isfile [file join $run post.log]]} {
                 set values [table_figures [file join $run post.log] $kit_names]

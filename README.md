@@ -8,11 +8,13 @@ The first block is `npath4`, a 4-path filter that shunts a 500 Ω node at f_LO =
 
 | command | what it does |
 |---|---|
-| `make` | the main job on sky130A (the default kit): characterises the devices, sizes the block, predicts the response and builds the netlists, layout and benches from source, runs `signoff run signoff/npath4_sky130.toml`, runs the response bench at tt and prints its figures, then runs the phase bench on the extracted block |
-| `make check` | what CI runs: the tests, then every build, a whole `signoff run` on every configuration (sky130A and ihp-sg13g2), the phase bench on sky130A and the project's own layout checks on ihp-sg13g2 |
+| `make` | the main job on sky130A (the default kit): characterises the devices, sizes the block, predicts the response and builds the netlists, layout and benches from source, runs `signoff run signoff/npath4_sky130.toml`, runs the response bench at tt and prints its figures, runs the phase bench on the extracted block, then the corner wiring check |
+| `make check` | what CI runs: the tests, then every build, a whole `signoff run` on every configuration (sky130A and ihp-sg13g2), the phase bench on sky130A, the corner wiring check on both kits and the project's own layout checks on ihp-sg13g2 |
 | `make test` | the tool's tests alone (`tclsh tests/run.tcl`) |
 
 `make views` rewrites the committed device figures, sizing (`rhisp size`, from views/KIT/npath4.search.tcl), prediction, netlists, layout script and benches, and `bin/rhisp --help` lists the tool's commands. `make phases-sky130` extracts the layout with `signoff extract` and runs the phase bench (`rhisp phases`) on it at the three corners and 30 mismatch samples at tt and at ff_cold, and fails when two phases overlap at the switch threshold. `make signoff-sg13g2` runs the sign-off on the ihp-sg13g2 configuration alone. On that kit `signoff run` checks the layout with KLayout's DRC deck and netgen's LVS only, so `make own-checks-sg13g2` runs the two layout checks that the specification also asks for there: Magic's DRC with the kit's full rules (`rhisp drc sg13g2`) and the kit's KLayout LVS deck (`rhisp lvs sg13g2`).
+
+The sign-off extracts the layout once, with the kit's nominal wiring rules and capacitance only. `make corners-KIT` (`rhisp corners KIT`) extracts it again with Magic in each corner's wiring style (ngspice(hrhc) at ss_hot, ngspice(lrlc) at ff_cold, nominal at tt) with wiring resistance, runs the response bench there and fails unless loss, bandwidth, peak and LO power hold their rows at every corner. An item that is known to miss stands in `signoff/pending` as `project:corner_wiring:KIT:CORNER:ROW` with its measured figure, and the check fails when the figure moves away from it or the row starts to hold.
 
 ## Sign-off
 

@@ -205,19 +205,48 @@ The vss rail of row B is tied to the guard ring at the left end and to the bank 
 
 ### Wire resistance
 
-The sign-off extracts capacitance only, and the plan keeps it so unless wiring resistance moves a figure by more than 0.1 dB. runs/lo_layout/resistance.tcl extracts the block a second time with resistance (3,166 resistors) and runs the phase bench at the three corners and the response bench at ss_hot and ff_cold on both extractions (runs/lo_layout/resistance.txt):
+runs/lo_layout/resistance.tcl extracts the block a second time with the sign-off's own resistance extraction (`parasitics = "rc"`, 3,311 resistors) and runs the phase bench at the three corners and the response bench at ss_hot and ff_cold on both extractions. The response decks use KLU and name the divider's node as the flat netlist does, so that its start state holds (runs/lo_layout/resistance.txt, run at commit b4f99de):
 
 | figure | capacitance only | with resistance |
 |---|---|---|
-| least gap at threshold, tt / ss_hot / ff_cold (ps) | 18.8 / 34.9 / 9.8 | 26.1 / 41.5 / 16.0 |
-| ss_hot loss (dB) | 1.526 | 1.400 |
-| ss_hot bandwidth (MHz) | 14.52 | 14.11 |
-| ss_hot rejection (dB) | 11.09 | 10.47 |
-| ff_cold loss (dB) | 2.056 | 1.913 |
-| ff_cold bandwidth (MHz) | 20.37 | 19.66 |
-| LO power, ss_hot / ff_cold (mW) | 0.633 / 0.942 | 0.632 / 0.943 |
+| least gap at threshold, tt / ss_hot / ff_cold (ps) | 26.7 / 42.3 / 16.9 | 34.7 / 50.1 / 24.0 |
+| ss_hot loss (dB) | 1.555 | 1.437 |
+| ss_hot bandwidth (MHz) | 14.58 | 14.19 |
+| ss_hot rejection (dB) | 11.20 | 10.70 |
+| ff_cold loss (dB) | 2.086 | 1.974 |
+| ff_cold bandwidth (MHz) | 20.42 | 19.88 |
+| LO power, ss_hot / ff_cold (mW) | 0.641 / 0.960 | 0.639 / 0.959 |
 
-Resistance lengthens every gap by 6 to 7 ps and moves the loss by 0.13 to 0.14 dB and the ss_hot rejection by 0.62 dB, so it fails the plan's condition for capacitance-only extraction. Every reachable row still holds with it, but the ss_hot bandwidth keeps only 0.11 MHz of its 0.52 MHz margin. runs/lo_layout/rails.tcl finds where the resistance sits, by setting some of its resistors to 0.01 Ω (runs/lo_layout/rails.txt). With the vdd and vss rails ideal the gaps come back to 21.2, 36.5 and 12.2 ps, and with the four LO lines ideal to 24.9, 40.4 and 15.0 ps. The rails' resistance therefore takes most of it, through the drop that the drivers' edges draw along the rails, and the LO lines and the switches' poly gates about 1 ps. A response run on the resistive extraction took 18 to 21 minutes of a core against 28 to 32 s for the capacitance-only one, so the sign-off cannot take it within CI's hour. It stays capacitance only, and the pending list holds the open condition and the rails.
+Resistance lengthens every gap by 7 to 8 ps and moves the loss by 0.11 to 0.12 dB and the ss_hot rejection by 0.50 dB, so it fails the plan's condition for capacitance-only extraction (0.1 dB). runs/lo_layout/rails.tcl finds where the resistance sits, by setting some of its resistors to 0.01 Ω (runs/lo_layout/rails.txt, on the hand-sized block). With the vdd and vss rails ideal the gaps came back by 3.8 to 5.0 ps, and with the four LO lines ideal by about 1 ps. The rails' resistance therefore takes most of it, through the drop that the drivers' edges draw along the rails. The sign-off stays capacitance-only, and the corner wiring check carries the resistance (see Corner wiring).
+
+## Corner wiring
+
+The sign-off extracts the layout once, with the kit's nominal wiring rules and capacitance only, and simulates every corner on that netlist. At 400 MHz that is kinder than the silicon. A bank carries 454 to 466 fF of wiring at nominal rules, 778 to 788 fF under the kit's high-capacitance rules (Magic's ngspice(hrhc) style) and 320 to 326 fF under the low ones, mostly metal3 over metal2, and the rf, switch and bank path has resistance of its own. So we check the block as each corner would build it. `rhisp corners KIT` extracts the GDS with Magic in the style of each corner's passive levels, with a resistor network on every net, runs the committed response bench on that netlist at the corner with `.options klu`, and judges loss, bandwidth, peak and LO power against their rows. CI runs it on both kits (`make corners-KIT`).
+
+| corner | passive levels | Magic style |
+|---|---|---|
+| tt | nominal | ngspice() |
+| ss_hot | res and cap high (wcs on ihp-sg13g2) | ngspice(hrhc) |
+| ff_cold | res and cap low (bcs on ihp-sg13g2) | ngspice(lrlc) |
+
+Magic's resistive netlist cannot be simulated as it stands. extresist keeps only the coupling part of a net's capacitance and drops the substrate part of every unlabelled net, so a bank read 96 fF instead of 456 fF (design review case 52). The check therefore takes the resistors and devices from the resistive netlist and every capacitor from the lumped netlist of the same Magic run, and splits each capacitor into four parts between pieces of its two nets, drawn in proportion to what extresist had put on each piece. It fails when Magic wrote another style than the one asked for (it keeps its old style on a name it does not know), when the kit devices differ in number from the schematic's, when rf or a bank carries no resistor, or when the banks' wiring does not rise from the low style through nominal to the high style. IHP's transistors get pre_layout=0, as the sign-off writes them, so that the model does not add its own gate fringe to the extracted one.
+
+The four extractions of each corner, one response run each (runs/corner_wiring/figures.txt, made by runs/corner_wiring/table.tcl after `make corners-sky130 corners-sg13g2` at commit b4f99de):
+
+| sky130A | loss (dB) | bandwidth (MHz) | rejection (dB) | LO power (mW) | gap at threshold (ps) |
+|---|---|---|---|---|---|
+| tt, capacitance, nominal (the sign-off's) | 1.890 | 17.42 | 11.98 | 0.789 | 28.9 |
+| tt, resistance, nominal (the check) | 1.756 | 16.91 | 11.50 | 0.788 | 37.0 |
+| ss_hot, capacitance, nominal (the sign-off's) | 1.555 | 14.58 | 11.20 | 0.641 | 43.9 |
+| ss_hot, capacitance, hrhc | 1.585 | 14.14 | 11.30 | 0.697 | 45.5 |
+| ss_hot, resistance, nominal | 1.437 | 14.19 | 10.71 | 0.639 | 51.5 |
+| ss_hot, resistance, hrhc (the check) | 1.421 | 13.63 | 10.19 | 0.692 | 55.9 |
+| ff_cold, capacitance, nominal (the sign-off's) | 2.086 | 20.42 | 11.42 | 0.960 | 19.3 |
+| ff_cold, resistance, lrlc (the check) | 2.000 | 20.43 | 11.29 | 0.942 | 23.8 |
+
+The high style and the resistance both narrow the ss_hot band, by 0.43 and 0.39 MHz, and together they take it to 13.63 MHz, under the 14 MHz row. That miss stands in signoff/pending with its figure until the block is mended. At ff_cold they pull opposite ways: the low style widens the band by 0.43 MHz and the resistance narrows it by 0.53 MHz. At nominal rules resistance takes 0.11 to 0.13 dB off the loss and lengthens the gap at the threshold by 7 to 8 ps, most of it through the rails (see Wire resistance). At tt the check, which extracts at nominal rules there, and the sign-off's own extraction with resistance (`parasitics = "rc"`) agree within 0.002 dB and 0.02 %, which holds the check's extraction against a second one made another way. The ihp-sg13g2 core moves less: the check reads 1.432, 1.306 and 1.517 dB and 22.30, 19.44 and 25.35 MHz at tt, ss_hot and ff_cold, and loss, bandwidth and peak hold there.
+
+The sign-off stays capacitance-only, at the 30 samples and the faults. A whole `signoff run` of sky130A with `parasitics = "rc"` and KLU took 3,394 s on four cores (spec 1,812 s, faults 1,581 s), about 226 core-minutes, twice CI's hour on two cores. The check carries the resistance at the three corners instead, in CI, with about 25 core-minutes for its three sky130A runs. KLU factors the resistive matrix several times faster than ngspice's default solver and reads the same tones (runs/corner_wiring/solver.txt). It also saves about 12 % on a capacitance-only run (35.3 against 31.1 s at tt with identical figures), so both sign-off configurations use it.
 
 ## Response bench
 

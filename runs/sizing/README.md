@@ -36,7 +36,7 @@ The two faults quarter every switch finger (tests/faults/quarter_switch.patch, w
 | quarter_switch | rejection (tt / ss_hot / ff_cold, dB) | 11.98 / 11.17 / 11.42 | 9.89 / no figure / 10.90 |
 | quarter_switch_bandwidth | bandwidth (tt / ss_hot / ff_cold, MHz) | 17.43 / 14.62 / 20.42 | 15.59 / no figure / 18.52 |
 
-quarter_switch_bandwidth is caught, at ss_hot, where the response bench's fit refuses the response (0.055 dB against its 0.02 dB) and prints no bandwidth, so the row fails. The bandwidth at the other corners stays inside the row. quarter_switch cannot be caught, because the rejection row already fails on the clean block, and it stays a listed miss in signoff/pending.
+quarter_switch_bandwidth was caught at ss_hot, where the response bench's fit refused the response (0.055 dB against its 0.02 dB) and printed no bandwidth, so the row failed. The bandwidth at the other corners stayed inside the row. Since the response window opens at 250 ns (design review case 65) the fit stands there, and the fault is caught on the figure itself: 15.54, 12.96 and 18.52 MHz at tt, ss_hot and ff_cold in the sign-off run of `.ci/run` at commit a19ed18. quarter_switch cannot be caught, because the rejection row already fails on the clean block, and it stays a listed miss in signoff/pending.
 
 ## Checks of the search's quick figures
 
