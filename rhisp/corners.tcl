@@ -445,7 +445,7 @@ proc ::rhisp::corners::ordered {extractions} {
     set seen [list]
     dict for {style result} $extractions {
         if {![dict exists $rank $style]} {
-            continue
+            fail "no capacitance level known for style $style"
         }
         lappend seen [list [dict get $rank $style] [tcl::mathop::+ 0.0 {*}[dict get $result bank_wiring]] $style]
     }

@@ -274,3 +274,6 @@ case corners.magic.pre_layout {
     set text [slurp [file join $corner_gds_work ngspice_lrlc npath4.spice]]
     list [regexp -all -line {sg13_lv_nmos .* pre_layout=0$} $text] [regexp -all -line {sg13_lv_nmos} $text]
 } {16 16}
+case corners.ordered.unknown_style {
+    corners_failure {::rhisp::corners::ordered {ngspice(si) {bank_wiring 4e-13}}} "ngspice(si)"
+} {{RHISP INPUT} 1}

@@ -78,3 +78,17 @@ The search, the two quarter_switch faults and the slightly longer response runs 
 | `make own-checks-sg13g2` | not timed in this run; about 1 s and 4.5 s for its two checks when timed alone |
 
 A response run on the extracted ihp-sg13g2 core takes about 9 s of a core, since there is no generator to simulate yet. The ihp-sg13g2 part adds about 7 minutes to the job on two cores, which now takes 33 of its 60 minutes. The same job on all 8 cores of the machine (commit 24822bd) exited 0 in 1,065 s. The generator and the whole block on ihp-sg13g2 will make its response runs as long as sky130A's, about 33 s each, which at two cores would add about 9 minutes for the spec and faults and about 8 for its phase bench, near 50 minutes in all.
+
+## With the corner wiring check
+
+`bash .ci/run` on a clean clone of commit a19ed18 beside shared/, with an empty HOME and CI=true, held to two cores with `taskset -c 6,7`, ran for 2,995 s and exited 2, on the open_bank_loss fault alone, which is now listed (commit b86fc34). The machine ran other simulations on its other cores meanwhile. The job now also runs the corner wiring check on both kits, and every response run is a quarter longer, because its window opens at 250 ns instead of 150 ns. KLU in the sign-off configurations takes back about 12 % of a capacitance-only run. Times from the file times of that run's build folder and its log:
+
+| step | wall time |
+|---|---|
+| tests (1,157 cases), the sky130A fresh views with `rhisp size` and `signoff run` of sky130A, whose spec took 659 s and faults 326 s | 1,367 s |
+| `signoff run` of ihp-sg13g2, with its fresh views | 482 s |
+| `make phases-sky130` | 477 s |
+| `rhisp corners sky130`: three Magic extractions of under 2 s each and three resistive response runs | about 650 s (629 s of response runs) |
+| `rhisp corners sg13g2` and the own checks of ihp-sg13g2 | under 60 s |
+
+The job takes 50 of its 60 minutes on two cores. The corner check's three sky130A runs cost about 21 core-minutes, the largest new item. Before the next step adds runs, the phase bench (8 minutes) and the corner check's tt run, which the sign-off's own extraction with resistance matches within 0.002 dB, are the places to look.
