@@ -17,3 +17,7 @@ A whole `signoff run` of sky130A with `parasitics = "rc"` and `[spice] options =
 ## Start-up residue
 
 settle.txt shows that the fit's miss at ss_hot under the high-capacitance style is no property of the response. With a 150 ns settle the miss halves when the tones double and doubles when they halve, as a fixed residue of the start-up would, and it falls to 0.0012 dB once the window opens at 250 ns. The response bench now settles for 250 ns.
+
+## Solver
+
+solver.txt was made at commit b8bb636 by `make corners-sky130 corners-sg13g2` and then solver.tcl, on an 8-core machine that ran a two-core CI job meanwhile. The KLU times are those of the check's own runs, three at a time; the default-solver runs went two at a time. On sky130A KLU took 393 s against 1,355 s, on ihp-sg13g2 14 against 17 s, and the tone tables were the same to the last printed digit on both kits.
