@@ -92,3 +92,5 @@ A response run on the extracted ihp-sg13g2 core takes about 9 s of a core, since
 | `rhisp corners sg13g2` and the own checks of ihp-sg13g2 | under 60 s |
 
 The job takes 50 of its 60 minutes on two cores. The corner check's three sky130A runs cost about 21 core-minutes, the largest new item. Before the next step adds runs, the phase bench (8 minutes) and the corner check's tt run, which the sign-off's own extraction with resistance matches within 0.002 dB, are the places to look.
+
+A second clean clone, of commit b8bb636, under the same conditions (two cores by `taskset -c 6,7`, other simulations on the other cores) exited 0 in 2,371 s with 1,160 tests passed, sky130A's spec in 461 s and faults in 248 s. The two runs differ by 624 s. The load on the other cores differed between them and was not measured, so 40 to 50 minutes of the 60 is the range to plan with.
