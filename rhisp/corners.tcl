@@ -635,10 +635,14 @@ proc ::rhisp::corners::run {kit options} {
     return [dict create kit $kit results $results seconds $seconds_run rows $rows]
 }
 
-# Every listed item must name a corner (or *) and a row that the check judges
+# Every listed item must name a corner (or *) and a row that the check
+# judges, and a row listed under * is listed for no corner of its own
 proc ::rhisp::corners::validate {listed corners rows pending} {
     foreach key [dict keys $listed] {
         lassign [split $key :] corner row
+        if {$corner ne "*" && [dict exists $listed *:$row]} {
+            fail "$pending: row '$row' is listed both under * and for $corner"
+        }
         if {$corner ne "*" && $corner ni [lmap entry $corners {dict get $entry name}]} {
             fail "$pending: listed corner '$corner' is not a corner of the limits"
         }

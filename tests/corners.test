@@ -209,6 +209,12 @@ case corners.pending.missing {
 case corners.pending.unknown_corner {
     corners_failure {::rhisp::corners::validate {hot:bandwidth {13.7 x}} {{name tt} {name ss_hot}} $corner_rows p} "'hot'"
 } {{RHISP INPUT} 1}
+case corners.pending.star_and_corner {
+    corners_failure {::rhisp::corners::validate {*:lo_power {none x} tt:lo_power {0.9 x}} {{name tt}} $corner_rows p} "both under *"
+} {{RHISP INPUT} 1}
+case corners.pending.corner_and_star {
+    corners_failure {::rhisp::corners::validate {tt:lo_power {0.9 x} *:lo_power {none x}} {{name tt}} $corner_rows p} "both under *"
+} {{RHISP INPUT} 1}
 case corners.pending.unjudged_row {
     corners_failure {::rhisp::corners::validate {tt:rejection {9 x}} {{name tt}} $corner_rows p} "'rejection'"
 } {{RHISP INPUT} 1}
