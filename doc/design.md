@@ -246,7 +246,7 @@ The four extractions of each corner, one response run each (runs/corner_wiring/f
 
 The high style and the resistance both narrow the ss_hot band, by 0.43 and 0.39 MHz, and together they take it to 13.63 MHz, under the 14 MHz row. That miss stands in signoff/pending with its figure until the block is mended. At ff_cold they pull opposite ways: the low style widens the band by 0.43 MHz and the resistance narrows it by 0.53 MHz. At nominal rules resistance takes 0.11 to 0.13 dB off the loss and lengthens the gap at the threshold by 7 to 8 ps, most of it through the rails (see Wire resistance). At tt the check, which extracts at nominal rules there, and the sign-off's own extraction with resistance (`parasitics = "rc"`) agree within 0.002 dB and 0.02 %. The check's nominal extraction run at ss_hot reads 1.435 dB, 14.18 MHz and 10.71 dB against the sign-off's 1.437 dB, 14.19 MHz and 10.71 dB. That holds the check's extraction against a second one made another way, and leaves the style as what moves ss_hot under the row. The ihp-sg13g2 core moves less: the check reads 1.432, 1.306 and 1.517 dB and 22.30, 19.44 and 25.35 MHz at tt, ss_hot and ff_cold, and loss, bandwidth and peak hold there.
 
-The sign-off stays capacitance-only, at the 30 samples and the faults. A whole `signoff run` of sky130A with `parasitics = "rc"` and KLU took 3,394 s on four cores (spec 1,812 s, faults 1,581 s), about 226 core-minutes, twice CI's hour on two cores. The check carries the resistance at the three corners instead, in CI, with about 25 core-minutes for its three sky130A runs. On the resistive ss_hot extraction KLU took 393 s against 1,355 s with ngspice's default solver on sky130A, and 14 against 17 s on the smaller ihp-sg13g2 network, with the same tones to the last printed digit on both kits (runs/corner_wiring/solver.txt, made by runs/corner_wiring/solver.tcl at commit b8bb636). It also saves about 12 % on a capacitance-only run (35.3 against 31.1 s at tt with identical figures), so both sign-off configurations use it.
+The sign-off stays capacitance-only, at the 30 samples and the faults. A whole `signoff run` of sky130A with `parasitics = "rc"` and KLU took 3,394 s on four cores (spec 1,812 s, faults 1,581 s), about 226 core-minutes, twice CI's hour on two cores. The check carries the resistance at the three corners instead, in CI, with about 25 core-minutes for its three sky130A runs. On the resistive ss_hot extraction KLU took 393 s against 1,355 s with ngspice's default solver on sky130A, and 14 against 17 s on the smaller ihp-sg13g2 network, with the same tones to the last printed digit on both kits (runs/corner_wiring/solver.txt, made by runs/corner_wiring/solver.tcl at commit b8bb636). On a capacitance-only run it saves little: the sign-off's tt deck, taken from the clean-clone CI run of commit 7b8747a and run twice each way on one core, took 28.5 and 28.8 s with KLU and 30.2 and 28.3 s without, and wrote the same tone table as the sign-off (runs/corner_wiring/README.md, Solver). Both sign-off configurations keep it, since it changes no figure.
 
 ## Response bench
 

@@ -81,7 +81,7 @@ A response run on the extracted ihp-sg13g2 core takes about 9 s of a core, since
 
 ## With the corner wiring check
 
-`bash .ci/run` on a clean clone of commit a19ed18 beside shared/, with an empty HOME and CI=true, held to two cores with `taskset -c 6,7`, ran for 2,995 s and exited 2, on the open_bank_loss fault alone, which is now listed (commit b86fc34). The machine ran other simulations on its other cores meanwhile. The job now also runs the corner wiring check on both kits, and every response run is a quarter longer, because its window opens at 250 ns instead of 150 ns. KLU in the sign-off configurations takes back about 12 % of a capacitance-only run. Times from the file times of that run's build folder and its log:
+`bash .ci/run` on a clean clone of commit a19ed18 beside shared/, with an empty HOME and CI=true, held to two cores with `taskset -c 6,7`, ran for 2,995 s and exited 2, on the open_bank_loss fault alone, which is now listed (commit b86fc34). The machine ran other simulations on its other cores meanwhile. The job now also runs the corner wiring check on both kits, and every response run is a quarter longer, because its window opens at 250 ns instead of 150 ns. KLU in the sign-off configurations saves little on a capacitance-only run (the design document, Corner wiring). Times from the file times of that run's build folder and its log:
 
 | step | wall time |
 |---|---|

@@ -21,3 +21,5 @@ settle.txt shows that the fit's miss at ss_hot under the high-capacitance style 
 ## Solver
 
 solver.txt was made at commit b8bb636 by `make corners-sky130 corners-sg13g2` and then solver.tcl, on an 8-core machine that ran a two-core CI job meanwhile. The KLU times are those of the check's own runs, three at a time; the default-solver runs went two at a time. On sky130A KLU took 393 s against 1,355 s, on ihp-sg13g2 14 against 17 s, and the tone tables were the same to the last printed digit on both kits.
+
+The capacitance-only comparison used the tt deck of the sign-off's spec run in a clean-clone `.ci/run` of commit 7b8747a (build/signoff/npath4_sky130/spec/response/tt). It was copied twice, `klu` was taken off the `.option` line of one copy, and each was run as `taskset -c 2 ngspice -b run.sp` twice in turn on an idle machine. KLU took 28.5 and 28.8 s, the default solver 30.2 and 28.3 s, and both response.dat files were byte for byte the sign-off's own. The design document gave about 12 % before, from one earlier pair of runs whose conditions were not recorded; this run does not reproduce it.
