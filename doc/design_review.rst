@@ -952,3 +952,9 @@ Cases 50 to 64 are the review's, 65 to 68 came up while building.
      - corners.assemble.extracted, corners.magic.pre_layout;
        runs/corner_wiring/figures.txt, where the check's tt run at
        nominal rules now reads the sign-off's rc figures.
+   * - 70
+     - Documents put the least dead time at ff_cold (1.98 V and 125 °C
+       give less) and left unsaid that rf carried the source alone.
+     - misleads users
+     - Corrected in the port tables, Dead time and crossings report.
+     - Words only.

@@ -2,7 +2,7 @@
 
 Rhisp sizes, draws and signs off shunt N-path band-pass filters on the open PDKs. The tool (`bin/rhisp`, Tcl) characterises the kit's devices with ngspice, searches a grid of switch, bank and driver sizes for the least-area filter that holds the specification, predicts the filter's response from the device figures and from the wiring that it estimates on the floorplan, and writes the filter's SPICE netlist, its benches and a Magic Tcl layout script from the chosen sizing. Magic turns the script into GDS, and the project's sign-off command judges the result against the locked specification.
 
-The first block is `npath4`, a 4-path filter that shunts a 500 Ω node at f_LO = 400 MHz, on sky130A. It has the ports rf, clk, vdd and vss, and holds the filter core (four NMOS switches and four interleaved MIM banks) and its LO generator `npath4_lo` (clock splitter, divide-by-two, AND gates and drivers, with dead time between the phases), which makes the four switch phases from an 800 MHz clock. The whole block is laid out, the generator in two rows below the switches, and `signoff run` judges it on its extracted netlist. A multi-tone response bench clocks the whole block and reads its response, its LO power and the gaps between phases, and a phase bench runs the extracted block at every corner and at mismatch samples. On ihp-sg13g2 the core alone (ports rf, lo0 to lo3 and vss) is sized by the tool, laid out and judged by `signoff run`, with the response bench driving its switch gates; its generator and the whole block are still to come. The design is explained in doc/design.md.
+The first block is `npath4`, a 4-path filter that shunts a 500 Ω node at f_LO = 400 MHz, on sky130A. It has the ports rf, clk, vdd and vss, and holds the filter core (four NMOS switches and four interleaved MIM banks) and its LO generator `npath4_lo` (clock splitter, divide-by-two, AND gates and drivers, with dead time between the phases), which makes the four switch phases from an 800 MHz clock. The whole block is laid out, the generator in two rows below the switches, and `signoff run` judges it on its extracted netlist. A multi-tone response bench clocks the whole block and reads its response, its LO power and the gaps between phases, and a phase bench runs the extracted block at every corner and at mismatch samples. Every figure holds with rf driven through the 500 Ω source and no other load on it; capacitance added on rf raises the loss (the design document, the port table). On ihp-sg13g2 the core alone (ports rf, lo0 to lo3 and vss) is sized by the tool, laid out and judged by `signoff run`, with the response bench driving its switch gates; its generator and the whole block are still to come. The design is explained in doc/design.md.
 
 ## Commands
 
