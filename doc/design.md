@@ -6,7 +6,7 @@ This document covers the block on sky130A first: the core (switches and banks), 
 
 | port | direction | function |
 |---|---|---|
-| rf | inout | the filtered node, DC-coupled at 0.3 V and driven through 500 Ω. The figures hold with no other load on rf; each 100 fF added there costs about 0.6 dB of loss (see Switch width), which the loss row allows up to about 150 fF at ff_cold, where the block reads 2.086 dB with capacitance-only wiring (see Wire resistance) |
+| rf | inout | the filtered node, DC-coupled at 0.3 V and driven through 500 Ω. The figures hold with no other load on rf; each 100 fF added there costs about 0.6 dB of loss (see Switch width), which the loss row allows up to about 150 fF at ff_cold, where the block reads 2.086 dB with capacitance-only wiring (runs/lo_layout/resistance.txt, see Wire resistance) |
 | clk | input | rail-to-rail clock at 800 MHz (2·f_LO), 50 % duty |
 | vdd | supply | the corner's supply, 1.8 V nominal, which feeds the generator alone |
 | vss | supply | ground, bottom plate of every bank and body of every NMOS |
@@ -417,7 +417,7 @@ The drivers taper by about 4 from the first driver to the last and by 3 into the
 
 Two neighbouring switches must never conduct together, or they short banks that are 90° apart. We read the gap between phases where gate k − 1 falls through the switch threshold and gate k rises through it. The threshold is the gate voltage at which the switch passes 1 % of its on conductance, taken from the characterised conductance table of the corner with rf at 0.3 V: 0.983 V at tt, 0.914 V at ss_hot and 1.015 V at ff_cold. Below it a switch shares charge through more than 100 times its on-resistance.
 
-The dead time comes from the last driver, whose PMOS is no wider than its NMOS (5.0 µm each), where a balanced inverter would have a PMOS about twice as wide. A switch therefore turns on more slowly than its neighbour turns off, and the gate's rising edge crosses the threshold later. With a PMOS of 10 µm the phases overlap by 16 to 27 ps at the threshold, and the ff_cold loss rises to 4.13 dB (runs/lo_generator/skew.txt, on the schematic generator). Of the specification's three corners ff_cold gives the least gap, so we size it there. At the top of the supply range and 125 °C the gap is shorter than at ff_cold, because the switch threshold falls with temperature towards half the supply; no run of the project pairs 1.98 V with 125 °C. Placing the skew in the last stage spreads it a little less than placing it early.
+The dead time comes from the last driver, whose PMOS is no wider than its NMOS (5.0 µm each), where a balanced inverter would have a PMOS about twice as wide. A switch therefore turns on more slowly than its neighbour turns off, and the gate's rising edge crosses the threshold later. With a PMOS of 10 µm the phases overlap by 16 to 27 ps at the threshold, and the ff_cold loss rises to 4.13 dB (runs/lo_generator/skew.txt, on the schematic generator). Of the specification's three corners ff_cold gives the least gap, so we size it there. At the top of the supply range and 125 °C the gap is shorter than at ff_cold, because the switch threshold falls with temperature towards half the supply. That was measured outside the project's runs, none of which pairs 1.98 V with 125 °C. Placing the skew in the last stage spreads it a little less than placing it early.
 
 Gaps and power from the phase bench on the extracted block, as CI runs it (runs/lo_layout/phases.sh, runs/lo_layout/phases.txt):
 

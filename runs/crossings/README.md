@@ -53,7 +53,7 @@ The ss_hot bandwidth stays the thinnest margin of the block. The crossings pair 
 
 The loss follows the supply more than the process. Every 1.98 V corner reads 2.01 to 2.05 dB and every 1.62 V corner 1.49 to 1.58 dB. This fits the gaps at half the supply, 8.3 to 9.3 ps at 1.98 V and 17.5 to 21.8 ps at 1.62 V, because the node follows the source while every switch is off. ff_cold_high_rc reads 0.005 dB more than ff_cold and so now holds the thinnest loss margin, by that much.
 
-The res and cap corner does not reach the LO generator, which has no resistor or MIM, and the extracted wiring is one netlist for every corner. ss_hot_low_rc and ff_cold_high_rc therefore repeat the gaps and the LO power of ss_hot and ff_cold. The least gap at half the supply, 8.3 ps, is at ss_cold_high_supply, 1 ps under ff_cold. Its switch threshold there is 1.071 V, so the gap through it is 15.2 ps, and of the eight corners run here ff_cold keeps the least gap at the threshold (11.5 ps). None of them pairs 1.98 V with 125 °C. There the gap is shorter than at ff_cold, because the switch threshold falls with temperature towards half the supply, where the phases cross with little gap.
+The res and cap corner does not reach the LO generator, which has no resistor or MIM, and the extracted wiring is one netlist for every corner. ss_hot_low_rc and ff_cold_high_rc therefore repeat the gaps and the LO power of ss_hot and ff_cold. The least gap at half the supply, 8.3 ps, is at ss_cold_high_supply, 1 ps under ff_cold. Its switch threshold there is 1.071 V, so the gap through it is 15.2 ps, and of the eight corners run here ff_cold keeps the least gap at the threshold (11.5 ps). None of them pairs 1.98 V with 125 °C. A measurement made outside these runs shows the gap there shorter than at ff_cold, because the switch threshold falls with temperature towards half the supply, where the phases cross with little gap.
 
 The least rejection is at ss_hot_low_rc, 10.13 dB on the +40 MHz side, 0.96 dB under the least of the specification's corners. Its banks are small and its switches slow (54.7 Ω), so the band is wide (18.2 MHz) and the floor that the switches set is high. If this crossing becomes a row, the rejection rows' out-of-reach records will need this figure.
 
